@@ -1,0 +1,34 @@
+# daplaneclock make targets
+
+CORNER ?= tt
+PYTHON ?= python3
+CONFIG := signoff/daplaneclock.toml
+
+.PHONY: test loop osc signoff plots block
+
+test:
+	$(PYTHON) -m pytest -q
+
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+osc:
+	signoff sim $(CONFIG) osc --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+plots:
+	signoff sim $(CONFIG) osc --corner tt
+	$(PYTHON) tools/plot_tuning.py build/signoff/daplaneclock.sim.osc/spec/osc/tt plots/tuning_tt.png
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) tools/plot_lock.py build/signoff/daplaneclock.sim.loop/spec/loop/tt plots/lock_tt.png
+
+# block design benches, for example make block BENCH=vco CORNER=ss
+block:
+	rm -rf build/blocks/$(BENCH)_$(CORNER)
+	mkdir -p build/blocks/$(BENCH)_$(CORNER)
+	$(PYTHON) tools/header.py $(CORNER) > build/blocks/$(BENCH)_$(CORNER)/header.spice
+	ln -s $(CURDIR)/circuits build/blocks/$(BENCH)_$(CORNER)/circuits
+	echo "set num_threads=1" > build/blocks/$(BENCH)_$(CORNER)/.spiceinit
+	cd build/blocks/$(BENCH)_$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BENCH)_tb.sp

@@ -1,0 +1,243 @@
+vco_tb: V-to-I and band-switched ring with tap loads
+
+.include header.spice
+.include circuits/vtoi.spice
+.include circuits/ring.spice
+.csparam supply = {vdd}
+.option method=trap noinit
+
+* tap load: phase buffer first stage and feed inverter
+.subckt vco_tb_load vdd vss tap
+XNB buf tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB buf tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNF feed tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPF feed tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* estimated wire loads
+CWB tap vss 2f
+CWF tap vss 2f
+* next-stage inputs
+CBO buf vss 10f
+CFO feed vss 5f
+.ends vco_tb_load
+
+* supplies: core, tap loads, fixed bias reference
+VCORE vdd 0 {vdd}
+VLOAD vddl 0 {vdd}
+VREF vref 0 1.8
+
+* floor sink: resistor-fed NMOS mirror standing in for the bias block
+XRB vref nbias 0 sky130_fd_pr__res_high_po w=0.69 l=75
+XNB1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB2 ifloor nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* control voltage through the filter's output impedance
+VCTL vctl_src 0 0.9
+RCTL vctl_src vctrl 100
+CCTL vctrl 0 30p
+
+* band bits and standby, 100 ohm drive
+VB0 b0_src 0 0
+VB1 b1_src 0 0
+VB2 b2_src 0 0
+VB3 b3_src 0 0
+RB0 b0_src b0 100
+RB1 b1_src b1 100
+RB2 b2_src b2 100
+RB3 b3_src b3 100
+VSTBY stby_src 0 0
+RSTBY stby_src stby 100
+VPARK park_src 0 pulse(1.8 0 0.3n 80p 80p 1 2)
+RPARK park_src park 100
+
+* device under test
+XVTOI vdd 0 vctrl ifloor stby vbp vbn vtoi
+XRING vdd 0 vbp vbn b0 b1 b2 b3 park tap0 tap1 tap2 tap3 tap4 ring
+XL0 vddl 0 tap0 vco_tb_load
+XL1 vddl 0 tap1 vco_tb_load
+XL2 vddl 0 tap2 vco_tb_load
+XL3 vddl 0 tap3 vco_tb_load
+XL4 vddl 0 tap4 vco_tb_load
+
+* half-supply threshold for the period measure
+RH1 vddl half 100k
+RH2 half 0 100k
+
+.control
+set num_threads=1
+set noaskquit
+
+let vhigh = supply - 0.45
+let vmid = supply / 2
+let vlist = vector(5)
+let vlist[0] = 0.45
+let vlist[1] = vmid - 0.1
+let vlist[2] = vmid
+let vlist[3] = vmid + 0.1
+let vlist[4] = vhigh
+let freq = unitvec(80) * 0
+let power = unitvec(80) * 0
+
+* step bands and control voltage
+let band = 0
+while band < 16
+  let bits = band
+  let b3v = floor(bits / 8)
+  let bits = bits - 8 * b3v
+  let b2v = floor(bits / 4)
+  let bits = bits - 4 * b2v
+  let b1v = floor(bits / 2)
+  let b0v = bits - 2 * b1v
+  alter vb0 dc = b0v * supply
+  alter vb1 dc = b1v * supply
+  alter vb2 dc = b2v * supply
+  alter vb3 dc = b3v * supply
+  let point = 0
+  while point < 5
+    let vc = vlist[point]
+    alter vctl dc = vc
+    tran 10p 22n 0 10p
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(tap0)=v(half) rise=1 from=7n
+    meas tran t2 when v(tap0)=v(half) rise=5 from=7n
+    meas tran icore avg i(vcore) from=t1 to=t2
+    let index = 5 * band + point
+    if (t1 > 0) & (t2 > t1)
+      let freq[index] = 4 / (t2 - t1) / 1e6
+      let power[index] = -icore * supply * 1e3
+    else
+      let freq[index] = 0
+    end
+    destroy tran1
+    let point = point + 1
+  end
+  let flo = freq[5 * band]
+  let fmid = freq[5 * band + 2]
+  let fhi = freq[5 * band + 4]
+  let kv = (freq[5 * band + 3] - freq[5 * band + 1]) / 0.2
+  let pmid = power[5 * band + 2]
+  echo f_b{$&band}_lo_mhz = $&flo
+  echo f_b{$&band}_mid_mhz = $&fmid
+  echo f_b{$&band}_hi_mhz = $&fhi
+  echo kvco_b{$&band}_mhz_per_v = $&kv
+  echo power_b{$&band}_mid_mw = $&pmid
+  let band = band + 1
+end
+
+* summarize range and overlap
+let fmin = freq[0]
+let fmax = freq[79]
+echo f_min_mhz = $&fmin
+echo f_max_mhz = $&fmax
+let overlap_min = 1000
+let band = 0
+while band < 15
+  let lo0 = freq[5 * band]
+  let hi0 = freq[5 * band + 4]
+  let lo1 = freq[5 * band + 5]
+  let hi1 = freq[5 * band + 9]
+  let span = hi0 - lo0
+  if (hi1 - lo1) < span
+    let span = hi1 - lo1
+  end
+  let overlap = 100 * (hi0 - lo1) / span
+  if overlap < overlap_min
+    let overlap_min = overlap
+  end
+  let band = band + 1
+end
+echo overlap_min_pct = $&overlap_min
+
+* find the band that holds 625 MHz nearest mid-range
+let best = 0
+let band = 0
+while band < 16
+  if abs(freq[5 * band + 2] - 625) < abs(freq[5 * best + 2] - 625)
+    let best = band
+  end
+  let band = band + 1
+end
+let k1 = (freq[5 * best + 1] - freq[5 * best]) / (vlist[1] - vlist[0])
+let k2 = (freq[5 * best + 3] - freq[5 * best + 1]) / (vlist[3] - vlist[1])
+let k3 = (freq[5 * best + 4] - freq[5 * best + 3]) / (vlist[4] - vlist[3])
+let rising = (k2 gt k1) & (k3 gt k2)
+let p625 = power[5 * best + 2]
+echo band_625 = $&best
+echo kvco_625_mhz_per_v = $&k2
+echo kvco_625_low_mhz_per_v = $&k1
+echo kvco_625_high_mhz_per_v = $&k3
+echo kvco_rising = $&rising
+echo power_625_mw = $&p625
+
+* push the supply in bands 0, 8 and 15 at mid-range control
+alter vctl dc = vmid
+let supplies = vector(3)
+let supplies[0] = 1.71
+let supplies[1] = 1.8
+let supplies[2] = 1.89
+let fpush = vector(3)
+foreach pushband 0 8 15
+  let bits = $pushband
+  let b3v = floor(bits / 8)
+  let bits = bits - 8 * b3v
+  let b2v = floor(bits / 4)
+  let bits = bits - 4 * b2v
+  let b1v = floor(bits / 2)
+  let b0v = bits - 2 * b1v
+  let point = 0
+  while point < 3
+    let vs = supplies[point]
+    alter vcore dc = vs
+    alter vload dc = vs
+    alter vb0 dc = b0v * vs
+    alter vb1 dc = b1v * vs
+    alter vb2 dc = b2v * vs
+    alter vb3 dc = b3v * vs
+    tran 10p 22n 0 10p
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(tap0)=v(half) rise=1 from=7n
+    meas tran t2 when v(tap0)=v(half) rise=5 from=7n
+    if (t1 > 0) & (t2 > t1)
+      let fpush[point] = 4 / (t2 - t1) / 1e6
+    else
+      let fpush[point] = 0
+    end
+    destroy tran1
+    let point = point + 1
+  end
+  let push = (fpush[2] - fpush[0]) / 0.18
+  let push_low = (fpush[1] - fpush[0]) / 0.09
+  let push_high = (fpush[2] - fpush[1]) / 0.09
+  let push_norm = push * 625 / fpush[1]
+  let fp = fpush[1]
+  echo push_b{$pushband}_f_mhz = $&fp
+  echo push_b{$pushband}_mhz_per_v = $&push
+  echo push_b{$pushband}_low_mhz_per_v = $&push_low
+  echo push_b{$pushband}_high_mhz_per_v = $&push_high
+  echo push_b{$pushband}_at625_mhz_per_v = $&push_norm
+end
+alter vcore dc = supply
+alter vload dc = supply
+
+* check saturation at the top of the compliance range
+alter vctl dc = vhigh
+op
+let sat_vtoi = @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8[vds] - @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_diode = abs(@m.xvtoi.xpd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_mirror = abs(@m.xvtoi.xpm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xpm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_floor = @m.xvtoi.xnfo.msky130_fd_pr__nfet_01v8[vds] - @m.xvtoi.xnfo.msky130_fd_pr__nfet_01v8[vdsat]
+echo sat_margin_vtoi_v = $&sat_vtoi
+echo sat_margin_diode_v = $&sat_diode
+echo sat_margin_mirror_v = $&sat_mirror
+echo sat_margin_floor_v = $&sat_floor
+destroy op1
+
+* hold both blocks in standby
+alter vstby dc = supply
+alter vpark pulse = [ 1.8 1.8 0 80p 80p 1 2 ]
+op
+let istby = -i(vcore) * 1e6
+echo standby_ua = $&istby
+.endc
+.end

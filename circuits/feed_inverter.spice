@@ -1,0 +1,6 @@
+* Divider feed inverter
+
+.subckt feed_inverter vdd vss in out
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ tap load set by the ring
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap load set by the ring
+.ends feed_inverter

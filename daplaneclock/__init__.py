@@ -1,0 +1,1 @@
+"""daplaneclock measurement, bench and model code"""

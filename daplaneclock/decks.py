@@ -1,0 +1,161 @@
+"""Bench decks"""
+
+import re
+
+from .ngspice import ROOT
+
+LEVELS = ["circuits/top/oscillator.spice", "circuits/top/divider.spice",
+          "circuits/top/daplaneclock.spice"]
+BEHAVIOURAL = ("bias", "vtoi", "ring", "phase_buffer", "feed_inverter", "feed_dummy",
+               "divider", "pfd", "pump", "filter")
+
+REFERENCE_HZ = 25e6
+TARGET_HZ = 625e6
+SPINE_FARAD = 200e-15
+SOURCE_OHM = 100
+CODE_OHM = 1000
+EDGE_SECONDS = 100e-12
+
+
+def divider_setting(modulus):
+    """P and S for N = 4P + S, with S in 0..3 and P in 5..7."""
+    if not 20 <= modulus <= 30:
+        raise ValueError(f"N = {modulus} is outside 20 to 30")
+    program, swallow = divmod(modulus, 4)
+    return program, swallow
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def _swap_to_behavioural(text, blocks):
+    def replace(match):
+        name = match.group(2)
+        return match.group(1) + (name + "_behavioural" if name in blocks else name)
+    return re.sub(r"(?m)^(X\S*(?:[ \t]+\S+)*?[ \t]+)(\S+)[ \t]*$", replace, text)
+
+
+def netlist(corner, vdd=None, behavioural=()):
+    """Header, cells and the levels above them, with chosen blocks behavioural."""
+    unknown = set(behavioural) - set(BEHAVIOURAL)
+    if unknown:
+        raise ValueError("no behavioural model for " + ", ".join(sorted(unknown)))
+    parts = [corner.header_text(vdd), f".include {corner.netlist}"]
+    for level in LEVELS:
+        if level.endswith("/divider.spice") and "divider" in behavioural:
+            continue
+        parts.append(_swap_to_behavioural((ROOT / level).read_text(), set(behavioural)))
+    for block in behavioural:
+        parts.append((ROOT / "benches" / "behavioural" / f"{block}_behavioural.spice").read_text())
+    return "\n".join(parts) + "\n"
+
+
+def _code_sources(prefix, value, width, vdd):
+    lines = []
+    for index, bit in enumerate(bits(value, width)):
+        lines.append(f"V{prefix}{index} {prefix}{index}_source 0 {vdd if bit else 0:g}")
+        lines.append(f"R{prefix}{index} {prefix}{index}_source {prefix}{index} {CODE_OHM}")
+    return lines
+
+
+def _load_inverter(name, node, vdd_node="vdd"):
+    """The first stage of the next block's input buffer, as a load."""
+    return [
+        f"X{name}n {name}_out {node} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 "
+        "ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"X{name}p {name}_out {node} {vdd_node} {vdd_node} sky130_fd_pr__pfet_01v8 w=2 l=0.15 "
+        "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+
+
+def oscillator_deck(corner, band, vctrl, vdd, stop, step, modulus=25, release=None,
+                    save="osc.dat", behavioural=()):
+    """Bias, oscillator and divider with their loads, vctrl from a bench source.
+
+    With release set, div_rst falls at that time; otherwise the divider is held.
+    """
+    program, swallow = divider_setting(modulus)
+    lines = [f"* daplaneclock oscillator, band {band}, vctrl {vctrl:.3f} V, vdd {vdd:.3f} V",
+             f".param div_modulus={modulus}", netlist(corner, vdd, behavioural)]
+    lines += ["Vdd vdd 0 {vdd}", f"Vctrl vctrl_source 0 {vctrl:g}",
+              f"Rctrl vctrl_source vctrl {SOURCE_OHM}"]
+
+    # codes and controls through their source impedance
+    lines += _code_sources("band", band, 4, vdd)
+    lines += _code_sources("p", program, 3, vdd)
+    lines += _code_sources("s", swallow, 2, vdd)
+    lines += [f"Vstby stby_source 0 PWL(0 {vdd:g} 0.5n {vdd:g} 0.6n 0)",
+              f"Rstby stby_source stby {CODE_OHM}"]
+    if release is None:
+        lines.append(f"Vrst rst_source 0 {vdd:g}")
+    else:
+        lines.append(f"Vrst rst_source 0 PWL(0 {vdd:g} {release:g} {vdd:g} "
+                     f"{release + EDGE_SECONDS:g} 0)")
+    lines.append(f"Rrst rst_source div_rst {CODE_OHM}")
+
+    # blocks and their loads
+    lines += ["Xbias vdd 0 ipump ivco bias",
+              "Xpumpdiode ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "Xoscillator vdd 0 vctrl ivco stby band0 band1 band2 band3 "
+              "ph0 ph1 ph2 ph3 ph4 dclk oscillator",
+              "Xdivider vdd 0 dclk p0 p1 p2 s0 s1 div_rst fdiv divider"]
+    for phase in range(5):
+        lines.append(f"Cspine{phase} ph{phase} 0 {SPINE_FARAD:g}")
+    lines += _load_inverter("fdivload", "fdiv")
+
+    lines += [f".tran {step:g} {stop:g} 0 {step:g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {save} v(ph0) v(dclk) v(fdiv)", "quit", ".endc", ".end"]
+    return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
+
+
+def loop_deck(corner, band, vdd, release, reference_delay, stop, step, modulus=25,
+              pump_code=1, save="loop.dat", behavioural=()):
+    """The whole PLL from preset band and vctrl, div_rst released at release."""
+    program, swallow = divider_setting(modulus)
+    period = 1 / REFERENCE_HZ
+    high = period / 2 - EDGE_SECONDS
+    lines = [f"* daplaneclock closed loop, band {band}, N {modulus}",
+             f".param div_modulus={modulus}", netlist(corner, vdd, behavioural)]
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vref ref_source 0 PULSE(0 {vdd:g} {reference_delay:g} {EDGE_SECONDS:g} "
+              f"{EDGE_SECONDS:g} {high:g} {period:g})",
+              f"Rref ref_source ref {SOURCE_OHM}"]
+    lines += _code_sources("band", band, 4, vdd)
+    lines += _code_sources("p", program, 3, vdd)
+    lines += _code_sources("s", swallow, 2, vdd)
+    lines += _code_sources("icp", pump_code, 2, vdd)
+
+    # preset falls a reference cycle before div_rst, as the controller sequences it
+    preset_fall = release - period
+    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}",
+              f"Vpreset preset_source 0 PWL(0 {vdd:g} {preset_fall:g} {vdd:g} "
+              f"{preset_fall + EDGE_SECONDS:g} 0)",
+              f"Rpreset preset_source preset {CODE_OHM}",
+              f"Vrst rst_source 0 PWL(0 {vdd:g} {release:g} {vdd:g} "
+              f"{release + EDGE_SECONDS:g} 0)",
+              f"Rrst rst_source div_rst {CODE_OHM}"]
+
+    lines.append("Xpll vdd 0 ref ph0 ph1 ph2 ph3 ph4 band0 band1 band2 band3 "
+                 "p0 p1 p2 s0 s1 icp0 icp1 stby preset div_rst fdiv pflag daplaneclock")
+    for phase in range(5):
+        lines.append(f"Cspine{phase} ph{phase} 0 {SPINE_FARAD:g}")
+    lines += _load_inverter("fdivload", "fdiv")
+    lines += _load_inverter("pflagload", "pflag")
+
+    lines += [f".tran {step:g} {stop:g} 0 {step:g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {save} v(ref) v(fdiv) v(xpll.vctrl) i(vdd)", "quit", ".endc", ".end"]
+    return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
+
+
+def preset_deck(corner, vdd):
+    """Operating point of the filter with preset asserted."""
+    lines = ["* daplaneclock filter preset level", netlist(corner, vdd)]
+    lines += ["Vdd vdd 0 {vdd}", f"Vpreset preset 0 {vdd:g}", "Vstby stby 0 0",
+              "Xfilter vdd 0 pump_out vctrl stby preset filter",
+              ".control", "op", "let preset_v = v(vctrl)", "print preset_v", "quit",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"

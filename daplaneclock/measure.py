@@ -1,0 +1,146 @@
+"""Waveform measurements"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform or table that cannot give the figure asked for."""
+
+
+def _check_trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be 1-D arrays of equal length")
+    if time.size < 2:
+        raise MeasurementError("a trace needs at least two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("trace holds NaN or infinite samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time must not decrease")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, by linear interpolation."""
+    time, value = _check_trace(time, value)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    share = (level - v0) / (v1 - v0)
+    return t0 + share * (t1 - t0)
+
+
+def frequency(edges, minimum_periods=3):
+    """Mean frequency from a run of edge times, by a straight-line fit."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < minimum_periods + 1:
+        raise MeasurementError(
+            f"{edges.size} edges found, {minimum_periods + 1} needed for a frequency")
+    count = np.arange(edges.size)
+    period = np.polyfit(count, edges, 1)[0]
+    if period <= 0:
+        raise MeasurementError("edge times do not increase")
+    return 1.0 / period
+
+
+def phase_errors(reference_edges, divided_edges):
+    """Signed error of each divided edge against its nearest reference edge.
+
+    Positive means the divided clock is late.
+    """
+    reference_edges = np.sort(np.asarray(reference_edges, dtype=float))
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    if reference_edges.size == 0 or divided_edges.size == 0:
+        raise MeasurementError("no edges to compare")
+    position = np.searchsorted(reference_edges, divided_edges)
+    before = reference_edges[np.clip(position - 1, 0, reference_edges.size - 1)]
+    after = reference_edges[np.clip(position, 0, reference_edges.size - 1)]
+    error_before = divided_edges - before
+    error_after = divided_edges - after
+    return np.where(np.abs(error_before) <= np.abs(error_after), error_before, error_after)
+
+
+def lock_window(errors, cycles=16, limit=250e-12):
+    """Lock flag and mean error over the last cycles of a phase-error record."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < cycles:
+        raise MeasurementError(f"{errors.size} phase errors, {cycles} needed")
+    window = errors[-cycles:]
+    locked = bool(np.all(np.abs(window) <= limit))
+    return locked, float(np.mean(window))
+
+
+def band_overlaps(bands):
+    """Overlap of each pair of neighbouring bands, as a share of the narrower span.
+
+    bands is a sequence of (f_low, f_high), band 0 first.  A gap gives a
+    negative overlap.
+    """
+    bands = np.asarray(bands, dtype=float)
+    if bands.ndim != 2 or bands.shape[1] != 2 or bands.shape[0] < 2:
+        raise MeasurementError("need at least two bands of (f_low, f_high)")
+    if not np.all(np.isfinite(bands)):
+        raise MeasurementError("band table holds NaN or infinite values")
+    low, high = bands[:, 0], bands[:, 1]
+    if np.any(high <= low):
+        raise MeasurementError("a band's high end is not above its low end")
+    shared = np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+    narrower = np.minimum(high[:-1] - low[:-1], high[1:] - low[1:])
+    return 100.0 * shared / narrower
+
+
+def worst_by_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("no finite values to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def slope(x, y):
+    """Least-squares slope of y against x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 2 or x.shape != y.shape or np.ptp(x) == 0:
+        raise MeasurementError("a slope needs two or more distinct points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("slope input holds NaN or infinite values")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def average_power(time, supply_current, supply_voltage, start, stop):
+    """Mean power drawn from a supply between start and stop.
+
+    supply_current is the current into the circuit from the supply, in amperes.
+    """
+    time, supply_current = _check_trace(time, supply_current)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError("power window lies outside the trace")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    current = np.interp(grid, time, supply_current)
+    return supply_voltage * np.trapezoid(current, grid) / (stop - start)
+
+
+def cycles_between(clock_edges, divided_edges):
+    """Number of clock edges in each interval between successive divided edges."""
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    divided_edges = np.sort(np.asarray(divided_edges, dtype=float))
+    if divided_edges.size < 2:
+        return np.array([], dtype=int)
+    counts = np.searchsorted(clock_edges, divided_edges)
+    return np.diff(counts)
+
+
+def divider_error_count(counts, modulus, intervals=2):
+    """Wrong or missing divided cycles of one divider setting."""
+    counts = np.asarray(counts, dtype=int)
+    wrong = int(np.count_nonzero(counts != modulus))
+    missing = max(0, intervals - counts.size)
+    return wrong + missing
