@@ -12,15 +12,13 @@ from daplaneclock.measure import MeasurementError  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("osc", "loop"):
-        print("usage: run.py osc|loop", file=sys.stderr)
+    benches_by_name = {"osc": benches.osc, "loop": benches.loop, "pflag": benches.pflag}
+    if len(argv) != 2 or argv[1] not in benches_by_name:
+        print("usage: run.py " + "|".join(benches_by_name), file=sys.stderr)
         return 2
     try:
         corner = Corner.from_environment()
-        if argv[1] == "osc":
-            benches.osc(corner)
-        else:
-            benches.loop(corner)
+        benches_by_name[argv[1]](corner)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -14,10 +14,8 @@ Xflopd vdd vss vclk rstc qd pfd_flop
 Xrand vdd vss qu qd nrst pfd_nand2
 Xrd1 vdd vss nrst rd1 pfd_delay
 Xrd2 vdd vss rd1 rd2 pfd_delay
-Xrd3 vdd vss rd2 rd3 pfd_delay
-Xrd4 vdd vss rd3 rd4 pfd_delay
 Xrinv vdd vss rst rstb pfd_inv
-Xrnand vdd vss rd4 rstb rstc pfd_nand2
+Xrnand vdd vss rd2 rstb rstc pfd_nand2
 Cwr rstc vss 5f $ estimated wire load, reset crosses the block
 
 * up outputs
@@ -54,8 +52,8 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 .ends pfd_inv
 
 .subckt pfd_drive vdd vss in out
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives four switch gates
-XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2x n for balance
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives four W 19 switch gates
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x n for balance
 .ends pfd_drive
 
 .subckt pfd_pass vdd vss in out

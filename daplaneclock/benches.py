@@ -1,19 +1,21 @@
 """Oscillator and loop benches"""
 
 import os
+import resource
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import decks, measure
+from .measure import MeasurementError
 from .ngspice import SimulationError, measured, read_table, run
 
 COMPLIANCE_MARGIN = 0.45
 PUSHING_SUPPLIES = (1.71, 1.80, 1.89)
 PUSHING_BANDS = (0, 8, 15)
-SETTLE_SECONDS = 5e-9
-TUNE_STOP = 32e-9
+SETTLE_SECONDS = 15e-9
+TUNE_STOP = 40e-9
 TUNE_STEP = 12e-12
 WORKERS = int(os.environ.get("DAPLANECLOCK_WORKERS", "4"))
 
@@ -24,6 +26,13 @@ def report(name, value):
 
 def progress(text):
     print(f"# {text}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations it has run."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def _in_parallel(function, jobs):
@@ -46,7 +55,7 @@ def oscillator_frequency(corner, band, vctrl, vdd, tag, behavioural=()):
 def divided_counts(corner, band, vctrl, modulus, frequency_hint, tag, behavioural=()):
     """Input cycles between fdiv edges, and the first edge's latency beyond N cycles."""
     vdd = corner.vdd
-    release = 8e-9
+    release = SETTLE_SECONDS + 5e-9
     stop = release + 3.6 * modulus / frequency_hint + 10e-9
     step = min(TUNE_STEP, 1 / (50 * frequency_hint))
     folder = corner.folder / tag
@@ -113,7 +122,7 @@ def osc(corner, behavioural=()):
         report(f"divider_n{modulus}_errors", wrong)
     report("divider_top_mhz", frequency / 1e6)
     report("divider_errors", errors)
-    progress(f"osc done in {time.time() - started:.0f} s")
+    progress(f"osc done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
 
 
 def preset_level(corner):
@@ -131,7 +140,7 @@ def choose_band(corner, vctrl, target=decks.TARGET_HZ, behavioural=()):
     return band, frequencies[band]
 
 
-def loop(corner, settle=3.0e-6, initial_error=2e-9, modulus=25, pump_code=1, behavioural=()):
+def loop(corner, settle=5.0e-6, initial_error=2e-9, modulus=25, pump_code=1, behavioural=()):
     """Whole PLL from preset band and vctrl with a phase error, then lock figures."""
     started = time.time()
     period = 1 / decks.REFERENCE_HZ
@@ -169,7 +178,7 @@ def loop(corner, settle=3.0e-6, initial_error=2e-9, modulus=25, pump_code=1, beh
     figures = loop_figures(wave, corner.vdd, release)
     for name, value in figures.items():
         report(name, value)
-    progress(f"loop done in {time.time() - started:.0f} s")
+    progress(f"loop done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
     return figures, wave
 
 
@@ -195,3 +204,28 @@ def loop_figures(wave, vdd, release, cycles=16):
         last = outside[-1] + 1 if outside.size else 0
         figures["settle_us"] = (divided[last] - release) * 1e6
     return figures
+
+
+def pflag_level(corner, offset, tag):
+    """Share of the last four reference cycles in which pflag was high at mid-cycle."""
+    folder = corner.folder / tag
+    run(decks.pflag_deck(corner, offset), folder, "pflag")
+    wave = read_table(folder / "pflag.dat", ["time", "v(ref)", "v(pflag)"])
+    edges = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
+    if edges.size < 6:
+        raise MeasurementError(f"{edges.size} reference edges in the pflag run, 6 needed")
+    samples = edges[-5:-1] + 0.5 / decks.REFERENCE_HZ
+    return measure.high_share(wave["time"], wave["v(pflag)"], samples, corner.vdd / 2)
+
+
+def pflag(corner):
+    """pflag for a divided clock 2 ns late, 2 ns early and in phase."""
+    started = time.time()
+    progress(f"pflag at {corner.name}: fdiv 2 ns late, 2 ns early and in phase")
+    jobs = [(corner, offset, tag) for offset, tag in
+            ((2e-9, "late"), (-2e-9, "early"), (0.0, "in_phase"))]
+    late, early, in_phase = _in_parallel(pflag_level, jobs)
+    report("pflag_late", late)
+    report("pflag_early", early)
+    report("pflag_in_phase", in_phase)
+    progress(f"pflag done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")

@@ -159,3 +159,36 @@ def preset_deck(corner, vdd):
               ".control", "op", "let preset_v = v(vctrl)", "print preset_v", "quit",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
+    """Detector and pump on the filter, fdiv offset from ref by a fixed time (late is positive)."""
+    period = 1 / REFERENCE_HZ
+    high = period / 2 - EDGE_SECONDS
+    vdd = corner.vdd
+    start = 20e-9
+    lines = [f"* daplaneclock pflag, fdiv offset {offset * 1e9:+.2f} ns", netlist(corner, vdd)]
+    lines += ["Vdd vdd 0 {vdd}",
+              f"Vref ref_source 0 PULSE(0 {vdd:g} {start:g} {EDGE_SECONDS:g} {EDGE_SECONDS:g} "
+              f"{high:g} {period:g})",
+              f"Rref ref_source ref {SOURCE_OHM}",
+              f"Vfdiv fdiv_source 0 PULSE(0 {vdd:g} {start + offset:g} {EDGE_SECONDS:g} "
+              f"{EDGE_SECONDS:g} {high:g} {period:g})",
+              f"Rfdiv fdiv_source fdiv {SOURCE_OHM}",
+              f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + EDGE_SECONDS:g} 0)",
+              f"Rrst rst_source div_rst {CODE_OHM}",
+              "Vstby stby 0 0", "Vpreset preset 0 0"]
+    lines += _code_sources("icp", 1, 2, vdd)
+    lines += ["Xbias vdd 0 ipump ivco bias",
+              "Xivcoload ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "Xpfd vdd 0 ref fdiv div_rst up upb dn dnb pflag pfd",
+              "Xpump vdd 0 ipump up upb dn dnb icp0 icp1 stby pump_out pump",
+              "Xfilter vdd 0 pump_out vctrl stby preset filter",
+              f"Vhold vctrl_hold 0 {vdd / 2:g}", "Rhold vctrl_hold vctrl 1k"]
+    lines += _load_inverter("pflagload", "pflag")
+    stop = start + cycles * period
+    lines += [f".tran 10p {stop:g} 0 20p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              f"wrdata {save} v(ref) v(pflag)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -144,3 +144,14 @@ def divider_error_count(counts, modulus, intervals=2):
     wrong = int(np.count_nonzero(counts != modulus))
     missing = max(0, intervals - counts.size)
     return wrong + missing
+
+
+def high_share(time, value, sample_times, threshold):
+    """Share of the sample times at which value lies above threshold."""
+    time, value = _check_trace(time, value)
+    sample_times = np.asarray(sample_times, dtype=float)
+    if sample_times.size == 0:
+        raise MeasurementError("no sample times")
+    if sample_times.min() < time[0] or sample_times.max() > time[-1]:
+        raise MeasurementError("sample times lie outside the trace")
+    return float(np.mean(np.interp(sample_times, time, value) > threshold))

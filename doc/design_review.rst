@@ -87,7 +87,7 @@ A second set of cases came from reading the plan and the specification, without 
    * - S1
      - pflag sampled only after the reference edge never sees an early divided clock, because the reference edge clears the detector first. A ring 2% fast slips about 0.8 ns a cycle, shows pflag for one or two cycles in fifty, and is reported locked.
      - A second window flop samples UP or DN about 1 ns after the fdiv edge, and both flops are ORed into pflag.
-     - Built in ``circuits/pfd.spice`` and run in its design bench with fdiv 2 ns early and late. A transistor row on pflag is not built yet.
+     - Built in ``circuits/pfd.spice``. The pflag bench holds it to the project's own rows ``pflag_late``, ``pflag_early`` and ``pflag_in_phase`` at every corner.
    * - S2
      - A band chosen at one temperature and supply extreme can leave too little vctrl range for drift to the other extreme, and the plan defines no action on loss of lock.
      - A bench picks the band at one extreme, including the worst search error, and requires vctrl within compliance at the opposite extreme.

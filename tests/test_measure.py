@@ -131,3 +131,16 @@ def test_divider_counts_and_errors():
     assert list(short) == [24, 25]
     assert measure.divider_error_count(short, 25) == 1
     assert measure.divider_error_count(measure.cycles_between(clock, divided[:1]), 25) == 2
+
+
+def test_high_share_counts_samples_above_threshold():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.where((time > 20e-9) & (time < 60e-9), 1.8, 0.0)
+    samples = [10e-9, 30e-9, 50e-9, 70e-9]
+    assert measure.high_share(time, value, samples, 0.9) == 0.5
+    assert measure.high_share(time, 1.8 - value, samples, 0.9) == 0.5
+    assert measure.high_share(time, value, samples[1:3], 0.9) == 1.0
+    with pytest.raises(MeasurementError):
+        measure.high_share(time, value, [150e-9], 0.9)
+    with pytest.raises(MeasurementError):
+        measure.high_share(time, value, [], 0.9)

@@ -12,6 +12,7 @@
 .param fwidth = 19.9n
 .param fperiod = 40n
 .param divreset = 0
+.param icpcode = 1
 .option method=trap
 
 * supplies, one per block for power
@@ -34,8 +35,8 @@ Rdiv divsrc fdiv 100
 Vrst rst 0 PWL(0 {vdd} 3n {vdd} 3.1n {divreset*vdd})
 
 * static controls
-Vicp0 icp0 0 {vdd}
-Vicp1 icp1 0 0
+Vicp0 icp0 0 {vdd*(icpcode-2*floor(icpcode/2))}
+Vicp1 icp1 0 {vdd*floor(icpcode/2)}
 Vstby stby 0 0
 Vpre preset 0 0
 
@@ -55,15 +56,20 @@ Cfree free 0 10f
 .control
 set num_threads=1
 option noinit
-let vlist = vector(3)
+* Compliance ends at 1.26 V at ss, 1.35 V at tt and 1.44 V at ff, so read
+* only the points inside the range of the corner that was run.
+let vlist = vector(5)
 let vlist[0] = 0.45
 let vlist[1] = 0.9
-let vlist[2] = 1.35
+let vlist[2] = 1.26
+let vlist[3] = 1.35
+let vlist[4] = 1.44
+let n = 0
 
 * static up and down currents
 echo "run: static currents"
 let k = 0
-while k < 3
+while k < 5
   let vh = vlist[k]
   alterparam vhold = $&vh
   alterparam rwidth = 250n
@@ -109,7 +115,7 @@ end
 * net charge and static phase error
 echo "run: net charge per cycle"
 let k = 0
-while k < 3
+while k < 5
   let vh = vlist[k]
   alterparam vhold = $&vh
   alterparam rwidth = 19.9n
@@ -124,6 +130,7 @@ while k < 3
   if k = 1
     meas tran wup trig v(up) val=0.9 rise=6 targ v(up) val=0.9 fall=6
     meas tran wdn trig v(dn) val=0.9 rise=6 targ v(dn) val=0.9 fall=6
+    meas tran wupb trig v(upb) val=0.9 fall=6 targ v(upb) val=0.9 rise=6
     meas tran ipfd avg i(vpfd) from=204n to=244n
     meas tran ipump avg i(vpump) from=204n to=244n
     meas tran ifilt avg i(vfilt) from=204n to=244n
@@ -138,6 +145,8 @@ while k < 3
     let pfilt = -ifilt*v(vddfilt)[0]*1e6
     echo "reset_width_up_ps = $&wupps"
     echo "reset_width_dn_ps = $&wdnps"
+    let wupbps = wupb*1e12
+    echo "switch_pulse_upb_ps = $&wupbps"
     echo "power_pfd_uw = $&ppfd"
     echo "power_pump_uw = $&ppump"
     echo "power_filter_uw = $&pfilt"
@@ -155,6 +164,38 @@ while k < 3
   echo "static_phase_error_ps_at_$&vh = $&spe"
   let k = k + 1
 end
+
+* current and net charge per icp code at 0.9 V
+echo "run: icp codes"
+alterparam vhold = 0.9
+let n = 0
+while n < 4
+  alterparam icpcode = $&n
+  alterparam rwidth = 250n
+  alterparam rperiod = 300n
+  alterparam fwidth = 20n
+  alterparam fperiod = 40n
+  alterparam offset = 40n
+  reset
+  tran 10p 125n
+  meas tran iup avg i(vhold) from=30n to=40n
+  meas tran idn avg i(vhold) from=110n to=120n
+  let iupua = iup*1e6
+  let idnua = -idn*1e6
+  echo "i_up_ua_icp$&n = $&iupua"
+  echo "i_dn_ua_icp$&n = $&idnua"
+  alterparam rwidth = 19.9n
+  alterparam rperiod = 40n
+  alterparam fwidth = 19.9n
+  alterparam offset = 0
+  reset
+  tran 10p 246n
+  meas tran q0 integ i(vhold) from=204n to=244n
+  let q0fc = q0*1e15
+  echo "net_charge_fc_icp$&n = $&q0fc"
+  let n = n + 1
+end
+alterparam icpcode = 1
 
 * phase flag
 echo "run: phase flag"

@@ -41,25 +41,66 @@ Start-up pulse spoiled the first measures
    as ``div_rst`` does in the PLL.
 
 Reset pulse of 1.15 ns
-   The first delay chain used L = 0.5 inverters. It now uses four L = 0.25
-   inverters, which give a 630 ps pulse at tt and 830 ps at ss.
+   The first delay chain used L = 0.5 inverters. Four L = 0.25 inverters then
+   gave 630 ps at tt and 830 ps at ss. The chain now has two of them, see the
+   net charge entry below.
+
+Net charge per cycle of -3.5 to -4.2 fC
+   The up source current started about 150 ps later than the down current,
+   because the W = 8 rail switches charged the up source node (about 100 fF)
+   with a 46 ps time constant and the source only conducts in the last 0.3 V
+   of that swing. The attempts, at icp = 1 and zero offset, were:
+
+   ===================================================  ==========================  ==========================
+   Change                                               tt, 0.45 / 0.9 / 1.35 V     ss, 0.45 / 0.9 / 1.26 V
+   ===================================================  ==========================  ==========================
+   None (starting point)                                -3.5 / -3.7 / -4.2 fC       not run
+   Up switch and leg select W 8 to 16                   -0.8 / -1.1 / -1.6 fC (1)   not run
+   Up switch and leg select W 24                        -0.1 / -0.4 / -0.9 fC (1)   +1.9 / +1.3 / +0.2 fC (1)
+   W 24, reset chain four to two stages                 -0.5 / -0.8 / -1.3 fC (1)   +1.4 / +0.7 / -0.2 fC (1)
+   W 16, reset chain removed (290 ps)                   -1.8 / -2.1 / -2.4 fC (1)   -0.9 / -1.7 / -3.2 fC (1)
+   W 16, 0.9 pF MIM on ``vcn``                          -1.3 / -1.8 / -2.2 fC (1)   -0.4 / -1.4 / -2.8 fC (1)
+   W 20, two stages, 6/12 output drivers                 0.0 / -0.3 / -0.8 fC       +1.7 / +1.0 / -0.1 fC
+   W 19, two stages, 6/12 output drivers (kept)         -0.2 / -0.5 / -1.0 fC       +1.4 / +0.7 / -0.4 fC
+   ===================================================  ==========================  ==========================
+
+   (1) Pump output held directly, without the filter hold switch. That
+   reads 0.1 to 0.4 fC more positive than ``pump_tb.sp``.
+
+   The replica switches in the reference branches follow the up switch width,
+   so the static currents stay matched. The wider ``pfd_drive`` keeps the
+   ``upb`` edges sharp with the larger gate load. A shorter reset pulse did not
+   help on its own, because the up plateau current is a few microamps above
+   the down plateau current while the bias lines are disturbed, and that
+   charge offsets the late up edge. The ``vcn`` capacitor made the result more
+   negative and was removed.
 
 Open
 ----
 
-Net charge per cycle above 2 fC
-   With zero offset the pump delivers -3.5 to -4.2 fC a cycle at tt (down
-   charge in excess), which moves the lock point by 72 to 91 ps. The likely
-   causes are the charge that the cascode source node draws from the output
-   each cycle and the unequal drain share of the channel charge of the two
-   L = 1 um sources. A shorter reset pulse and a hold for the cascode node
-   have not been tried.
+Net charge still depends on ``vctrl`` and corner
+   The net charge moves by about 0.8 fC across the range at tt and 1.7 fC at
+   ss, and the ss curve sits about 1 fC above the tt curve, so there is less
+   than 0.2 fC of margin at tt, 1.35 V. The switch pulses also differ. At tt
+   the ``dn`` pulse is 498 ps wide and the ``upb`` pulse 460 ps, and this
+   width difference was absorbed by the up switch width instead of being
+   removed in the detector.
 
-Output current rise of 300 to 500 ps
-   The switch itself settles the source node with a 46 ps (up) and 18 ps
-   (down) time constant at tt, and 61 ps and 25 ps at ss. The output current
-   takes 300 to 500 ps to reach 63 % because the drain of each L = 1 um source
-   first supplies part of its channel charge.
+Disabled legs leak charge at ss
+   When a leg is off, the node between its leg select and its switch floats.
+   Every pulse charges that node through the source, and it leaks away
+   through the off select device. At ss and icp = 1 (with W 16 up switches) a
+   disabled down leg carried about 0.6 fC a cycle at 0.45 V, and a disabled up
+   leg 0.2 fC at 1.26 V. Tying the floating node to the bias line when the leg
+   is off should stop this. It was not simulated. Removing the two down leaks
+   would add about 1.2 fC at ss, 0.45 V, so the up switch width must be
+   retuned with it.
+
+Output current rise of 250 to 520 ps
+   The switch settles the source node with a 39 ps (up) and 18 ps (down) time
+   constant at tt, and 50 ps and 24 ps at ss. The output current takes 250 to
+   520 ps to reach 63 % because the drain of each L = 1 um source first
+   supplies part of its channel charge.
 
 Source node held at the gate level
    A source node held at its on level would keep the source conducting, so
