@@ -1,41 +1,44 @@
 vco_tb: V-to-I and band-switched ring with tap loads
 
 .include header.spice
+.include circuits/bias.spice
 .include circuits/vtoi.spice
 .include circuits/ring.spice
 .csparam supply = {vdd}
 .option method=trap noinit
 
-* tap load: phase buffer first stage and feed inverter
+* load a tap with a phase buffer first stage and a feed inverter
 .subckt vco_tb_load vdd vss tap
 XNB buf tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB buf tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNF feed tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XPF feed tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* estimated wire loads
+* add estimated wire loads
 CWB tap vss 2f
 CWF tap vss 2f
-* next-stage inputs
+* stand in for the next stages
 CBO buf vss 10f
 CFO feed vss 5f
 .ends vco_tb_load
 
-* supplies: core, tap loads, fixed bias reference
+* feed the core and the tap loads
 VCORE vdd 0 {vdd}
 VLOAD vddl 0 {vdd}
-VREF vref 0 1.8
 
-* floor sink: resistor-fed NMOS mirror standing in for the bias block
-XRB vref nbias 0 sky130_fd_pr__res_high_po w=0.69 l=75
-XNB1 nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNB2 ifloor nbias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink the floor from the constant-gm bias on its own supply
+* The bias follows the core supply in the pushing runs, as it does in the chip.
+VBIAS vddb 0 {vdd}
+XBIAS vddb 0 ipump ifloor bias
+XPUMP ipump ipump vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control voltage through the filter's output impedance
+* drive vctrl through the filter's output impedance
 VCTL vctl_src 0 0.9
 RCTL vctl_src vctrl 100
 CCTL vctrl 0 30p
 
-* band bits and standby, 100 ohm drive
+* drive band bits, standby and the ring park through 100 ohm
+* Only the ring is parked at start-up. The V-to-I runs from the operating point, because its bias
+* nodes need more than 10 ns to settle after standby.
 VB0 b0_src 0 0
 VB1 b1_src 0 0
 VB2 b2_src 0 0
@@ -49,7 +52,7 @@ RSTBY stby_src stby 100
 VPARK park_src 0 pulse(1.8 0 0.3n 80p 80p 1 2)
 RPARK park_src park 100
 
-* device under test
+* place the blocks under test
 XVTOI vdd 0 vctrl ifloor stby vbp vbn vtoi
 XRING vdd 0 vbp vbn b0 b1 b2 b3 park tap0 tap1 tap2 tap3 tap4 ring
 XL0 vddl 0 tap0 vco_tb_load
@@ -58,7 +61,7 @@ XL2 vddl 0 tap2 vco_tb_load
 XL3 vddl 0 tap3 vco_tb_load
 XL4 vddl 0 tap4 vco_tb_load
 
-* half-supply threshold for the period measure
+* derive a half-supply threshold for the period measure
 RH1 vddl half 100k
 RH2 half 0 100k
 
@@ -189,6 +192,7 @@ foreach pushband 0 8 15
     let vs = supplies[point]
     alter vcore dc = vs
     alter vload dc = vs
+    alter vbias dc = vs
     alter vb0 dc = b0v * vs
     alter vb1 dc = b1v * vs
     alter vb2 dc = b2v * vs
@@ -219,6 +223,7 @@ foreach pushband 0 8 15
 end
 alter vcore dc = supply
 alter vload dc = supply
+alter vbias dc = supply
 
 * check saturation at the top of the compliance range
 alter vctl dc = vhigh
