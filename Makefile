@@ -32,3 +32,19 @@ block:
 	ln -s $(CURDIR)/circuits build/blocks/$(BENCH)_$(CORNER)/circuits
 	echo "set num_threads=1" > build/blocks/$(BENCH)_$(CORNER)/.spiceinit
 	cd build/blocks/$(BENCH)_$(CORNER) && ngspice -b $(CURDIR)/benches/blocks/$(BENCH)_tb.sp
+
+# loop bring-up, swapping behavioural blocks for transistors a group at a time
+BRINGUP := bias,vtoi,ring,phase_buffer,feed_inverter,feed_dummy,divider,pfd,pump,filter \
+	vtoi,ring,phase_buffer,feed_inverter,feed_dummy,divider,pfd,pump,filter \
+	vtoi,ring,phase_buffer,feed_inverter,feed_dummy,divider,pfd,pump \
+	vtoi,ring,phase_buffer,feed_inverter,feed_dummy,divider,pfd \
+	vtoi,ring,phase_buffer,feed_inverter,feed_dummy,divider \
+	vtoi,ring,phase_buffer,feed_inverter,feed_dummy \
+	vtoi,ring
+
+.PHONY: bringup
+bringup:
+	for blocks in $(BRINGUP); do \
+	  echo "== behavioural: $$blocks"; \
+	  DAPLANECLOCK_BEHAVIOURAL=$$blocks signoff sim $(CONFIG) loop --corner $(CORNER) | tail -n 8; \
+	done

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """daplaneclock benches"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -16,9 +17,16 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in benches_by_name:
         print("usage: run.py " + "|".join(benches_by_name), file=sys.stderr)
         return 2
+    # bring-up only: blocks named here run on their behavioural models
+    behavioural = tuple(name for name in os.environ.get("DAPLANECLOCK_BEHAVIOURAL", "").split(",")
+                        if name)
     try:
         corner = Corner.from_environment()
-        benches_by_name[argv[1]](corner)
+        if behavioural:
+            print("# behavioural blocks: " + ", ".join(behavioural), flush=True)
+            benches_by_name[argv[1]](corner, behavioural=behavioural)
+        else:
+            benches_by_name[argv[1]](corner)
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1

@@ -165,11 +165,32 @@ def loop(corner, settle=5.0e-6, initial_error=2e-9, modulus=25, pump_code=1, beh
     drift = modulus / preset_hz - period
     offset = max(0.5e-9, initial_error - latency - drift)
     release = first_edge + offset
-    stop = release + settle
     step = 1 / (50 * decks.TARGET_HZ)
+    folder = corner.folder / "loop"
+
+    # probe the first divided edge, then move the reference to give the set error
+    # The divider can start up to one ring cycle late, depending on the ring's
+    # phase at release, so the latency alone cannot place the first edge.
+    progress("loop: probe of the first divided edge")
+    probe_stop = release + modulus / preset_hz + 10e-9
+    deck = decks.loop_deck(corner, band, corner.vdd, release, reference_delay, probe_stop, step,
+                           modulus=modulus, pump_code=pump_code, save="probe.dat",
+                           behavioural=behavioural)
+    run(deck, folder, "probe")
+    wave = read_table(folder / "probe.dat", ["time", "v(ref)", "v(fdiv)"])
+    reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
+    divided = measure.crossings(wave["time"], wave["v(fdiv)"], corner.vdd / 2)
+    divided = divided[divided > release]
+    if divided.size == 0:
+        raise SimulationError("no divided edge in the probe run")
+    shift = measure.phase_errors(reference, divided[:1])[0] - initial_error
+    reference_delay += shift
+    if release - (first_edge + shift) < 0.3e-9:
+        raise SimulationError("the reference edge before release would fall too close to it")
+
+    stop = release + settle
     progress(f"loop: whole PLL, band {band}, release at {release * 1e9:.2f} ns, "
              f"{stop * 1e6:.2f} us")
-    folder = corner.folder / "loop"
     deck = decks.loop_deck(corner, band, corner.vdd, release, reference_delay, stop, step,
                            modulus=modulus, pump_code=pump_code, behavioural=behavioural)
     run(deck, folder, "loop")
@@ -218,7 +239,7 @@ def pflag_level(corner, offset, tag):
     return measure.high_share(wave["time"], wave["v(pflag)"], samples, corner.vdd / 2)
 
 
-def pflag(corner):
+def pflag(corner, behavioural=()):
     """pflag for a divided clock 2 ns late, 2 ns early and in phase."""
     started = time.time()
     progress(f"pflag at {corner.name}: fdiv 2 ns late, 2 ns early and in phase")
