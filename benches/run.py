@@ -13,7 +13,8 @@ from daplaneclock.measure import MeasurementError  # noqa: E402
 
 
 def main(argv):
-    benches_by_name = {"osc": benches.osc, "loop": benches.loop, "pflag": benches.pflag}
+    benches_by_name = {"osc": benches.osc, "loop": benches.loop, "pflag": benches.pflag,
+                       "drift": benches.drift}
     if len(argv) != 2 or argv[1] not in benches_by_name:
         print("usage: run.py " + "|".join(benches_by_name), file=sys.stderr)
         return 2

@@ -40,11 +40,11 @@ def _in_parallel(function, jobs):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
-def oscillator_frequency(corner, band, vctrl, vdd, tag, behavioural=()):
+def oscillator_frequency(corner, band, vctrl, vdd, tag, behavioural=(), temp=None):
     """Frequency of ph0 in Hz, divider held in reset."""
     folder = corner.folder / tag
     deck = decks.oscillator_deck(corner, band, vctrl, vdd, TUNE_STOP, TUNE_STEP,
-                                 behavioural=behavioural)
+                                 behavioural=behavioural, temp=temp)
     run(deck, folder, "osc")
     wave = read_table(folder / "osc.dat", ["time", "v(ph0)"])
     edges = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2)
@@ -125,9 +125,10 @@ def osc(corner, behavioural=()):
     progress(f"osc done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
 
 
-def preset_level(corner):
+def preset_level(corner, vdd=None, temp=None, tag="preset"):
     """vctrl with preset asserted, from the filter's own divider."""
-    log = run(decks.preset_deck(corner, corner.vdd), corner.folder / "preset", "preset")
+    vdd = corner.vdd if vdd is None else vdd
+    log = run(decks.preset_deck(corner, vdd, temp), corner.folder / tag, "preset")
     return measured(log, "preset_v")
 
 
@@ -250,3 +251,53 @@ def pflag(corner, behavioural=()):
     report("pflag_early", early)
     report("pflag_in_phase", in_phase)
     progress(f"pflag done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+
+
+DRIFT_EXTREMES = {"cold": (-40.0, 1.89), "hot": (110.0, 1.71)}
+
+
+def search_candidates(frequencies, target=decks.TARGET_HZ, window=32):
+    """Bands that a count search of the given window could pick for the target.
+
+    A count is within one of its true value, so every band whose mid-range
+    frequency lies within target/window of the best band's error may be chosen.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)):
+        raise MeasurementError("no band frequencies to search")
+    error = np.abs(frequencies - target)
+    return [int(band) for band in np.nonzero(error <= error.min() + target / window)[0]]
+
+
+def band_margin_pct(low, high, target=decks.TARGET_HZ):
+    """Distance of the target inside a band's range, as a share of the target; negative outside."""
+    if not high > low:
+        raise MeasurementError("a band's high end is not above its low end")
+    return 100.0 * min(target - low, high - target) / target
+
+
+def drift(corner, behavioural=()):
+    """Band picked at one temperature and supply extreme, held at the other."""
+    started = time.time()
+    worst = []
+    for pick, hold in (("cold", "hot"), ("hot", "cold")):
+        pick_temp, pick_vdd = DRIFT_EXTREMES[pick]
+        hold_temp, hold_vdd = DRIFT_EXTREMES[hold]
+        progress(f"drift at {corner.name}: band picked {pick} ({pick_temp:g} C, {pick_vdd:g} V), "
+                 f"held {hold} ({hold_temp:g} C, {hold_vdd:g} V)")
+        vmid = preset_level(corner, pick_vdd, pick_temp, f"preset_{pick}")
+        jobs = [(corner, band, vmid, pick_vdd, f"{pick}_b{band:02d}", behavioural, pick_temp)
+                for band in range(16)]
+        candidates = search_candidates(_in_parallel(oscillator_frequency, jobs))
+        jobs = [(corner, band, v, hold_vdd, f"{pick}_hold_b{band:02d}_{index}", behavioural,
+                 hold_temp)
+                for band in candidates
+                for index, v in enumerate((COMPLIANCE_MARGIN, hold_vdd - COMPLIANCE_MARGIN))]
+        ends = np.array(_in_parallel(oscillator_frequency, jobs)).reshape(-1, 2)
+        margins = [band_margin_pct(*sorted(pair)) for pair in ends]
+        for band, margin in zip(candidates, margins):
+            report(f"drift_{pick}_to_{hold}_b{band:02d}_pct", margin)
+        worst.append(min(margins))
+        report(f"drift_{pick}_to_{hold}_pct", min(margins))
+    report("drift_margin_pct", min(worst))
+    progress(f"drift done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")

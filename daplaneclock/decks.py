@@ -36,12 +36,12 @@ def _swap_to_behavioural(text, blocks):
     return re.sub(r"(?m)^(X\S*(?:[ \t]+\S+)*?[ \t]+)(\S+)[ \t]*$", replace, text)
 
 
-def netlist(corner, vdd=None, behavioural=()):
+def netlist(corner, vdd=None, behavioural=(), temp=None):
     """Header, cells and the levels above them, with chosen blocks behavioural."""
     unknown = set(behavioural) - set(BEHAVIOURAL)
     if unknown:
         raise ValueError("no behavioural model for " + ", ".join(sorted(unknown)))
-    parts = [corner.header_text(vdd), f".include {corner.netlist}"]
+    parts = [corner.header_text(vdd, temp), f".include {corner.netlist}"]
     for level in LEVELS:
         if level.endswith("/divider.spice") and "divider" in behavioural:
             continue
@@ -70,14 +70,14 @@ def _load_inverter(name, node, vdd_node="vdd"):
 
 
 def oscillator_deck(corner, band, vctrl, vdd, stop, step, modulus=25, release=None,
-                    save="osc.dat", behavioural=()):
+                    save="osc.dat", behavioural=(), temp=None):
     """Bias, oscillator and divider with their loads, vctrl from a bench source.
 
     With release set, div_rst falls at that time; otherwise the divider is held.
     """
     program, swallow = divider_setting(modulus)
     lines = [f"* daplaneclock oscillator, band {band}, vctrl {vctrl:.3f} V, vdd {vdd:.3f} V",
-             f".param div_modulus={modulus}", netlist(corner, vdd, behavioural)]
+             f".param div_modulus={modulus}", netlist(corner, vdd, behavioural, temp)]
     lines += ["Vdd vdd 0 {vdd}", f"Vctrl vctrl_source 0 {vctrl:g}",
               f"Rctrl vctrl_source vctrl {SOURCE_OHM}"]
 
@@ -151,9 +151,9 @@ def loop_deck(corner, band, vdd, release, reference_delay, stop, step, modulus=2
     return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
 
 
-def preset_deck(corner, vdd):
+def preset_deck(corner, vdd, temp=None):
     """Operating point of the filter with preset asserted."""
-    lines = ["* daplaneclock filter preset level", netlist(corner, vdd)]
+    lines = ["* daplaneclock filter preset level", netlist(corner, vdd, temp=temp)]
     lines += ["Vdd vdd 0 {vdd}", f"Vpreset preset 0 {vdd:g}", "Vstby stby 0 0",
               "Xfilter vdd 0 pump_out vctrl stby preset filter",
               ".control", "op", "let preset_v = v(vctrl)", "print preset_v", "quit",

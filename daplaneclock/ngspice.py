@@ -46,13 +46,17 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
         return corner
 
-    def header_text(self, vdd=None):
-        """The corner's header, with its supply replaced when vdd is given."""
+    def header_text(self, vdd=None, temp=None):
+        """The corner's header, with its supply or temperature replaced when given."""
         text = self.header.read_text()
         if vdd is not None:
             text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
             if count != 1:
                 raise SimulationError("header has no single '.param vdd' line")
+        if temp is not None:
+            text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+            if count != 1:
+                raise SimulationError("header has no single '.temp' line")
         return text
 
 

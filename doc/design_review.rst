@@ -91,7 +91,7 @@ A second set of cases came from reading the plan and the specification, without 
    * - S2
      - A band chosen at one temperature and supply extreme can leave too little vctrl range for drift to the other extreme, and the plan defines no action on loss of lock.
      - A bench picks the band at one extreme, including the worst search error, and requires vctrl within compliance at the opposite extreme.
-     - Not built yet (drift bench, controller action on loss of lock).
+     - The drift bench holds the project's own row ``drift_margin`` at every corner, for every band that a one-count search error could pick. It fails now and is listed. The controller's action on loss of lock is not built yet.
    * - S3
      - The search judges a band at vmid but the range rows use the compliance ends, so an end-band target that the loop could reach is refused at once with cal_fail.
      - The controller releases the loop from bands 0 and 15 too, and lets the lock timeout and the neighbour retry decide.

@@ -89,3 +89,21 @@ def test_loop_figures_of_an_early_divided_clock_out_of_lock():
 def test_loop_figures_refuse_a_short_run():
     with pytest.raises(MeasurementError):
         benches.loop_figures(loop_wave(0, stop=0.3e-6), 1.8, 0.0)
+
+
+def test_search_candidates_include_bands_within_one_count():
+    target = 625e6
+    frequencies = np.array([560e6, 600e6, 640e6, 690e6])
+    assert benches.search_candidates(frequencies, target) == [1, 2]
+    assert benches.search_candidates(frequencies[::-1], target) == [1, 2]
+    assert benches.search_candidates([500e6, 626e6, 760e6], target) == [1]
+    with pytest.raises(MeasurementError):
+        benches.search_candidates([], target)
+
+
+def test_band_margin_inside_and_outside():
+    assert benches.band_margin_pct(500e6, 750e6, 625e6) == pytest.approx(20.0)
+    assert benches.band_margin_pct(600e6, 700e6, 625e6) == pytest.approx(4.0)
+    assert benches.band_margin_pct(650e6, 800e6, 625e6) == pytest.approx(-4.0)
+    with pytest.raises(MeasurementError):
+        benches.band_margin_pct(700e6, 600e6, 625e6)
