@@ -13,6 +13,12 @@ XRV sv rv vss sky130_fd_pr__res_high_po w=0.69 l=14 $ degeneration sets Kvco
 XNVS rv stby_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source switch
 XNFO vbp fm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor x4
 
+* add a supply-tracking share
+* The starved ring already pushes close to zero on average, so the share only centres
+* bands 0 and 15 and carries about 1 % of the diode current.
+XRS vbp rs vss sky130_fd_pr__res_xhigh_po w=0.35 l=117 $ about 0.7 Mohm
+XNRS rs stby_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ share switch
+
 * scale the floor current
 XNF fd stby_b ifloor vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ floor switch
 XPFD fd fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L against channel-length modulation

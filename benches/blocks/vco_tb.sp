@@ -4,21 +4,20 @@ vco_tb: V-to-I and band-switched ring with tap loads
 .include circuits/bias.spice
 .include circuits/vtoi.spice
 .include circuits/ring.spice
+.include circuits/phase_buffer.spice
+.include circuits/feed_inverter.spice
+.include circuits/feed_dummy.spice
 .csparam supply = {vdd}
 .option method=trap noinit
 
-* load a tap with a phase buffer first stage and a feed inverter
+* load a tap with its phase buffer and divider-feed inverter
+* The real cells are used because a lumped stand-in for their later stages ran the ring
+* about 20 % slow.
 .subckt vco_tb_load vdd vss tap
-XNB buf tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB buf tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNF feed tap vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPF feed tap vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-* add estimated wire loads
-CWB tap vss 2f
-CWF tap vss 2f
-* stand in for the next stages
-CBO buf vss 10f
-CFO feed vss 5f
+XBUF vdd vss tap phase phase_buffer
+CSPINE phase vss 200f
+XFEED vdd vss tap feed feed_inverter
+XDUMMY vdd vss feed feed_dummy
 .ends vco_tb_load
 
 * feed the core and the tap loads
@@ -98,7 +97,7 @@ while band < 16
   while point < 5
     let vc = vlist[point]
     alter vctl dc = vc
-    tran 10p 22n 0 10p
+    tran 10p 24n 0 10p
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(tap0)=v(half) rise=1 from=7n
@@ -197,7 +196,7 @@ foreach pushband 0 8 15
     alter vb1 dc = b1v * vs
     alter vb2 dc = b2v * vs
     alter vb3 dc = b3v * vs
-    tran 10p 22n 0 10p
+    tran 10p 24n 0 10p
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(tap0)=v(half) rise=1 from=7n
@@ -225,17 +224,33 @@ alter vcore dc = supply
 alter vload dc = supply
 alter vbias dc = supply
 
-* check saturation at the top of the compliance range
+* check saturation at the top of the compliance range in band 15
 alter vctl dc = vhigh
+alter vb0 dc = supply
+alter vb1 dc = supply
+alter vb2 dc = supply
+alter vb3 dc = supply
 op
 let sat_vtoi = @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8[vds] - @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8[vdsat]
-let sat_diode = abs(@m.xvtoi.xpd.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_mirror = abs(@m.xvtoi.xpm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xpm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_floor = @m.xvtoi.xnfo.msky130_fd_pr__nfet_01v8[vds] - @m.xvtoi.xnfo.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_band_p = abs(@m.xring.xplb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xring.xplb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sat_band_n = @m.xring.xnlb.msky130_fd_pr__nfet_01v8[vds] - @m.xring.xnlb.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_stage_p = abs(@m.xring.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vdsat_stage_n = @m.xring.xnd.msky130_fd_pr__nfet_01v8[vdsat]
+let idiode_p = abs(@m.xring.xpd.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+let idiode_n = @m.xring.xnd.msky130_fd_pr__nfet_01v8[id] * 1e6
+let vbp_top = v(vbp)
 echo sat_margin_vtoi_v = $&sat_vtoi
-echo sat_margin_diode_v = $&sat_diode
 echo sat_margin_mirror_v = $&sat_mirror
 echo sat_margin_floor_v = $&sat_floor
+echo sat_margin_band_p_v = $&sat_band_p
+echo sat_margin_band_n_v = $&sat_band_n
+echo vdsat_stage_p_v = $&vdsat_stage_p
+echo vdsat_stage_n_v = $&vdsat_stage_n
+echo ring_diode_p_ua = $&idiode_p
+echo ring_diode_n_ua = $&idiode_n
+echo vbp_top_v = $&vbp_top
 destroy op1
 
 * hold both blocks in standby

@@ -77,6 +77,36 @@ Half-supply divider showed up as standby current
    The 200 kohm threshold divider sat on the core supply and read as 9 uA in
    standby. It moved to the tap-load supply.
 
+Band switches and idle legs charged the virtual rails
+   In the second-pass ring every band switch hung its junction and, when on,
+   its channel on ``sp`` and ``sn``. Between edges these nodes charged to the
+   rail and then dumped their charge into the output, which jumped to about
+   1 V before the leg current took over. The jump grows with VDD, so the upper
+   bands pushed positive and behaved as if unstarved. Stronger inverters and
+   narrower units alone did not cure it (attempts A to D below). The band legs
+   now feed two local bias diodes inside the ring (``vbp_ring`` and
+   ``vbn_ring``), and each stage has a single starving device a side.
+   The worst overlap at ff rose from 10 % to 86 %, and the pushing of bands
+   0, 8 and 15 at tt fell from -165, +431 and +828 MHz/V to -90, -7 and
+   +86 MHz/V.
+
+Local PMOS diode ran in deep overdrive
+   With the stage legs 1.6 times the local diodes (attempt F), the PMOS local
+   diode carried 340 uA at 5 um and sat 0.7 V past saturation, so the stage
+   legs ran in triode. The PMOS stage legs and their diode are 36 um wide now.
+
+NMOS unit leg below the model range
+   A 0.34 um NMOS unit leg made ngspice stop with ``could not find a valid
+   modelname``, because the ``nfet_01v8`` bins start at 0.36 um. Keep every
+   NMOS at 0.42 um or wider.
+
+Lumped tap loads ran the design bench slow
+   With a capacitor standing in for the phase buffer and the feed inverter
+   beyond their first stage, ``vco_tb.sp`` ran the ring about 20 % slower than
+   the oscillator bench (1051 MHz against 1291 MHz in band 15). The bench now
+   loads every tap with the real ``phase_buffer`` into 200 fF and a
+   ``feed_inverter`` into ``feed_dummy``, on their own supply.
+
 Attempts in the second pass
 ---------------------------
 
@@ -99,10 +129,10 @@ lowers the diode current as VDD rises. It made band 0 worse and left band 15
 unchanged, because band 15 is limited by the inverters rather than by the leg
 current. It was not kept.
 
-Final figures
--------------
+Second-pass figures
+-------------------
 
-The oscillator bench gave these figures for the final design.
+The oscillator bench gave these figures for the second-pass design.
 
 =========================  ==========  ==========  ==========
 Figure                     tt          ss          ff
@@ -120,25 +150,104 @@ The ss pushing figures were printed but the log was replaced by the next
 corner's run before it was read. Band 4 holds 625 MHz at tt and spans 551 to
 737 MHz (207 MHz/V over the compliance range).
 
+Attempts in the third pass
+--------------------------
+
+Each point below is one run of the oscillator bench deck (real bias, phase
+buffers, feed inverters and dummies) on a trial netlist, at vctrl 0.45 V and
+VDD - 0.45 V for the range and at 0.9 V for pushing. Units are in um (PMOS,
+NMOS), f_b15 is band 15 at VDD - 0.45 V, "n.r." was not run and "slow" ran
+below 200 MHz, too slow for the bench's window.
+
+======================================================================  =========  =========  =========  ===================
+Design                                                                  f_min tt   f_b15 tt   f_b15 ss   pushing 0/8/15 tt
+======================================================================  =========  =========  =========  ===================
+A. Second pass, inverters 8/4                                           below 200  981        n.r.       slow/-263/+528
+C. Inverters 6/3, units 0.6/0.42                                        271        1088       n.r.       -31/+206/+594
+D. Inverters 8/4, units 0.6/0.42                                        below 200  902        n.r.       slow/+66/+367
+E. Local bias diodes, stage legs 8/4, inverters 4/2                     262        678        n.r.       -51/-6/+48
+F. E with local diodes 5/2.5                                            418        917        711        -5/+109/+226
+G. Units 1.65/0.75, stage legs 12/6, inverters 6/3                      306        788        656        -65/n.r./+47
+H. G with inverters 4/2                                                 404        942        754        -30/n.r./+175
+I. H with PMOS stage legs 24                                            431        1014       816        -41/n.r./+181
+J. I with inverters 8/4                                                 n.r.       n.r.       612        -84/n.r./-28
+K. Units 2.15/0.98, stage legs 31/8, inverters 6/3                      n.r.       n.r.       873        -75/n.r./+133
+L. Units 2.5/1.13, stage legs 36/9, inverters 8/4                       404        1028       856        -93/-12/+79
+M. L with the supply-tracking share (final)                             408        1032       858        -90/-7/+86
+======================================================================  =========  =========  =========  ===================
+
+Attempt B (units 0.75/0.34) did not run, see above. Stronger inverters make
+the pushing more uniform but load the taps, so every step up in inverter size
+needed about 1.5 times the band current to hold the top frequency.
+
+The ring pushes between -0.35 f/VDD (band 0) and +0.18 f/VDD (band 15) at tt,
+not at -f/VDD. The legs gain current with VDD through channel-length
+modulation and the remaining charge sharing on ``sp`` and ``sn`` adds a
+little more in the upper bands. A share that gives dI/I = dVDD/VDD would
+therefore push every band by about +0.9 f/VDD, far beyond the limit. The
+share resistor (``XRS``, 0.35 by 117 um of ``res_xhigh_po`` from ``vbp`` to
+ground, switched off in standby) is sized to balance bands 0 and 15 instead,
+and carries about 1 % of the diode current.
+
+Final figures
+-------------
+
+The oscillator bench gave these figures for the third-pass design (attempt M).
+
+=========================  ==========  ==========  ==========
+Figure                     tt          ss          ff
+=========================  ==========  ==========  ==========
+f_min (MHz)                408.0       405.2       382.0
+f_max (MHz)                1032.2      858.5       1199.0
+Overlap minimum (%)        81.3        74.7        86.3
+Kvco band 5 (MHz/V)        214.2       148.5       290.7
+Kvco band 7 (MHz/V)        226.3       153.7       312.8
+Pushing band 0 (MHz/V)     -90.0       -32.9       -134.5
+Pushing band 8 (MHz/V)     -6.8        +70.8       -90.7
+Pushing band 15 (MHz/V)    +85.8       +171.3      -18.3
+Divider errors             0           0           0
+=========================  ==========  ==========  ==========
+
+Kvco is the slope over the compliance range (0.45 V to VDD - 0.45 V). Band
+5 holds 625 MHz at mid-range at tt and band 7 does so at ss.
+
+The design bench ``vco_tb.sp`` gave these figures for the same design. Its
+range and pushing figures agree with the oscillator bench to within 1 %.
+Saturation margins are taken in band 15 with vctrl at VDD - 0.45 V, and
+power is the core supply (ring and V-to-I) with the tap loads on their own
+supply.
+
+================================================  ==========  ==========
+Figure                                            tt          ss
+================================================  ==========  ==========
+Band that holds 625 MHz at vctrl VDD/2            5           7
+Kvco at 625 MHz, VDD/2 +- 0.1 V (MHz/V)           264         185
+Power at 625 MHz (mW)                             1.78        1.70
+Power in band 15 at VDD/2 (mW)                    2.45        2.16
+Saturation margin, V-to-I device (V)              0.347       0.317
+Saturation margin, vbn mirror (V)                 0.642       0.524
+Saturation margin, floor copy (V)                 0.622       0.485
+Saturation margin, PMOS band base leg (V)         0.522       0.403
+Saturation margin, NMOS band base leg (V)         0.601       0.464
+Local PMOS diode current and Vdsat (uA, V)        553, 0.48   523, 0.55
+Local NMOS diode current and Vdsat (uA, V)        379, 0.22   335, 0.27
+Standby current (uA)                              0.003       0.051
+================================================  ==========  ==========
+
+Note that the local Kvco at 625 MHz in tt (264 MHz/V) is above the 250 MHz/V
+aim, while the slope over the whole compliance range in the same bands is 214
+to 231 MHz/V. The tuning curve bends upward, so the slope is lowest near
+vctrl = 0.45 V.
+
 Open
 ----
 
-Supply pushing in the upper bands
-   The final design pushes -165, +431 and +828 MHz/V in bands 0, 8 and 15 at
-   tt, far beyond the 100 MHz/V target. Band 15 is nearly inverter-limited,
-   so no current share, whether common or band-dependent, reaches it. A
-   supply-tracking share is not fitted. The remaining options are a base-leg
-   share that grows with VDD for band 0 (an own PMOS diode in the ring fed
-   by a poly resistor) together with less supply dependence in the inverters
-   of the upper bands, for example by keeping the top band further from the
-   unstarved limit or by regulating the ring supply.
-
-Band overlap at ff
-   At ff the bands above 1.2 GHz crowd together because the ring is close to
-   its unstarved limit there. The overlap of bands 14 and 15 is 10 %, below
-   the 20 % limit, and bands 10 to 13 sit between 12 % and 22 %. The lower
-   bands overlap by 44 % or more at every corner. Narrower unit legs would
-   lower the top bands at ff. The ss top (987 MHz) leaves room for this.
+Supply pushing at ss and ff
+   At tt every pushing band is within 100 MHz/V. At ss band 15 pushes
+   +171.3 MHz/V and at ff band 0 pushes -134.5 MHz/V. The spread
+   between bands comes from the ring itself, so a common current share cannot
+   remove it. Cascoded starving legs or a regulated ring supply are the
+   remaining options.
 
 Random jitter not estimated
    No noise analysis was run on this block.
