@@ -19,7 +19,7 @@ First review
      - A starved ring at constant current runs at f ~ I/(C VDD) and pushes at about -f/VDD (-350 MHz/V at 625 MHz). A 10 mV, 20 MHz ripple then gives 88 ps peak to peak against 40 ps.
      - blocking
      - A share of the starving current grows with VDD so that dI/I follows dVDD/VDD. Pushing is measured in each band and corner.
-     - osc bench prints ``pushing_mhz_per_v`` from 1.71, 1.80 and 1.89 V in bands 0, 8 and 15 at every corner. The supply bench and its row are not built yet.
+     - The ring is starved in every band through local bias diodes, and a small share of the starving current grows with VDD (``circuits/vtoi.spice``). The osc bench prints ``pushing_mhz_per_v`` from 1.71, 1.80 and 1.89 V in bands 0, 8 and 15 at every corner. The supply bench and its row are not built yet.
    * - R2
      - A 400 to 1000 MHz span at tt does not cover ss and ff, and the PMOS mirror diode drops the V-to-I out of saturation near the top of compliance at 1.71 V.
      - blocking

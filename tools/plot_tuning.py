@@ -15,7 +15,7 @@ from daplaneclock.ngspice import Corner  # noqa: E402
 
 
 def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
-    run_folder = Path(run_folder)
+    run_folder = Path(run_folder).resolve()
     corner = Corner(corner_name, vdd, temp, run_folder / "header.spice",
                     run_folder / "cells.spice", run_folder / "tuning", "")
     vctrl = np.linspace(0.45, vdd - 0.45, 5)
