@@ -153,8 +153,8 @@ def loop(corner, settle=5.0e-6, initial_error=2e-9, modulus=25, pump_code=1, beh
     report("preset_mhz", preset_hz / 1e6)
 
     progress("loop: divider latency at the preset frequency")
-    counts, latency, _ = divided_counts(corner, band, vmid, modulus, preset_hz,
-                                        "latency", behavioural)
+    _, latency, _ = divided_counts(corner, band, vmid, modulus, preset_hz,
+                                   "latency", behavioural)
     if latency is None:
         raise SimulationError("divider gave no edge after release")
     report("divider_latency_ns", latency * 1e9)

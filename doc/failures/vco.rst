@@ -86,6 +86,9 @@ Band switches and idle legs charged the virtual rails
    narrower units alone did not cure it (attempts A to D below). The band legs
    now feed two local bias diodes inside the ring (``vbp_ring`` and
    ``vbn_ring``), and each stage has a single starving device a side.
+   Each leg's switch now sits between the leg's drain and its local diode
+   rather than at the leg's source, which is harmless because the band code
+   is static and no stage edge reaches that node.
    The worst overlap at ff rose from 10 % to 86 %, and the pushing of bands
    0, 8 and 15 at tt fell from -165, +431 and +828 MHz/V to -90, -7 and
    +86 MHz/V.
