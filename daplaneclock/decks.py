@@ -59,6 +59,23 @@ def _code_sources(prefix, value, width, vdd):
     return lines
 
 
+def _clock_source(name, node, delay, vdd):
+    """A 25 MHz clock with real edges through the bench's source impedance."""
+    period = 1 / REFERENCE_HZ
+    high = period / 2 - EDGE_SECONDS
+    return [f"V{name} {node}_source 0 PULSE(0 {vdd:g} {delay:g} {EDGE_SECONDS:g} "
+            f"{EDGE_SECONDS:g} {high:g} {period:g})",
+            f"R{name} {node}_source {node} {SOURCE_OHM}"]
+
+
+def _transient(step, stop, save, vectors, max_step=None):
+    """The transient and the table that the bench reads back."""
+    max_step = step if max_step is None else max_step
+    return [f".tran {step:g} {stop:g} 0 {max_step:g}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {save} {vectors}", "quit", ".endc", ".end"]
+
+
 def _load_inverter(name, node, vdd_node="vdd"):
     """The first stage of the next block's input buffer, as a load."""
     return [
@@ -105,9 +122,7 @@ def oscillator_deck(corner, band, vctrl, vdd, stop, step, modulus=25, release=No
         lines.append(f"Cspine{phase} ph{phase} 0 {SPINE_FARAD:g}")
     lines += _load_inverter("fdivload", "fdiv")
 
-    lines += [f".tran {step:g} {stop:g} 0 {step:g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {save} v(ph0) v(dclk) v(fdiv)", "quit", ".endc", ".end"]
+    lines += _transient(step, stop, save, "v(ph0) v(dclk) v(fdiv)")
     return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
 
 
@@ -116,13 +131,9 @@ def loop_deck(corner, band, vdd, release, reference_delay, stop, step, modulus=2
     """The whole PLL from preset band and vctrl, div_rst released at release."""
     program, swallow = divider_setting(modulus)
     period = 1 / REFERENCE_HZ
-    high = period / 2 - EDGE_SECONDS
     lines = [f"* daplaneclock closed loop, band {band}, N {modulus}",
              f".param div_modulus={modulus}", netlist(corner, vdd, behavioural)]
-    lines += ["Vdd vdd 0 {vdd}",
-              f"Vref ref_source 0 PULSE(0 {vdd:g} {reference_delay:g} {EDGE_SECONDS:g} "
-              f"{EDGE_SECONDS:g} {high:g} {period:g})",
-              f"Rref ref_source ref {SOURCE_OHM}"]
+    lines += ["Vdd vdd 0 {vdd}"] + _clock_source("ref", "ref", reference_delay, vdd)
     lines += _code_sources("band", band, 4, vdd)
     lines += _code_sources("p", program, 3, vdd)
     lines += _code_sources("s", swallow, 2, vdd)
@@ -145,9 +156,7 @@ def loop_deck(corner, band, vdd, release, reference_delay, stop, step, modulus=2
     lines += _load_inverter("fdivload", "fdiv")
     lines += _load_inverter("pflagload", "pflag")
 
-    lines += [f".tran {step:g} {stop:g} 0 {step:g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {save} v(ref) v(fdiv) v(xpll.vctrl) i(vdd)", "quit", ".endc", ".end"]
+    lines += _transient(step, stop, save, "v(ref) v(fdiv) v(xpll.vctrl) i(vdd)")
     return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
 
 
@@ -163,19 +172,12 @@ def preset_deck(corner, vdd, temp=None):
 
 def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
     """Detector and pump on the filter, fdiv offset from ref by a fixed time (late is positive)."""
-    period = 1 / REFERENCE_HZ
-    high = period / 2 - EDGE_SECONDS
     vdd = corner.vdd
     start = 20e-9
     lines = [f"* daplaneclock pflag, fdiv offset {offset * 1e9:+.2f} ns", netlist(corner, vdd)]
-    lines += ["Vdd vdd 0 {vdd}",
-              f"Vref ref_source 0 PULSE(0 {vdd:g} {start:g} {EDGE_SECONDS:g} {EDGE_SECONDS:g} "
-              f"{high:g} {period:g})",
-              f"Rref ref_source ref {SOURCE_OHM}",
-              f"Vfdiv fdiv_source 0 PULSE(0 {vdd:g} {start + offset:g} {EDGE_SECONDS:g} "
-              f"{EDGE_SECONDS:g} {high:g} {period:g})",
-              f"Rfdiv fdiv_source fdiv {SOURCE_OHM}",
-              f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + EDGE_SECONDS:g} 0)",
+    lines += ["Vdd vdd 0 {vdd}"]
+    lines += _clock_source("ref", "ref", start, vdd) + _clock_source("fdiv", "fdiv", start + offset, vdd)
+    lines += [f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + EDGE_SECONDS:g} 0)",
               f"Rrst rst_source div_rst {CODE_OHM}",
               "Vstby stby 0 0", "Vpreset preset 0 0"]
     lines += _code_sources("icp", 1, 2, vdd)
@@ -187,8 +189,6 @@ def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
               "Xfilter vdd 0 pump_out vctrl stby preset filter",
               f"Vhold vctrl_hold 0 {vdd / 2:g}", "Rhold vctrl_hold vctrl 1k"]
     lines += _load_inverter("pflagload", "pflag")
-    stop = start + cycles * period
-    lines += [f".tran 10p {stop:g} 0 20p",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              f"wrdata {save} v(ref) v(pflag)", "quit", ".endc", ".end"]
+    stop = start + cycles / REFERENCE_HZ
+    lines += _transient(10e-12, stop, save, "v(ref) v(pflag)", max_step=20e-12)
     return "\n".join(lines) + "\n"
