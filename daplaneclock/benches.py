@@ -35,6 +35,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def finish(bench, started):
+    """Close a bench with its wall and CPU time, in the form tools/bench_times.py reads."""
+    progress(f"{bench} done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+
+
 def _in_parallel(function, jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(lambda job: function(*job), jobs))
@@ -122,7 +127,7 @@ def osc(corner, behavioural=()):
         report(f"divider_n{modulus}_errors", wrong)
     report("divider_top_mhz", frequency / 1e6)
     report("divider_errors", errors)
-    progress(f"osc done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+    finish("osc", started)
 
 
 def preset_level(corner, vdd=None, temp=None, tag="preset"):
@@ -200,7 +205,7 @@ def loop(corner, settle=5.0e-6, initial_error=2e-9, modulus=25, pump_code=1, beh
     figures = loop_figures(wave, corner.vdd, release)
     for name, value in figures.items():
         report(name, value)
-    progress(f"loop done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+    finish("loop", started)
     return figures, wave
 
 
@@ -250,7 +255,7 @@ def pflag(corner, behavioural=()):
     report("pflag_late", late)
     report("pflag_early", early)
     report("pflag_in_phase", in_phase)
-    progress(f"pflag done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+    finish("pflag", started)
 
 
 DRIFT_EXTREMES = {"cold": (-40.0, 1.89), "hot": (110.0, 1.71)}
@@ -300,4 +305,4 @@ def drift(corner, behavioural=()):
         worst.append(min(margins))
         report(f"drift_{pick}_to_{hold}_pct", min(margins))
     report("drift_margin_pct", min(worst))
-    progress(f"drift done in {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU")
+    finish("drift", started)
