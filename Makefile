@@ -3,6 +3,11 @@
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/daplaneclock.toml
+# simulations a bench runs at once while designing one bench at one corner;
+# a whole sign-off run gives every bench one core and runs benches side by side
+WORKERS ?= 4
+
+osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
 .PHONY: test loop osc signoff plots block
 

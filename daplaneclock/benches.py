@@ -7,17 +7,29 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import decks, measure
+from . import decks, measure, shared
 from .measure import MeasurementError
 from .ngspice import SimulationError, measured, read_table, run
 
 COMPLIANCE_MARGIN = 0.45
 PUSHING_SUPPLIES = (1.71, 1.80, 1.89)
 PUSHING_BANDS = (0, 8, 15)
-SETTLE_SECONDS = 15e-9
-TUNE_STOP = 40e-9
-TUNE_STEP = 12e-12
-WORKERS = int(os.environ.get("DAPLANECLOCK_WORKERS", "4"))
+# The bias leaves its operating point and settles in up to 100 ns (ff, -40 C, vctrl
+# at the bottom of its range, where the V-to-I current is least); a band step
+# settles within a ring cycle.
+BIAS_SETTLE = 120e-9
+BAND_SETTLE = 5e-9
+WINDOW = 20e-9
+RESET_HOLD = 5e-9
+EDGE_GAP = 1e-9
+STEPS_PER_CYCLE = 50
+# the loop bench's first divided edge must land within this of its set error
+ERROR_TOLERANCE = 0.25e-9
+ATTEMPTS = 4
+# signoff hands each command one core and runs as many commands at once as the
+# machine has cores, so a bench runs its simulations one after another unless
+# told otherwise while designing
+WORKERS = max(1, int(os.environ.get("DAPLANECLOCK_WORKERS", "1")))
 
 
 def report(name, value):
@@ -45,39 +57,102 @@ def _in_parallel(function, jobs):
         return list(pool.map(lambda job: function(*job), jobs))
 
 
-def oscillator_frequency(corner, band, vctrl, vdd, tag, behavioural=(), temp=None):
-    """Frequency of ph0 in Hz, divider held in reset."""
+def step_guess(band, vctrl, vdd):
+    """A fiftieth of a cycle at a first guess of the ring's frequency.
+
+    The guess, 650 MHz plus 40 MHz a band at the top of the compliance range,
+    a quarter less at its bottom and half as much again for each compliance
+    span above its top, lies above the tuning curves at every corner; a sweep
+    that still runs faster is run again at a finer step.
+    """
+    span = max((vctrl - COMPLIANCE_MARGIN) / (vdd - 2 * COMPLIANCE_MARGIN), 0.0)
+    guess = (650e6 + 40e6 * band) * (0.75 + 0.25 * min(span, 1.0) + 0.5 * max(span - 1.0, 0.0))
+    return 1 / (STEPS_PER_CYCLE * guess)
+
+
+def sweep_plan(bands):
+    """Segments of a band sweep, and the window in which each band is measured.
+
+    The first band waits for the bias to settle from its operating point;
+    each later band needs only a few ring cycles.
+    """
+    segments, windows = [], []
+    time = 0.0
+    for index, band in enumerate(bands):
+        settle = BIAS_SETTLE if index == 0 else BAND_SETTLE
+        stop = time + settle + WINDOW
+        segments.append(decks.Segment(band, time, stop))
+        windows.append((time + settle, stop))
+        time = stop
+    return segments, windows
+
+
+def _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural):
+    segments, windows = sweep_plan(bands)
     folder = corner.folder / tag
-    deck = decks.oscillator_deck(corner, band, vctrl, vdd, TUNE_STOP, TUNE_STEP,
-                                 behavioural=behavioural, temp=temp)
-    run(deck, folder, "osc")
+    run(decks.oscillator_deck(corner, segments, vctrl, vdd, step, behavioural=behavioural,
+                              temp=temp), folder, "osc")
     wave = read_table(folder / "osc.dat", ["time", "v(ph0)"])
     edges = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2)
-    edges = edges[edges > SETTLE_SECONDS]
-    return measure.frequency(edges, minimum_periods=5)
+    return [measure.settled_frequency(edges[(edges > begin) & (edges <= end)])
+            for begin, end in windows]
 
 
-def divided_counts(corner, band, vctrl, modulus, frequency_hint, tag, behavioural=()):
-    """Input cycles between fdiv edges, and the first edge's latency beyond N cycles."""
+def band_frequencies(corner, bands, vctrl, tag, vdd=None, temp=None, behavioural=()):
+    """Frequencies of ph0 in Hz for the bands at one vctrl, divider held, from one sweep.
+
+    Every figure comes from a run of at least 50 steps a cycle: a sweep in
+    which some band ran faster than its step allows is run again at a
+    fiftieth of a cycle of the fastest band, less a tenth.
+    """
+    vdd = corner.vdd if vdd is None else vdd
+    bands = list(bands)
+    step = min(step_guess(band, vctrl, vdd) for band in bands)
+    found = _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural)
+    if max(found) * step * STEPS_PER_CYCLE > 1:
+        step = 1 / (1.1 * STEPS_PER_CYCLE * max(found))
+        found = _sweep(corner, bands, vctrl, vdd, temp, step, f"{tag}_again", behavioural)
+        if max(found) * step * STEPS_PER_CYCLE > 1:
+            raise MeasurementError(f"{tag}: a band ran faster than {STEPS_PER_CYCLE} steps "
+                                   "a cycle twice")
+    return np.array(found)
+
+
+def divided_counts(corner, band, vctrl, moduli, frequency_hint, tag, behavioural=()):
+    """Every divider setting in one run, reloaded through div_rst in turn.
+
+    Each setting runs 3.6 N cycles of the hinted frequency after its release,
+    at least two whole divided cycles after the first edge. Returns, for each,
+    the input cycles between fdiv edges and the first edge's latency beyond
+    N cycles, and the input frequency.
+    """
     vdd = corner.vdd
-    release = SETTLE_SECONDS + 5e-9
-    stop = release + 3.6 * modulus / frequency_hint + 10e-9
-    step = min(TUNE_STEP, 1 / (50 * frequency_hint))
+    segments, time = [], 0.0
+    for index, modulus in enumerate(moduli):
+        release = time + (BIAS_SETTLE if index == 0 else RESET_HOLD)
+        stop = release + 3.6 * modulus / frequency_hint + RESET_HOLD
+        segments.append(decks.Segment(band, time, stop, modulus, release))
+        time = stop + EDGE_GAP
+    step = 1 / (1.1 * STEPS_PER_CYCLE * frequency_hint)
     folder = corner.folder / tag
-    deck = decks.oscillator_deck(corner, band, vctrl, vdd, stop, step, modulus=modulus,
-                                 release=release, behavioural=behavioural)
-    run(deck, folder, "osc")
+    run(decks.oscillator_deck(corner, segments, vctrl, vdd, step, behavioural=behavioural),
+        folder, "osc")
     wave = read_table(folder / "osc.dat", ["time", "v(dclk)", "v(fdiv)"])
     clock = measure.crossings(wave["time"], wave["v(dclk)"], vdd / 2)
     divided = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
-    divided = divided[divided > release]
-    counts = measure.cycles_between(clock, divided)
-    clock_after = clock[clock > SETTLE_SECONDS]
-    frequency = measure.frequency(clock_after, minimum_periods=5)
-    latency = None
-    if divided.size:
-        latency = divided[0] - release - modulus / frequency
-    return counts, latency, frequency
+    frequency = measure.settled_frequency(clock[(clock > BIAS_SETTLE - WINDOW)
+                                                & (clock <= BIAS_SETTLE)])
+    if frequency * step * STEPS_PER_CYCLE > 1:
+        raise MeasurementError(f"{tag}: the divider input ran faster than {STEPS_PER_CYCLE} "
+                               "steps a cycle")
+    results = []
+    for segment in segments:
+        inside = clock[(clock > segment.release) & (clock <= segment.stop)]
+        edges = divided[(divided > segment.release) & (divided <= segment.stop)]
+        counts = measure.cycles_between(inside, edges)
+        latency = edges[0] - segment.release - segment.modulus / frequency if edges.size else None
+        results.append((counts, latency, frequency))
+    return results
 
 
 def osc(corner, behavioural=()):
@@ -88,9 +163,9 @@ def osc(corner, behavioural=()):
 
     # tuning curves at the compliance ends
     progress(f"osc at {corner.name}: 16 bands at vctrl {low:.2f} and {high:.2f} V")
-    jobs = [(corner, band, v, vdd, f"tune_b{band:02d}_{index}", behavioural)
-            for band in range(16) for index, v in enumerate((low, high))]
-    frequencies = np.array(_in_parallel(oscillator_frequency, jobs)).reshape(16, 2) / 1e6
+    frequencies = np.array(_in_parallel(
+        lambda v, tag: band_frequencies(corner, range(16), v, tag, behavioural=behavioural),
+        [(low, "tune_low"), (high, "tune_high")])).T / 1e6
     for band in range(16):
         report(f"f_b{band:02d}_low_mhz", frequencies[band, 0])
         report(f"f_b{band:02d}_high_mhz", frequencies[band, 1])
@@ -104,9 +179,10 @@ def osc(corner, behavioural=()):
     # pushing at fixed vctrl
     progress("osc: pushing at 1.71, 1.80 and 1.89 V in bands 0, 8 and 15")
     vmid = 0.9
-    jobs = [(corner, band, vmid, supply, f"push_b{band:02d}_{supply:.2f}", behavioural)
-            for band in PUSHING_BANDS for supply in PUSHING_SUPPLIES]
-    pushed = np.array(_in_parallel(oscillator_frequency, jobs)).reshape(len(PUSHING_BANDS), -1) / 1e6
+    pushed = np.array(_in_parallel(
+        lambda supply: band_frequencies(corner, PUSHING_BANDS, vmid, f"push_{supply:.2f}",
+                                        vdd=supply, behavioural=behavioural),
+        [(supply,) for supply in PUSHING_SUPPLIES])).T / 1e6
     slopes = []
     for row, band in enumerate(PUSHING_BANDS):
         value = measure.slope(PUSHING_SUPPLIES, pushed[row])
@@ -116,12 +192,11 @@ def osc(corner, behavioural=()):
 
     # divider at the ring's top frequency, every setting
     progress("osc: divider at band 15, vctrl at VDD, N = 20 to 30")
-    top_hint = frequencies[15].max() * 1e6
-    jobs = [(corner, 15, vdd, modulus, top_hint, f"divide_n{modulus}", behavioural)
-            for modulus in range(20, 31)]
+    top_hz = band_frequencies(corner, [15], vdd, "top", behavioural=behavioural)[0]
     errors = 0
-    for modulus, (counts, latency, frequency) in zip(range(20, 31),
-                                                      _in_parallel(divided_counts, jobs)):
+    moduli = range(20, 31)
+    for modulus, (counts, latency, frequency) in zip(
+            moduli, divided_counts(corner, 15, vdd, moduli, top_hz, "divide", behavioural)):
         wrong = measure.divider_error_count(counts, modulus)
         errors += wrong
         report(f"divider_n{modulus}_errors", wrong)
@@ -139,14 +214,13 @@ def preset_level(corner, vdd=None, temp=None, tag="preset"):
 
 def choose_band(corner, vctrl, target=decks.TARGET_HZ, behavioural=()):
     """The band whose frequency at the preset vctrl lies nearest the target, as the search picks."""
-    jobs = [(corner, band, vctrl, corner.vdd, f"band_b{band:02d}", behavioural)
-            for band in range(16)]
-    frequencies = np.array(_in_parallel(oscillator_frequency, jobs))
-    band = int(np.argmin(np.abs(frequencies - target)))
-    return band, frequencies[band]
+    found = band_frequencies(corner, range(16), vctrl, "band", behavioural=behavioural)
+    band = int(np.argmin(np.abs(found - target)))
+    return band, found[band]
 
 
-def loop(corner, settle=5.0e-6, initial_error=2e-9, modulus=25, pump_code=1, behavioural=()):
+def loop(corner, shortest=2.0e-6, longest=6.0e-6, initial_error=2e-9, modulus=25, pump_code=1,
+         behavioural=()):
     """Whole PLL from preset band and vctrl with a phase error, then lock figures."""
     started = time.time()
     period = 1 / decks.REFERENCE_HZ
@@ -157,56 +231,85 @@ def loop(corner, settle=5.0e-6, initial_error=2e-9, modulus=25, pump_code=1, beh
     report("band", band)
     report("preset_mhz", preset_hz / 1e6)
 
-    progress("loop: divider latency at the preset frequency")
-    _, latency, _ = divided_counts(corner, band, vmid, modulus, preset_hz,
-                                   "latency", behavioural)
-    if latency is None:
-        raise SimulationError("divider gave no edge after release")
-    report("divider_latency_ns", latency * 1e9)
-
     # release div_rst after a reference edge so that the first divided edge is late
     # by about initial_error; the controller releases it from a reference flop
     reference_delay = 20e-9
     first_edge = reference_delay + 3 * period
     drift = modulus / preset_hz - period
-    offset = max(0.5e-9, initial_error - latency - drift)
+    offset = max(0.5e-9, initial_error - drift)
     release = first_edge + offset
     step = 1 / (50 * decks.TARGET_HZ)
     folder = corner.folder / "loop"
 
-    # probe the first divided edge, then move the reference to give the set error
-    # The divider can start up to one ring cycle late, depending on the ring's
-    # phase at release, so the latency alone cannot place the first edge.
-    progress("loop: probe of the first divided edge")
-    probe_stop = release + modulus / preset_hz + 10e-9
-    deck = decks.loop_deck(corner, band, corner.vdd, release, reference_delay, probe_stop, step,
-                           modulus=modulus, pump_code=pump_code, save="probe.dat",
-                           behavioural=behavioural)
-    run(deck, folder, "probe")
-    wave = read_table(folder / "probe.dat", ["time", "v(ref)", "v(fdiv)"])
-    reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-    divided = measure.crossings(wave["time"], wave["v(fdiv)"], corner.vdd / 2)
-    divided = divided[divided > release]
-    if divided.size == 0:
-        raise SimulationError("no divided edge in the probe run")
-    shift = measure.phase_errors(reference, divided[:1])[0] - initial_error
-    reference_delay += shift
-    if release - (first_edge + shift) < 0.3e-9:
-        raise SimulationError("the reference edge before release would fall too close to it")
+    # The divider's latency and the ring's phase at release place the first
+    # divided edge, and the reference's own edges before release nudge that
+    # phase through the pump and the preset filter, so no earlier run can
+    # place it. Each try runs the whole PLL to its first divided edge; a try
+    # whose error misses the set one moves the reference by the difference and
+    # starts again, and the try that hits it runs on.
+    stop = release + longest
+    names = ["time", "v(ref)", "v(fdiv)", "v(xpll.vctrl)", "i(vdd)"]
+    transient = None
+    for attempt in range(1, ATTEMPTS + 1):
+        progress(f"loop: whole PLL, band {band}, release at {release * 1e9:.2f} ns, "
+                 f"reference delay {reference_delay * 1e9:.3f} ns (try {attempt})")
+        deck = decks.loop_deck(corner, band, corner.vdd, release, reference_delay, stop, step,
+                               modulus=modulus, pump_code=pump_code, save=None,
+                               behavioural=behavioural)
+        if transient is None:
+            transient = shared.Transient(deck, folder, "loop")
+        else:
+            transient.load(deck)
+        transient.run_to(release + modulus / preset_hz + 10e-9)
+        wave = transient.table(names)
+        reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
+        divided = measure.crossings(wave["time"], wave["v(fdiv)"], corner.vdd / 2)
+        divided = divided[divided > release]
+        if divided.size == 0:
+            raise SimulationError("no divided edge after release")
+        first_error = measure.phase_errors(reference, divided[:1])[0]
+        if attempt == 1:
+            report("divider_latency_ns", (first_error - offset - drift) * 1e9)
+        if abs(first_error - initial_error) <= ERROR_TOLERANCE:
+            break
+        shift = first_error - initial_error
+        reference_delay += shift
+        first_edge += shift
+        if release - first_edge < 0.3e-9:
+            raise SimulationError("the reference edge before release would fall too close to it")
+    else:
+        raise SimulationError(f"the first divided edge missed its {initial_error * 1e9:g} ns "
+                              f"error in {ATTEMPTS} tries")
+    report("tries", attempt)
 
-    stop = release + settle
-    progress(f"loop: whole PLL, band {band}, release at {release * 1e9:.2f} ns, "
-             f"{stop * 1e6:.2f} us")
-    deck = decks.loop_deck(corner, band, corner.vdd, release, reference_delay, stop, step,
-                           modulus=modulus, pump_code=pump_code, behavioural=behavioural)
-    run(deck, folder, "loop")
-    wave = read_table(folder / "loop.dat", ["time", "v(ref)", "v(fdiv)", "v(xpll.vctrl)",
-                                            "i(vdd)"])
+    # run on in stretches of eight reference cycles, from the shortest time in
+    # which the PLL could lock, until its phase error has settled
+    check = release + shortest
+    while True:
+        transient.run_to(min(check, stop))
+        wave = transient.table(names)
+        reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
+        divided = measure.crossings(wave["time"], wave["v(fdiv)"], corner.vdd / 2)
+        errors = measure.phase_errors(reference, divided[divided > release])
+        settled = measure.has_settled(errors)
+        if settled or check >= stop:
+            break
+        check += 8 * period
+    write_table(folder / "loop.dat", wave)
     figures = loop_figures(wave, corner.vdd, release)
+    figures["settled"] = int(settled)
+    figures["run_us"] = (wave["time"][-1] - release) * 1e6
     for name, value in figures.items():
         report(name, value)
     finish("loop", started)
     return figures, wave
+
+
+def write_table(path, wave):
+    """Columns in the form of ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    names = list(wave)
+    rows = np.column_stack([wave[name] for name in names])
+    np.savetxt(path, rows, fmt="%.9e", header=" ".join(names), comments="")
 
 
 def loop_figures(wave, vdd, release, cycles=16):
@@ -291,14 +394,12 @@ def drift(corner, behavioural=()):
         progress(f"drift at {corner.name}: band picked {pick} ({pick_temp:g} C, {pick_vdd:g} V), "
                  f"held {hold} ({hold_temp:g} C, {hold_vdd:g} V)")
         vmid = preset_level(corner, pick_vdd, pick_temp, f"preset_{pick}")
-        jobs = [(corner, band, vmid, pick_vdd, f"{pick}_b{band:02d}", behavioural, pick_temp)
-                for band in range(16)]
-        candidates = search_candidates(_in_parallel(oscillator_frequency, jobs))
-        jobs = [(corner, band, v, hold_vdd, f"{pick}_hold_b{band:02d}_{index}", behavioural,
-                 hold_temp)
-                for band in candidates
-                for index, v in enumerate((COMPLIANCE_MARGIN, hold_vdd - COMPLIANCE_MARGIN))]
-        ends = np.array(_in_parallel(oscillator_frequency, jobs)).reshape(-1, 2)
+        candidates = search_candidates(band_frequencies(corner, range(16), vmid, pick, pick_vdd,
+                                                        pick_temp, behavioural))
+        ends = np.array([band_frequencies(corner, candidates, v, f"{pick}_hold_{index}",
+                                          hold_vdd, hold_temp, behavioural)
+                         for index, v in enumerate((COMPLIANCE_MARGIN,
+                                                    hold_vdd - COMPLIANCE_MARGIN))]).T
         margins = [band_margin_pct(*sorted(pair)) for pair in ends]
         for band, margin in zip(candidates, margins):
             report(f"drift_{pick}_to_{hold}_b{band:02d}_pct", margin)

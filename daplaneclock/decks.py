@@ -1,6 +1,7 @@
 """Bench decks"""
 
 import re
+from dataclasses import dataclass
 
 from .ngspice import ROOT
 
@@ -9,6 +10,13 @@ LEVELS = ["circuits/top/oscillator.spice", "circuits/top/divider.spice",
 BEHAVIOURAL = ("bias", "vtoi", "ring", "phase_buffer", "feed_inverter", "feed_dummy",
                "divider", "pfd", "pump", "filter")
 
+# KLU factors the matrix faster, and bypass skips re-evaluating a device whose
+# terminals have not moved; together they run the whole loop 1.5 times faster,
+# and move a ring's frequency by less than its time step does (0.1 %)
+SPICE_OPTIONS = ".option klu bypass=1"
+
+# 40 fC into a ring tap, about a third of its swing charge
+KICK_AMPS = 200e-6
 REFERENCE_HZ = 25e6
 TARGET_HZ = 625e6
 SPINE_FARAD = 200e-15
@@ -41,7 +49,7 @@ def netlist(corner, vdd=None, behavioural=(), temp=None):
     unknown = set(behavioural) - set(BEHAVIOURAL)
     if unknown:
         raise ValueError("no behavioural model for " + ", ".join(sorted(unknown)))
-    parts = [corner.header_text(vdd, temp), f".include {corner.netlist}"]
+    parts = [corner.header_text(vdd, temp), SPICE_OPTIONS, f".include {corner.netlist}"]
     for level in LEVELS:
         if level.endswith("/divider.spice") and "divider" in behavioural:
             continue
@@ -69,11 +77,17 @@ def _clock_source(name, node, delay, vdd):
 
 
 def _transient(step, stop, save, vectors, max_step=None):
-    """The transient and the table that the bench reads back."""
+    """The transient and the table that the bench reads back; only those vectors are kept.
+
+    With save None the deck has no control section, for a bench that runs it
+    in stretches through ngspice's shared library and reads the vectors itself.
+    """
     max_step = step if max_step is None else max_step
-    return [f".tran {step:g} {stop:g} 0 {max_step:g}",
-            ".control", "set wr_singlescale", "set wr_vecnames", "run",
-            f"wrdata {save} {vectors}", "quit", ".endc", ".end"]
+    lines = [f".save {vectors}", f".tran {step:g} {stop:g} 0 {max_step:g}"]
+    if save is not None:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "run",
+                  f"wrdata {save} {vectors}", "quit", ".endc"]
+    return lines + [".end"]
 
 
 def _load_inverter(name, node, vdd_node="vdd"):
@@ -86,30 +100,72 @@ def _load_inverter(name, node, vdd_node="vdd"):
     ]
 
 
-def oscillator_deck(corner, band, vctrl, vdd, stop, step, modulus=25, release=None,
-                    save="osc.dat", behavioural=(), temp=None):
+@dataclass(frozen=True)
+class Segment:
+    """One stretch of an oscillator sweep: the band and divider codes from start to stop.
+
+    With release set, div_rst falls at that time and rises again at stop;
+    otherwise the divider is held in reset through the segment.
+    """
+    band: int
+    start: float
+    stop: float
+    modulus: int = 25
+    release: float | None = None
+
+
+def _code_steps(prefix, width, values, vdd):
+    """Code sources that step to each (time, value) through the bench's source impedance."""
+    lines = []
+    for index in range(width):
+        levels = [(time, vdd if (value >> index) & 1 else 0.0) for time, value in values]
+        points = [f"0 {levels[0][1]:g}"]
+        for (_, before), (time, level) in zip(levels, levels[1:]):
+            if level != before:
+                points.append(f"{time:g} {before:g} {time + EDGE_SECONDS:g} {level:g}")
+        lines.append(f"V{prefix}{index} {prefix}{index}_source 0 PWL({' '.join(points)})")
+        lines.append(f"R{prefix}{index} {prefix}{index}_source {prefix}{index} {CODE_OHM}")
+    return lines
+
+
+def _reset_steps(segments, vdd):
+    """div_rst: high, falling at each segment's release and rising at its stop."""
+    points = [f"0 {vdd:g}"]
+    for segment in segments:
+        if segment.release is not None:
+            points.append(f"{segment.release:g} {vdd:g} {segment.release + EDGE_SECONDS:g} 0 "
+                          f"{segment.stop:g} 0 {segment.stop + EDGE_SECONDS:g} {vdd:g}")
+    return [f"Vrst rst_source 0 PWL({' '.join(points)})", f"Rrst rst_source div_rst {CODE_OHM}"]
+
+
+def oscillator_deck(corner, segments, vctrl, vdd, step, save="osc.dat", behavioural=(),
+                    temp=None):
     """Bias, oscillator and divider with their loads, vctrl from a bench source.
 
-    With release set, div_rst falls at that time; otherwise the divider is held.
+    One transient steps the band and divider codes through the segments in
+    turn, so the bias settles once and each band after it within a ring cycle.
     """
-    program, swallow = divider_setting(modulus)
-    lines = [f"* daplaneclock oscillator, band {band}, vctrl {vctrl:.3f} V, vdd {vdd:.3f} V",
-             f".param div_modulus={modulus}", netlist(corner, vdd, behavioural, temp)]
+    if not segments:
+        raise ValueError("an oscillator sweep needs at least one segment")
+    for before, after in zip(segments, segments[1:]):
+        if after.start < before.stop:
+            raise ValueError("oscillator segments overlap")
+    lines = [f"* daplaneclock oscillator, {len(segments)} segments, vctrl {vctrl:.3f} V, "
+             f"vdd {vdd:.3f} V", netlist(corner, vdd, behavioural, temp)]
     lines += ["Vdd vdd 0 {vdd}", f"Vctrl vctrl_source 0 {vctrl:g}",
               f"Rctrl vctrl_source vctrl {SOURCE_OHM}"]
 
     # codes and controls through their source impedance
-    lines += _code_sources("band", band, 4, vdd)
-    lines += _code_sources("p", program, 3, vdd)
-    lines += _code_sources("s", swallow, 2, vdd)
-    lines += [f"Vstby stby_source 0 PWL(0 {vdd:g} 0.5n {vdd:g} 0.6n 0)",
-              f"Rstby stby_source stby {CODE_OHM}"]
-    if release is None:
-        lines.append(f"Vrst rst_source 0 {vdd:g}")
-    else:
-        lines.append(f"Vrst rst_source 0 PWL(0 {vdd:g} {release:g} {vdd:g} "
-                     f"{release + EDGE_SECONDS:g} 0)")
-    lines.append(f"Rrst rst_source div_rst {CODE_OHM}")
+    settings = [(segment.start, divider_setting(segment.modulus)) for segment in segments]
+    lines += _code_steps("band", 4, [(segment.start, segment.band) for segment in segments], vdd)
+    lines += _code_steps("p", 3, [(time, program) for time, (program, _) in settings], vdd)
+    lines += _code_steps("s", 2, [(time, swallow) for time, (_, swallow) in settings], vdd)
+    lines += _reset_steps(segments, vdd)
+
+    # the bias starts from its operating point and a charge kick into the first
+    # tap starts the ring
+    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}",
+              f"Ikick xoscillator.tap0 0 PULSE(0 {KICK_AMPS:g} 0.2n 50p 50p 200p 1)"]
 
     # blocks and their loads
     lines += ["Xbias vdd 0 ipump ivco bias",
@@ -122,7 +178,7 @@ def oscillator_deck(corner, band, vctrl, vdd, stop, step, modulus=25, release=No
         lines.append(f"Cspine{phase} ph{phase} 0 {SPINE_FARAD:g}")
     lines += _load_inverter("fdivload", "fdiv")
 
-    lines += _transient(step, stop, save, "v(ph0) v(dclk) v(fdiv)")
+    lines += _transient(step, segments[-1].stop, save, "v(ph0) v(dclk) v(fdiv)")
     return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
 
 

@@ -50,6 +50,24 @@ def frequency(edges, minimum_periods=3):
     return 1.0 / period
 
 
+def settled_frequency(edges, minimum_periods=6, tolerance=0.01):
+    """Mean frequency of a run of edges that must already be steady.
+
+    The mean periods of the first and second halves of the run must agree
+    within tolerance, so that a ring still settling is never read as one
+    frequency.
+    """
+    edges = np.asarray(edges, dtype=float)
+    value = frequency(edges, minimum_periods)
+    periods = np.diff(edges)
+    half = periods.size // 2
+    first, second = periods[:half].mean(), periods[-half:].mean()
+    if abs(second - first) > tolerance * min(first, second):
+        raise MeasurementError(f"period moved from {first * 1e12:.1f} to {second * 1e12:.1f} ps "
+                               "within the run: the oscillator has not settled")
+    return value
+
+
 def phase_errors(reference_edges, divided_edges):
     """Signed error of each divided edge against its nearest reference edge.
 
@@ -75,6 +93,21 @@ def lock_window(errors, cycles=16, limit=250e-12):
     window = errors[-cycles:]
     locked = bool(np.all(np.abs(window) <= limit))
     return locked, float(np.mean(window))
+
+
+def has_settled(errors, cycles=16, limit=250e-12, wander=10e-12):
+    """True once the last cycles of a phase-error record hold lock and their mean has stopped moving.
+
+    Lock is every error of the last cycles within limit; the mean of those
+    cycles must lie within wander of the mean of the cycles before them.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("phase errors hold NaN or infinite values")
+    if errors.size < 2 * cycles:
+        return False
+    last, before = errors[-cycles:], errors[-2 * cycles:-cycles]
+    return bool(np.all(np.abs(last) <= limit) and abs(last.mean() - before.mean()) <= wander)
 
 
 def band_overlaps(bands):

@@ -107,3 +107,103 @@ def test_band_margin_inside_and_outside():
     assert benches.band_margin_pct(650e6, 800e6, 625e6) == pytest.approx(-4.0)
     with pytest.raises(MeasurementError):
         benches.band_margin_pct(700e6, 600e6, 625e6)
+
+
+def fake_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    return Corner("tt", 1.8, 25.0, header, netlist, tmp_path, "1")
+
+
+def test_oscillator_deck_steps_codes_and_reset_through_the_segments(tmp_path):
+    segments = [decks.Segment(0, 0.0, 50e-9),
+                decks.Segment(13, 50e-9, 80e-9),
+                decks.Segment(13, 80e-9, 200e-9, modulus=23, release=90e-9)]
+    text = decks.oscillator_deck(fake_corner(tmp_path), segments, 0.9, 1.8, 20e-12)
+    lines = text.splitlines()
+    # band 13 = 1101 from 50 ns: bit 1 stays low, the others rise
+    assert "Vband0 band0_source 0 PWL(0 0 5e-08 0 5.01e-08 1.8)" in lines
+    assert "Vband1 band1_source 0 PWL(0 0)" in lines
+    # N = 25 (P = 6, S = 1) until 80 ns, then N = 23 (P = 5, S = 3)
+    assert "Vp0 p0_source 0 PWL(0 0 8e-08 0 8.01e-08 1.8)" in lines
+    assert "Vp1 p1_source 0 PWL(0 1.8 8e-08 1.8 8.01e-08 0)" in lines
+    assert "Vs1 s1_source 0 PWL(0 0 8e-08 0 8.01e-08 1.8)" in lines
+    # div_rst falls at the release and rises again at the stop
+    assert "Vrst rst_source 0 PWL(0 1.8 9e-08 1.8 9.01e-08 0 2e-07 0 2.001e-07 1.8)" in lines
+    assert "Vctrl vctrl_source 0 0.9" in lines
+    assert ".tran 2e-11 2e-07 0 2e-11" in lines
+    with pytest.raises(ValueError):
+        decks.oscillator_deck(fake_corner(tmp_path), [], 0.9, 1.8, 20e-12)
+    with pytest.raises(ValueError):
+        decks.oscillator_deck(fake_corner(tmp_path), segments[::-1], 0.9, 1.8, 20e-12)
+
+
+def test_step_guess_gives_fifty_steps_above_the_tuning_curves():
+    assert benches.step_guess(0, 1.35, 1.8) == pytest.approx(1 / (50 * 650e6))
+    assert benches.step_guess(15, 0.45, 1.8) == pytest.approx(1 / (50 * 0.75 * 1250e6))
+    # below the compliance range the guess is held; above it, it climbs twice as fast
+    assert benches.step_guess(3, 0.2, 1.8) == benches.step_guess(3, 0.45, 1.8)
+    assert benches.step_guess(15, 1.8, 1.8) == pytest.approx(1 / (50 * 1.25 * 1250e6))
+
+
+def test_sweep_plan_waits_for_the_bias_once():
+    segments, windows = benches.sweep_plan([4, 9, 2])
+    assert [segment.band for segment in segments] == [4, 9, 2]
+    settle, band, window = benches.BIAS_SETTLE, benches.BAND_SETTLE, benches.WINDOW
+    assert windows[0] == pytest.approx((settle, settle + window))
+    assert windows[1] == pytest.approx((settle + window + band, settle + 2 * window + band))
+    assert segments[2].stop == pytest.approx(settle + 2 * band + 3 * window)
+    assert all(segment.release is None for segment in segments)
+
+
+def fake_sweeps(monkeypatch, answers):
+    steps = []
+
+    def sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural):
+        steps.append(step)
+        return list(answers[len(steps) - 1])
+    monkeypatch.setattr(benches, "_sweep", sweep)
+    return steps
+
+
+def test_band_frequencies_run_again_when_a_band_beats_its_step(monkeypatch):
+    first = benches.step_guess(0, 0.9, 1.8)
+    steps = fake_sweeps(monkeypatch, [[0.9 / (50 * first)], [0.9 / (50 * first)]])
+    assert benches.band_frequencies(fake_corner_stub(), [0], 0.9, "t") == pytest.approx(
+        [0.9 / (50 * first)])
+    assert steps == [first]
+    steps = fake_sweeps(monkeypatch, [[1.2 / (50 * first)], [1.2 / (50 * first)]])
+    benches.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
+    assert steps == [first, pytest.approx(1 / (1.1 * 1.2 / first))]
+    fake_sweeps(monkeypatch, [[1.2 / (50 * first)], [2.0 / (50 * first)]])
+    with pytest.raises(MeasurementError):
+        benches.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
+
+
+def fake_corner_stub():
+    return Corner("tt", 1.8, 25.0, None, None, None, "1")
+
+
+def test_choose_band_picks_the_nearest_in_both_orders(monkeypatch):
+    table = np.array([405e6 + 30e6 * band for band in range(16)])
+    monkeypatch.setattr(benches, "band_frequencies", lambda *args, **kwargs: table)
+    assert benches.choose_band(fake_corner_stub(), 0.9) == (7, 615e6)
+    monkeypatch.setattr(benches, "band_frequencies", lambda *args, **kwargs: table[::-1])
+    assert benches.choose_band(fake_corner_stub(), 0.9) == (8, 615e6)
+
+
+def test_sweep_of_every_band_makes_a_deck(tmp_path):
+    segments, _ = benches.sweep_plan(range(16))
+    text = decks.oscillator_deck(fake_corner(tmp_path), segments, 0.9, 1.8, 20e-12)
+    assert f".tran 2e-11 {segments[-1].stop:g} 0 2e-11" in text.splitlines()
+
+
+def test_written_table_reads_back(tmp_path):
+    wave = {"time": np.array([0.0, 1e-9, 2e-9]), "v(ref)": np.array([0.0, 1.8, 0.0]),
+            "i(vdd)": np.array([-1e-3, -2e-3, -3e-3])}
+    benches.write_table(tmp_path / "loop.dat", wave)
+    back = read_table(tmp_path / "loop.dat", ["time", "v(ref)", "i(vdd)"])
+    for name in wave:
+        assert back[name] == pytest.approx(wave[name])

@@ -51,6 +51,30 @@ def test_frequency_needs_enough_edges():
         measure.frequency([1e-9, 2e-9])
 
 
+def test_settled_frequency_of_a_steady_ring():
+    edges = 3e-9 + np.arange(12) / 500e6
+    assert measure.settled_frequency(edges) == pytest.approx(500e6)
+
+
+def test_settled_frequency_refuses_a_ring_still_settling_in_both_directions():
+    periods = np.linspace(1.0, 1.03, 11) * 2e-9
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    with pytest.raises(MeasurementError):
+        measure.settled_frequency(edges)
+    edges = np.concatenate([[0.0], np.cumsum(periods[::-1])])
+    with pytest.raises(MeasurementError):
+        measure.settled_frequency(edges)
+    # a half-percent drift is within its tolerance
+    periods = np.linspace(1.0, 1.005, 11) * 2e-9
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert measure.settled_frequency(edges) == pytest.approx(1 / periods.mean(), rel=1e-3)
+
+
+def test_settled_frequency_needs_enough_edges():
+    with pytest.raises(MeasurementError):
+        measure.settled_frequency(np.arange(6) * 2e-9)
+
+
 def test_phase_error_sign_and_size():
     reference = np.arange(10) * 40e-9
     late = reference + 120e-12
@@ -73,6 +97,22 @@ def test_lock_window_in_both_orders():
     assert measure.lock_window(early_slip)[0] is True
     with pytest.raises(MeasurementError):
         measure.lock_window(np.zeros(15))
+
+
+def test_has_settled_needs_lock_and_a_still_mean():
+    still = np.concatenate([np.full(16, 20e-12), np.full(16, 25e-12)])
+    assert measure.has_settled(still)
+    # a mean still moving by 30 ps, in either direction, has not settled
+    moving = np.concatenate([np.full(16, 50e-12), np.full(16, 20e-12)])
+    assert not measure.has_settled(moving)
+    assert not measure.has_settled(moving[::-1])
+    # one error beyond 250 ps in the last cycles is out of lock
+    slipped = still.copy()
+    slipped[-3] = -300e-12
+    assert not measure.has_settled(slipped)
+    assert not measure.has_settled(still[:31])
+    with pytest.raises(MeasurementError):
+        measure.has_settled(np.concatenate([still, [np.nan]]))
 
 
 def test_band_overlap_of_known_bands():

@@ -20,10 +20,9 @@ def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
                     run_folder / "cells.spice", run_folder / "tuning", "")
     vctrl = np.linspace(0.45, vdd - 0.45, 5)
     print(f"# tuning curves at {corner_name}: 16 bands x {vctrl.size} points", flush=True)
-    jobs = [(corner, band, v, vdd, f"curve_b{band:02d}_{index}")
-            for band in range(16) for index, v in enumerate(vctrl)]
-    frequency = np.array(benches._in_parallel(benches.oscillator_frequency, jobs))
-    frequency = frequency.reshape(16, vctrl.size) / 1e6
+    frequency = np.array(benches._in_parallel(
+        lambda index, v: benches.band_frequencies(corner, range(16), v, f"curve_{index}", vdd, temp),
+        list(enumerate(vctrl)))).T / 1e6
 
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     for band in range(16):

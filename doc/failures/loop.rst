@@ -56,7 +56,7 @@ Behavioural ring did not start
    A 1 fA kick left the quadrature oscillator near its rest point for tens of nanoseconds, so no band could be measured. The kick was raised to 10 fA and the amplitude loop made faster.
 
 Three microseconds did not show the static phase error
-   With a 1.0 MHz crossover and the filter zero at about 0.22 MHz, the phase error has a slow tail with a time constant near 0.46 us. After 3 us the mean error of the last 16 cycles was still 110 ps in the all-behavioural loop, and the swaps with the real filter were not within 250 ps. The loop bench now runs 5 us after release, where the tail is below a few picoseconds.
+   With a 1.0 MHz crossover and the filter zero at about 0.22 MHz, the phase error has a slow tail with a time constant near 0.46 us. After 3 us the mean error of the last 16 cycles was still 110 ps in the all-behavioural loop, and the swaps with the real filter were not within 250 ps. The loop bench then ran 5 us after release. It now runs until the error has settled (see the next entry but one).
 
 Pump and detector gave 66 to 91 ps of static phase error
    The first-cut pump turned its up current on about 150 ps after its down current, which left about -3.5 fC a cycle. Wider up switches and stronger detector drivers brought the transistor loop to 16 to 18 ps at every corner (``doc/failures/pump.rst``).
@@ -66,3 +66,16 @@ Initial phase error missed its 2 ns by up to 1.3 ns
 
 Oscillator frequency read during bias settling
    The V-to-I bias takes more than 10 ns to settle after standby, and the oscillator bench first measured from 5 ns, which read band 0 up to 8% fast. It now measures from 15 ns in a 40 ns run, and the divider is released at 20 ns.
+
+Loop run passed 30 minutes in CI
+   The first CI run of the loop bench timed out at tt and ff after 30 minutes. Two causes added up. Each bench ran four simulations at once while signoff ran one bench on each core, so the loop's long transient shared its core with three others. And that transient alone took over 30 minutes on a free core at tt: 582 transistors, 219,000 time points in 5 us at a 32 ps maximum step, and the default sparse solver (the ``signoff sim`` run of the old bench at tt was stopped by its 30-minute time-out). The benches now run one simulation at a time, since signoff hands each bench one core. Every deck sets KLU and device bypass, which ran a 190 ns stretch of the whole PLL in 44 s against 67 s and moved a ring's frequency by 0.09 %, less than a time-step change does. The loop deck keeps only the four vectors that the bench reads (0.6 GB against 4 GB). The long run stops once the phase error has settled instead of at a fixed 5 us.
+
+Loop run stopped at a fixed time
+   The settled error was reached at different times at each corner: about 3 us at tt and over 5 us at ss, where the oscillator gain is lowest. The loop bench now runs the whole PLL through ngspice's shared library in stretches of eight reference cycles, from 2 us after release, and stops when every error of the last 16 cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before (``measure.has_settled``), or at 6 us. The cycle-to-cycle error of a settled run moves by 12 to 26 ps rms at a 32 ps step, so 10 ps on a 16-cycle mean is about twice its spread.
+
+Initial error set by a separate probe run missed by a ring cycle
+   At ss the probe run put the first divided edge 2.0 ns late, and the main run, with the reference moved by the probe's result, put it 0.45 ns late. The reference's edges before release reach vctrl through the detector, the pump and the preset switch, so moving them moved the ring's phase at release, and the divider started one ring cycle (1.6 ns) earlier. There is no separate probe now: each try runs the whole PLL to its first divided edge, and a try that misses 2 ns by more than 0.25 ns moves the reference and starts again; the try that hits runs on as the loop run.
+
+Oscillator bench read a ring that was still settling
+   The oscillator bench started each run with a standby release, or from the operating point with a kick into a ring tap, and measured from 15 ns or 5 ns. At ff and -40 C the ring's period moved from 0.83 ns to 2.62 ns over the first 100 ns in band 0 at the bottom of the compliance range, and the drift bench read -11 % at tt from such a run. ngspice's operating point (reached only by gmin stepping) leaves the constant-gm bias in a high-current state, from which it settles through its 450 fF hold capacitors and the V-to-I's large diode gates in about 100 ns where the V-to-I current is least. The oscillator bench now steps the band code through one transient: the first band waits 120 ns for the bias, each later band 5 ns, which a band step needs (the period settles within one cycle), and each band is measured over 20 ns. Every frequency must come from a run whose two halves agree within 1 % (``measure.settled_frequency``), so a ring still settling fails the bench rather than giving a figure.
+

@@ -85,7 +85,7 @@ The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator be
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for the behavioural bring-up models), `signoff`, and Python 3.11 or later with NumPy, SciPy, Matplotlib and pytest. The SKY130 PDK must be under `$PDK_ROOT/sky130A`.
+The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for the behavioural bring-up models, and its shared library libngspice), `signoff`, and Python 3.11 or later with NumPy, SciPy, Matplotlib and pytest. The SKY130 PDK must be under `$PDK_ROOT/sky130A`.
 
 `signoff` is the project's sign-off. It runs the benches named in `signoff/daplaneclock.toml` at the typical, slow and fast corners and holds every figure to the limits in `signoff/daplaneclock.limits.toml`, which is a locked copy of the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
@@ -112,13 +112,15 @@ make test
 | `make block BENCH=vco CORNER=ss` | one block's design bench from `benches/blocks/` |
 | `make plots` | the tuning curves and the lock transient in `plots/` |
 
+`make osc`, `make loop` and `make plots` run up to four simulations of a bench at once (`WORKERS=4`; set `WORKERS=1` for one core). A whole sign-off run gives each bench one core and runs as many benches at once as the machine has cores, so there each bench runs its simulations one after another. The loop run needs ngspice's shared library (`libngspice`), which it drives in stretches until the phase error has settled.
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE on the PDK's devices |
 | `circuits/top/` | the levels above the leaves: oscillator, divider and the whole PLL |
-| `benches/run.py` | the sign-off benches osc and loop |
+| `benches/run.py` | the sign-off benches osc, loop, pflag and drift |
 | `benches/blocks/` | block design benches, plain ngspice decks |
 | `benches/behavioural/` | behavioural blocks used only to bring the loop up, never part of the IP |
 | `daplaneclock/` | measurement and bench code |
