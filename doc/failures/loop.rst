@@ -71,7 +71,7 @@ Loop run passed 30 minutes in CI
    The first CI run of the loop bench timed out at tt and ff after 30 minutes. Two causes added up. Each bench ran four simulations at once while signoff ran one bench on each core, so the loop's long transient shared its core with three others. And that transient alone took over 30 minutes on a free core at tt: 582 transistors, 219,000 time points in 5 us at a 32 ps maximum step, and the default sparse solver (the ``signoff sim`` run of the old bench at tt was stopped by its 30-minute time-out). The benches now run one simulation at a time, since signoff hands each bench one core. Every deck sets KLU and device bypass, which ran a 190 ns stretch of the whole PLL in 44 s against 67 s and moved a ring's frequency by 0.09 %, less than a time-step change does. The loop deck keeps only the four vectors that the bench reads (0.6 GB against 4 GB). The long run stops once the phase error has settled instead of at a fixed 5 us.
 
 Loop run stopped at a fixed time
-   The settled error was reached at different times at each corner: about 3 us at tt and over 5 us at ss, where the oscillator gain is lowest. The loop bench now runs the whole PLL through ngspice's shared library in stretches of eight reference cycles, from 2 us after release, and stops when every error of the last 16 cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before (``measure.has_settled``), or at 6 us. The cycle-to-cycle error of a settled run moves by 12 to 26 ps rms at a 32 ps step, so 10 ps on a 16-cycle mean is about twice its spread.
+   The settled error was reached at different times at each corner: 2.6 to 3.9 us after release at tt and ff, and 5.2 us at ss, where the oscillator gain is lowest. The loop bench now runs the whole PLL through ngspice's shared library in stretches of eight reference cycles, from 2 us after release, and stops when every error of the last 16 cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before (``measure.has_settled``), or at 6 us. The cycle-to-cycle error of a settled run moves by 12 to 26 ps rms at a 32 ps step, so 10 ps on a 16-cycle mean is about twice its spread.
 
 Initial error set by a separate probe run missed by a ring cycle
    At ss the probe run put the first divided edge 2.0 ns late, and the main run, with the reference moved by the probe's result, put it 0.45 ns late. The reference's edges before release reach vctrl through the detector, the pump and the preset switch, so moving them moved the ring's phase at release, and the divider started one ring cycle (1.6 ns) earlier. There is no separate probe now: each try runs the whole PLL to its first divided edge, and a try that misses 2 ns by more than 0.25 ns moves the reference and starts again; the try that hits runs on as the loop run.

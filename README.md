@@ -29,11 +29,11 @@ Figures from `signoff run signoff/daplaneclock.toml`, on the schematic. Rows wit
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 408 | 405.2 | 382 |
-| range_high | at least 750 MHz | 1032 | 858.5 | 1199 |
-| band_overlap | at least 20 % | 81.29 | 74.73 | 86.27 |
+| range_low | at most 500 MHz | 408.1 | 405.1 | 382.6 |
+| range_high | at least 750 MHz | 1031 | 858.1 | 1198 |
+| band_overlap | at least 20 % | 81.29 | 74.79 | 86.44 |
 | divider_top | at most 0 | 0 | 0 | 0 |
-| static_phase_error | at most 100 ps | 13.85 | 32.37 | 9.721 |
+| static_phase_error | at most 100 ps | 13.14 | 40.24 | 1.954 |
 | static_phase_error_mismatch | at most 100 ps | not built |  |  |
 | reference_spur | at most -35 dBc | not built |  |  |
 | reference_spur_mismatch | at most -35 dBc | not built |  |  |
@@ -42,7 +42,7 @@ Figures from `signoff run signoff/daplaneclock.toml`, on the schematic. Rows wit
 | phase_spacing | at most 4 deg | not built |  |  |
 | phase_spacing_mismatch | at most 4 deg | not built |  |  |
 | relock | at most 4 us | not built |  |  |
-| power | at most 34 mW | 6.054 |  |  |
+| power | at most 34 mW | 6.053 |  |  |
 | lock_typical | at least 1 | 1 |  |  |
 | lock_every_corner | at least 1 | 1 | 1 | 1 |
 | model_agreement | at most 20 % | not built |  |  |
@@ -61,7 +61,7 @@ Figures from `signoff run signoff/daplaneclock.toml`, on the schematic. Rows wit
 | pflag_late | at least 1 | 1 | 1 | 1 |
 | pflag_early | at least 1 | 1 | 1 | 1 |
 | pflag_in_phase | at most 0 | 0 | 0 | 0 |
-| drift_margin | at least 0 % | -4.268 | -5.2 | -5.693 |
+| drift_margin | at least 0 % | -4.102 | -5.067 | -5.448 |
 
 <!-- end of results -->
 
@@ -69,10 +69,15 @@ The same run gave these figures, which no row bounds yet. They come from the osc
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| supply pushing, bands 0, 8 and 15, vctrl 0.9 V (MHz/V) | -90, -7, +86 | -33, +71, +171 | -135, -91, -18 |
-| Kvco over compliance, bands 5 and 7 (MHz/V) | 214, 226 | 149, 154 | 291, 313 |
+| supply pushing, bands 0, 8 and 15, vctrl 0.9 V (MHz/V) | -91, -10, +87 | -28, +70, +171 | -133, -89, -17 |
+| Kvco over compliance, bands 5 and 7 (MHz/V) | 214, 227 | 149, 154 | 291, 313 |
 | band picked for 625 MHz at the preset vctrl | 6 (626 MHz) | 8 (635 MHz) | 6 (621 MHz) |
-| settling to 250 ps from a 2.0 ns initial error (us) | 0.72 | 2.44 | 0.40 |
+| initial phase error of the loop run (ns) | 2.05 | 2.00 | 2.08 |
+| settling to 250 ps (us after release) | 0.72 | 2.48 | 0.32 |
+| loop run, until settled (us after release) | 2.64 | 5.20 | 3.92 |
+| loop bench, one core (CPU s) | 716 | 1043 | 1016 |
+
+The loop run stops once every error of its last 16 reference cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before. At a 32 ps time step the error of a settled loop moves by 12 to 26 ps rms from cycle to cycle, so the static phase error of one run is good to about 10 ps: three tt runs with different stopping times gave 3.5, 13.1 and 14.9 ps. This is numerical spread of a noiseless simulation, not jitter.
 
 Pushing is not a row of its own. The supply row (40 ps peak to peak for a 10 mV, 20 MHz ripple) allows about 157 MHz/V in all, and its bench is not built yet.
 
