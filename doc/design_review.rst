@@ -64,7 +64,7 @@ First review
      - The plan's CPU figures added to 72 minutes at tt.
      - serious
      - Short decks, a budget line for every bench, long sweeps as make targets.
-     - ``.ci/run`` prints each bench's CPU time from signoff's logs. The loop bench runs until settled, 12 to 18 minutes of one core a corner; the excess over 15 minutes at ss and ff is listed in ``signoff/pending`` (``loop_cpu_budget``).
+     - ``.ci/run`` prints each bench's CPU time from signoff's logs. The loop bench runs until settled, 12 to 20 minutes of one core a corner; the excess over 15 minutes at ss and ff is listed in ``signoff/pending`` (``loop_cpu_budget``).
    * - R11
      - Preset released before div_rst realigned the divider let the PFD pump up to 3 pC in one cycle, and div_rst did not hold the prescaler.
      - minor

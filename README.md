@@ -77,6 +77,8 @@ The same run gave these figures, which no row bounds yet. They come from the osc
 | loop run, until settled (us after release) | 2.64 | 5.20 | 3.92 |
 | loop bench, one core (CPU s) | 716 | 1043 | 1016 |
 
+A second whole run of the same circuits gave the same figures; its loop bench took 761, 1115 and 1178 CPU s, as the machine's other load varied.
+
 The loop run stops once every error of its last 16 reference cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before. At a 32 ps time step the error of a settled loop moves by 12 to 26 ps rms from cycle to cycle, so the static phase error of one run is good to about 10 ps: three tt runs with different stopping times gave 3.5, 13.1 and 14.9 ps. This is numerical spread of a noiseless simulation, not jitter.
 
 Pushing is not a row of its own. The supply row (40 ps peak to peak for a 10 mV, 20 MHz ripple) allows about 157 MHz/V in all, and its bench is not built yet.
