@@ -238,7 +238,7 @@ def loop(corner, shortest=2.0e-6, longest=6.0e-6, initial_error=2e-9, modulus=25
     drift = modulus / preset_hz - period
     offset = max(0.5e-9, initial_error - drift)
     release = first_edge + offset
-    step = 1 / (50 * decks.TARGET_HZ)
+    step = 1 / (STEPS_PER_CYCLE * decks.TARGET_HZ)
     folder = corner.folder / "loop"
 
     # The divider's latency and the ring's phase at release place the first
@@ -261,10 +261,7 @@ def loop(corner, shortest=2.0e-6, longest=6.0e-6, initial_error=2e-9, modulus=25
         else:
             transient.load(deck)
         transient.run_to(release + modulus / preset_hz + 10e-9)
-        wave = transient.table(names)
-        reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-        divided = measure.crossings(wave["time"], wave["v(fdiv)"], corner.vdd / 2)
-        divided = divided[divided > release]
+        reference, divided = detector_edges(transient.table(names), corner.vdd, release)
         if divided.size == 0:
             raise SimulationError("no divided edge after release")
         first_error = measure.phase_errors(reference, divided[:1])[0]
@@ -288,10 +285,8 @@ def loop(corner, shortest=2.0e-6, longest=6.0e-6, initial_error=2e-9, modulus=25
     while True:
         transient.run_to(min(check, stop))
         wave = transient.table(names)
-        reference = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-        divided = measure.crossings(wave["time"], wave["v(fdiv)"], corner.vdd / 2)
-        errors = measure.phase_errors(reference, divided[divided > release])
-        settled = measure.has_settled(errors)
+        settled = measure.has_settled(measure.phase_errors(*detector_edges(wave, corner.vdd,
+                                                                           release)))
         if settled or check >= stop:
             break
         check += 8 * period
@@ -312,12 +307,17 @@ def write_table(path, wave):
     np.savetxt(path, rows, fmt="%.9e", header=" ".join(names), comments="")
 
 
+def detector_edges(wave, vdd, release):
+    """Reference edges, and divided edges after release, of a loop run's waveforms."""
+    reference = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
+    divided = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
+    return reference, divided[divided > release]
+
+
 def loop_figures(wave, vdd, release, cycles=16):
     """Lock, static phase error and power from a loop run's waveforms."""
     period = 1 / decks.REFERENCE_HZ
-    reference = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2)
-    divided = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2)
-    divided = divided[divided > release]
+    reference, divided = detector_edges(wave, vdd, release)
     errors = measure.phase_errors(reference, divided)
     locked, mean_error = measure.lock_window(errors, cycles)
     stop = wave["time"][-1]

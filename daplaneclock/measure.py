@@ -106,8 +106,8 @@ def has_settled(errors, cycles=16, limit=250e-12, wander=10e-12):
         raise MeasurementError("phase errors hold NaN or infinite values")
     if errors.size < 2 * cycles:
         return False
-    last, before = errors[-cycles:], errors[-2 * cycles:-cycles]
-    return bool(np.all(np.abs(last) <= limit) and abs(last.mean() - before.mean()) <= wander)
+    locked, mean = lock_window(errors, cycles, limit)
+    return bool(locked and abs(mean - errors[-2 * cycles:-cycles].mean()) <= wander)
 
 
 def band_overlaps(bands):

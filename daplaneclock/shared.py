@@ -48,8 +48,6 @@ class Transient:
         self.log_path = self.folder / f"{name}.log"
         self.lines = []
         self.exited = None
-        deck_path = self.folder / f"{name}.sp"
-        deck_path.write_text(deck)
         # keep the callbacks referenced for as long as the library may call them
         self._callbacks = (SEND_CHAR(self._print), SEND_STAT(lambda *_: 0),
                            CONTROLLED_EXIT(self._exit), THREAD_RUNNING(lambda *_: 0))
@@ -60,15 +58,17 @@ class Transient:
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2],
                                   None, None, self._callbacks[3], None)
         self.command("set num_threads=1")
-        self._started = False
-        self.command(f"source {deck_path.resolve()}")
+        self._source(deck)
 
     def load(self, deck):
         """Drop the circuit and its vectors, and load another deck in their place."""
-        deck_path = self.log_path.with_suffix(".sp")
-        deck_path.write_text(deck)
         self.command("destroy all")
         self.command("remcirc")
+        self._source(deck)
+
+    def _source(self, deck):
+        deck_path = self.log_path.with_suffix(".sp")
+        deck_path.write_text(deck)
         self._started = False
         self.command(f"source {deck_path.resolve()}")
 
