@@ -9,7 +9,7 @@ WORKERS ?= 4
 
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
-.PHONY: test loop osc signoff plots block
+.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic signoff plots block
 
 test:
 	$(PYTHON) -m pytest -q
@@ -17,8 +17,21 @@ test:
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-osc:
-	signoff sim $(CONFIG) osc --corner $(CORNER)
+osc pump supply phases drift pflag model:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# phase noise by source and its integral at the slow corner, with its plot
+jitter:
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) tools/plot_noise.py build/signoff/daplaneclock.sim.model/spec/model/ss plots/noise_ss.png
+
+# standby on transistors at 110 C, then the model from the measured restart
+STANDBY_US ?= 100
+relock:
+	DAPLANECLOCK_STANDBY_US=$(STANDBY_US) signoff sim $(CONFIG) relock --corner $(CORNER) --at temp=110
+
+logic:
+	$(PYTHON) benches/run.py logic
 
 signoff:
 	signoff run $(CONFIG)

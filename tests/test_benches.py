@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from daplaneclock import benches, decks
+from daplaneclock import decks
+from daplaneclock.benches import common, drift, loop
 from daplaneclock.measure import MeasurementError
 from daplaneclock.ngspice import Corner, SimulationError, measured, read_table
 
@@ -73,14 +74,14 @@ def loop_wave(delay, stop=1.2e-6, vdd=1.8):
 
 
 def test_loop_figures_of_a_late_divided_clock():
-    figures = benches.loop_figures(loop_wave(60e-12), 1.8, 0.0)
+    figures = loop.loop_figures(loop_wave(60e-12), 1.8, 0.0)
     assert figures["locked"] == 1
     assert figures["static_phase_error_ps"] == pytest.approx(60, abs=1)
     assert figures["power_mw"] == pytest.approx(9.0)
 
 
 def test_loop_figures_of_an_early_divided_clock_out_of_lock():
-    figures = benches.loop_figures(loop_wave(-400e-12), 1.8, 0.0)
+    figures = loop.loop_figures(loop_wave(-400e-12), 1.8, 0.0)
     assert figures["locked"] == 0
     assert figures["static_phase_error_ps"] == pytest.approx(400, abs=1)
     assert figures["initial_phase_error_ps"] == pytest.approx(-400, abs=1)
@@ -88,25 +89,25 @@ def test_loop_figures_of_an_early_divided_clock_out_of_lock():
 
 def test_loop_figures_refuse_a_short_run():
     with pytest.raises(MeasurementError):
-        benches.loop_figures(loop_wave(0, stop=0.3e-6), 1.8, 0.0)
+        loop.loop_figures(loop_wave(0, stop=0.3e-6), 1.8, 0.0)
 
 
 def test_search_candidates_include_bands_within_one_count():
     target = 625e6
     frequencies = np.array([560e6, 600e6, 640e6, 690e6])
-    assert benches.search_candidates(frequencies, target) == [1, 2]
-    assert benches.search_candidates(frequencies[::-1], target) == [1, 2]
-    assert benches.search_candidates([500e6, 626e6, 760e6], target) == [1]
+    assert drift.search_candidates(frequencies, target) == [1, 2]
+    assert drift.search_candidates(frequencies[::-1], target) == [1, 2]
+    assert drift.search_candidates([500e6, 626e6, 760e6], target) == [1]
     with pytest.raises(MeasurementError):
-        benches.search_candidates([], target)
+        drift.search_candidates([], target)
 
 
 def test_band_margin_inside_and_outside():
-    assert benches.band_margin_pct(500e6, 750e6, 625e6) == pytest.approx(20.0)
-    assert benches.band_margin_pct(600e6, 700e6, 625e6) == pytest.approx(4.0)
-    assert benches.band_margin_pct(650e6, 800e6, 625e6) == pytest.approx(-4.0)
+    assert drift.band_margin_pct(500e6, 750e6, 625e6) == pytest.approx(20.0)
+    assert drift.band_margin_pct(600e6, 700e6, 625e6) == pytest.approx(4.0)
+    assert drift.band_margin_pct(650e6, 800e6, 625e6) == pytest.approx(-4.0)
     with pytest.raises(MeasurementError):
-        benches.band_margin_pct(700e6, 600e6, 625e6)
+        drift.band_margin_pct(700e6, 600e6, 625e6)
 
 
 def fake_corner(tmp_path):
@@ -141,17 +142,17 @@ def test_oscillator_deck_steps_codes_and_reset_through_the_segments(tmp_path):
 
 
 def test_step_guess_gives_fifty_steps_above_the_tuning_curves():
-    assert benches.step_guess(0, 1.35, 1.8) == pytest.approx(1 / (50 * 650e6))
-    assert benches.step_guess(15, 0.45, 1.8) == pytest.approx(1 / (50 * 0.75 * 1250e6))
+    assert common.step_guess(0, 1.35, 1.8) == pytest.approx(1 / (50 * 650e6))
+    assert common.step_guess(15, 0.45, 1.8) == pytest.approx(1 / (50 * 0.75 * 1250e6))
     # below the compliance range the guess is held; above it, it climbs twice as fast
-    assert benches.step_guess(3, 0.2, 1.8) == benches.step_guess(3, 0.45, 1.8)
-    assert benches.step_guess(15, 1.8, 1.8) == pytest.approx(1 / (50 * 1.25 * 1250e6))
+    assert common.step_guess(3, 0.2, 1.8) == common.step_guess(3, 0.45, 1.8)
+    assert common.step_guess(15, 1.8, 1.8) == pytest.approx(1 / (50 * 1.25 * 1250e6))
 
 
 def test_sweep_plan_waits_for_the_bias_once():
-    segments, windows = benches.sweep_plan([4, 9, 2])
+    segments, windows = common.sweep_plan([4, 9, 2])
     assert [segment.band for segment in segments] == [4, 9, 2]
-    settle, band, window = benches.BIAS_SETTLE, benches.BAND_SETTLE, benches.WINDOW
+    settle, band, window = common.BIAS_SETTLE, common.BAND_SETTLE, common.WINDOW
     assert windows[0] == pytest.approx((settle, settle + window))
     assert windows[1] == pytest.approx((settle + window + band, settle + 2 * window + band))
     assert segments[2].stop == pytest.approx(settle + 2 * band + 3 * window)
@@ -164,22 +165,22 @@ def fake_sweeps(monkeypatch, answers):
     def sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural):
         steps.append(step)
         return list(answers[len(steps) - 1])
-    monkeypatch.setattr(benches, "_sweep", sweep)
+    monkeypatch.setattr(common, "_sweep", sweep)
     return steps
 
 
 def test_band_frequencies_run_again_when_a_band_beats_its_step(monkeypatch):
-    first = benches.step_guess(0, 0.9, 1.8)
+    first = common.step_guess(0, 0.9, 1.8)
     steps = fake_sweeps(monkeypatch, [[0.9 / (50 * first)], [0.9 / (50 * first)]])
-    assert benches.band_frequencies(fake_corner_stub(), [0], 0.9, "t") == pytest.approx(
+    assert common.band_frequencies(fake_corner_stub(), [0], 0.9, "t") == pytest.approx(
         [0.9 / (50 * first)])
     assert steps == [first]
     steps = fake_sweeps(monkeypatch, [[1.2 / (50 * first)], [1.2 / (50 * first)]])
-    benches.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
+    common.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
     assert steps == [first, pytest.approx(1 / (1.1 * 1.2 / first))]
     fake_sweeps(monkeypatch, [[1.2 / (50 * first)], [2.0 / (50 * first)]])
     with pytest.raises(MeasurementError):
-        benches.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
+        common.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
 
 
 def fake_corner_stub():
@@ -188,14 +189,14 @@ def fake_corner_stub():
 
 def test_choose_band_picks_the_nearest_in_both_orders(monkeypatch):
     table = np.array([405e6 + 30e6 * band for band in range(16)])
-    monkeypatch.setattr(benches, "band_frequencies", lambda *args, **kwargs: table)
-    assert benches.choose_band(fake_corner_stub(), 0.9) == (7, 615e6)
-    monkeypatch.setattr(benches, "band_frequencies", lambda *args, **kwargs: table[::-1])
-    assert benches.choose_band(fake_corner_stub(), 0.9) == (8, 615e6)
+    monkeypatch.setattr(common, "band_frequencies", lambda *args, **kwargs: table)
+    assert common.choose_band(fake_corner_stub(), 0.9) == (7, 615e6)
+    monkeypatch.setattr(common, "band_frequencies", lambda *args, **kwargs: table[::-1])
+    assert common.choose_band(fake_corner_stub(), 0.9) == (8, 615e6)
 
 
 def test_sweep_of_every_band_makes_a_deck(tmp_path):
-    segments, _ = benches.sweep_plan(range(16))
+    segments, _ = common.sweep_plan(range(16))
     text = decks.oscillator_deck(fake_corner(tmp_path), segments, 0.9, 1.8, 20e-12)
     assert f".tran 2e-11 {segments[-1].stop:g} 0 2e-11" in text.splitlines()
 
@@ -203,7 +204,7 @@ def test_sweep_of_every_band_makes_a_deck(tmp_path):
 def test_written_table_reads_back(tmp_path):
     wave = {"time": np.array([0.0, 1e-9, 2e-9]), "v(ref)": np.array([0.0, 1.8, 0.0]),
             "i(vdd)": np.array([-1e-3, -2e-3, -3e-3])}
-    benches.write_table(tmp_path / "loop.dat", wave)
+    common.write_table(tmp_path / "loop.dat", wave)
     back = read_table(tmp_path / "loop.dat", ["time", "v(ref)", "i(vdd)"])
     for name in wave:
         assert back[name] == pytest.approx(wave[name])

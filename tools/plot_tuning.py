@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from daplaneclock import benches  # noqa: E402
+from daplaneclock.benches import common  # noqa: E402
 from daplaneclock.ngspice import Corner  # noqa: E402
 
 
@@ -20,8 +20,8 @@ def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
                     run_folder / "cells.spice", run_folder / "tuning", "")
     vctrl = np.linspace(0.45, vdd - 0.45, 5)
     print(f"# tuning curves at {corner_name}: 16 bands x {vctrl.size} points", flush=True)
-    frequency = np.array(benches._in_parallel(
-        lambda index, v: benches.band_frequencies(corner, range(16), v, f"curve_{index}", vdd, temp),
+    frequency = np.array(common._in_parallel(
+        lambda index, v: common.band_frequencies(corner, range(16), v, f"curve_{index}", vdd, temp),
         list(enumerate(vctrl)))).T / 1e6
 
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
