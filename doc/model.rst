@@ -1,0 +1,213 @@
+Phase-domain model
+==================
+
+The phase-domain model is the Python package ``model`` at the project's root. It holds the loop's linear equations, an event-driven simulation of detector, pump, filter, oscillator and divider that steps one reference period at a time, a model of the controller's rules for cold start and relock, and the output phase noise by source. It runs no circuit simulation. The benches measure the blocks at their corner and pass the results in, so every figure that the model gives is a model figure. Random jitter and phase noise are estimates from simulated sensitivities and device noise, and are labelled as such wherever they are printed.
+
+Parameters
+----------
+
+``LoopParameters`` holds one corner's measured loop quantities. It is a frozen dataclass built by keyword, and it refuses a missing, non-finite, non-positive or out-of-range value with ``ModelError`` (a ``ValueError``). ``LoopParameters.from_mapping`` also refuses an unknown name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+     - Default
+   * - ``reference_hz``
+     - reference frequency
+     - 25 MHz
+   * - ``modulus``
+     - N, from 20 to 30
+     - required
+   * - ``kvco_hz_per_v``
+     - local gain of the band in use at its vctrl
+     - required
+   * - ``icp_up_a``, ``icp_down_a``
+     - pump current magnitudes at ``pump_code``
+     - required
+   * - ``r_ohm``, ``c1_f``, ``c2_f``
+     - filter: R in series with C1, C2 across both
+     - required
+   * - ``pump_code``
+     - code at which the currents were measured
+     - 1
+   * - ``net_charge_c``
+     - charge that the pump's switching leaves on vctrl each cycle (positive raises vctrl)
+     - 0
+   * - ``reset_delay_s``
+     - width of the detector's reset pulse
+     - 0.3 ns
+   * - ``pflag_window_s``
+     - delay after an edge at which pflag samples UP and DN
+     - 1 ns
+   * - ``release_delay_s``
+     - delay from the reference edge to the release of div_rst
+     - 0
+   * - ``leakage_a``
+     - current drawn from vctrl with the hold switch open in standby (positive lowers vctrl)
+     - 0
+   * - ``preset_v``, ``vdd``
+     - preset level and supply
+     - 0.9 V, 1.8 V
+   * - ``pump_fault``
+     - ``none``, ``dead`` or ``reversed``
+     - ``none``
+
+``BandTable(vctrl_v, frequencies_hz)`` holds the frequency of each band (one row a band) at a few vctrl points, which should include both ends of the compliance range and the preset level. ``frequency(band, vctrl)`` interpolates on straight lines and holds the end values outside the points. ``kvco``, ``vctrl_for`` and ``scaled`` give the local slope, the inverse and a drifted copy.
+
+``model.plan`` gives the plan's starting values (Kvco of 200 MHz/V, 50 uA, N = 25, a 1.0 MHz crossover and C1/C2 = 20, sized as ``circuits/filter.spice`` sizes the filter) and a made-up table of 16 bands. They serve the tests and the controller bench. They are not measured figures.
+
+Linear loop
+-----------
+
+The open-loop gain is
+
+   G(s) = Icp / (2 pi) x Z(s) x 2 pi Kvco / s / N,    Z(s) = (1 + s R C1) / (s (C1 + C2)(1 + s R C1 C2 / (C1 + C2)))
+
+where Icp is the mean of the up and down currents. ``model.linear`` gives ``open_loop_gain``, ``closed_loop`` (N G / (1 + G)), ``error_transfer`` (1 / (1 + G)), ``crossover_hz``, ``phase_margin_deg``, ``bandwidth_hz`` and ``peaking_db``. Loop bandwidth always means the closed-loop -3 dB frequency. ``filter_for_crossover`` sizes R, C1 and C2 for a crossover with 1 + C1/C2 = 21, which puts the phase-margin peak of atan(20 / (2 sqrt 21)) = 65.4 degrees at the crossover. ``error_response`` gives the continuous-time phase error after a start with a phase error, a frequency error or both.
+
+Event-driven loop
+-----------------
+
+``Loop(parameters, bands, vctrl=None)`` simulates the loop one reference period at a time. ``reference_cycle(controls)`` runs the period that starts at a reference edge with the controller's outputs held through it, and returns a ``Cycle``. Inside the period it finds every event in time order: the reference edge, divided edges, the end of the detector's reset pulse, the release of div_rst and the pflag samples. Between events the pump current is constant, so the filter follows its closed form and the ring's phase is the integral of the band table's frequency over vctrl(t), taken by four-point Gauss-Legendre quadrature. A divided edge falls when the ring has run N cycles since the last one, and its time is found by Newton steps on that integral. One period costs about 0.2 ms, so a bench can step the loop through thousands of periods.
+
+.. list-table:: Controls, held through one period
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``band``
+     - oscillator band, 0 to 15
+   * - ``program``, ``swallow``
+     - P and S (N = 4P + S); ``None`` runs at the parameters' modulus
+   * - ``pump_code``
+     - scales the measured currents by (1 + code) / (1 + measured code); ``None`` keeps them
+   * - ``standby``
+     - ring, divider and pump stopped, hold switch open, vctrl droops by ``leakage_a``
+   * - ``preset``
+     - hold switch open, vctrl and the zero node tied to ``preset_v``
+   * - ``divider_reset``
+     - prescaler, counters and detector held; released on the period's reference edge
+
+.. list-table:: Cycle, what one period gave
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``divided_edges``
+     - times of divided edges from the period's reference edge, usually none or one
+   * - ``pflag``
+     - UP or DN still high ``pflag_window_s`` after a reference or divided edge, for the controller to read at the next reference edge
+   * - ``phase_error_s``
+     - first divided edge against its nearest reference edge, positive late, or ``None``
+   * - ``vctrl_v``, ``frequency_hz``
+     - vctrl and ring frequency at the period's end (zero in standby)
+   * - ``start_s``, ``charge_c``
+     - time of the period's reference edge, and the pump's charge into the filter
+
+The detector is tri-state. A reference edge raises UP and a divided edge raises DN, and once both are high they fall together ``reset_delay_s`` later, with ``net_charge_c`` added to vctrl. In lock the loop therefore settles at a static phase error of -((Iup - Idn) x reset delay + net charge) / I. When div_rst is released, the detector misses the reference edge of that period, and the first divided edge falls N ring edges later. vctrl and the zero node are held within the supply rails, which stands in for the pump's compliance. You can replace ``loop.parameters`` or ``loop.bands`` between periods, for example to let the bands drift with temperature or to kill the pump.
+
+``Loop.from_state(parameters, phase_error_s, frequency_hz, vctrl_v, zero_v=None)`` starts a loop at the release of div_rst, with its first divided edge exactly ``phase_error_s`` from the next reference edge and the ring on the straight line of slope Kvco through ``frequency_hz`` at ``vctrl_v``. ``run(cycles)`` then returns the phase error at every divided edge. The loop bench uses it from the transistor run's measured state at release, so the model sees the same phase and frequency step. ``compare.largest_gap_pct`` gives the largest cycle-by-cycle gap between the two responses as a share of the starting error.
+
+.. code-block:: python
+
+   from model import Loop, LoopParameters, largest_gap_pct
+
+   parameters = LoopParameters(modulus=25, kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down,
+                               r_ohm=r, c1_f=c1, c2_f=c2)
+   loop = Loop.from_state(parameters, first_error, release_hz, release_vctrl)
+   model_errors = loop.run(len(transistor_errors))
+   gap = largest_gap_pct(transistor_errors, model_errors, first_error)
+
+A small phase step agrees with ``error_response`` within 3 % of the step, once the linear response is read half a period late. The continuous model spreads each cycle's charge over the period after its edge, while the sampled loop takes it at the edge.
+
+Controller rules
+----------------
+
+``model.controller.Controller`` is a Python model of the controller's rules, not the SystemVerilog controller. It exists so that the model can run a cold start and a relock by itself. The logic bench checks the SystemVerilog controller against the same loop. ``step(cycle)`` takes the period that has just ended and returns the controls for the next one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Rule
+   * - Band trial
+     - preset and the band set, 8 periods of wait, divided edges counted over W = 32 periods, the count read 4 periods after the window closes (44 periods a trial)
+   * - Search from reset
+     - four binary steps from band 8 (a count above W moves down), then the last band at or below W is compared with its faster neighbour, and the count nearer W wins (the lower band on a tie)
+   * - Search after a loss of lock
+     - one band at a time from the band held, in the direction of the count error, until the count changes side, then the last two are compared
+   * - Release
+     - div_rst asserted with preset, preset dropped a period later, div_rst released a period after that
+   * - Lock
+     - 32 periods in a row with pflag low, and the last count read within one of W
+   * - Loss of lock
+     - 4 periods with pflag high within 8, or a count two or more away from W; sets the sticky lost bit
+   * - Failed try
+     - no lock within 256 periods of a release, or a loss of lock within them; the neighbouring band on the side of the last count error is tried once, and cal_fail parks the controller with div_rst asserted when that try fails or would leave band 0 or 15
+   * - Standby
+     - waits for a search to end, clears lock without setting lost, asserts div_rst and stby; exit holds div_rst for one period, then releases it, and a search from the held band follows when lock has not returned within 256 periods
+
+``runs.cold_start(parameters, bands)`` runs loop and controller from reset release until lock or cal_fail. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
+
+These figures come from ``python3 -m model``, which runs the model alone with the plan's starting values and the made-up band table. They show what the model does and are no figure of the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - crossover, phase margin, bandwidth, peaking
+     - 1.00 MHz, 65.4 degrees, 1.48 MHz, 1.34 dB
+   * - cold start to lock at N = 20, 25, 30
+     - 9.68, 8.56, 9.64 us (bands 3, 6, 8)
+   * - relock after 100 us of standby at 1 nA
+     - 1.40 us, lock bit at 1.48 us
+   * - relock from a 10 ns first-edge error
+     - 2.28 us, lock bit at 2.52 us
+
+Phase noise
+-----------
+
+``noise.phase_noise`` gives the single-sided output phase noise S_phi(f) (rad^2/Hz) of each source on an offset grid, and ``PhaseNoise.jitter_s`` its integral from 10 kHz to 100 MHz as rms jitter at the carrier N x fref. L(f) = S_phi / 2 in dBc/Hz. Each interval of the grid is integrated as a power law through its end points, which is exact for the straight lines of a log-log plot.
+
+The ring uses the impulse-sensitivity-function method of Hajimiri and Lee (A general theory of phase noise in electrical oscillators, IEEE Journal of Solid-State Circuits, 1998), with flicker up-converted through the ISF's DC value. The sensitivity g(x) = Gamma(x) / q_max (rad/C) over the cycle x comes from charge kicks, so q_max itself is not needed. Each independent current-noise source at a node has density w(x) + k(x) / f over the cycle. White noise reaches the phase through every harmonic of g and flicker only through its mean, so for a ring of n identical nodes
+
+   S_phi,free(f) = n x (sum of mean(g^2 w) + sum of mean(g sqrt k)^2 / f) / (2 pi f)^2.
+
+This is the time average of the cyclostationary noise with single-sided densities. A constant g and stationary noise give n g^2 w / (2 pi f)^2, and a sensitivity symmetric about zero gives no flicker term at all. Published forms of the 1/f^2 expression differ in their density conventions by a factor of 2, so check the convention before you compare a figure with one.
+
+.. list-table:: Inputs
+   :header-rows: 1
+
+   * - Source
+     - Input
+     - Reaches the output through
+   * - ring
+     - ``RingNoise``: carrier frequency, kick phases (cycle fractions) and edge shift per kicked charge (s/C), bias-point phases and their white (A^2/Hz) and flicker (A^2) densities, one row a source, from ``.noise``
+     - 1 / (1 + G)
+   * - pump
+     - ``Spectrum`` of the output current noise with both sources on (A^2/Hz), times ``pump_duty`` (the reset pulse over the period unless given)
+     - (2 pi N / Icp)^2 x abs(G / (1 + G))^2
+   * - filter resistor
+     - ``Spectrum`` in V^2/Hz (``resistor_spectrum`` gives 4kTR)
+     - C1 / ((C1 + C2)(1 + s R C1 C2 / (C1 + C2))) x 2 pi Kvco / s x 1 / (1 + G)
+   * - divider, detector, reference buffer
+     - rms seconds a reference edge (white, 2 sigma^2 / fref) or a ``Spectrum`` in s^2/Hz
+     - abs(G / (1 + G))^2, in time
+   * - phase buffer
+     - rms seconds an output edge (white, 2 sigma^2 / f) or a ``Spectrum`` in s^2/Hz
+     - not shaped
+   * - reference
+     - none, taken as noiseless
+     -
+
+The ISF needs at least 8 kicks, and 20 to 50 resolve the edges of a five-stage ring. Between kicks and between bias points the model interpolates on straight lines around the cycle, so a kick that misses an edge's peak lowers the estimate.
+
+``noise.write_table(folder, result, corner)`` leaves ``phase_noise.dat`` in a run folder, and ``noise.read_table`` reads it back. Its comment lines give the label, ``corner``, ``carrier_hz`` and ``rms_jitter_ps``, and its columns are ``frequency_hz``, one column a source in dBc/Hz and ``total``. The reader refuses a table whose total is not the sum of its sources. ``tools/plot_noise.py RUN_FOLDER OUTPUT.png`` draws each source and the total from such a table, labelled as a model estimate with its corner, and ``make jitter`` runs it on the slow corner's model bench.
+
+Tests
+-----
+
+``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules.
