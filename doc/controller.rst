@@ -1,0 +1,242 @@
+Controller
+==========
+
+The controller starts the loop, picks the oscillator band, watches lock and handles standby. It is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``controller`` at the top. Every flop runs on the reference clock except a counter of divided-clock edges, which runs on fdiv. The reset is asynchronous and active low, and its release is synchronised to the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Module
+     - Contents
+   * - ``controller_pkg``
+     - timing constants, register addresses, reset values and state codes
+   * - ``registers``
+     - register bus, write checks, sticky status bits
+   * - ``sequencer``
+     - start-up, band search, release, lock timeout and retry, standby
+   * - ``count_window``
+     - count window timing and the read of the held count
+   * - ``fdiv_counter``
+     - the counter clocked by fdiv
+   * - ``lock_detector``
+     - pflag synchroniser, clean-cycle count, loss rule
+   * - ``reset_sync``
+     - reset release synchroniser
+
+Ports
+-----
+
+The reference input is called ``ref_clk`` in the RTL, because ``ref`` is a SystemVerilog keyword.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - Port
+     - Dir
+     - Meaning
+   * - ref_clk
+     - in
+     - 25 MHz reference, also the clock of the register bus
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - fdiv
+     - in
+     - divided clock, only its rising edges are counted
+   * - pflag
+     - in
+     - detector window flag, synchronised by two flops
+   * - sel, we, addr[2:0], wdata[7:0]
+     - in
+     - register bus, sampled on the reference edge
+   * - rdata[7:0]
+     - out
+     - read data, valid from the edge that samples a read
+   * - band[3:0], p[2:0], s[1:0], icp[1:0]
+     - out
+     - oscillator band, divider setting (N = 4P + S) and pump code
+   * - stby, preset, div_rst
+     - out
+     - loop controls, each straight from a flop
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 48 30
+
+   * - Addr
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - control
+     - [0] standby, [1] auto band, [2] start
+     - standby 0, auto band 1, start 0
+   * - 1
+     - divider
+     - [2:0] P, [4:3] S
+     - P = 6, S = 1 (N = 25)
+   * - 2
+     - band
+     - [3:0] band, written by the search or by you
+     - 8
+   * - 3
+     - pump
+     - [1:0] icp, Icp = 25 uA x (1 + icp)
+     - 1 (50 uA)
+   * - 4
+     - status (read only)
+     - [0] lock, [1] lost, [2] cal_fail, [3] cfg_err, [6:4] state
+     - 0
+   * - 5
+     - count (read only)
+     - count of the last window
+     - 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - State
+     - Meaning
+   * - 0
+     - idle, preset and div_rst asserted
+   * - 1
+     - band search or release
+   * - 2
+     - loop released, waiting for lock
+   * - 3
+     - locked
+   * - 4
+     - standby, including the cycle that leaves it
+   * - 5
+     - parked with cal_fail
+
+A status read clears lost and cfg_err unless the same edge sets them again. Writes to addresses 4 to 7 are ignored.
+
+Normal operation
+----------------
+
+After reset the controller is idle with preset and div_rst asserted. Write start with auto band set to run the sequence below. Clearing start returns the controller to idle from any state.
+
+1. Preset is held for 8 reference cycles, so that the bias and vctrl settle at the preset level.
+2. The band search counts fdiv edges in windows of W = 32 reference cycles, with preset asserted and div_rst released. Each trial band is held for 8 cycles before its window opens, and its count is read 4 cycles after the window closes, 46 cycles a trial. The search starts in band 8 and moves down by 4, 2 and 1 bands when the count is above W, and up otherwise. It goes on in single steps until a band counted at or below W and its neighbour counted above W are both known, then picks the one whose count lies nearer W (the slower one on a tie). A search that reaches band 0 with a count above W, or band 15 with a count at or below W, ends there.
+3. The loop is released from the band picked, bands 0 and 15 included. div_rst is asserted, preset falls on the next edge and div_rst falls on the edge after that.
+4. Count windows then run one after another, every 38 cycles. Lock is asserted after 32 cycles in a row with pflag low, once the last window read within one of W.
+
+A cold start at N = 25 locks about 10 us after start is written. An accepted divider write starts a new search. With auto band cleared, no search is run. The loop is released in the band that the band register holds, and the controller waits for lock with no timeout and never changes the band itself.
+
+Lock, loss and retries
+----------------------
+
+Lock is lost after 4 cycles with pflag high within 8, or after a window two or more away from W. The lost bit is then set and stays until a status read. With auto band set, the controller searches again, walking one band at a time from the band it held until the count changes side, and picks between the last two bands as in the first search.
+
+A try fails when lock does not follow within 256 cycles of a release, or when lock is lost within 256 cycles of the release or of the lock that followed it. The second case also covers a lock that came late in the timeout and was lost soon after, because a new search would return to the same band without end. After a failed try the neighbouring band on the side of the last count error is tried once, from preset. The last count error is the last count since the release that differed from W. Before the loop has read such a count, the picked band's own count in the search decides, and a count of exactly W moves up. The controller parks with cal_fail, preset and div_rst asserted when the retry fails too, or when the neighbour would lie beyond band 0 or 15. An accepted divider write, or start cleared and set again, leaves the parked state.
+
+Standby
+-------
+
+Standby is a state of its own. Set the standby bit and the controller enters it on the next edge if it is waiting for lock or locked. A request made during a search or a release waits until the loop has been released, and a request made while parked waits for the next search to end. Entry clears lock without setting lost, asserts stby and div_rst, and leaves preset low, so that the held vctrl is untouched. The pflag and count checks are suspended, and the count windows stop with the fdiv counter cleared.
+
+When you clear the standby bit, stby falls with div_rst still held, and div_rst falls on the following edge. Lock is then judged afresh under the normal rule, and returns about 1.7 us after exit in the bench. If it has not returned after 256 cycles, the controller searches again from the held band, as after a loss of lock.
+
+Refused writes
+--------------
+
+A refused write keeps the old setting and sets cfg_err.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Register
+     - Refused when
+   * - divider
+     - N = 4P + S lies outside 20 to 30, or S >= P, or a search, release or standby is under way
+   * - band
+     - a search, release or standby is under way, or the controller loads the band on the same edge
+   * - control, pump
+     - never
+
+Count window and crossing
+-------------------------
+
+The window length is ``WINDOW`` in ``rtl/controller_pkg.sv``. The count and window widths follow from it, and it can be raised up to 64 before the count outgrows its register. The lock rule, the bench's checks and the search's comparisons all take W from there.
+
+The fdiv counter samples the window flag on fdiv before it counts, so a window edge near an fdiv edge moves the count by one at most. Its clear comes from a reference flop as an asynchronous clear, so a stopped ring still leaves an empty count. The count is read without a synchroniser 4 reference cycles after the window closes. This is safe while fdiv runs above 6.25 MHz, since the count then stops changing within one fdiv period of the close. The slowest point of the ring, band 0 at the bottom of the vctrl compliance range, gives 12.7 MHz (ff) to 13.6 MHz (tt) at N = 30. Timing analysis must treat the count bits and the window flag as a crossing between the two clocks, not as paths to be closed.
+
+Verification
+------------
+
+``python3 benches/run.py logic`` runs the whole bench in ``build/logic``, or in ``$SIGNOFF_DIR`` under signoff. It needs ``iverilog``, ``vvp`` and ``yosys`` on the path and cocotb in Python. It prints each missed check with its case, then the figures below. A missing tool, a crash, a synthesis error or an unparsed result ends it with a non-zero exit instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - failures
+     - checks missed over every case
+   * - cases
+     - cases run
+   * - reset_unknown_outputs
+     - outputs that were ever unknown after a reset in the Icarus reset test
+
+The bench runs three steps. The reset test (``tb/reset_test.sv``) runs in Icarus alone. It powers up in reset with the idle bus lines and pflag unknown and fdiv stopped, resets again in the middle of a band search, and reads every register, checking every output in every cycle. Yosys then reads the RTL with ``read_slang``, runs ``synth -top controller`` and ``check -assert``, and any problem that the check reports stops the bench. The same synthesis runs in ``tests/test_logic.py``, which fails when Yosys is missing.
+
+The cases (``tb/test_controller.py``) run the controller in Icarus under cocotb. In each reference period the harness (``tb/harness.py``) reads the controller's outputs, runs one period of the phase-domain model's ``Loop`` with them, drives the fdiv edges at the times that the model returns and sets pflag 1 ns after the edge for the next period. The model uses a band table from ``tests/cases/``, a 50 uA pump with the filter sized for 200 MHz/V and a 1.0 MHz crossover and, in the 100 us standby case, 1 nA of leakage on vctrl. The held level in the standby checks is the filter's charge over C1 + C2, because charge still moves between C1 and C2 after the last pump pulse. Every case also checks these rules in every period:
+
+- div_rst is high a cycle before preset falls and as it falls.
+- stby comes only in the standby state, with div_rst high and preset low, and div_rst stays high for a cycle after stby falls.
+- The search counts only with preset asserted.
+- Every count window lasts W cycles, is read 4 cycles after it closes, and reads within one of the fdiv edges driven in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checks
+   * - cold_start_n25
+     - register reset values, search from band 8 with halving steps, lock within 30 us, band within one count of the nearest at preset, phase error within 250 ps, status and count registers
+   * - n20_ff_table, n30_ss_table
+     - lock at N = 20 on the ff table and N = 30 on the ss table, band choice, settling, no cal_fail
+   * - end_band_0_below_preset, end_band_15_above_preset
+     - a target 4 % beyond band 0 (ff, N = 20) or band 15 (ss, N = 30) at the preset level but inside its range: the loop is released from the end band and locks at least 50 mV from preset
+   * - target_above_band15, target_below_band0
+     - a target 5 % outside every band: the search ends in the end band, cal_fail within 800 cycles, lock never asserted, parked with div_rst high
+   * - target_just_above_band15
+     - a target 0.1 % above band 15's top: cal_fail after exactly one search
+   * - dead_pump_after_search, reversed_pump
+     - cal_fail within 800 cycles and lock never asserted
+   * - early_losses_are_failed_tries
+     - a loss 20 cycles after lock tries the neighbour on the side of the last count error without a search, and a second loss more than 256 cycles after the retry's release but within 256 of its lock parks with cal_fail
+   * - late_loss_walks_from_held_band
+     - a loss more than 256 cycles after lock starts a new search from the held band, with lost set and no cal_fail
+   * - drift_loss_and_new_search
+     - a band table that slows until the held band cannot reach: lock lost, sticky lost bit, a walk up from the held band and lock in a faster band
+   * - count_rule_with_pflag_stuck_low
+     - with pflag held low, a count two or more from W alone drops lock within three windows
+   * - lock_rule_pflag_patterns
+     - with auto band off, pflag high one cycle in 20 never gives lock, 3 high cycles in 8 keep it, 4 in 8 drop it, and the band never changes
+   * - standby_during_search
+     - standby waits for the search to end, no preset and the held level kept in standby, band kept, lock after exit
+   * - divider_write_in_standby
+     - refused with cfg_err, N, band and held level kept, lock within 4 us of exit
+   * - band_write_during_search
+     - refused with cfg_err, the band stays on the trial and the search goes on to lock
+   * - standby_100us_from_lock
+     - 100 us of standby on the ss table with auto band set: lost stays 0, band kept, held level moves only by leakage, no preset or search, lock within 4 us of exit
+   * - standby_exit_after_drift
+     - the band table slows in standby until the held band cannot reach: no search for 256 cycles after exit, then a search from the held band and lock in a faster band, with lost and cal_fail clear
+   * - bad_divider_writes
+     - N = 19, S >= P and N = 31 refused with cfg_err, a status read clears it, N = 26 is taken and locks
+
+The band tables are made by ``tools/band_tables.py CORNER``, which runs the oscillator bench at that corner through ``signoff sim`` and then sweeps the 16 bands at the preset level on the same run's header and cells. Each table holds every band's frequency at the two ends of the vctrl compliance range and at the preset level, and the model interpolates on straight lines between them. Run it again whenever the ring changes.
+
+``tests/faults/logic_lock_clean_count.patch`` is a deliberate bug for the faults check. It stops a high pflag from clearing the clean-cycle counter, so lock counts pflag-low cycles in total rather than in a row, and ``lock_rule_pflag_patterns`` then misses two checks.

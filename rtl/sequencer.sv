@@ -1,0 +1,337 @@
+// Start-up, band search, lock and standby sequencer
+
+module sequencer
+  import controller_pkg::*;
+(
+  input  logic                  clk,
+  input  logic                  rst_n,
+
+  // settings
+  input  logic                  start,
+  input  logic                  auto_band,
+  input  logic                  standby_request,
+  input  logic                  divider_written,
+  input  logic [3:0]            band,
+
+  // count window and lock detector
+  input  logic                  window_done,
+  input  logic [COUNT_BITS-1:0] window_count,
+  input  logic                  lock_ready,
+  input  logic                  lock_loss,
+  output logic                  window_run,
+  output logic                  restart,
+
+  // register block
+  output logic                  band_load,
+  output logic [3:0]            band_next,
+  output logic                  lost_set,
+  output logic                  busy,
+  output logic                  lock,
+  output logic                  cal_fail,
+  output logic [2:0]            state_code,
+
+  // loop controls
+  output logic                  stby,
+  output logic                  preset,
+  output logic                  div_rst
+);
+
+  typedef enum logic [3:0] {
+    IDLE,
+    SETTLE,
+    TRIAL,
+    RELEASE_HOLD,
+    RELEASE_DROP,
+    ACQUIRE,
+    LOCKED,
+    STANDBY,
+    WAKE,
+    FAILED
+  } step_t;
+
+  step_t                 step, step_next;
+  logic [3:0]            timer, timer_next;
+  logic [8:0]            since_release, since_release_next;
+  logic                  searching, searching_next;
+  logic [3:0]            trial, trial_next;
+  logic [3:0]            stride, stride_next;
+  logic                  below_valid, below_valid_next;
+  logic [3:0]            below_band, below_band_next;
+  logic [COUNT_BITS-1:0] below_count, below_count_next;
+  logic                  above_valid, above_valid_next;
+  logic [3:0]            above_band, above_band_next;
+  logic [COUNT_BITS-1:0] above_count, above_count_next;
+  logic                  error_high, error_high_next;
+  logic                  retried, retried_next;
+  logic                  from_standby, from_standby_next;
+
+  logic                  above;
+  logic                  timed_out;
+  logic                  early;
+  logic [COUNT_BITS-1:0] below_distance;
+  logic [COUNT_BITS-1:0] above_distance;
+  logic                  do_search;
+  logic                  do_walk;
+  logic                  do_finish;
+  logic                  do_failed_try;
+  logic [3:0]            chosen;
+
+  assign above = window_count > WINDOW;
+  // Counted from the release, and again from the lock that follows it, so a
+  // lock lost soon after it was asserted is a failed try even when it came
+  // late in the timeout.
+  assign timed_out = since_release == LOCK_TIMEOUT;
+  assign early = since_release < LOCK_TIMEOUT;
+  assign window_run = (step == TRIAL && timer == TRIAL_SETTLE) || step == ACQUIRE
+                      || step == LOCKED;
+
+  // distances from W of the two bands that bracket the target after this trial
+  assign below_distance = above ? WINDOW - below_count : WINDOW - window_count;
+  assign above_distance = above ? window_count - WINDOW : above_count - WINDOW;
+
+  // next step
+  always_comb begin
+    step_next = step;
+    timer_next = timer;
+    since_release_next = timed_out ? since_release : since_release + 1'b1;
+    searching_next = searching;
+    trial_next = trial;
+    stride_next = stride;
+    below_valid_next = below_valid;
+    below_band_next = below_band;
+    below_count_next = below_count;
+    above_valid_next = above_valid;
+    above_band_next = above_band;
+    above_count_next = above_count;
+    error_high_next = error_high;
+    retried_next = retried;
+    from_standby_next = from_standby;
+    band_load = 1'b0;
+    band_next = band;
+    lost_set = 1'b0;
+    restart = 1'b0;
+    do_search = 1'b0;
+    do_walk = 1'b0;
+    do_finish = 1'b0;
+    do_failed_try = 1'b0;
+    chosen = band;
+
+    // keep the side of the last count error for the neighbour retry
+    if (window_done && window_count != WINDOW)
+      error_high_next = above;
+
+    case (step)
+      IDLE:
+        do_search = start;
+
+      SETTLE:
+        if (timer != PRESET_SETTLE - 1) begin
+          timer_next = timer + 1'b1;
+        end else begin
+          timer_next = '0;
+          if (searching) begin
+            step_next = TRIAL;
+            band_load = 1'b1;
+            band_next = trial;
+          end else begin
+            step_next = RELEASE_HOLD;
+          end
+        end
+
+      TRIAL:
+        if (timer != TRIAL_SETTLE) begin
+          timer_next = timer + 1'b1;
+        end else if (window_done) begin
+          // bracket the target between the fastest band below it and the slowest above
+          if (above) begin
+            above_valid_next = 1'b1;
+            above_band_next = trial;
+            above_count_next = window_count;
+          end else begin
+            below_valid_next = 1'b1;
+            below_band_next = trial;
+            below_count_next = window_count;
+          end
+
+          if (above && trial == 4'd0) begin
+            do_finish = 1'b1;
+            chosen = 4'd0;
+          end else if (!above && trial == 4'd15) begin
+            do_finish = 1'b1;
+            chosen = 4'd15;
+          end else if (above_valid_next && below_valid_next
+                       && above_band_next == below_band_next + 1'b1) begin
+            do_finish = 1'b1;
+            chosen = (above_distance < below_distance) ? above_band_next : below_band_next;
+          end else begin
+            trial_next = above ? trial - stride : trial + stride;
+            stride_next = (stride == 4'd1) ? 4'd1 : stride >> 1;
+            timer_next = '0;
+            band_load = 1'b1;
+            band_next = trial_next;
+          end
+        end
+
+      RELEASE_HOLD:
+        step_next = RELEASE_DROP;
+
+      RELEASE_DROP: begin
+        step_next = ACQUIRE;
+        since_release_next = '0;
+        restart = 1'b1;
+      end
+
+      ACQUIRE:
+        if (divider_written)
+          do_search = 1'b1;
+        else if (standby_request)
+          step_next = STANDBY;
+        else if (lock_ready) begin
+          step_next = LOCKED;
+          since_release_next = '0;
+        end else if (auto_band && timed_out)
+          do_failed_try = 1'b1;
+
+      LOCKED:
+        if (divider_written) begin
+          do_search = 1'b1;
+        end else if (standby_request) begin
+          step_next = STANDBY;
+        end else if (lock_loss) begin
+          lost_set = 1'b1;
+          if (!auto_band)
+            step_next = ACQUIRE;
+          else if (early)
+            do_failed_try = 1'b1;
+          else
+            do_walk = 1'b1;
+        end
+
+      STANDBY:
+        if (!standby_request)
+          step_next = WAKE;
+
+      WAKE: begin
+        step_next = ACQUIRE;
+        since_release_next = '0;
+        restart = 1'b1;
+        retried_next = 1'b0;
+        from_standby_next = 1'b1;
+      end
+
+      FAILED:
+        do_search = divider_written;
+
+      default:
+        step_next = IDLE;
+    endcase
+
+    // A failed try after standby searches again from the held band. Otherwise
+    // the neighbour on the side of the last count error is tried once, and a
+    // second failure or a neighbour beyond band 0 or 15 parks the controller.
+    if (do_failed_try) begin
+      if (from_standby)
+        do_walk = 1'b1;
+      else if (retried || (error_high ? band == 4'd0 : band == 4'd15))
+        step_next = FAILED;
+      else begin
+        step_next = SETTLE;
+        timer_next = '0;
+        searching_next = 1'b0;
+        retried_next = 1'b1;
+        band_load = 1'b1;
+        band_next = error_high ? band - 1'b1 : band + 1'b1;
+      end
+    end
+
+    // Search from the middle band, or walk from the held band. Without auto
+    // band the loop is released in the band it holds.
+    if (do_search || do_walk) begin
+      step_next = SETTLE;
+      timer_next = '0;
+      searching_next = auto_band;
+      trial_next = do_walk ? band : 4'd8;
+      stride_next = do_walk ? 4'd1 : 4'd4;
+      below_valid_next = 1'b0;
+      above_valid_next = 1'b0;
+      retried_next = 1'b0;
+      from_standby_next = 1'b0;
+    end
+
+    // The last trial can be the other band of the pair, so the chosen band's
+    // own count sets the retry side until the loop reads a count of its own.
+    if (do_finish) begin
+      step_next = RELEASE_HOLD;
+      error_high_next = chosen == above_band_next && above_valid_next;
+      retried_next = 1'b0;
+      from_standby_next = 1'b0;
+      band_load = 1'b1;
+      band_next = chosen;
+    end
+
+    // stopping overrides every step
+    if (!start)
+      step_next = IDLE;
+  end
+
+  // state and registered loop controls
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step <= IDLE;
+      timer <= '0;
+      since_release <= '0;
+      searching <= 1'b0;
+      trial <= 4'd8;
+      stride <= 4'd4;
+      below_valid <= 1'b0;
+      below_band <= '0;
+      below_count <= '0;
+      above_valid <= 1'b0;
+      above_band <= '0;
+      above_count <= '0;
+      error_high <= 1'b0;
+      retried <= 1'b0;
+      from_standby <= 1'b0;
+      stby <= 1'b0;
+      preset <= 1'b1;
+      div_rst <= 1'b1;
+    end else begin
+      step <= step_next;
+      timer <= timer_next;
+      since_release <= since_release_next;
+      searching <= searching_next;
+      trial <= trial_next;
+      stride <= stride_next;
+      below_valid <= below_valid_next;
+      below_band <= below_band_next;
+      below_count <= below_count_next;
+      above_valid <= above_valid_next;
+      above_band <= above_band_next;
+      above_count <= above_count_next;
+      error_high <= error_high_next;
+      retried <= retried_next;
+      from_standby <= from_standby_next;
+      stby <= step_next == STANDBY;
+      preset <= step_next == IDLE || step_next == SETTLE || step_next == TRIAL
+                || step_next == RELEASE_HOLD || step_next == FAILED;
+      div_rst <= !(step_next == TRIAL || step_next == ACQUIRE || step_next == LOCKED);
+    end
+  end
+
+  // status
+  assign busy = step == SETTLE || step == TRIAL || step == RELEASE_HOLD || step == RELEASE_DROP
+                || step == STANDBY || step == WAKE;
+  assign lock = step == LOCKED;
+  assign cal_fail = step == FAILED;
+
+  always_comb
+    case (step)
+      IDLE:                              state_code = CODE_IDLE;
+      ACQUIRE:                           state_code = CODE_ACQUIRE;
+      LOCKED:                            state_code = CODE_LOCKED;
+      STANDBY, WAKE:                     state_code = CODE_STANDBY;
+      FAILED:                            state_code = CODE_FAILED;
+      default:                           state_code = CODE_SEARCH;
+    endcase
+
+endmodule
