@@ -44,22 +44,22 @@ First review
      - Lock by count alone is reported without phase lock, for a dead pump or a target above band 15.
      - serious
      - pflag from a window flop in the PFD, and lock needs 32 clean cycles and a count within one of W.
-     - pflag is built in ``circuits/pfd.spice`` and exercised in its design bench. The logic bench cases are not built yet.
+     - pflag is built in ``circuits/pfd.spice`` and held by the pflag bench. Logic bench cases ``dead_pump_after_search``, ``target_above_band15`` and ``lock_rule_pflag_patterns``.
    * - R7
      - A divider write in standby started a search whose preset destroyed the held vctrl, and a band write during a search changed the band within a window.
      - serious
      - Divider and band writes are refused with cfg_err during a search or in standby, and a standby request waits for the search to end.
-     - Not built yet (controller and its bench).
+     - Logic bench cases ``divider_write_in_standby``, ``band_write_during_search`` and ``standby_during_search``, each checking the held vctrl.
    * - R8
      - cal_fail was set only in band 0 or 15, so a reversed pump failed in band 8 and 9 with no end state.
      - serious
      - cal_fail and park whenever the retried band also fails.
-     - Not built yet (controller and its bench).
+     - Logic bench case ``reversed_pump``.
    * - R9
      - Four count windows take 5.3 to 6.7 us, so the lock bit could not show a 4 us relock, and a counter clocked only by fdiv kept a stale count through standby.
      - serious
      - Phase-qualified lock in 32 cycles, and the count is cleared from the reference side.
-     - Not built yet (controller, relock bench).
+     - Logic bench case ``standby_100us_from_lock`` for the lock bit within 4 us of exit, and the relock bench row ``relock``.
    * - R10
      - The plan's CPU figures added to 72 minutes at tt.
      - serious
@@ -69,7 +69,7 @@ First review
      - Preset released before div_rst realigned the divider let the PFD pump up to 3 pC in one cycle, and div_rst did not hold the prescaler.
      - minor
      - div_rst is asserted a cycle before preset falls and holds the prescaler too.
-     - The loop bench drops preset one reference cycle before it releases div_rst, and div_rst holds prescaler, counters and PFD (``circuits/top/divider.spice``, ``circuits/pfd.spice``). The controller assertion is not built yet.
+     - The loop bench drops preset one reference cycle before it releases div_rst, and div_rst holds prescaler, counters and PFD (``circuits/top/divider.spice``, ``circuits/pfd.spice``). The logic bench checks on every cycle that div_rst is high a cycle before preset falls and as it falls (``tb/harness.py``).
 
 Second review
 -------------
@@ -91,12 +91,132 @@ A second set of cases came from reading the plan and the specification, without 
    * - S2
      - A band chosen at one temperature and supply extreme can leave too little vctrl range for drift to the other extreme, and the plan defines no action on loss of lock.
      - A bench picks the band at one extreme, including the worst search error, and requires vctrl within compliance at the opposite extreme.
-     - The drift bench holds the project's own row ``drift_margin`` at every corner, for every band that a one-count search error could pick. It fails now and is listed. The controller's action on loss of lock is not built yet.
+     - The drift bench holds the project's own row ``drift_margin`` at every corner, for every band that a one-count search error could pick. It fails now and is listed. Logic bench case ``drift_loss_and_new_search`` covers the controller's action on loss of lock.
    * - S3
      - The search judges a band at vmid but the range rows use the compliance ends, so an end-band target that the loop could reach is refused at once with cal_fail.
      - The controller releases the loop from bands 0 and 15 too, and lets the lock timeout and the neighbour retry decide.
-     - Not built yet (controller, cases N = 20 at ff and N = 30 at ss).
+     - Logic bench cases ``n20_ff_table``, ``n30_ss_table``, ``end_band_0_below_preset`` and ``end_band_15_above_preset``.
    * - S4
      - Only N = 25 was ever run on transistors, so a swallow counter that wraps at S = 0 would pass every row.
      - ``divider_errors`` is the sum over all eleven settings, each run for at least two whole divided cycles after reload with the ring at its highest frequency.
      - osc bench, row ``divider_top``.
+
+Third review
+------------
+
+The third review read the controller's revised rules and the benches still to be built, against the specification and the plan. T9 and T10 came from reruns of the landed design rather than from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Standby stops ring and divider, so pflag rises and the count reads 0. A loss-of-lock rule then starts a search whose preset wipes the held vctrl, every count is 0, the search ends in band 15 and cal_fail parks the controller about 20 us into standby.
+     - serious
+     - Standby is a state of its own. Entry clears lock without setting lost, holds div_rst and suspends the pflag and count checks. Exit waits the lock timeout, then searches from the held band.
+     - Logic bench case ``standby_100us_from_lock`` (auto band set, 100 us, lost = 0, band and held vctrl kept, lock back within 4 us of exit), in ``tb/test_controller.py``.
+   * - T2
+     - range_high at ss was 858 MHz on the schematic. A drawn ring at 0.8 of its schematic would reach only 686 MHz.
+     - blocking
+     - The top band reaches at least 900 MHz at ss on the schematic until the extracted ring gives the true factor.
+     - osc bench row ``range_high`` at ss. The extracted ring's row ``ring_range_high`` is not built yet (pending).
+   * - T3
+     - The loop run starts 0.2 to 1.6 % off 625 MHz, so a model started from a pure phase step disagrees by up to 27 % at ss while its Kvco is 16 % low.
+     - serious
+     - The model starts from the run's measured state at release (first phase error, frequency error, vctrl) with the local Kvco of the band in use.
+     - Loop bench figure ``model_error_pct`` (row ``model_agreement``) at every corner, and the pytest cases of the comparison in ``tests/test_loop.py`` (a known answer, and a wrong release frequency that fails).
+   * - T4
+     - The budget lines left out pflag, the faults and the ring's configuration, and the loop bench repeated the model bench, for 195 to 225 CPU minutes in all.
+     - serious
+     - Budget from bench times measured in CI, 180 CPU minutes in all. The loop bench measures only local Kvco, pump currents, R, C1 and C2.
+     - ``.ci/run`` prints each bench's CPU time and the total (``tools/bench_times.py``).
+   * - T5
+     - At ff, N = 20 runs in band 2 at about -0.25 /V of pushing, about 42 ps of supply jitter, while the bench ran only at 625 MHz and pushing was measured in three bands.
+     - serious
+     - The supply bench runs N = 20, 25 and 30 in the bands the search picks and prints the worst. The osc bench measures pushing in every band.
+     - Supply bench row ``supply_jitter`` at every corner. osc bench figure ``pushing_worst_per_v``.
+   * - T6
+     - The relock bench held only pump, filter and switches, so the model had no Kvco or band from the same corner and temperature.
+     - serious
+     - The relock bench also carries bias, V-to-I, ring and divider, and measures the restart on transistors.
+     - Relock bench row ``relock`` at tt, ss and ff at 110 C.
+   * - T7
+     - One pump code over Kvco of 150 to 310 MHz/V gives a closed-loop bandwidth of 1.12 to 2.32 MHz.
+     - minor
+     - None now. The row is printed.
+     - Model bench stretch row ``loop_bandwidth`` at every corner.
+   * - T8
+     - A target 0.1 % above band 15's top can pass the count test, assert lock, lose it and search again without end.
+     - minor
+     - Loss of lock within 256 cycles of a release counts as a failed try, so the retry rule ends in cal_fail.
+     - Logic bench cases ``target_just_above_band15`` and ``early_losses_are_failed_tries`` in ``tb/test_controller.py``.
+   * - T9
+     - On a 2.0 GHz Xeon with eight simulations at once every bench ran 2.5 to 2.7 times longer than its recorded CI time, and the loop bench timed out at 30 minutes at every corner.
+     - blocking
+     - Every bench's minutes is at least three times its recorded time, long benches start first, and the loop bench's CPU is cut, beginning with its 16-band sweep.
+     - ``minutes`` of each bench in ``signoff/daplaneclock.toml`` against the times that ``.ci/run`` prints.
+   * - T10
+     - The open ring's time interval error against a fitted line was 40 ps with no ripple and 200 ps with a 10 mV, 20 MHz ripple, of which the part periodic at 20 MHz was 20 ps.
+     - serious
+     - The ripple starts well before the window, and jitter_pp_ps is the peak-to-peak of the error's part periodic at the ripple frequency, fitted beside a slow trend. The plain figure is printed too.
+     - ``tests/test_supply.py``: a known 20 ps sinusoid with a random walk and an exponential drift gives 20 ps within 5 %, and the same edges without it under 5 ps.
+
+Review of the controller's loss rule
+------------------------------------
+
+The first controller counted a loss of lock within 256 cycles of the lock, not only of the release, as a failed try. A reviewer who had no part in the controller was given the specification, the plan and the RTL, and ran each case below in the logic bench on the RTL and on a copy with the plan's rule. The plan's rule was kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - One reference glitch, or a ring 2 % slower after a supply step, about 196 cycles after a lock in band 15 (ss, N = 30) or band 0 (ff, N = 20). The extended rule ends in cal_fail at once, because the neighbour band lies outside the sixteen.
+     - serious
+     - A loss within 256 cycles of a release is a failed try, and any later loss starts a search from the held band.
+     - Logic bench cases ``end_band_15_glitch``, ``end_band_15_supply_step`` and ``end_band_0_glitch``.
+   * - C2
+     - A late lock 242 cycles after the release (0.5 % below band 15's top), then a glitch 28 cycles later, ends in cal_fail.
+     - serious
+     - As C1.
+     - Logic bench case ``late_lock_band15_glitch``.
+   * - C3
+     - Two glitches at tt, the second 20 cycles after the relock, end in cal_fail.
+     - serious
+     - As C1.
+     - Logic bench case ``interior_two_glitches``. Under the plan's rule the second glitch falls within 256 cycles of a release and counts as a failed try, so the loop relocks in band 7 rather than band 6. The case is a listed miss.
+   * - C4
+     - One glitch after lock in an interior band relocks in the neighbour band (5, not the held 6), with vctrl near 0.95 V and less drift margin.
+     - minor
+     - As C1.
+     - Logic bench cases ``interior_one_glitch`` and ``interior_one_supply_step``.
+   * - C5
+     - Standby exit and then a glitch 20 cycles after the lock. Both rules relock.
+     - none
+     - None.
+     - Logic bench case ``standby_exit_then_glitch``.
+   * - C6
+     - Auto band off at a loss and set again 300 cycles later while unlocked. The saturated timeout gives an immediate neighbour retry, which fails, and cal_fail with no search.
+     - serious
+     - Setting auto band during a wait for lock that began without it starts a search from the held band at once.
+     - Logic bench case ``auto_band_set_after_loss``.
+   * - C7
+     - The endless search that the extended rule guarded against was not produced by targets 0 to 0.5 % above band 15's top or by a top wandering around the target. Both rules end in cal_fail within 1,681 cycles.
+     - none
+     - None.
+     - Logic bench cases ``t8_margin_*`` and ``t8_wander_*``.
+   * - C8
+     - Targets 0.2 to 0.45 % inside band 15's top give cal_fail under both rules, because the lock timeout ends before vctrl has slewed to the top of its range.
+     - minor
+     - Open. These targets lie above 900 MHz, outside the specification's 500 to 750 MHz at every corner.
+     - Logic bench cases ``t8_margin_minus0p20pct`` to ``t8_margin_minus0p45pct`` and ``t8_margin_0p00pct``, listed misses.

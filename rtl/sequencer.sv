@@ -64,6 +64,7 @@ module sequencer
   logic                  error_high, error_high_next;
   logic                  retried, retried_next;
   logic                  from_standby, from_standby_next;
+  logic                  manual, manual_next;
 
   logic                  above;
   logic                  timed_out;
@@ -77,9 +78,7 @@ module sequencer
   logic [3:0]            chosen;
 
   assign above = window_count > WINDOW;
-  // Counted from the release, and again from the lock that follows it, so a
-  // lock lost soon after it was asserted is a failed try even when it came
-  // late in the timeout.
+  // Both count from the release or standby exit, never from the lock.
   assign timed_out = since_release == LOCK_TIMEOUT;
   assign early = since_release < LOCK_TIMEOUT;
   assign window_run = (step == TRIAL && timer == TRIAL_SETTLE) || step == ACQUIRE
@@ -106,6 +105,7 @@ module sequencer
     error_high_next = error_high;
     retried_next = retried;
     from_standby_next = from_standby;
+    manual_next = manual;
     band_load = 1'b0;
     band_next = band;
     lost_set = 1'b0;
@@ -179,18 +179,25 @@ module sequencer
         step_next = ACQUIRE;
         since_release_next = '0;
         restart = 1'b1;
+        manual_next = 1'b0;
       end
 
-      ACQUIRE:
+      // A wait that began without auto band has no timeout of its own, so
+      // setting auto band during it searches from the held band at once.
+      ACQUIRE: begin
+        if (!auto_band)
+          manual_next = 1'b1;
         if (divider_written)
           do_search = 1'b1;
         else if (standby_request)
           step_next = STANDBY;
-        else if (lock_ready) begin
+        else if (lock_ready)
           step_next = LOCKED;
-          since_release_next = '0;
-        end else if (auto_band && timed_out)
+        else if (auto_band && manual)
+          do_walk = 1'b1;
+        else if (auto_band && timed_out)
           do_failed_try = 1'b1;
+      end
 
       LOCKED:
         if (divider_written) begin
@@ -199,9 +206,10 @@ module sequencer
           step_next = STANDBY;
         end else if (lock_loss) begin
           lost_set = 1'b1;
-          if (!auto_band)
+          if (!auto_band) begin
             step_next = ACQUIRE;
-          else if (early)
+            manual_next = 1'b1;
+          end else if (early)
             do_failed_try = 1'b1;
           else
             do_walk = 1'b1;
@@ -217,6 +225,7 @@ module sequencer
         restart = 1'b1;
         retried_next = 1'b0;
         from_standby_next = 1'b1;
+        manual_next = 1'b0;
       end
 
       FAILED:
@@ -292,6 +301,7 @@ module sequencer
       error_high <= 1'b0;
       retried <= 1'b0;
       from_standby <= 1'b0;
+      manual <= 1'b0;
       stby <= 1'b0;
       preset <= 1'b1;
       div_rst <= 1'b1;
@@ -311,6 +321,7 @@ module sequencer
       error_high <= error_high_next;
       retried <= retried_next;
       from_standby <= from_standby_next;
+      manual <= manual_next;
       stby <= step_next == STANDBY;
       preset <= step_next == IDLE || step_next == SETTLE || step_next == TRIAL
                 || step_next == RELEASE_HOLD || step_next == FAILED;

@@ -223,15 +223,18 @@ async def target_just_above_band15(bench):
 
 @case()
 async def early_losses_are_failed_tries(bench):
-    """losses soon after lock: the neighbour is tried once, then cal_fail, with no search"""
+    """losses soon after a release: the neighbour is tried once, then cal_fail, with no search"""
     started, locked = await lock_from_start(bench, 25)
     if locked is None:
         return
+    released = bench.first(lambda sample: sample.state == ACQUIRE, started)
     await bench.run(20)
     held = bench.trace[-1].band
     first = await force_loss(bench)
     if not bench.check("lock drops on pflag high", first is not None):
         return
+    bench.check(f"the first loss falls within {LOCK_TIMEOUT} cycles of the release",
+                first - released < LOCK_TIMEOUT, f"{first - released} cycles")
     relocked = await bench.run_until(lambda sample: sample.lock, 2 * LOCK_TIMEOUT + 100)
     neighbour = bench.trace[-1].band
     side = retry_side(bench, started, first, held)
@@ -239,18 +242,17 @@ async def early_losses_are_failed_tries(bench):
                 neighbour == held + side, f"band {neighbour}, held {held}, side {side:+d}")
     if not bench.check("lock returns in the neighbour", relocked is not None):
         return
-    released = bench.first(lambda sample: sample.state == ACQUIRE, first)
-    bench.say(f"relocked in band {neighbour}, held {held}, {relocked - released} cycles "
+    retried = bench.first(lambda sample: sample.state == ACQUIRE, first)
+    bench.say(f"relocked in band {neighbour}, held {held}, {relocked - retried} cycles "
               "after its release")
 
-    # lose lock again late in the timeout but soon after the lock
-    await bench.run(LOCK_TIMEOUT - 30 - (len(bench.trace) - 1 - relocked))
+    # lose lock again soon after the retry's release
+    await bench.run(10)
     second = await force_loss(bench)
     if bench.check("lock drops again on pflag high", second is not None):
-        bench.say(f"second loss {second - released} cycles after the release, "
-                  f"{second - relocked} after the lock")
-        bench.check(f"the second loss falls more than {LOCK_TIMEOUT} cycles after its release",
-                    second - released > LOCK_TIMEOUT, f"{second - released} cycles")
+        bench.say(f"second loss {second - retried} cycles after the retry's release")
+        bench.check(f"the second loss falls within {LOCK_TIMEOUT} cycles of the retry's release",
+                    second - retried < LOCK_TIMEOUT, f"{second - retried} cycles")
     failed = await bench.run_until(lambda sample: sample.state == FAILED, 16)
     bench.check("the second failed try parks with cal_fail", failed is not None)
     bench.check("no band search after the first loss", trial_bands(bench, first) == [],
@@ -262,7 +264,7 @@ async def early_losses_are_failed_tries(bench):
 
 @case()
 async def late_loss_walks_from_held_band(bench):
-    """a loss more than 256 cycles after the lock starts a new search, not a retry"""
+    """a loss more than 256 cycles after the release starts a new search, not a retry"""
     started, locked = await lock_from_start(bench, 25)
     if locked is None:
         return

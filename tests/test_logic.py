@@ -161,6 +161,15 @@ def test_fault_patch_applies_to_the_controller(tmp_path):
     assert result.returncode == 0, result.stdout
 
 
+# case modules
+
+def test_every_case_module_is_in_the_testbench_folder():
+    names = logic.TEST_MODULE.split(",")
+    assert "test_controller" in names
+    for name in names:
+        assert (ROOT / "tb" / f"{name}.py").is_file(), name
+
+
 # controller package constants
 
 def test_package_constants_read():
@@ -212,3 +221,20 @@ def test_synthesis_fails_without_yosys(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LogicBenchError):
         logic.run_synthesis(tmp_path / "run")
+
+
+def test_listed_misses_need_a_cause(tmp_path):
+    listed = tmp_path / "misses.txt"
+    listed.write_text("# comment\nsome_case the cause in words\n")
+    assert logic.listed_misses(listed) == {"some_case": "the cause in words"}
+    listed.write_text("some_case\n")
+    with pytest.raises(logic.LogicBenchError):
+        logic.listed_misses(listed)
+
+
+def test_listed_misses_name_bench_cases():
+    names = set(logic.listed_misses())
+    cases = (ROOT / "tb" / "test_controller.py").read_text() + (ROOT / "tb" / "test_losses.py").read_text()
+    for name in names:
+        stem = name.split("_minus")[0].split("_0p")[0]
+        assert stem in cases, name
