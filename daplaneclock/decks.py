@@ -182,28 +182,32 @@ def oscillator_deck(corner, segments, vctrl, vdd, step, save="osc.dat", behaviou
     return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
 
 
-def loop_deck(corner, band, vdd, release, reference_delay, stop, step, modulus=25,
-              pump_code=1, save="loop.dat", behavioural=()):
-    """The whole PLL from preset band and vctrl, div_rst released at release."""
+def _held_source(name, node, level):
+    """A level through the bench's source impedance that the bench steps later with alter."""
+    return [f"V{name} {node}_source 0 PULSE({level:g} {level:g} 1 {EDGE_SECONDS:g} "
+            f"{EDGE_SECONDS:g} 1 2)",
+            f"R{name} {node}_source {node} {CODE_OHM}"]
+
+
+def loop_deck(corner, vdd, stop, step, band=8, reference_delay=20e-9, modulus=25, pump_code=1,
+              behavioural=()):
+    """The whole PLL with preset and div_rst asserted, for a bench that steps them itself.
+
+    The band code, preset and div_rst are held levels that the bench moves
+    through ngspice's alter as the run goes, so the deck has no control
+    section and no release of its own.
+    """
     program, swallow = divider_setting(modulus)
-    period = 1 / REFERENCE_HZ
-    lines = [f"* daplaneclock closed loop, band {band}, N {modulus}",
+    lines = [f"* daplaneclock closed loop, N {modulus}, band search from {band}",
              f".param div_modulus={modulus}", netlist(corner, vdd, behavioural)]
     lines += ["Vdd vdd 0 {vdd}"] + _clock_source("ref", "ref", reference_delay, vdd)
-    lines += _code_sources("band", band, 4, vdd)
+    for index, bit in enumerate(bits(band, 4)):
+        lines += _held_source(f"band{index}", f"band{index}", vdd if bit else 0.0)
     lines += _code_sources("p", program, 3, vdd)
     lines += _code_sources("s", swallow, 2, vdd)
     lines += _code_sources("icp", pump_code, 2, vdd)
-
-    # preset falls a reference cycle before div_rst, as the controller sequences it
-    preset_fall = release - period
-    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}",
-              f"Vpreset preset_source 0 PWL(0 {vdd:g} {preset_fall:g} {vdd:g} "
-              f"{preset_fall + EDGE_SECONDS:g} 0)",
-              f"Rpreset preset_source preset {CODE_OHM}",
-              f"Vrst rst_source 0 PWL(0 {vdd:g} {release:g} {vdd:g} "
-              f"{release + EDGE_SECONDS:g} 0)",
-              f"Rrst rst_source div_rst {CODE_OHM}"]
+    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}"]
+    lines += _held_source("preset", "preset", vdd) + _held_source("rst", "div_rst", vdd)
 
     lines.append("Xpll vdd 0 ref ph0 ph1 ph2 ph3 ph4 band0 band1 band2 band3 "
                  "p0 p1 p2 s0 s1 icp0 icp1 stby preset div_rst fdiv pflag daplaneclock")
@@ -212,7 +216,8 @@ def loop_deck(corner, band, vdd, release, reference_delay, stop, step, modulus=2
     lines += _load_inverter("fdivload", "fdiv")
     lines += _load_inverter("pflagload", "pflag")
 
-    lines += _transient(step, stop, save, "v(ref) v(fdiv) v(xpll.vctrl) i(vdd)")
+    lines += _transient(step, stop, None, "v(ref) v(fdiv) v(xpll.dclk) v(xpll.vctrl) "
+                        "v(xpll.xfilter.zero) i(vdd)")
     return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
 
 
@@ -247,4 +252,29 @@ def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
     lines += _load_inverter("pflagload", "pflag")
     stop = start + cycles / REFERENCE_HZ
     lines += _transient(10e-12, stop, save, "v(ref) v(pflag)", max_step=20e-12)
+    return "\n".join(lines) + "\n"
+
+
+def pulse_charge_deck(corner, vctrl, pump_code, offset, cycles=6, save="charge.dat"):
+    """Detector and pump on the filter with vctrl held, fdiv offset from ref (late is positive)."""
+    vdd = corner.vdd
+    start = 20e-9
+    lines = [f"* daplaneclock pump pulse charge, fdiv offset {offset * 1e9:+.2f} ns, "
+             f"vctrl {vctrl:.3f} V", netlist(corner, vdd), "Vdd vdd 0 {vdd}"]
+    lines += _clock_source("ref", "ref", start, vdd) + _clock_source("fdiv", "fdiv", start + offset, vdd)
+    lines += [f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + EDGE_SECONDS:g} 0)",
+              f"Rrst rst_source div_rst {CODE_OHM}"]
+    lines += _code_sources("icp", pump_code, 2, vdd)
+    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}",
+              "Vpreset preset_source 0 0", f"Rpreset preset_source preset {CODE_OHM}"]
+    lines += ["Xbias vdd 0 ipump ivco bias",
+              "Xivcoload ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "Xpfd vdd 0 ref fdiv div_rst up upb dn dnb pflag pfd",
+              "Xpump vdd 0 ipump up upb dn dnb icp0 icp1 stby pump_out pump",
+              "Xfilter vdd 0 pump_out vctrl stby preset filter",
+              f"Vsense vctrl 0 {vctrl:g}"]
+    lines += _load_inverter("pflagload", "pflag")
+    stop = start + cycles / REFERENCE_HZ
+    lines += _transient(10e-12, stop, save, "i(vsense)", max_step=20e-12)
     return "\n".join(lines) + "\n"

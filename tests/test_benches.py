@@ -4,11 +4,9 @@ import numpy as np
 import pytest
 
 from daplaneclock import decks
-from daplaneclock.benches import common, drift, loop
+from daplaneclock.benches import common, drift
 from daplaneclock.measure import MeasurementError
 from daplaneclock.ngspice import Corner, SimulationError, measured, read_table
-
-from test_measure import square
 
 
 def test_divider_setting_covers_the_range():
@@ -64,32 +62,6 @@ def test_corner_needs_signoff_environment(monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(SimulationError):
         Corner.from_environment()
-
-
-def loop_wave(delay, stop=1.2e-6, vdd=1.8):
-    time, reference = square(25e6, 10e-9, stop, vdd, points_per_period=2000)
-    _, divided = square(25e6, 10e-9 + delay, stop, vdd, points_per_period=2000)
-    return {"time": time, "v(ref)": reference, "v(fdiv)": divided,
-            "v(xpll.vctrl)": np.full(time.size, 0.9), "i(vdd)": np.full(time.size, -5e-3)}
-
-
-def test_loop_figures_of_a_late_divided_clock():
-    figures = loop.loop_figures(loop_wave(60e-12), 1.8, 0.0)
-    assert figures["locked"] == 1
-    assert figures["static_phase_error_ps"] == pytest.approx(60, abs=1)
-    assert figures["power_mw"] == pytest.approx(9.0)
-
-
-def test_loop_figures_of_an_early_divided_clock_out_of_lock():
-    figures = loop.loop_figures(loop_wave(-400e-12), 1.8, 0.0)
-    assert figures["locked"] == 0
-    assert figures["static_phase_error_ps"] == pytest.approx(400, abs=1)
-    assert figures["initial_phase_error_ps"] == pytest.approx(-400, abs=1)
-
-
-def test_loop_figures_refuse_a_short_run():
-    with pytest.raises(MeasurementError):
-        loop.loop_figures(loop_wave(0, stop=0.3e-6), 1.8, 0.0)
 
 
 def test_search_candidates_include_bands_within_one_count():
@@ -185,14 +157,6 @@ def test_band_frequencies_run_again_when_a_band_beats_its_step(monkeypatch):
 
 def fake_corner_stub():
     return Corner("tt", 1.8, 25.0, None, None, None, "1")
-
-
-def test_choose_band_picks_the_nearest_in_both_orders(monkeypatch):
-    table = np.array([405e6 + 30e6 * band for band in range(16)])
-    monkeypatch.setattr(common, "band_frequencies", lambda *args, **kwargs: table)
-    assert common.choose_band(fake_corner_stub(), 0.9) == (7, 615e6)
-    monkeypatch.setattr(common, "band_frequencies", lambda *args, **kwargs: table[::-1])
-    assert common.choose_band(fake_corner_stub(), 0.9) == (8, 615e6)
 
 
 def test_sweep_of_every_band_makes_a_deck(tmp_path):

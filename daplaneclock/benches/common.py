@@ -70,7 +70,7 @@ def step_guess(band, vctrl, vdd):
     return 1 / (STEPS_PER_CYCLE * guess)
 
 
-def sweep_plan(bands):
+def sweep_plan(bands, window=WINDOW):
     """Segments of a band sweep, and the window in which each band is measured.
 
     The first band waits for the bias to settle from its operating point;
@@ -80,15 +80,15 @@ def sweep_plan(bands):
     time = 0.0
     for index, band in enumerate(bands):
         settle = BIAS_SETTLE if index == 0 else BAND_SETTLE
-        stop = time + settle + WINDOW
+        stop = time + settle + window
         segments.append(decks.Segment(band, time, stop))
         windows.append((time + settle, stop))
         time = stop
     return segments, windows
 
 
-def _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural):
-    segments, windows = sweep_plan(bands)
+def _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural, window=WINDOW):
+    segments, windows = sweep_plan(bands, window)
     folder = corner.folder / tag
     run(decks.oscillator_deck(corner, segments, vctrl, vdd, step, behavioural=behavioural,
                               temp=temp), folder, "osc")
@@ -125,11 +125,31 @@ def preset_level(corner, vdd=None, temp=None, tag="preset"):
     return measured(log, "preset_v")
 
 
-def choose_band(corner, vctrl, target=decks.TARGET_HZ, behavioural=()):
-    """The band whose frequency at the preset vctrl lies nearest the target, as the search picks."""
-    found = band_frequencies(corner, range(16), vctrl, "band", behavioural=behavioural)
-    band = int(np.argmin(np.abs(found - target)))
-    return band, found[band]
+def search_band(frequency_of, target, start=8, bands=16):
+    """The band that the controller's search picks, and the frequencies it read on the way.
+
+    frequency_of(band) gives a band's frequency at the preset vctrl. Binary
+    steps from the start band move down from a band above the target and up
+    from one below it, and the last band is then compared with its neighbour
+    on the target's side; the nearer of the two is picked.
+    """
+    found = {}
+
+    def read(band):
+        if band not in found:
+            found[band] = float(frequency_of(band))
+            if not (np.isfinite(found[band]) and found[band] > 0):
+                raise MeasurementError(f"band {band} read {found[band]} Hz")
+        return found[band]
+
+    band, stride = start, start // 2
+    while stride:
+        band += -stride if read(band) > target else stride
+        stride //= 2
+    neighbour = band - 1 if read(band) > target else band + 1
+    if 0 <= neighbour < bands and abs(read(neighbour) - target) < abs(found[band] - target):
+        band = neighbour
+    return band, found
 
 
 def write_table(path, wave):

@@ -71,7 +71,7 @@ Loop run passed 30 minutes in CI
    The first CI run of the loop bench timed out at tt and ff after 30 minutes. Two causes added up. Each bench ran four simulations at once while signoff ran one bench on each core, so the loop's long transient shared its core with three others. And that transient alone took over 30 minutes on a free core at tt: 582 transistors, 219,000 time points in 5 us at a 32 ps maximum step, and the default sparse solver (the ``signoff sim`` run of the old bench at tt was stopped by its 30-minute time-out). The benches now run one simulation at a time, since signoff hands each bench one core. Every deck sets KLU and device bypass, which ran a 190 ns stretch of the whole PLL in 44 s against 67 s and moved a ring's frequency by 0.09 %, less than a time-step change does. The loop deck keeps only the four vectors that the bench reads (0.6 GB against 4 GB). The long run stops once the phase error has settled instead of at a fixed 5 us.
 
 Loop run stopped at a fixed time
-   The settled error was reached at different times at each corner: 2.6 to 3.9 us after release at tt and ff, and 5.2 us at ss, where the oscillator gain is lowest. The loop bench now runs the whole PLL through ngspice's shared library in stretches of eight reference cycles, from 2 us after release, and stops when every error of the last 16 cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before (``measure.has_settled``), or at 6 us. The cycle-to-cycle error of a settled run moves by 12 to 26 ps rms at a 32 ps step, so 10 ps on a 16-cycle mean is about twice its spread.
+   The settled error was reached at different times at each corner: 2.6 to 3.9 us after release at tt and ff, and 5.2 us at ss, where the oscillator gain is lowest. The loop bench now runs the whole PLL through ngspice's shared library in stretches of eight reference cycles, from 2 us after release, and stops at 6 us or once it has settled (``loop.has_settled``). Settled means that every error of the last 16 cycles is within 250 ps and that the static phase error is known to within 5 ps (one standard error). The static error is fitted over at least five windows of eight cycles, as the mean error at which C1 would stop moving, so a slow tail of the filter does not hold the run open.
 
 Initial error set by a separate probe run missed by a ring cycle
    At ss the probe run put the first divided edge 2.0 ns late, and the main run, with the reference moved by the probe's result, put it 0.45 ns late. The reference's edges before release reach vctrl through the detector, the pump and the preset switch, so moving them moved the ring's phase at release, and the divider started one ring cycle (1.6 ns) earlier. There is no separate probe now: each try runs the whole PLL to its first divided edge, and a try that misses 2 ns by more than 0.25 ns moves the reference and starts again; the try that hits runs on as the loop run.
@@ -79,3 +79,38 @@ Initial error set by a separate probe run missed by a ring cycle
 Oscillator bench read a ring that was still settling
    The oscillator bench started each run with a standby release, or from the operating point with a kick into a ring tap, and measured from 15 ns or 5 ns. At ff and -40 C the ring's period moved from 0.83 ns to 2.62 ns over the first 100 ns in band 0 at the bottom of the compliance range, and the drift bench read -11 % at tt from such a run. ngspice's operating point (reached only by gmin stepping) leaves the constant-gm bias in a high-current state, from which it settles through its 450 fF hold capacitors and the V-to-I's large diode gates in about 100 ns where the V-to-I current is least. The oscillator bench now steps the band code through one transient: the first band waits 120 ns for the bias, each later band 5 ns, which a band step needs (the period settles within one cycle), and each band is measured over 20 ns. Every frequency must come from a run whose two halves agree within 1 % (``measure.settled_frequency``), so a ring still settling fails the bench rather than giving a figure.
 
+
+Loop run passed its CPU limit on the slower machine
+   CI recorded 1864 s of CPU at tt, 2449 s at ss and 2403 s at ff, against 2340 s (39 minutes) a corner on the slower machine. The bench now searches the band inside the loop's own transient with preset and div_rst asserted, stepping the band code as the controller does. The bias settles once (120 ns), and each of the four or five bands read then needs 5 ns to settle and 20 ns to be measured. One trial release with preset still asserted gives the divider's latency, so the first real release hit its 2 ns within 0.25 ns at the first or second try. The run stops on the settling rule above. The table gives the schematic runs on the slower machine. The phase buffer's first stage was resized twice while these runs were made, so the three corners did not all run on the same phase buffer.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - CPU to release (s)
+        - Run after release (us)
+        - Model's inputs (s)
+        - CPU in all (s)
+      * - tt
+        - 83
+        - 2.96
+        - 82
+        - 715
+      * - ss
+        - 68
+        - 3.60
+        - 89
+        - 690
+      * - ff
+        - 195, two tries
+        - 2.00
+        - 86
+        - 698
+
+Model disagreed with a run that starts off frequency
+   The loop run starts in the band that the search picks, 2 % above 625 MHz at tt (band 2) and ss (band 4), so its response is dominated by that frequency error and not by the 2 ns phase step. A model started at 625 MHz cannot follow it. The bench now starts the model from the run's own state at release: the first divided edge's error, the ring's mean frequency over the divided period up to the reference edge before that edge, and the mean vctrl and C1 level over the same stretch. Kvco comes from two oscillator runs 25 mV either side of the vctrl at lock in the band in use, and R, C1 and C2 from an AC fit at the same vctrl.
+
+Pump pulses delivered less than the static current
+   With the pump's static currents from an operating point, the model came within 11.0 % of the 2 ns step at tt, 17.6 % at ss and 4.0 % at ff. The transistor loop undershot further (-1.82 ns against the model's -1.67 ns at tt, -2.72 ns against -2.47 ns at ss). Along the run the ring followed the measured Kvco (300 against 303 MHz/V at tt), but the filter's charge, read before each pulse, rose by only 0.90 (tt), 0.84 (ss) and 0.93 (ff) of the static current times the phase error (``pump_charge_ratio``, the median over cycles with at least 0.2 ns of error). A detector and pump run with vctrl held at its lock level and fdiv 2 ns late or early then gave 43.4 uA up and 41.8 uA down at ss, against 48.0 and 48.4 uA static. The bench now gives the model the pulsed currents, from three such runs (fdiv in phase, 2 ns late and 2 ns early, the charge of the in-phase reset pulse taken off).
+
+   With the pulsed currents the model came within 6.7 % at tt, 2.9 % at ss and 2.9 % at ff, and ``pump_charge_ratio`` rose to 1.00 (tt), 0.95 (ss) and 1.03 (ff).
