@@ -67,10 +67,12 @@ Cwv vctrl vss 10f $ estimated wire load, vctrl to the ring
 Cwz zero vss 10f $ estimated wire load, across the capacitor array
 
 * preset divider, powered only during preset
+* vmid sits near 0.59 VDD, in the middle of the tuning curves' linear span rather than
+* at half supply, so a band picked cold still holds its target hot and the reverse.
 XMDP dtop presetb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drop matched to the n switch
-XRDT dtop vmid vss sky130_fd_pr__res_high_po w=5.73 l=7
-XRDB vmid dbot vss sky130_fd_pr__res_high_po w=5.73 l=7
-XMDN dbot preset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small drop next to 450 ohm
+XRDT dtop vmid vss sky130_fd_pr__res_high_po w=5.73 l=4.2 $ upper arm, with XRDB sets vmid
+XRDB vmid dbot vss sky130_fd_pr__res_high_po w=5.73 l=9.8 $ lower arm, about 0.6 kohm
+XMDN dbot preset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small drop next to the divider
 
 * preset switches
 XMVN vmid preset vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles c2 and the ring load

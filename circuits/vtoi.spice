@@ -8,8 +8,8 @@ XNS stby_b stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * sum currents in the PMOS diode
 XPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ matches starving L
-XNV vbp vctrl sv vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long L for matching
-XRV sv rv vss sky130_fd_pr__res_high_po w=0.69 l=14 $ degeneration sets Kvco
+XNV vbp vctrl sv vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt lowers the knee of the tuning curves
+XRV sv rv vss sky130_fd_pr__res_high_po w=0.69 l=12 $ degeneration sets Kvco
 XNVS rv stby_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source switch
 XNFO vbp fm vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor x4
 

@@ -7,9 +7,53 @@ import numpy as np
 from .. import decks, measure
 from ..measure import MeasurementError
 from ..ngspice import read_table, run as run_deck
-from .common import (BIAS_SETTLE, COMPLIANCE_MARGIN, EDGE_GAP, PUSHING_BANDS, PUSHING_SUPPLIES,
-                     RESET_HOLD, STEPS_PER_CYCLE, WINDOW, _in_parallel, band_frequencies, finish,
-                     progress, report)
+from .common import (BIAS_SETTLE, COMPLIANCE_MARGIN, EDGE_GAP, PUSHING_SUPPLIES, RESET_HOLD,
+                     STEPS_PER_CYCLE, WINDOW, _sweep, cpu_seconds, finish, progress, report,
+                     step_guess)
+
+BANDS = range(16)
+PUSHING_LEVEL = 0.9
+# Band 15 at the bottom of the compliance range runs near 0.82 of its speed at
+# the top (ss), so the low sweep's step is set from this share of the fastest
+# band, and a sweep that still runs faster is run again.
+LOW_SHARE = 0.9
+# The step guess for band 15 at VDD falls 2 % short at ff, so the top run is
+# given this much headroom to avoid running it twice.
+TOP_HEADROOM = 1.1
+
+
+def sweep(corner, bands, vctrl, tag, ceiling, vdd=None, behavioural=()):
+    """Frequencies in Hz of the bands at one vctrl, at a fiftieth of the ceiling's cycle.
+
+    A sweep in which some band ran above the ceiling is run again at a
+    fiftieth of that band's cycle, less a tenth.
+    """
+    vdd = corner.vdd if vdd is None else vdd
+    bands = list(bands)
+    step = 1 / (STEPS_PER_CYCLE * ceiling)
+    try:
+        found = np.array(_sweep(corner, bands, vctrl, vdd, None, step, tag, behavioural))
+    except MeasurementError as error:
+        # rerun a band too slow for its window with windows four times as long
+        progress(f"osc: {tag}: {error}; again with {4 * WINDOW * 1e9:.0f} ns windows")
+        found = np.array(_sweep(corner, bands, vctrl, vdd, None, step, f"{tag}_long",
+                                behavioural, window=4 * WINDOW))
+    if found.max() * step * STEPS_PER_CYCLE > 1:
+        step = 1 / (1.1 * STEPS_PER_CYCLE * found.max())
+        found = np.array(_sweep(corner, bands, vctrl, vdd, None, step, f"{tag}_again",
+                                behavioural))
+        if found.max() * step * STEPS_PER_CYCLE > 1:
+            raise MeasurementError(f"{tag}: a band ran faster than {STEPS_PER_CYCLE} steps "
+                                   "a cycle twice")
+    return found
+
+
+def relative_pushing(supplies, frequencies):
+    """Slope of frequency against supply, as a share of the mean frequency, per volt."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if not np.all(frequencies > 0):
+        raise MeasurementError("pushing needs positive frequencies")
+    return measure.slope(supplies, frequencies) / float(frequencies.mean())
 
 
 def divided_counts(corner, band, vctrl, moduli, frequency_hint, tag, behavioural=()):
@@ -55,12 +99,20 @@ def run(corner, behavioural=()):
     low, high = COMPLIANCE_MARGIN, vdd - COMPLIANCE_MARGIN
     started = time.time()
 
-    # tuning curves at the compliance ends
-    progress(f"osc at {corner.name}: 16 bands at vctrl {low:.2f} and {high:.2f} V")
-    frequencies = np.array(_in_parallel(
-        lambda v, tag: band_frequencies(corner, range(16), v, tag, behavioural=behavioural),
-        [(low, "tune_low"), (high, "tune_high")])).T / 1e6
-    for band in range(16):
+    # find the ring's top frequency
+    progress(f"osc at {corner.name}: band 15 with vctrl at VDD")
+    guess = 1 / (STEPS_PER_CYCLE * step_guess(15, vdd, vdd))
+    top_hz = sweep(corner, [15], vdd, "top", TOP_HEADROOM * guess, behavioural=behavioural)[0]
+    report("f_top_mhz", top_hz / 1e6)
+    progress(f"osc: top found, {cpu_seconds():.0f} s CPU")
+
+    # sweep the tuning curves at the compliance ends
+    progress(f"osc: 16 bands at vctrl {high:.2f} and {low:.2f} V")
+    upper = sweep(corner, BANDS, high, "tune_high", top_hz, behavioural=behavioural)
+    lower = sweep(corner, BANDS, low, "tune_low", LOW_SHARE * upper.max(),
+                  behavioural=behavioural)
+    frequencies = np.column_stack([lower, upper]) / 1e6
+    for band in BANDS:
         report(f"f_b{band:02d}_low_mhz", frequencies[band, 0])
         report(f"f_b{band:02d}_high_mhz", frequencies[band, 1])
         report(f"kvco_b{band:02d}_mhz_per_v",
@@ -69,24 +121,30 @@ def run(corner, behavioural=()):
     report("f_min_mhz", float(frequencies.min()))
     report("f_max_mhz", float(frequencies.max()))
     report("overlap_min_pct", float(measure.band_overlaps(bands).min()))
+    progress(f"osc: tuning curves done, {cpu_seconds():.0f} s CPU")
 
-    # pushing at fixed vctrl
-    progress("osc: pushing at 1.71, 1.80 and 1.89 V in bands 0, 8 and 15")
-    vmid = 0.9
-    pushed = np.array(_in_parallel(
-        lambda supply: band_frequencies(corner, PUSHING_BANDS, vmid, f"push_{supply:.2f}",
-                                        vdd=supply, behavioural=behavioural),
-        [(supply,) for supply in PUSHING_SUPPLIES])).T / 1e6
-    slopes = []
-    for row, band in enumerate(PUSHING_BANDS):
-        value = measure.slope(PUSHING_SUPPLIES, pushed[row])
-        slopes.append(value)
-        report(f"pushing_b{band:02d}_mhz_per_v", value)
-    report("pushing_mhz_per_v", measure.worst_by_magnitude(slopes))
+    # measure pushing in every band at the supply ends
+    # The least-squares slope through three equally spaced supplies does not
+    # depend on the middle point, so only the two ends are run.
+    supplies = (min(PUSHING_SUPPLIES), max(PUSHING_SUPPLIES))
+    progress(f"osc: pushing at {supplies[0]:.2f} and {supplies[1]:.2f} V, vctrl "
+             f"{PUSHING_LEVEL:.2f} V, every band")
+    pushed = np.column_stack([sweep(corner, BANDS, PUSHING_LEVEL, f"push_{supply:.2f}",
+                                    upper.max(), vdd=supply, behavioural=behavioural)
+                              for supply in supplies])
+    absolute, relative = [], []
+    for band in BANDS:
+        absolute.append(measure.slope(supplies, pushed[band]) / 1e6)
+        relative.append(relative_pushing(supplies, pushed[band]))
+        report(f"pushing_b{band:02d}_mhz_per_v", absolute[-1])
+        report(f"pushing_b{band:02d}_per_v", relative[-1])
+    report("pushing_mhz_per_v", measure.worst_by_magnitude(absolute))
+    report("pushing_worst_per_v", measure.worst_by_magnitude(relative))
+    report("pushing_worst_band", int(np.argmax(np.abs(relative))))
+    progress(f"osc: pushing done, {cpu_seconds():.0f} s CPU")
 
-    # divider at the ring's top frequency, every setting
+    # count every divider setting at the ring's top frequency
     progress("osc: divider at band 15, vctrl at VDD, N = 20 to 30")
-    top_hz = band_frequencies(corner, [15], vdd, "top", behavioural=behavioural)[0]
     errors = 0
     moduli = range(20, 31)
     for modulus, (counts, latency, frequency) in zip(

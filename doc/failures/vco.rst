@@ -192,8 +192,8 @@ share resistor (``XRS``, 0.35 by 117 um of ``res_xhigh_po`` from ``vbp`` to
 ground, switched off in standby) is sized to balance bands 0 and 15 instead,
 and carries about 1 % of the diode current.
 
-Final figures
--------------
+Third-pass figures
+------------------
 
 The oscillator bench gave these figures for the third-pass design (attempt M).
 
@@ -242,15 +242,126 @@ aim, while the slope over the whole compliance range in the same bands is 214
 to 231 MHz/V. The tuning curve bends upward, so the slope is lowest near
 vctrl = 0.45 V.
 
+Fixed in the fourth pass
+------------------------
+
+Top band short of the layout allowance at ss
+   Band 15 reached 858 MHz at ss on the schematic. A drawn ring runs slower
+   than its schematic, so the schematic must reach 900 MHz at ss (750 MHz over
+   an assumed 0.85) until the extracted ring gives the true factor. The PMOS
+   stage tails and their local diode (``XPT0`` to ``XPT4`` and ``XPD`` in
+   ``ring.spice``) were widened from 36 to 54 um for headroom at ss, the V-to-I
+   input device (``XNV``) is now a low-threshold device, and its degeneration
+   resistor was shortened from 14 to 12 um. Band 15 now reaches 933 MHz at ss
+   with vctrl at VDD - 0.45 V.
+
+Preset level near the knee of the tuning curves
+   Equal divider arms put the preset vctrl at 0.84 V at tt, 0.17 V above the
+   knee of the first loop's tuning curves and 0.5 V below the top of the
+   compliance range. A band picked at the preset level then had little room
+   downward when the chip cooled. The divider arms in ``filter.spice``
+   (``XRDT`` and ``XRDB``) are now 4.2 and 9.8 um long, which gives 1.068 V at
+   tt (0.59 VDD), 1.114 V at -40 C and 1.89 V, and 1.029 V at 110 C and
+   1.71 V. With the low-threshold V-to-I the curves at tt are flat below about
+   0.65 V at both extremes, so the linear span runs from 0.65 V to 1.44 V when
+   cold and to 1.26 V when hot. The preset lies about 0.07 V above the middle
+   of each. The hot curves start higher and rise more slowly than the cold
+   ones, and the two cross near 1.2 V, so a band keeps most of its range over
+   temperature.
+
+Fourth-pass figures
+-------------------
+
+The oscillator bench gave these figures for the fourth-pass design. The range
+is taken over vctrl from 0.45 V to VDD - 0.45 V, pushing at vctrl 0.9 V, and
+the top frequency in band 15 with vctrl at VDD.
+The tuning curves at tt and ss are plotted in ``plots/tuning_tt.png`` and
+``plots/tuning_ss.png`` (``tools/plot_tuning.py``).
+
+===============================  ==========  ==========  ==========
+Figure                           tt          ss          ff
+===============================  ==========  ==========  ==========
+f_min (MHz)                      429.5       426.4       400.0
+f_max (MHz)                      1147.4      932.7       1370.7
+Top frequency (MHz)              1273.0      1007.0      1568.9
+Overlap minimum (%)              85.6        80.1        89.9
+Kvco band 0 (MHz/V)              239         171         312
+Kvco band 15 (MHz/V)             342         210         517
+Worst pushing (/V)               -0.192      +0.226      -0.307
+Band of the worst pushing        0           15          0
+Divider errors                   0           0           0
+Bench CPU (s)                    537         398         599
+===============================  ==========  ==========  ==========
+
+Pushing is printed as the slope of frequency against supply (1.71 V and
+1.89 V) divided by the mean frequency, per volt. The least-squares slope
+through three equally spaced supplies does not depend on the middle one, so
+the bench runs only the two ends. Two runs at each of ss and ff, whose time
+steps differed by up to 0.1 %, gave band frequencies up to 0.15 % apart and
+pushing up to 0.012 /V apart, so read the figures to about 0.01 /V. The
+figures for every band are:
+
+====  ========  ========  ========
+Band  tt (/V)   ss (/V)   ff (/V)
+====  ========  ========  ========
+0     -0.192    -0.070    -0.307
+1     -0.169    -0.051    -0.283
+2     -0.139    -0.022    -0.250
+3     -0.114    +0.003    -0.238
+4     -0.079    +0.036    -0.200
+5     -0.057    +0.056    -0.175
+6     -0.037    +0.077    -0.152
+7     -0.016    +0.093    -0.137
+8     +0.013    +0.120    -0.110
+9     +0.032    +0.139    -0.093
+10    +0.054    +0.150    -0.074
+11    +0.067    +0.168    -0.057
+12    +0.083    +0.184    -0.036
+13    +0.093    +0.196    -0.018
+14    +0.108    +0.214    -0.004
+15    +0.120    +0.226    +0.010
+====  ========  ========  ========
+
+The drift bench picks a band at the preset level at one temperature and
+supply extreme, with the controller's binary search and a count window of 32
+reference cycles, and measures at the other extreme the range of every band
+that a one-count error could have picked. Its first recorded run gave:
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss          ff
+==============================  ==========  ==========  ==========
+Preset level, cold (V)          1.114       1.121       1.090
+Preset level, hot (V)           1.029       1.033       1.026
+Band picked cold (candidates)   2 (2, 3)    4 (4)       1 (1)
+Band picked hot (candidates)    2 (2)       3 (3, 4)    0 (0, 1)
+Margin, picked cold (%)         9.7         10.2        14.3
+Margin, picked hot (%)          17.5        12.5        13.5
+drift_margin_pct                9.7         10.2        13.5
+Bench CPU (s)                   63          54          41
+==============================  ==========  ==========  ==========
+
+A count window of 32 cycles is enough, so the controller can keep it. Every
+margin is limited by the top of the held band's range, with 15 % to 36 % left
+below the target, so a slightly lower preset level would balance the two
+ends.
+
 Open
 ----
 
-Supply pushing at ss and ff
-   At tt every pushing band is within 100 MHz/V. At ss band 15 pushes
-   +171.3 MHz/V and at ff band 0 pushes -134.5 MHz/V. The spread
-   between bands comes from the ring itself, so a common current share cannot
-   remove it. Cascoded starving legs or a regulated ring supply are the
-   remaining options.
+Supply pushing over its budget
+   The budget is 0.16 /V in every band at every corner. The fourth-pass ring
+   misses it in bands 0 and 1 at tt (-0.192 /V), bands 11 to 15 at ss
+   (+0.226 /V) and bands 0 to 5 at ff (-0.307 /V). Pushing rises by about
+   0.3 /V from band 0 to band 15 at each corner and falls by about 0.23 /V
+   from ss (110 C) to ff (-40 C). A common current share moves every band
+   alike, so it cannot remove either spread. Cascoded starving legs or a
+   regulated ring supply are the remaining options.
+
+Oscillator gain above the loop's starting values
+   Kvco over the compliance range runs from 171 MHz/V (band 0, ss) to
+   517 MHz/V (band 15, ff), against 120 to 300 MHz/V assumed for the first
+   filter. The filter must be resized from the gain of the bands that the
+   search picks.
 
 Random jitter not estimated
    No noise analysis was run on this block.

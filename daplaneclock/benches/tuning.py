@@ -1,0 +1,181 @@
+"""Band search and lock level in one oscillator transient"""
+
+import numpy as np
+
+from .. import decks, measure, shared
+from ..measure import MeasurementError
+from .common import search_band
+
+# Bypass leaves a device unevaluated while its terminals move less than the
+# tolerances, and the small errors it leaves in the bias nodes gave the ring
+# about 1 ps of period wander over tens of cycles. Turning it off removes the
+# wander for about a tenth more CPU time.
+EXACT_OPTIONS = ".option bypass=0"
+
+START_BAND = 8
+BAND_SETTLE = 3e-9
+WINDOW_STRETCH = 5e-9
+WINDOW_EDGES = 8
+WINDOW_STRETCHES = 8
+SETTLE_STRETCH = 10e-9
+SETTLE_TOLERANCE = 0.003
+SETTLE_STRETCHES = 30
+LEVEL_TOLERANCE = 0.003
+LEVEL_TRIES = 4
+# first guess of a band's gain, used only to place the second point of the secant
+GAIN_GUESS = 200e6
+LEVEL_STEP_LIMIT = 0.2
+COMPLIANCE_MARGIN = 0.45
+MINIMUM_STEPS_PER_CYCLE = 50
+LONGEST = 3e-6
+
+
+def oscillator_lines(prescaler=False):
+    """Bias, oscillator with its five spines, and the load on the divider feed."""
+    lines = [f"Ikick xoscillator.tap0 0 PULSE(0 {decks.KICK_AMPS:g} 0.2n 50p 50p 200p 1)",
+             "Xbias vdd 0 ipump ivco bias",
+             "Xpumpdiode ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+             "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "Xoscillator vdd 0 vctrl ivco stby band0 band1 band2 band3 "
+             "ph0 ph1 ph2 ph3 ph4 dclk oscillator"]
+    if prescaler:
+        # The counters hang on the prescaler's output, not on dclk, so the
+        # prescaler alone is the feed's true load; it divides by 4 as it does
+        # for all but S of every P cycles.
+        lines += ["Vmc mc_source 0 0", f"Rmc mc_source mc {decks.CODE_OHM}",
+                  "Vrst rst_source 0 0", f"Rrst rst_source div_rst {decks.CODE_OHM}",
+                  "Xprescaler vdd 0 dclk mc div_rst prescaled prescaler"]
+        lines += decks._load_inverter("prescaledload", "prescaled")
+    else:
+        lines += ["Xprescalerload vdd 0 dclk feed_dummy"]
+    for phase in range(5):
+        lines.append(f"Cspine{phase} ph{phase} 0 {decks.SPINE_FARAD:g}")
+    return lines
+
+
+def tuning_deck(corner, vctrl, step, vectors, prescaler=False, vdd=None, temp=None):
+    """The oscillator with band codes and vctrl from bench sources, for a run in stretches."""
+    vdd = corner.vdd if vdd is None else vdd
+    lines = [f"* daplaneclock band search and lock level, vctrl {vctrl:.4f} V",
+             decks.netlist(corner, vdd, temp=temp), EXACT_OPTIONS, "Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl_source 0 {vctrl:g}", f"Rctrl vctrl_source vctrl {decks.SOURCE_OHM}"]
+    lines += decks._code_sources("band", START_BAND, 4, vdd)
+    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {decks.CODE_OHM}"]
+    lines += oscillator_lines(prescaler)
+    lines += decks._transient(step, LONGEST, None, " ".join(vectors))
+    return "\n".join(lines) + "\n"
+
+
+class TuningRun:
+    """One transient of the oscillator whose band and vctrl are stepped between stretches.
+
+    The bias settles once at the start and each later setting needs only a
+    few ring cycles, so a search costs a fraction of a sweep that starts the
+    bias again for every band.
+    """
+
+    def __init__(self, corner, vctrl, step, folder, vectors=("v(ph0)",), prescaler=False,
+                 vdd=None, temp=None):
+        if "v(ph0)" not in vectors:
+            raise ValueError("a tuning run must keep v(ph0)")
+        self.corner = corner
+        self.vdd = corner.vdd if vdd is None else vdd
+        self.step = step
+        self.vectors = ["time"] + list(vectors)
+        self.transient = shared.Transient(tuning_deck(corner, vctrl, step, vectors, prescaler,
+                                                      self.vdd, temp),
+                                          folder, "tuning")
+        self.now = 0.0
+        self.band = START_BAND
+        self.vctrl = vctrl
+        self.found = {}
+
+    def table(self):
+        return self.transient.table(self.vectors)
+
+    def advance(self, duration):
+        self.now += duration
+        if self.now > LONGEST:
+            raise MeasurementError("the tuning run reached its longest time")
+        self.transient.run_to(self.now)
+
+    def edges(self, begin, end, node="v(ph0)", edge="rise"):
+        wave = self.transient.table(["time", node])
+        times = measure.crossings(wave["time"], wave[node], self.vdd / 2, edge)
+        return times[(times > begin) & (times <= end)]
+
+    def _check_step(self, frequency):
+        if frequency * self.step * MINIMUM_STEPS_PER_CYCLE > 1:
+            raise MeasurementError(f"the ring ran at {frequency / 1e6:.0f} MHz, faster than "
+                                   f"{MINIMUM_STEPS_PER_CYCLE} steps a cycle of the tuning run")
+        return frequency
+
+    def settle_bias(self):
+        """Run until two stretches in a row agree in frequency; return the last one's."""
+        before = None
+        for _ in range(SETTLE_STRETCHES):
+            begin = self.now
+            self.advance(SETTLE_STRETCH)
+            frequency = self._check_step(measure.frequency(self.edges(begin, self.now)))
+            if before is not None and abs(frequency - before) <= SETTLE_TOLERANCE * before:
+                return frequency
+            before = frequency
+        raise MeasurementError(f"the bias had not settled after {SETTLE_STRETCHES} stretches")
+
+    def set(self, band=None, vctrl=None):
+        """Step the band code or the vctrl source; the run goes on from the new setting."""
+        vdd = self.vdd
+        if band is not None and band != self.band:
+            if not 0 <= band <= 15:
+                raise ValueError(f"band {band} is outside 0 to 15")
+            for index, bit in enumerate(decks.bits(band, 4)):
+                self.transient.command(f"alter vband{index} dc={vdd if bit else 0:g}")
+            self.band = band
+        if vctrl is not None and vctrl != self.vctrl:
+            self.transient.command(f"alter vctrl dc={vctrl:.6g}")
+            self.vctrl = vctrl
+
+    def frequency(self, band, vctrl):
+        """Settled frequency of ph0 in a band at a vctrl level, measured once."""
+        key = (band, vctrl)
+        if key not in self.found:
+            self.set(band, vctrl)
+            self.advance(BAND_SETTLE)
+            begin = self.now
+            for _ in range(WINDOW_STRETCHES):
+                self.advance(WINDOW_STRETCH)
+                edges = self.edges(begin, self.now)
+                if edges.size >= WINDOW_EDGES:
+                    break
+            self.found[key] = self._check_step(measure.settled_frequency(edges))
+        return self.found[key]
+
+    def search(self, target, vctrl):
+        """The band that the controller's search picks for the target at vctrl."""
+        band, _ = search_band(lambda code: self.frequency(code, vctrl), target)
+        return band
+
+    def lock_level(self, band, target, vctrl):
+        """vctrl at which the band runs at the target, by the secant method from vctrl.
+
+        Returns the level and the frequency measured there.
+        """
+        low, high = COMPLIANCE_MARGIN, self.vdd - COMPLIANCE_MARGIN
+        level = vctrl
+        found = self.frequency(band, level)
+        gain = GAIN_GUESS
+        for _ in range(LEVEL_TRIES):
+            if abs(found - target) <= LEVEL_TOLERANCE * target:
+                return level, found
+            move = float(np.clip((target - found) / gain, -LEVEL_STEP_LIMIT, LEVEL_STEP_LIMIT))
+            before, level = level, float(np.clip(level + move, low, high))
+            if level == before:
+                break
+            previous, found = found, self.frequency(band, level)
+            gain = (found - previous) / (level - before)
+            if gain <= 0:
+                raise MeasurementError(f"band {band} does not rise with vctrl near {level:.3f} V")
+        if abs(found - target) <= LEVEL_TOLERANCE * target:
+            return level, found
+        raise MeasurementError(f"band {band} reached {found / 1e6:.1f} MHz at vctrl "
+                               f"{level:.3f} V, not {target / 1e6:.1f} MHz")
