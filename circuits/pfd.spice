@@ -27,10 +27,11 @@ Cwu up vss 5f $ estimated wire load, to pump
 Cwub upb vss 5f $ estimated wire load, to pump
 
 * down outputs
-Xda vdd vss qd da pfd_inv
+* dnb has the upb driver, so that qd is loaded like qu
+Xda vdd vss qd da pfd_predrive
 Xdb vdd vss da dn pfd_drive
 Xdt vdd vss qd dt pfd_pass
-Xdc vdd vss dt dnb pfd_inv
+Xdc vdd vss dt dnb pfd_drive
 Cwd dn vss 5f $ estimated wire load, to pump
 Cwdb dnb vss 5f $ estimated wire load, to pump
 
@@ -52,9 +53,14 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 .ends pfd_inv
 
 .subckt pfd_drive vdd vss in out
-XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives four W 19 switch gates
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized for four W 15 up switch gates
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2x n for balance
 .ends pfd_drive
+
+.subckt pfd_predrive vdd vss in out
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input stage size
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 2.2x n, brings the dn pulse near the upb pulse
+.ends pfd_predrive
 
 .subckt pfd_pass vdd vss in out
 XMN in vdd out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches one inverter delay

@@ -1,4 +1,4 @@
-"""pflag bench: detector and pump with fdiv late, early and in phase"""
+"""pflag bench"""
 
 import time
 
@@ -8,16 +8,20 @@ from ..ngspice import read_table, run as run_deck
 from .common import _in_parallel, finish, progress, report
 
 
+def flag_share(time, reference, flag, vdd, period=1 / decks.REFERENCE_HZ):
+    """Share of the last four whole reference cycles in which pflag was high at mid-cycle."""
+    edges = measure.crossings(time, reference, vdd / 2)
+    if edges.size < 6:
+        raise MeasurementError(f"{edges.size} reference edges in the pflag run, 6 needed")
+    samples = edges[-5:-1] + period / 2
+    return measure.high_share(time, flag, samples, vdd / 2)
+
+
 def pflag_level(corner, offset, tag):
-    """Share of the last four reference cycles in which pflag was high at mid-cycle."""
     folder = corner.folder / tag
     run_deck(decks.pflag_deck(corner, offset), folder, "pflag")
     wave = read_table(folder / "pflag.dat", ["time", "v(ref)", "v(pflag)"])
-    edges = measure.crossings(wave["time"], wave["v(ref)"], corner.vdd / 2)
-    if edges.size < 6:
-        raise MeasurementError(f"{edges.size} reference edges in the pflag run, 6 needed")
-    samples = edges[-5:-1] + 0.5 / decks.REFERENCE_HZ
-    return measure.high_share(wave["time"], wave["v(pflag)"], samples, corner.vdd / 2)
+    return flag_share(wave["time"], wave["v(ref)"], wave["v(pflag)"], corner.vdd)
 
 
 def run(corner, behavioural=()):

@@ -2,7 +2,8 @@ Detector, pump and filter design failures
 =========================================
 
 These are the failures met while the detector, pump and filter were designed
-with ``benches/blocks/pump_tb.sp``. Each entry gives the symptom, the cause and
+with ``benches/blocks/pump_tb.sp`` and then checked with the pump bench
+(``daplaneclock/benches/pump.py``). Each entry gives the symptom, the cause and
 the fix. Open items are listed last.
 
 Fixed
@@ -61,11 +62,14 @@ Net charge per cycle of -3.5 to -4.2 fC
    W 16, reset chain removed (290 ps)                   -1.8 / -2.1 / -2.4 fC (1)   -0.9 / -1.7 / -3.2 fC (1)
    W 16, 0.9 pF MIM on ``vcn``                          -1.3 / -1.8 / -2.2 fC (1)   -0.4 / -1.4 / -2.8 fC (1)
    W 20, two stages, 6/12 output drivers                 0.0 / -0.3 / -0.8 fC       +1.7 / +1.0 / -0.1 fC
-   W 19, two stages, 6/12 output drivers (kept)         -0.2 / -0.5 / -1.0 fC       +1.4 / +0.7 / -0.4 fC
+   W 19, two stages, 6/12 output drivers                -0.2 / -0.5 / -1.0 fC       +1.4 / +0.7 / -0.4 fC
    ===================================================  ==========================  ==========================
 
    (1) Pump output held directly, without the filter hold switch. That
    reads 0.1 to 0.4 fC more positive than ``pump_tb.sp``.
+
+   The up switch width was later reduced to 15 um together with the down
+   pulse fix below, and the net charge is now measured by the pump bench.
 
    The replica switches in the reference branches follow the up switch width,
    so the static currents stay matched. The wider ``pfd_drive`` keeps the
@@ -75,16 +79,35 @@ Net charge per cycle of -3.5 to -4.2 fC
    charge offsets the late up edge. The ``vcn`` capacitor made the result more
    negative and was removed.
 
+Down pulse 38 ps wider than the up pulse
+   The ``dnb`` hold driver was a small inverter while ``upb`` had the wide
+   ``pfd_drive``, so ``qd`` and ``qu`` carried different loads, and at tt the
+   ``dn`` pulse was 498 ps wide against 460 ps for ``upb``. ``dnb`` now has the
+   same ``pfd_drive`` as ``upb``, and ``dn`` is driven through
+   ``pfd_predrive``, whose PMOS is 2.2 times the NMOS. The up switch, its leg
+   select and their replicas in the reference branches went from W 19 to
+   W 15 with this change. The pump bench gave the figures below at icp = 1,
+   with the inputs in phase. The pulses are taken at the ``vctrl`` level for
+   625 MHz and the net charge at each end of the compliance range.
+
+   ======  ============  ==========  ==========  ===================  ====================
+   Corner  Range ends    ``upb``     ``dn``      Net charge, low end  Net charge, high end
+   ======  ============  ==========  ==========  ===================  ====================
+   tt      0.45, 1.35 V  472 ps      481 ps      -0.15 fC             -0.86 fC
+   ss      0.45, 1.26 V  635 ps      634 ps      +1.12 fC             -0.71 fC
+   ff      0.45, 1.44 V  373 ps      365 ps      +0.57 fC             +0.06 fC
+   ======  ============  ==========  ==========  ===================  ====================
+
 Open
 ----
 
 Net charge still depends on ``vctrl`` and corner
-   The net charge moves by about 0.8 fC across the range at tt and 1.7 fC at
-   ss, and the ss curve sits about 1 fC above the tt curve, so there is less
-   than 0.2 fC of margin at tt, 1.35 V. The switch pulses also differ. At tt
-   the ``dn`` pulse is 498 ps wide and the ``upb`` pulse 460 ps, and this
-   width difference was absorbed by the up switch width instead of being
-   removed in the detector.
+   The net charge spans -0.86 to +1.12 fC over the compliance range and the
+   three corners, inside the 2 fC budget, with the worst case at ss and
+   0.45 V. The static phase error is measured at the 625 MHz level of
+   ``vctrl``, where it is 9.7 ps at tt, 7.7 ps at ss and 5.2 ps at ff. Two
+   seeded mismatch samples at tt gave 9.5 and 1.3 ps. The full 20-sample
+   run has not been made.
 
 Disabled legs leak charge at ss
    When a leg is off, the node between its leg select and its switch floats.
@@ -97,10 +120,11 @@ Disabled legs leak charge at ss
    retuned with it.
 
 Output current rise of 250 to 520 ps
-   The switch settles the source node with a 39 ps (up) and 18 ps (down) time
-   constant at tt, and 50 ps and 24 ps at ss. The output current takes 250 to
-   520 ps to reach 63 % because the drain of each L = 1 um source first
-   supplies part of its channel charge.
+   The pump bench measures the source node time constant at 39 ps (up) and
+   18 ps (down) at tt, and 47 ps and 27 ps at ss. The output current takes
+   250 to 520 ps to reach 63 % in ``pump_tb.sp``, because the drain of each
+   L = 1 um source first supplies part of its channel charge. The reset pulse
+   is still 12 to 14 times the slower time constant at every corner.
 
 Source node held at the gate level
    A source node held at its on level would keep the source conducting, so
@@ -108,5 +132,6 @@ Source node held at the gate level
    charge goes into the decoupled bias line and not into ``vctrl``.
 
 Up current falls off above 1.26 V at ss
-   At ss the supply is 1.71 V, so 1.35 V is outside the compliance range. The
-   bench still drives 1.35 V at every corner, where ss gives -15 fC a cycle.
+   At ss the supply is 1.71 V, so 1.35 V is outside the compliance range.
+   ``pump_tb.sp`` still drives 1.35 V at every corner, where ss gives -15 fC a
+   cycle. The pump bench takes the high end as VDD - 0.45 V at each corner.
