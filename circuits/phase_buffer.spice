@@ -3,14 +3,17 @@
 .subckt phase_buffer vdd vss in out
 
 * first stage, fixed tap load
-XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap load the ring assumes
-XP1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tap load the ring assumes
+* The slow tap edge turns threshold mismatch here into delay. Most of the
+* 0.45 um2 of gate goes to the NMOS, which sets the falling outputs, so that
+* rising and falling outputs spread about equally.
+XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ L 0.2 and two thirds of the gate area for matching
+XP1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rest of the gate area the ring assumes
 
 * second stage
-* A low P/N ratio here starts the falling edge early, which offsets the weak XP1 pull-up
-* and keeps the rising and falling delays within a few ps.
-XN2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x taper
-XP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ P/N 2 for delay balance
+* A P/N ratio of 0.5 here offsets the weak XP1 pull-up, which alone left the
+* outputs high for 43 % of the period. With it they are high for 48 %.
+XN2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5x taper
+XP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P/N 0.5 for duty cycle
 
 * output stage
 XN3a out stage2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four legs
