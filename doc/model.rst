@@ -207,7 +207,87 @@ The ISF needs at least 8 kicks, and 20 to 50 resolve the edges of a five-stage r
 
 ``noise.write_table(folder, result, corner)`` leaves ``phase_noise.dat`` in a run folder, and ``noise.read_table`` reads it back. Its comment lines give the label, ``corner``, ``carrier_hz`` and ``rms_jitter_ps``, and its columns are ``frequency_hz``, one column a source in dBc/Hz and ``total``. The reader refuses a table whose total is not the sum of its sources. ``tools/plot_noise.py RUN_FOLDER OUTPUT.png`` draws each source and the total from such a table, labelled as a model estimate with its corner, and ``make jitter`` runs it on the slow corner's model bench.
 
+Model bench
+-----------
+
+The model bench measures the blocks on transistors at one corner with ``daplaneclock/characterise.py``, passes the results to the model and prints the model's figures. You run it one corner at a time, for example ``signoff sim signoff/daplaneclock.toml model --corner ss``, and ``make jitter`` also draws ``plots/noise_ss.png`` from the slow corner's table. Every block simulation runs at the lock level of the band in use, so the parameters describe the loop as it sits in lock at that corner.
+
+.. list-table:: Block simulations
+   :header-rows: 1
+
+   * - Quantity
+     - Simulation
+     - Printed as
+   * - band, lock level, Kvco
+     - One oscillator transient reads the 16 bands at the preset level, picks the band as the search does, finds the level for 625 MHz and reads two more points 25 mV either side of it. A line through the three gives Kvco and the lock level.
+     - ``band``, ``lock_v``, ``kvco_mhz_per_v``
+   * - up and down current, mismatch
+     - Operating points of bias, pump and filter with vctrl held at the lock level, through the closed hold switch
+     - ``icp_up_ua``, ``icp_down_ua``, ``icp_mismatch_pct``
+   * - R, C1, C2
+     - AC sweep of the admittance on vctrl from 10 kHz to 100 MHz with the pump off and the V-to-I attached, fitted within 2 %
+     - ``r_kohm``, ``c1_pf``, ``c2_pf``
+   * - switching charge, reset pulse
+     - Detector and pump for six reference cycles with ref and fdiv in phase
+     - ``net_charge_fc``, ``switching_charge_fc``, ``reset_pulse_ps``
+   * - standby leakage
+     - Operating point with stby asserted and vctrl held, positive when it lowers vctrl
+     - ``standby_leakage_na``
+   * - ring ISF
+     - 40 triangular kicks of 2 fC into tap0, alternate in sign, in one transient with the divider held in reset
+     - ``isf_peak_ps_per_fc``, ``isf_mean_ps_per_fc``
+   * - ring device noise
+     - ``.noise`` of tap0's current with the five taps held at 39 bias points of the undisturbed cycles, crowded where tap0 switches
+     - ``noise_bias_points``
+   * - pump and resistor noise
+     - ``.noise`` of the pump's output current with up and dn both asserted, and of the current through the filter resistor with both its ends held
+     - ``rj_pump_ps``, ``rj_resistor_ps``
+
+Each device's noise is fitted as white + k / f. The ring's white level is the mean over 0.5 to 10 MHz, and its flicker is fitted over 0.1 to 3 MHz, because the up-converted flicker gives most of the ring's jitter there. The kit's flicker falls as 1/f^0.84 to 1/f^0.93, so the fit reads a little high far from its span. The pump and the resistor are fitted over 10 kHz to 2 MHz. A device of the stage that drives tap0 is taken as each node's own source. Every other device sits in the bias lines, which move all stages at once, so its noise is summed coherently over the five nodes and over the PMOS and NMOS halves.
+
+vctrl moves the stages exactly as a bias line does, so the bench checks that path. It predicts Kvco from the ISF and from the change of tap0's current per volt on vctrl at each bias point, and prints the prediction as ``kvco_isf_mhz_per_v`` beside its gap to the measured Kvco (``kvco_isf_gap_pct``). A large gap means that the ring's noise estimate cannot be trusted.
+
+The divider, detector and buffers are left out of the noise, and the reference is taken as noiseless. ``rj_rms_ps`` is therefore a model estimate from simulated sensitivities and device noise, and the bench says so in a comment line before it. It is never a jitter measured in a transient, because a transient without noise sources has no random jitter. The bench also prints the ring jitter of the five largest devices alone, the loop's crossover, phase margin, bandwidth and peaking at N = 25, and the cold start of the model's controller on a band table built from the measured bands.
+
+.. list-table:: Model bench on the schematic at N = 25
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - band, Kvco (MHz/V)
+     - 2, 306
+     - 4, 221
+     - 1, 398
+   * - Kvco through the ISF (MHz/V)
+     - 323 (+5.4 %)
+     - 247 (+11.4 %)
+     - 413 (+3.7 %)
+   * - phase margin (degrees)
+     - 62.9
+     - 62.0
+     - 64.0
+   * - bandwidth (MHz)
+     - 2.27
+     - 1.89
+     - 2.56
+   * - cold start (us)
+     - 9.92
+     - 10.24
+     - 8.88
+   * - ring flicker corner (MHz)
+     - 2.36
+     - 1.60
+     - 3.67
+   * - rj_rms_ps (estimate)
+     - 72.1
+     - 70.7
+     - 69.7
+
+The ring gives almost all of the jitter at every corner, and the pump and the filter resistor give under 2.5 ps each. Split by device from the ss run's noise tables, the ring's 71 ps is about 62 ps from the path of the fixed floor current alone (the bias block and the V-to-I's floor mirror) and about 35 ps from every other device, of which the stages' own devices give under 13 ps. Flicker dominates below 2 MHz and the bias lines' white noise above it. The largest single devices are the bias block's unit device (``xbias.xm1``), the ring's NMOS bias diode (``xring.xnd``) and the V-to-I's floor diode (``xvtoi.xnfd``). The ring's noise power must fall by about 14 dB to meet 15 ps.
+
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules.
+``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. ``tests/test_characterise.py`` holds the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.

@@ -25,8 +25,8 @@ def main(run_folder, output):
         axes.semilogx(table.frequency_hz, values, linewidth=0.9,
                       label=f"{name.replace('_', ' ')} ({jitter:.2f} ps)")
     total = table.jitter_s() * 1e12
-    axes.semilogx(table.frequency_hz, table.dbc["total"], color="black", linewidth=1.6,
-                  label=f"total ({total:.2f} ps rms)")
+    axes.semilogx(table.frequency_hz, table.dbc["total"], color="black", linewidth=1.4,
+                  linestyle="--", label=f"total ({total:.2f} ps rms)")
     axes.set_title(f"Phase noise by source, model estimate, {table.corner}")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
