@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from daplaneclock.ngspice import Corner, SimulationError  # noqa: E402
 from daplaneclock.measure import MeasurementError  # noqa: E402
+from model import ModelError  # noqa: E402
 
 BENCHES = ("osc", "loop", "pflag", "drift", "pump", "supply", "phases", "model", "relock",
            "logic")
@@ -32,7 +33,7 @@ def main(argv):
             bench.run(corner, behavioural=behavioural)
         else:
             bench.run(corner)
-    except (SimulationError, MeasurementError, OSError) as error:
+    except (SimulationError, MeasurementError, ModelError, OSError) as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
     return 0
