@@ -9,7 +9,7 @@ WORKERS ?= 4
 
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
-.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic signoff plots block
+.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic crossings signoff plots block
 
 test:
 	$(PYTHON) -m pytest -q
@@ -32,6 +32,16 @@ relock:
 
 logic:
 	$(PYTHON) benches/run.py logic
+
+# each block's shortest bench once at the crossing corners, outside sign-off
+CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
+CROSSING_BENCHES := pflag phases pump osc
+JOBS ?= 4
+crossings:
+	status=0; for corner in $(CROSSINGS); do \
+	    signoff sim -j $(JOBS) --samples 0 benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+	        --out build/crossings/$$corner || status=1; \
+	done; exit $$status
 
 signoff:
 	signoff run $(CONFIG)

@@ -19,27 +19,27 @@ First review
      - A starved ring at constant current runs at f ~ I/(C VDD) and pushes at about -f/VDD (-350 MHz/V at 625 MHz). A 10 mV, 20 MHz ripple then gives 88 ps peak to peak against 40 ps.
      - blocking
      - A share of the starving current grows with VDD so that dI/I follows dVDD/VDD. Pushing is measured in each band and corner.
-     - The ring is starved in every band through local bias diodes, and a small share of the starving current grows with VDD (``circuits/vtoi.spice``). The osc bench prints ``pushing_mhz_per_v`` from 1.71, 1.80 and 1.89 V in bands 0, 8 and 15 at every corner. The supply bench and its row are not built yet.
+     - The ring is starved in every band through local bias diodes, and a small share of the starving current grows with VDD (``circuits/vtoi.spice``). The osc bench prints pushing from 1.71 and 1.89 V in every band at every corner (``pushing_worst_per_v``). The supply bench holds the row ``supply_jitter`` at every corner, which is met at tt and ss and missed at ff (pending).
    * - R2
      - A 400 to 1000 MHz span at tt does not cover ss and ff, and the PMOS mirror diode drops the V-to-I out of saturation near the top of compliance at 1.71 V.
      - blocking
      - Sixteen bands span about 340 to 1170 MHz at tt. The mirror and V-to-I stay saturated to the top of compliance. The prescaler counts to about 1.7 GHz at ff.
-     - osc bench rows ``range_low``, ``range_high``, ``band_overlap`` and ``divider_top`` at every corner. The crossing runs are not built yet.
+     - osc bench rows ``range_low``, ``range_high``, ``band_overlap`` and ``divider_top`` at every corner, and ``make crossings`` (``doc/crossings.rst``), where band 0 misses 500 MHz at ss with low resistors and capacitors (pending).
    * - R3
      - Source nodes of a source-switched pump dump about 77 fC and 21 fC into vctrl each cycle, which needs a 0.75 ns offset, and a slow switch at ss outlasts the reset pulse.
      - blocking
      - Net switching charge within 2 fC a cycle with source nodes held near their on level, L of 1 um, switch time constant under 100 ps at ss, reset delay at least three times the slower turn-on.
-     - pump design bench (``benches/blocks/pump_tb.sp``) and the loop row ``static_phase_error``. The pump bench of the sign-off configuration is not built yet.
+     - pump design bench (``benches/blocks/pump_tb.sp``), the loop row ``static_phase_error``, and the pump bench, which prints net charge at both compliance ends and turn-on times, with the row ``static_phase_error_mismatch`` over 20 samples.
    * - R4
      - The pump bench had no oscillator, so it could not get the Kvco that its spur formula needs, and a two-point Kvco over the whole compliance range is the wrong slope.
      - serious
      - The pump bench carries bias, V-to-I and ring, picks the band as the search would, and takes Kvco from 25 mV either side of the 625 MHz vctrl.
-     - Not built yet (pump bench, spur formula test).
+     - Pump bench rows ``reference_spur`` at every corner and ``reference_spur_mismatch``, and the spur formula's known answer in ``tests/test_pump.py``.
    * - R5
      - A 1.5 MHz crossover with C1/C2 = 20 gives a 2.21 MHz closed-loop bandwidth with 1.3 dB peaking.
      - serious
      - Loop bandwidth means the closed-loop -3 dB figure, so the crossover is near 1.0 MHz.
-     - Filter sized for a 1.0 MHz crossover from the measured Kvco (``circuits/filter.spice``). The model bench and its pytest case are not built yet.
+     - Filter sized for a 1.0 MHz crossover from the measured Kvco (``circuits/filter.spice``). The model bench prints ``bandwidth_mhz`` (stretch row ``loop_bandwidth``) at every corner, and ``tests/test_model.py`` holds the 2.21 and 1.48 MHz known answers.
    * - R6
      - Lock by count alone is reported without phase lock, for a dead pump or a target above band 15.
      - serious

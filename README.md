@@ -92,20 +92,20 @@ The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator be
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for the behavioural bring-up models, and its shared library libngspice), `signoff`, and Python 3.11 or later with NumPy, SciPy, Matplotlib and pytest. The SKY130 PDK must be under `$PDK_ROOT/sky130A`.
+The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for the behavioural bring-up models, and its shared library libngspice), Icarus Verilog (`iverilog` and `vvp`), Yosys with `read_slang` built in, `signoff`, and Python 3.11 or later with NumPy, SciPy, Matplotlib, pytest and cocotb. The SKY130 PDK must be under `$PDK_ROOT/sky130A`. `.ci/run` installs the Python packages.
 
-`signoff` is the project's sign-off. It runs the benches named in `signoff/daplaneclock.toml` at the typical, slow and fast corners and holds every figure to the limits in `signoff/daplaneclock.limits.toml`, which is a locked copy of the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+`signoff` is the project's sign-off, a tool that the project needs and does not contain. It runs the benches named in `signoff/daplaneclock.toml` at the typical, slow and fast corners, holds every figure to the limits in `signoff/daplaneclock.limits.toml` (a locked copy of the specification's limits), and plants the faults listed there in copies of the project. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 ## Use
 
 Set up the Python packages once, then run the typical-corner loop:
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
+python3 -m pip install numpy scipy matplotlib pytest cocotb
 make loop CORNER=tt
 ```
 
-Run the tests (this is what `.ci/run` calls):
+Run the tests (this is what `.ci/run` calls before the sign-off runs):
 
 ```
 make test
@@ -113,13 +113,25 @@ make test
 
 | target | what it runs |
 |---|---|
-| `make loop CORNER=ss` | the whole transistor PLL at one corner, from preset band and vctrl with a phase error |
-| `make osc CORNER=ff` | tuning table, band overlap, Kvco, pushing and divider counts at one corner |
+| `make loop CORNER=ss` | the whole transistor PLL at one corner, from preset band and vctrl with a phase error, and its comparison with the model |
+| `make osc CORNER=ff` | tuning table, band overlap, Kvco, pushing in every band and divider counts at one corner |
+| `make drift CORNER=tt` | a band picked at one temperature and supply extreme, held at the other |
+| `make pump CORNER=tt` | static phase error, net charge, turn-on times, Kvco and reference spur |
+| `make supply CORNER=tt` | jitter from a 10 mV, 20 MHz supply ripple at N = 20, 25 and 30 |
+| `make phases CORNER=tt` | spacing of the five phases on their 200 fF loads |
+| `make pflag CORNER=tt` | the detector's pflag with the divided clock late, early and in phase |
+| `make model CORNER=ss` | block characterisation, then loop gain, phase margin, bandwidth, cold start and random jitter from the model |
+| `make jitter` | the model at ss, and the plot of phase noise by source in `plots/` |
+| `make relock STANDBY_US=100 CORNER=tt` | standby at 110 C on transistors, then the relock from the model |
+| `make logic` | the controller's reset test, synthesis check and self-checking bench |
+| `make crossings` | pflag, phases, pump and osc once at the crossing corners of `benches/crossings.toml` |
 | `make signoff` | `signoff run` on the whole configuration, every corner |
 | `make block BENCH=vco CORNER=ss` | one block's design bench from `benches/blocks/` |
 | `make plots` | the tuning curves and the lock transient in `plots/` |
 
 `make osc`, `make loop` and `make plots` run up to four simulations of a bench at once (`WORKERS=4`; set `WORKERS=1` for one core). A whole sign-off run gives each bench one core and runs as many benches at once as the machine has cores, so there each bench runs its simulations one after another. The loop run needs ngspice's shared library (`libngspice`), which it drives in stretches until the phase error has settled.
+
+The layout targets (`make layout drc lvs`), the controller's OpenROAD flow (`make flow`) and `make datasheet` are not built yet, and stand in `signoff/pending`.
 
 ## Layout of the project
 
@@ -127,10 +139,14 @@ make test
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE on the PDK's devices |
 | `circuits/top/` | the levels above the leaves: oscillator, divider and the whole PLL |
-| `benches/run.py` | the sign-off benches osc, loop, pflag and drift |
+| `rtl/` | the controller in synthesisable SystemVerilog, one module a file |
+| `tb/` | the controller's reset test and its cocotb bench, closed around the model |
+| `model/` | the phase-domain model of the loop |
+| `benches/run.py` | the sign-off benches, one module each in `daplaneclock/benches/` |
+| `benches/crossings.toml` | the crossing corners for `make crossings`, never used by sign-off |
 | `benches/blocks/` | block design benches, plain ngspice decks |
 | `benches/behavioural/` | behavioural blocks used only to bring the loop up, never part of the IP |
-| `daplaneclock/` | measurement and bench code |
-| `tests/` | pytest tests of the measurement and bench code |
-| `tools/` | plot generators and the design-bench header writer |
-| `doc/` | design review and design failure notes |
+| `daplaneclock/` | measurement, characterisation and bench code |
+| `tests/` | pytest tests, planted faults (`tests/faults/`) and project-written inputs (`tests/cases/`) |
+| `tools/` | plot generators, the band tables of the logic bench and the design-bench header writer |
+| `doc/` | design review, controller, model and design failure notes |
