@@ -31,22 +31,22 @@ The sign-off corners move transistors, supply, temperature and passives together
      - 356.3
      - 493.8
      - **555.5, missed**
-     - **bench stopped**
+     - 267.5
    * - osc: range_high (at least 750 MHz)
      - 936.7
      - 1167.2
      - 1056.5
-     - **bench stopped** (band 15 at VDD 1298 MHz)
+     - 1089.2
    * - osc: band_overlap (at least 20 %)
      - 87.8
      - 77.8
      - 75.8
-     - **bench stopped**
+     - 92.1
    * - osc: divider_top (errors)
      - 0
      - 0
      - 0
-     - **bench stopped**
+     - 0
    * - pump: band for 625 MHz, Kvco (MHz/V)
      - 6, 357
      - 0, 248
@@ -78,10 +78,8 @@ The sign-off corners move transistors, supply, temperature and passives together
      - 0.12
      - 0.08
 
-Two findings stand open in ``signoff/pending``.
+One finding stands open in ``signoff/pending``. At ss_rc_low the low resistance raises the V-to-I current at the bottom of the compliance range, and band 0 cannot go below 555.5 MHz, so the divider setting N = 20 (500 MHz) cannot lock there. ff_hot keeps only 1.2 % below 500 MHz for the same reason. Band 0 must reach lower, for example with a smaller floor current or a longer V-to-I resistor.
 
-At ss_rc_low the low resistance raises the V-to-I current at the bottom of the compliance range, and band 0 cannot go below 555.5 MHz, so the divider setting N = 20 (500 MHz) cannot lock there. ff_hot keeps only 1.2 % below 500 MHz for the same reason. Band 0 must reach lower, for example with a smaller floor current or a longer V-to-I resistor in the lowest bands.
+The first osc run at ff_rc_high stopped on the bench's own limit, not on the circuit. Band 0 at the bottom of the compliance range ran so slowly that its 20 ns window held only five edges, and seven are needed for a frequency. A sweep that meets such a band now runs again with 80 ns windows, and the osc figures above for ff_rc_high come from that second run. Pushing there reaches -0.40 /V in band 0, the worst of any corner run, against the plan's 0.16 /V.
 
-At ff_rc_high the osc bench stopped on its own limit, not on the circuit. Band 0 at the bottom of the compliance range runs so slowly that its 20 ns window holds only five edges, and the bench needs seven for a frequency. The window must grow with the period before this corner can be judged. The pump bench at the same corner found 625 MHz in band 6, so the ring runs there.
-
-The 95 runs took 4404 s of CPU in all, most of it in the pump bench's mismatch samples.
+The first 95 runs took 4404 s of CPU in all, most of it in the pump bench's mismatch samples, and the second osc run at ff_rc_high took 686 s.
