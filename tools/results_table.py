@@ -42,9 +42,17 @@ def table(values_csv, run_name):
         found = values.get(row["name"], {})
         cells = []
         for corner in CORNERS:
-            value = found.get(corner) or next((found[key] for key in found
-                                               if key.startswith(corner)), None)
-            cells.append(f"{float(value[0]):.4g}" if value else "")
+            # take the worst sample of a mismatch run against the row's bound
+            value = found.get(corner)
+            samples = [float(found[key][0]) for key in found if key.startswith(f"{corner} sample")]
+            if samples:
+                worst = max(samples) if "max" in row else min(samples)
+                cells.append(f"{worst:.4g} (worst of {len(samples)})")
+            elif value is None:
+                value = next((found[key] for key in found if key.startswith(corner)), None)
+                cells.append(f"{float(value[0]):.4g}" if value else "")
+            else:
+                cells.append(f"{float(value[0]):.4g}")
         if not any(cells):
             cells = ["not built"] + [""] * (len(CORNERS) - 1)
         lines.append(f"| {name} | {limit_text(row)} | " + " | ".join(cells) + " |")

@@ -29,66 +29,67 @@ Figures from `signoff run signoff/daplaneclock.toml`, on the schematic. Rows wit
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 408.1 | 405.1 | 382.6 |
-| range_high | at least 750 MHz | 1031 | 858.1 | 1198 |
-| band_overlap | at least 20 % | 81.29 | 74.79 | 86.44 |
+| range_low | at most 500 MHz | 427.9 | 426.4 | 400.1 |
+| range_high | at least 750 MHz | 1145 | 932.7 | 1372 |
+| band_overlap | at least 20 % | 85.81 | 80.06 | 89.88 |
 | divider_top | at most 0 | 0 | 0 | 0 |
-| static_phase_error | at most 100 ps | 13.14 | 40.24 | 1.954 |
-| static_phase_error_mismatch | at most 100 ps | not built |  |  |
-| reference_spur | at most -35 dBc | not built |  |  |
-| reference_spur_mismatch | at most -35 dBc | not built |  |  |
-| supply_jitter | at most 40 ps | not built |  |  |
-| random_jitter | at most 15 ps | not built |  |  |
-| phase_spacing | at most 4 deg | not built |  |  |
-| phase_spacing_mismatch | at most 4 deg | not built |  |  |
-| relock | at most 4 us | not built |  |  |
-| power | at most 34 mW | 6.053 |  |  |
+| static_phase_error | at most 100 ps | 16.2 | 5.377 | 4.127 |
+| static_phase_error_mismatch | at most 100 ps | 23.54 (worst of 20) |  |  |
+| reference_spur | at most -35 dBc | -55.24 | -56.22 | -54.26 |
+| reference_spur_mismatch | at most -35 dBc | -54.51 (worst of 20) |  |  |
+| supply_jitter | at most 40 ps | 34.84 | 39.35 | 56.39 |
+| random_jitter | at most 15 ps |  | 70.66 |  |
+| phase_spacing | at most 4 deg | 0.1132 | 0.1268 | 0.07277 |
+| phase_spacing_mismatch | at most 4 deg | 3.549 (worst of 20) |  |  |
+| relock | at most 4 us | 0.8789 | 0.8389 | 1.679 |
+| power | at most 34 mW | 6.102 |  |  |
 | lock_typical | at least 1 | 1 |  |  |
 | lock_every_corner | at least 1 | 1 | 1 | 1 |
-| model_agreement | at most 20 % | not built |  |  |
-| logic_bench | at most 0 | not built |  |  |
-| logic_cases | at least 8 | not built |  |  |
-| logic_reset | at most 0 | not built |  |  |
+| model_agreement | at most 20 % | 6.712 | 2.95 | 2.903 |
+| logic_bench | at most 0 | 0 |  |  |
+| logic_cases | at least 8 | 51 |  |  |
+| logic_reset | at most 0 | 0 |  |  |
 | flow_setup_slow | at least 0 ns | not built |  |  |
 | flow_hold_slow | at least 0 ns | not built |  |  |
 | flow_setup_fast | at least 0 ns | not built |  |  |
 | flow_hold_fast | at least 0 ns | not built |  |  |
 | flow_route | at most 0 | not built |  |  |
 | flow_antenna | at most 0 | not built |  |  |
-| phase_margin (stretch) | at least 60 deg | not built |  |  |
-| cold_start (stretch) | at most 30 us | not built |  |  |
-| loop_bandwidth (stretch) | at least 1.2 and at most 1.8 MHz | not built |  |  |
+| phase_margin (stretch) | at least 60 deg | 62.9 | 62.01 | 63.98 |
+| cold_start (stretch) | at most 30 us | 9.92 | 10.24 | 8.88 |
+| loop_bandwidth (stretch) | at least 1.2 and at most 1.8 MHz | 2.267 | 1.89 | 2.565 |
 | pflag_late | at least 1 | 1 | 1 | 1 |
 | pflag_early | at least 1 | 1 | 1 | 1 |
 | pflag_in_phase | at most 0 | 0 | 0 | 0 |
-| drift_margin | at least 0 % | -4.102 | -5.067 | -5.448 |
+| drift_margin | at least 0 % | 9.423 | 9.983 | 13.11 |
 
 <!-- end of results -->
 
-The same run gave these figures, which no row bounds yet. They come from the osc and loop benches on the schematic.
+The run was the whole of `.ci/run` on a clean clone, on 2026-12-22, on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 68 bench runs took 7492 s of CPU in all (the loop bench 780 to 835 s a corner), and the three planted faults were each caught. Two binding rows are missed and stand in `signoff/pending` with their causes: supply jitter at ff, where the ring's pushing in its lowest bands gives 56 ps, and random jitter, where the model's estimate is 71 ps at ss against 15 ps. The controller's flow rows are not built yet. Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
+
+The same run gave these figures, which no row bounds. They come from the schematic, through the benches named.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| supply pushing, bands 0, 8 and 15, vctrl 0.9 V (MHz/V) | -91, -10, +87 | -28, +70, +171 | -133, -89, -17 |
-| Kvco over compliance, bands 5 and 7 (MHz/V) | 214, 227 | 149, 154 | 291, 313 |
-| band picked for 625 MHz at the preset vctrl | 6 (626 MHz) | 8 (635 MHz) | 6 (621 MHz) |
-| initial phase error of the loop run (ns) | 2.05 | 2.00 | 2.08 |
-| settling to 250 ps (us after release) | 0.72 | 2.48 | 0.32 |
-| loop run, until settled (us after release) | 2.64 | 5.20 | 3.92 |
-| loop bench, one core (CPU s) | 716 | 1043 | 1016 |
+| worst pushing relative to frequency, every band (osc, /V) | -0.186 (band 0) | +0.226 (band 15) | -0.297 (band 0) |
+| band picked for 625 MHz, frequency at the preset vctrl (loop, MHz) | 2 (634.0) | 4 (636.5) | 1 (617.5) |
+| preset vctrl (loop, V) | 1.068 | 1.033 | 1.090 |
+| Kvco in the band in use, 25 mV either side of lock (pump, MHz/V) | 303 | 222 | 401 |
+| loop run settling to 250 ps, after release (loop, us) | 1.56 | 2.40 | 0.60 |
+| supply jitter at the ring's tap against a fitted line (supply, ps pp) | 35.0 | 39.6 | 56.7 |
+| random jitter by source: ring, pump, resistor (model estimate, ps rms) | 72.1, 2.3, 1.3 | 70.6, 2.3, 1.2 | 69.7, 2.2, 1.3 |
 
-A second whole run of the same circuits gave the same figures; its loop bench took 761, 1115 and 1178 CPU s, as the machine's other load varied.
+The loop run searches its band inside its own transient, releases the loop with a 2 ns phase error, and stops once the phase error has settled and the static error is known to within 5 ps. The model is then started from the run's own state at release (first phase error, frequency error from the first divided periods, vctrl) with the local Kvco, the pulsed pump currents, R, C1 and C2 measured at the same corner, and `model_agreement` is the largest gap between the two phase-error responses as a share of the 2 ns step.
 
-The loop run stops once every error of its last 16 reference cycles is within 250 ps and their mean lies within 10 ps of the 16 cycles before. At a 32 ps time step the error of a settled loop moves by 12 to 26 ps rms from cycle to cycle, so the static phase error of one run is good to about 10 ps: three tt runs with different stopping times gave 3.5, 13.1 and 14.9 ps. This is numerical spread of a noiseless simulation, not jitter.
-
-Pushing is not a row of its own. The supply row (40 ps peak to peak for a 10 mV, 20 MHz ripple) allows about 157 MHz/V in all, and its bench is not built yet.
+The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. There band 0 cannot reach 500 MHz at ss with low resistors and capacitors, which stands in `signoff/pending`.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator bench's deck at five vctrl points a band. The lock transient comes from `tools/plot_lock.py`, which reads the tt loop run. The committed plots were made from the tt runs of the sign-off run above, and `make plots` makes them again through `signoff sim`.
+![Phase noise by source at ss, model estimate](plots/noise_ss.png)
 
+The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator bench's deck at five vctrl points a band on the schematic (`plots/tuning_tt.png` and `plots/tuning_ss.png`, from design runs on the circuits of this landing). The lock transient comes from `tools/plot_lock.py`, which reads the tt loop run of the sign-off run above. The phase noise plot comes from `tools/plot_noise.py`, which reads the model bench's ss run of the same sign-off run, so it is a model estimate. `make plots` and `make jitter` make them again through `signoff sim`.
 
 ## Tools
 
