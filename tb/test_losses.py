@@ -138,6 +138,17 @@ async def interior_two_glitches(bench):
 
 # target just above band 15
 
+def lock_episodes(bench):
+    """Each lock of the trace as (cycles after its release, cycles held or None)."""
+    episodes = []
+    for before, now in zip(bench.trace, bench.trace[1:]):
+        if now.lock and not before.lock:
+            episodes.append([now.cycle, now.cycle - release_before(bench, now.cycle), None])
+        if before.lock and not now.lock:
+            episodes[-1][2] = now.cycle - episodes[-1][0]
+    return [(late, held) for _, late, held in episodes]
+
+
 def t8_case(margin):
     async def body(bench):
         await bench.write(CONTROL, RUN)
@@ -145,15 +156,10 @@ def t8_case(margin):
             await bench.run_until(lambda sample: sample.state == FAILED, T8_LIMIT)
         else:
             await bench.run(T8_LIMIT // 2)
-        episodes = []
-        for before, now in zip(bench.trace, bench.trace[1:]):
-            if now.lock and not before.lock:
-                episodes.append([now.cycle, now.cycle - release_before(bench, now.cycle), None])
-            if before.lock and not now.lock:
-                episodes[-1][2] = now.cycle - episodes[-1][0]
+        episodes = lock_episodes(bench)
         failed = bench.first(lambda sample: sample.state == FAILED)
         bench.say(f"margin {margin * 100:+.2f} %: {searches(bench)} searches, locks "
-                  f"(cycles after release, cycles held) {[(late, held) for _, late, held in episodes]}, "
+                  f"(cycles after release, cycles held) {episodes}, "
                   f"cal_fail at {failed}")
         if margin > 0:
             bench.check(f"cal_fail within {T8_LIMIT} cycles", failed is not None)
@@ -194,15 +200,10 @@ def wandering_case(centre, amplitude, period):
             await bench.step()
             if bench.trace[-1].state == FAILED:
                 break
-        episodes = []
-        for before, now in zip(bench.trace, bench.trace[1:]):
-            if now.lock and not before.lock:
-                episodes.append([now.cycle, now.cycle - release_before(bench, now.cycle), None])
-            if before.lock and not now.lock:
-                episodes[-1][2] = now.cycle - episodes[-1][0]
+        episodes = lock_episodes(bench)
         failed = bench.first(lambda sample: sample.state == FAILED)
         bench.say(f"{searches(bench)} searches, locks (cycles after release, cycles held) "
-                  f"{[(late, held) for _, late, held in episodes]}, cal_fail at {failed}")
+                  f"{episodes}, cal_fail at {failed}")
         bench.check("at most two searches", searches(bench) <= 2, f"{searches(bench)}")
 
     body.__name__ = body.__qualname__ = (
