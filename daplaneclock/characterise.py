@@ -443,14 +443,15 @@ class NetCharge:
         return self.charge_c - (pump.up_a - pump.down_a) * self.reset_delay_s
 
 
-def charge_deck(corner, vctrl, pump_code, cycles=CHARGE_CYCLES, save="charge.dat"):
-    """Detector and pump on the filter, ref and fdiv from identical sources, vctrl held."""
+def charge_deck(corner, vctrl, pump_code, cycles=CHARGE_CYCLES, save="charge.dat", offset=0.0):
+    """Detector and pump on the filter with vctrl held, fdiv offset from ref (late is positive)."""
     vdd = corner.vdd
     start = 20e-9
-    lines = [f"* daplaneclock pump net charge, vctrl {vctrl:.3f} V, code {pump_code}",
+    lines = [f"* daplaneclock pump net charge, fdiv offset {offset * 1e9:+.2f} ns, "
+             f"vctrl {vctrl:.3f} V, code {pump_code}",
              decks.netlist(corner), "Vdd vdd 0 {vdd}"]
     lines += decks._clock_source("ref", "ref", start, vdd)
-    lines += decks._clock_source("fdiv", "fdiv", start, vdd)
+    lines += decks._clock_source("fdiv", "fdiv", start + offset, vdd)
     lines += [f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + decks.EDGE_SECONDS:g} 0)",
               f"Rrst rst_source div_rst {decks.CODE_OHM}"]
     lines += decks._code_sources("icp", pump_code, 2, vdd)

@@ -253,28 +253,3 @@ def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
     stop = start + cycles / REFERENCE_HZ
     lines += _transient(10e-12, stop, save, "v(ref) v(pflag)", max_step=20e-12)
     return "\n".join(lines) + "\n"
-
-
-def pulse_charge_deck(corner, vctrl, pump_code, offset, cycles=6, save="charge.dat"):
-    """Detector and pump on the filter with vctrl held, fdiv offset from ref (late is positive)."""
-    vdd = corner.vdd
-    start = 20e-9
-    lines = [f"* daplaneclock pump pulse charge, fdiv offset {offset * 1e9:+.2f} ns, "
-             f"vctrl {vctrl:.3f} V", netlist(corner, vdd), "Vdd vdd 0 {vdd}"]
-    lines += _clock_source("ref", "ref", start, vdd) + _clock_source("fdiv", "fdiv", start + offset, vdd)
-    lines += [f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + EDGE_SECONDS:g} 0)",
-              f"Rrst rst_source div_rst {CODE_OHM}"]
-    lines += _code_sources("icp", pump_code, 2, vdd)
-    lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}",
-              "Vpreset preset_source 0 0", f"Rpreset preset_source preset {CODE_OHM}"]
-    lines += ["Xbias vdd 0 ipump ivco bias",
-              "Xivcoload ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "Xpfd vdd 0 ref fdiv div_rst up upb dn dnb pflag pfd",
-              "Xpump vdd 0 ipump up upb dn dnb icp0 icp1 stby pump_out pump",
-              "Xfilter vdd 0 pump_out vctrl stby preset filter",
-              f"Vsense vctrl 0 {vctrl:g}"]
-    lines += _load_inverter("pflagload", "pflag")
-    stop = start + cycles / REFERENCE_HZ
-    lines += _transient(10e-12, stop, save, "i(vsense)", max_step=20e-12)
-    return "\n".join(lines) + "\n"

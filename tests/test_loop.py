@@ -308,14 +308,14 @@ def test_charge_ratio_reads_the_charge_that_each_pulse_left():
         loop.charge_ratio(loop_wave(50e-12, stop=0.6e-6), 1.8, 0.0, parameters)
 
 
-def test_pulse_charge_deck_offsets_fdiv_and_holds_vctrl(tmp_path):
-    text = decks.pulse_charge_deck(fake_corner(tmp_path), 0.98, 1, 2e-9)
+def test_charge_deck_offsets_fdiv_and_holds_vctrl(tmp_path):
+    text = characterise.charge_deck(fake_corner(tmp_path), 0.98, 1, 6, offset=2e-9)
     lines = text.splitlines()
     print(lines[0])
     assert "Vref ref_source 0 PULSE(0 1.8 2e-08 1e-10 1e-10 1.99e-08 4e-08)" in lines
     assert "Vfdiv fdiv_source 0 PULSE(0 1.8 2.2e-08 1e-10 1e-10 1.99e-08 4e-08)" in lines
     assert "Vsense vctrl 0 0.98" in lines
-    assert "wrdata charge.dat i(vsense)" in lines
+    assert "wrdata charge.dat i(vsense) v(up) v(dn)" in lines
 
 
 def test_pulsed_currents_take_off_the_charge_of_the_reset_pulse(monkeypatch, tmp_path):

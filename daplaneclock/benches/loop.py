@@ -336,8 +336,8 @@ def pulsed_currents(corner, vctrl, pump_code, width):
     charges = {}
     for name, offset in (("aligned", 0.0), ("late", width), ("early", -width)):
         folder = corner.folder / f"model_pulse_{name}"
-        ngspice.run(decks.pulse_charge_deck(corner, vctrl, pump_code, offset, PULSE_CYCLES),
-                    folder, "charge")
+        ngspice.run(characterise.charge_deck(corner, vctrl, pump_code, PULSE_CYCLES,
+                                             offset=offset), folder, "charge")
         wave = read_table(folder / "charge.dat", ["time", "i(vsense)"])
         charges[name] = characterise.charge_per_cycle(wave["time"], wave["i(vsense)"], period,
                                                       PULSE_CYCLES // 2)[0]
