@@ -9,7 +9,8 @@ WORKERS ?= 4
 
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
-.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic crossings signoff plots block
+.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic crossings signoff plots block \
+	layout drc lvs ring
 
 test:
 	$(PYTHON) -m pytest -q
@@ -45,6 +46,20 @@ crossings:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn ring, its checks and its own bench
+RING_CONFIG := signoff/daplaneclock_ring.toml
+layout:
+	$(PYTHON) layout/ring.py build/layout/ring.gds
+
+drc: layout
+	signoff run $(RING_CONFIG) --only drc
+
+lvs: layout
+	signoff run $(RING_CONFIG) --only lvs
+
+ring: layout
+	signoff sim $(RING_CONFIG) ring --corner $(CORNER)
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt

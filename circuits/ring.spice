@@ -40,43 +40,36 @@ XNW2 vbp_ring b2 nleg2 vss sky130_fd_pr__nfet_01v8 w=6.78 l=0.15 ad=1.966 as=1.9
 XNL3 nleg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.04 l=0.3 ad=2.622 as=2.622 pd=18.66 ps=18.66 $ 8x unit leg
 XNW3 vbp_ring b3 nleg3 vss sky130_fd_pr__nfet_01v8 w=13.56 l=0.15 ad=3.932 as=3.932 pd=27.7 ps=27.7 $ 8x unit switch
 XPD vbp_ring vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ matches stage PMOS leg
-CBP vbp_ring vss 10f $ estimated wire load
-CBN vbn_ring vss 10f $ estimated wire load
 
 * build stage 0
 XPI0 tap1 tap0 sp0 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the leg sets the current
 XNI0 tap1 tap0 sn0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the leg sets the current
 XPT0 sp0 vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ copy of the PMOS bias diode, wide for headroom at ss
 XNT0 sn0 vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the NMOS bias diode, L 2x min for flicker
-C0 tap1 vss 2f $ estimated wire load
 
 * build stage 1
 XPI1 tap2 tap1 sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the leg sets the current
 XNI1 tap2 tap1 sn1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the leg sets the current
 XPT1 sp1 vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ copy of the PMOS bias diode, wide for headroom at ss
 XNT1 sn1 vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the NMOS bias diode, L 2x min for flicker
-C1 tap2 vss 2f $ estimated wire load
 
 * build stage 2
 XPI2 tap3 tap2 sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the leg sets the current
 XNI2 tap3 tap2 sn2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the leg sets the current
 XPT2 sp2 vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ copy of the PMOS bias diode, wide for headroom at ss
 XNT2 sn2 vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the NMOS bias diode, L 2x min for flicker
-C2 tap3 vss 2f $ estimated wire load
 
 * build stage 3
 XPI3 tap4 tap3 sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the leg sets the current
 XNI3 tap4 tap3 sn3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the leg sets the current
 XPT3 sp3 vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ copy of the PMOS bias diode, wide for headroom at ss
 XNT3 sn3 vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the NMOS bias diode, L 2x min for flicker
-C3 tap4 vss 2f $ estimated wire load
 
 * build stage 4
 XPI4 tap0 tap4 sp4 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the leg sets the current
 XNI4 tap0 tap4 sn4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong, so the leg sets the current
 XPT4 sp4 vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ copy of the PMOS bias diode, wide for headroom at ss
 XNT4 sn4 vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ copy of the NMOS bias diode, L 2x min for flicker
-C4 tap0 vss 2f $ estimated wire load
 
 * park taps in standby
 * Alternate levels leave a single conflict at tap4 to tap0, so the ring restarts in its fundamental mode.

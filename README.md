@@ -93,7 +93,7 @@ The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator be
 
 ## Tools
 
-The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for the behavioural bring-up models, and its shared library libngspice), Icarus Verilog (`iverilog` and `vvp`), Yosys with `read_slang` built in, `signoff`, and Python 3.11 or later with NumPy, SciPy, Matplotlib, pytest and cocotb. The SKY130 PDK must be under `$PDK_ROOT/sky130A`. `.ci/run` installs the Python packages.
+The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for the behavioural bring-up models, and its shared library libngspice), Icarus Verilog (`iverilog` and `vvp`), Yosys with `read_slang` built in, Magic and Netgen (which `signoff` calls for the ring's DRC, LVS and extraction), `signoff`, and Python 3.11 or later with NumPy, SciPy, Matplotlib, pytest, cocotb and the `klayout` module. The SKY130 PDK must be under `$PDK_ROOT/sky130A`. `.ci/run` installs the Python packages.
 
 `signoff` is the project's sign-off, a tool that the project needs and does not contain. It runs the benches named in `signoff/daplaneclock.toml` at the typical, slow and fast corners, holds every figure to the limits in `signoff/daplaneclock.limits.toml` (a locked copy of the specification's limits), and plants the faults listed there in copies of the project. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
@@ -125,6 +125,9 @@ make test
 | `make jitter` | the model at ss, and the plot of phase noise by source in `plots/` |
 | `make relock STANDBY_US=100 CORNER=tt` | standby at 110 C on transistors, then the relock from the model |
 | `make logic` | the controller's reset test, synthesis check and self-checking bench |
+| `make layout` | the ring's layout, `build/layout/ring.gds`, from `layout/ring.py` |
+| `make drc` and `make lvs` | the layout, then `signoff run signoff/daplaneclock_ring.toml --only drc` or `--only lvs` |
+| `make ring CORNER=ss` | the layout, then the drawn ring's top band on its extracted netlist, with the bias and V-to-I schematics |
 | `make crossings` | pflag, phases, pump and osc once at the crossing corners of `benches/crossings.toml` |
 | `make signoff` | `signoff run` on the whole configuration, every corner |
 | `make block BENCH=vco CORNER=ss` | one block's design bench from `benches/blocks/` |
@@ -132,13 +135,14 @@ make test
 
 `make osc`, `make loop` and `make plots` run up to four simulations of a bench at once (`WORKERS=4`; set `WORKERS=1` for one core). A whole sign-off run gives each bench one core and runs as many benches at once as the machine has cores, so there each bench runs its simulations one after another. The loop run needs ngspice's shared library (`libngspice`), which it drives in stretches until the phase error has settled.
 
-The layout targets (`make layout drc lvs`), the controller's OpenROAD flow (`make flow`) and `make datasheet` are not built yet, and stand in `signoff/pending`.
+The controller's OpenROAD flow (`make flow`) and `make datasheet` are not built yet, and stand in `signoff/pending`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `circuits/` | one leaf block a file, hand-written SPICE on the PDK's devices |
+| `layout/` | the ring's layout script, on klayout.db |
 | `circuits/top/` | the levels above the leaves: oscillator, divider and the whole PLL |
 | `rtl/` | the controller in synthesisable SystemVerilog, one module a file |
 | `tb/` | the controller's reset test and its cocotb bench, closed around the model |
