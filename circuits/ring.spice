@@ -18,27 +18,27 @@ XNS stby_b stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * The band legs feed two local diodes, so each stage keeps one starving device a side and
 * its virtual rails carry no switch or idle-leg capacitance. Standby stops every leg,
 * because vtoi clamps vbp to VDD and vbn to ground.
-XPLB vbn_ring vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.7 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ base leg 12 units, L 2x min for flicker
-XPL0 pleg0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit leg
-XPW0 vbn_ring b0_b pleg0 vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 1x unit switch
-XPL1 pleg1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.7 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit leg
-XPW1 vbn_ring b1_b pleg1 vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2x unit switch
-XPL2 pleg2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit leg
-XPW2 vbn_ring b2_b pleg2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4x unit switch
-XPL3 pleg3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.7 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit leg
-XPW3 vbn_ring b3_b pleg3 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8x unit switch
+XPLB vbn_ring vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.56 l=0.7 ad=10.892 as=10.892 pd=75.7 ps=75.7 $ base leg 12 units, L 2x min for flicker
+XPL0 pleg0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.13 l=0.7 ad=0.908 as=0.908 pd=6.84 ps=6.84 $ 1x unit leg, unit sized for the top band at ss after extraction
+XPW0 vbn_ring b0_b pleg0 vdd sky130_fd_pr__pfet_01v8 w=3.13 l=0.15 ad=0.908 as=0.908 pd=6.84 ps=6.84 $ 1x unit switch
+XPL1 pleg1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.26 l=0.7 ad=1.815 as=1.815 pd=13.1 ps=13.1 $ 2x unit leg
+XPW1 vbn_ring b1_b pleg1 vdd sky130_fd_pr__pfet_01v8 w=6.26 l=0.15 ad=1.815 as=1.815 pd=13.1 ps=13.1 $ 2x unit switch
+XPL2 pleg2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.52 l=0.7 ad=3.631 as=3.631 pd=25.62 ps=25.62 $ 4x unit leg
+XPW2 vbn_ring b2_b pleg2 vdd sky130_fd_pr__pfet_01v8 w=12.52 l=0.15 ad=3.631 as=3.631 pd=25.62 ps=25.62 $ 4x unit switch
+XPL3 pleg3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=25.04 l=0.7 ad=7.262 as=7.262 pd=50.66 ps=50.66 $ 8x unit leg
+XPW3 vbn_ring b3_b pleg3 vdd sky130_fd_pr__pfet_01v8 w=25.04 l=0.15 ad=7.262 as=7.262 pd=50.66 ps=50.66 $ 8x unit switch
 XND vbn_ring vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ matches stage NMOS leg
 
 * switch band current into the PMOS bias diode
-XNLB vbp_ring vbn vss vss sky130_fd_pr__nfet_01v8 w=13.56 l=0.3 ad=3.932 as=3.932 pd=27.7 ps=27.7 $ base leg 12 units, L 2x min for flicker
-XNL0 nleg0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.13 l=0.3 ad=0.328 as=0.328 pd=2.84 ps=2.84 $ 1x unit leg
-XNW0 vbp_ring b0 nleg0 vss sky130_fd_pr__nfet_01v8 w=1.695 l=0.15 ad=0.492 as=0.492 pd=3.97 ps=3.97 $ 1x unit switch
-XNL1 nleg1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.26 l=0.3 ad=0.655 as=0.655 pd=5.1 ps=5.1 $ 2x unit leg
-XNW1 vbp_ring b1 nleg1 vss sky130_fd_pr__nfet_01v8 w=3.39 l=0.15 ad=0.983 as=0.983 pd=7.36 ps=7.36 $ 2x unit switch
-XNL2 nleg2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.52 l=0.3 ad=1.311 as=1.311 pd=9.62 ps=9.62 $ 4x unit leg
-XNW2 vbp_ring b2 nleg2 vss sky130_fd_pr__nfet_01v8 w=6.78 l=0.15 ad=1.966 as=1.966 pd=14.14 ps=14.14 $ 4x unit switch
-XNL3 nleg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=9.04 l=0.3 ad=2.622 as=2.622 pd=18.66 ps=18.66 $ 8x unit leg
-XNW3 vbp_ring b3 nleg3 vss sky130_fd_pr__nfet_01v8 w=13.56 l=0.15 ad=3.932 as=3.932 pd=27.7 ps=27.7 $ 8x unit switch
+XNLB vbp_ring vbn vss vss sky130_fd_pr__nfet_01v8 w=16.92 l=0.3 ad=4.907 as=4.907 pd=34.42 ps=34.42 $ base leg 12 units, L 2x min for flicker
+XNL0 nleg0 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.41 l=0.3 ad=0.409 as=0.409 pd=3.4 ps=3.4 $ 1x unit leg, unit sized for the top band at ss after extraction
+XNW0 vbp_ring b0 nleg0 vss sky130_fd_pr__nfet_01v8 w=2.115 l=0.15 ad=0.613 as=0.613 pd=4.81 ps=4.81 $ 1x unit switch
+XNL1 nleg1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.82 l=0.3 ad=0.818 as=0.818 pd=6.22 ps=6.22 $ 2x unit leg
+XNW1 vbp_ring b1 nleg1 vss sky130_fd_pr__nfet_01v8 w=4.23 l=0.15 ad=1.227 as=1.227 pd=9.04 ps=9.04 $ 2x unit switch
+XNL2 nleg2 vbn vss vss sky130_fd_pr__nfet_01v8 w=5.64 l=0.3 ad=1.636 as=1.636 pd=11.86 ps=11.86 $ 4x unit leg
+XNW2 vbp_ring b2 nleg2 vss sky130_fd_pr__nfet_01v8 w=8.46 l=0.15 ad=2.453 as=2.453 pd=17.5 ps=17.5 $ 4x unit switch
+XNL3 nleg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=11.28 l=0.3 ad=3.271 as=3.271 pd=23.14 ps=23.14 $ 8x unit leg
+XNW3 vbp_ring b3 nleg3 vss sky130_fd_pr__nfet_01v8 w=16.92 l=0.15 ad=4.907 as=4.907 pd=34.42 ps=34.42 $ 8x unit switch
 XPD vbp_ring vbp_ring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=54 l=0.7 ad=15.66 as=15.66 pd=108.58 ps=108.58 $ matches stage PMOS leg
 
 * build stage 0

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .fingers import joined_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -44,6 +46,8 @@ class Corner:
         for path in (corner.header, corner.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
+        # join the drawn ring's fingers, which otherwise double every bench's run time
+        corner.netlist = joined_copy(corner.netlist, corner.folder)
         return corner
 
     def header_text(self, vdd=None, temp=None):

@@ -12,10 +12,10 @@ SIZES = {
     "stage_nmos": (900, 10, 300),      # XNT0..4, XND
     "inverter_pmos": (4000, 2, 350),   # XPI0..4
     "inverter_nmos": (2000, 2, 150),   # XNI0..4
-    "leg_pmos": (1250, 2, 700),        # one unit of XPLB, XPL0..3
-    "leg_nmos": (565, 2, 300),         # one unit of XNLB, XNL0..3
-    "switch_pmos": (1250, 2, 150),     # one unit of XPW0..3
-    "switch_nmos": (565, 3, 150),      # one unit of XNW0..3
+    "leg_pmos": (1565, 2, 700),        # one unit of XPLB, XPL0..3
+    "leg_nmos": (705, 2, 300),         # one unit of XNLB, XNL0..3
+    "switch_pmos": (1565, 2, 150),     # one unit of XPW0..3
+    "switch_nmos": (705, 3, 150),      # one unit of XNW0..3
     "logic_pmos": (840, 1, 150),
     "logic_nmos": (420, 1, 150),
     "park": (420, 1, 150),

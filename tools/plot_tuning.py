@@ -11,13 +11,20 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from daplaneclock.benches import common  # noqa: E402
+from daplaneclock.fingers import joined_copy  # noqa: E402
 from daplaneclock.ngspice import Corner  # noqa: E402
+
+
+def netlist_source(netlist):
+    """How the run's netlist holds the ring, for the plot's title."""
+    return "ring extracted" if "extracted by Magic" in Path(netlist).read_text() else "schematic"
 
 
 def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
     run_folder = Path(run_folder).resolve()
+    netlist = run_folder / "cells.spice"
     corner = Corner(corner_name, vdd, temp, run_folder / "header.spice",
-                    run_folder / "cells.spice", run_folder / "tuning", "")
+                    joined_copy(netlist, run_folder / "tuning"), run_folder / "tuning", "")
     vctrl = np.linspace(0.45, vdd - 0.45, 5)
     print(f"# tuning curves at {corner_name}: 16 bands x {vctrl.size} points", flush=True)
     frequency = np.array(common._in_parallel(
@@ -30,7 +37,7 @@ def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
     axes.axhspan(500, 750, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Ring tuning curves, schematic, {corner_name}")
+    axes.set_title(f"Ring tuning curves, {netlist_source(netlist)}, {corner_name}")
     axes.legend(title="band", ncol=2, fontsize=7)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -1,0 +1,129 @@
+"""Parallel fingers of a netlist joined into one device each"""
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*?)\s*$",
+                 re.I)
+PARAMETERS = {"ad", "as", "pd", "ps", "w", "l"}
+SUBCIRCUIT = re.compile(r"^\.(subckt|ends)\b\s*(\S*)", re.I)
+# Schematic blocks repeat devices on purpose and stay exactly as written.
+DRAWN_CELLS = ("ring",)
+
+
+class NetlistError(ValueError):
+    """A device line that can't be read."""
+
+
+def _parameters(text, line):
+    values = {}
+    for item in text.split():
+        name, _, value = item.partition("=")
+        if not value:
+            raise NetlistError(f"no value in '{item}' of: {line}")
+        try:
+            values[name.lower()] = float(value)
+        except ValueError as error:
+            raise NetlistError(f"'{item}' is no number in: {line}") from error
+    return values
+
+
+def schematic_names(text):
+    """Each kit MOS of a schematic by its cell, model, gate, bulk and pair of channel nets."""
+    names, cell = {}, None
+    for line in text.splitlines():
+        bound = SUBCIRCUIT.match(line)
+        if bound:
+            cell = bound.group(2).lower() if bound.group(1).lower() == "subckt" else None
+        match = MOS.match(line)
+        if match and cell:
+            name, drain, gate, source, bulk, model, _ = match.groups()
+            key = (cell, model.lower(), gate.lower(), bulk.lower(),
+                   tuple(sorted((drain.lower(), source.lower()))))
+            if key in names:
+                raise NetlistError(f"{names[key]} and {name} of {cell} are parallel")
+            names[key] = name
+    return names
+
+
+def join_fingers(text, cells=DRAWN_CELLS, names=None):
+    """The netlist with parallel fingers of a kit MOS joined in the drawn cells, and their
+    shorted dummies dropped.
+
+    Fingers join when model, gate, bulk, the pair of channel nets, W and L
+    are equal. The joined device keeps the finger's W and L, so the kit's
+    models pick the same bin, and takes the finger count as its multiplier m
+    and as the kit's mult, which scales its mismatch to the whole area. Each
+    copy carries an equal share of the fingers' junction areas and
+    perimeters on each net. A device whose four terminals share one net
+    carries no current and is dropped. Other lines, and devices with any
+    other parameter, stay as they are. A joined device takes the name of its
+    schematic device from names (see schematic_names), where there is one,
+    so that probes and noise tables name it as in the schematic.
+    """
+    names = names or {}
+    used = set()
+    out, groups = [], {}
+    cell = None
+    for line in text.splitlines():
+        bound = SUBCIRCUIT.match(line)
+        if bound:
+            cell = bound.group(2).lower() if bound.group(1).lower() == "subckt" else None
+        match = MOS.match(line) if cell in cells else None
+        if not match:
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, rest = match.groups()
+        values = _parameters(rest, line)
+        if set(values) != PARAMETERS:
+            out.append(line)
+            continue
+        if drain == gate == source == bulk:
+            continue
+        nets = tuple(sorted((drain, source)))
+        key = (cell, model, gate, bulk, nets, values["w"], values["l"])
+        if key not in groups:
+            groups[key] = {"name": name, "count": 0, "area": {}, "perimeter": {}}
+            out.append(key)
+        group = groups[key]
+        group["count"] += 1
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            group["area"][net] = group["area"].get(net, 0.0) + values[area]
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + values[perimeter]
+
+    lines = []
+    for item in out:
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        cell, model, gate, bulk, (drain, source), width, length = item
+        group = groups[item]
+        name = names.get((cell, model.lower(), gate.lower(), bulk.lower(),
+                          tuple(sorted((drain.lower(), source.lower())))), group["name"])
+        if name in used:
+            raise NetlistError(f"two groups of fingers in {cell} match {name}")
+        used.add(name)
+        count = group["count"]
+        # a device with drain and source on one net keeps both junctions there
+        shares = 2 if drain == source else 1
+        area, perimeter = group["area"], group["perimeter"]
+        each = shares * count
+        lines.append(f"{name} {drain} {gate} {source} {bulk} {model} "
+                     f"ad={area[drain] / each:.6g} pd={perimeter[drain] / each:.6g} "
+                     f"as={area[source] / each:.6g} ps={perimeter[source] / each:.6g} "
+                     f"w={width:.6g} l={length:.6g} mult={count} m={count}")
+    return "\n".join(lines) + "\n"
+
+
+def joined_copy(path, folder, cells=DRAWN_CELLS):
+    """Write the netlist at path, fingers joined and named after the schematics, into folder."""
+    names = {}
+    for cell in cells:
+        names.update(schematic_names((ROOT / "circuits" / f"{cell}.spice").read_text()))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / f"{Path(path).stem}.joined.spice"
+    copy.write_text(join_fingers(Path(path).read_text(), cells, names))
+    return copy

@@ -1,0 +1,123 @@
+Ring layout
+===========
+
+The ring is the only drawn block. ``layout/ring.py`` draws it on klayout.db
+with the SKY130 layers and rules, and ``make layout`` writes
+``build/layout/ring.gds`` (top cell ``ring``, 59.2 um by 55.8 um, 3301 um2).
+The GDS is built by every CI run and never committed. Every port of
+``circuits/ring.spice`` is labelled on metal in the top cell.
+
+.. image:: ../plots/ring_layout.png
+
+The plot comes from ``tools/plot_layout.py``, which renders the GDS with
+KLayout's layout view.
+
+Floorplan
+---------
+
+The five stages are identical 6 um columns side by side. Each column holds,
+from top to bottom, its PMOS starving device (six 9 um fingers), the inverter
+PMOS, the tap tracks, the inverter NMOS and its NMOS starving device (ten
+0.9 um fingers). The PMOS starving devices form one continuous row with the
+PMOS bias diode split into two halves at its ends, so that the diode's
+centroid sits on the array's centre, and with tied-off dummies beyond them.
+The NMOS row is drawn the same way with the NMOS bias diode. Each row has a
+4 um metal1 supply strap beside it, and every starving source is fully
+contacted, because IR drop in the starving rails moves the frequency with
+supply.
+
+The five taps run on metal3 tracks of equal length across the stage array,
+with a vss shield below and a vdd shield above, and each stage reaches its
+input and output track through metal2 and via2. The tracks are in the order
+0, 2, 4, 1, 3. Neighbouring tracks then carry taps two stages apart, whose
+edges are only 72 degrees apart, so their coupling slows the ring far less
+than coupling between neighbouring stages would.
+
+The band legs are 27 unit pairs (base 12 units, legs of 1, 2, 4 and 8 units)
+in one symmetric interleaved row with the 1-unit leg in the middle and
+dummies at both ends, for the PMOS legs and for the NMOS legs. Their switches
+sit in rows of their own. ``vbp_ring`` and ``vbn_ring`` run up the left side
+and across their own starving rows, away from the taps. Each park device
+sits in its stage's column, and the logic inverters are in columns to the
+right. n-tap rings surround the PMOS groups and p-tap rings the NMOS groups,
+so the wells are tied inside the block.
+
+Checks
+------
+
+``make drc`` and ``make lvs`` build the layout and run
+``signoff run signoff/daplaneclock_ring.toml --only drc`` or ``--only lvs``.
+The drawing has no error in Magic's full rules or in the PDK's KLayout deck,
+and netgen matches it to ``circuits/ring.spice`` (55 devices after parallel
+fingers are merged, 14 ports). The planted fault ``ring_leg_contact`` drops
+the via that joins the band switches' common drains to the bias diodes, and
+LVS must fail on it.
+
+Extraction
+----------
+
+Every bench of ``signoff/daplaneclock.toml`` simulates the extracted ring
+(capacitance only), and ``signoff/daplaneclock_ring.toml`` holds the row
+``ring_range_high`` on it. Extraction puts these loads on the ring's nets
+(``signoff extract``, first drawing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring
+   * - tap0 to tap4
+     - 12.2 to 12.6 fF each, within 3 % of each other
+   * - vbp_ring
+     - 80.8 fF
+   * - vbn_ring
+     - 57.0 fF
+
+The whole cell carries 569 fF of wiring capacitance. The schematic had
+estimated 2 fF a tap and 10 fF on each bias line, and these estimates were
+removed from ``circuits/ring.spice`` when the ring was drawn.
+
+The oscillator bench was run on the extracted ring and on its bare schematic
+(``signoff sim signoff/daplaneclock.toml osc --corner tt,ss,ff --samples 0``,
+with and without ``--schematic``, on the resized ring of this landing).
+The extracted ring runs at this share of its bare schematic over the 16
+bands:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bottom of compliance
+     - Top of compliance
+   * - tt
+     - 0.780 to 0.791
+     - 0.763 to 0.769
+   * - ss
+     - 0.747 to 0.759
+     - 0.740 to 0.747
+   * - ff
+     - 0.840 to 0.851
+     - 0.796 to 0.803
+
+The first drawing reached 738 MHz at ss, so the band legs and their switches
+were widened by a quarter (``doc/failures/layout.rst``). The extracted ring
+then covers 434.6 to 1054.8 MHz at tt, 404.6 to 809.2 MHz at ss and 449.6 to
+1343.9 MHz at ff, with at least 77.5 % overlap between neighbouring bands.
+
+Simulation of the extracted netlist
+-----------------------------------
+
+Magic extracts every finger as a device of its own, 322 in all, which
+doubled the run time of every bench that carries the ring. The benches
+therefore join the drawn ring's parallel fingers before they simulate
+(``daplaneclock/fingers.py``). The schematic blocks are left exactly as
+written. Fingers with the same model, gate, bulk,
+channel nets, W and L become one kit device with the finger's W and L and
+the finger count as its multiplier ``m``. The finger keeps its model bin,
+and the kit's ``mult`` is set to the same count so that its mismatch is that
+of the whole area. Junction areas and perimeters are shared out on their own
+nets, and dummies whose four terminals are on one net are dropped. Every
+extracted capacitor stays. The ring bench gave 809.8 MHz at ss on the
+netlist as extracted and 810.1 MHz with the fingers joined, in 23 s of CPU
+against 37 s, and ``tests/test_fingers.py`` checks in ngspice that a joined
+kit device draws the current of its fingers.
