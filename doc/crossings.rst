@@ -83,3 +83,27 @@ One finding stands open in ``signoff/pending``. At ss_rc_low the low resistance 
 The first osc run at ff_rc_high stopped on the bench's own limit, not on the circuit. Band 0 at the bottom of the compliance range ran so slowly that its 20 ns window held only five edges, and seven are needed for a frequency. A sweep that meets such a band now runs again with 80 ns windows, and the osc figures above for ff_rc_high come from that second run. Pushing there reaches -0.40 /V in band 0, the worst of any corner run, against the plan's 0.16 /V.
 
 The first 95 runs took 4404 s of CPU in all, most of it in the pump bench's mismatch samples, and the second osc run at ff_rc_high took 686 s.
+
+Drawn ring
+----------
+
+Once the ring was drawn and its band legs widened by a quarter, osc was run again at the two crossings that had failed or nearly failed, on the extracted ring (``signoff sim --samples 0 benches/crossings.toml osc --corner ss_rc_low`` and ``--corner ff_hot``). Both now miss range_low, so the finding above still stands and is worse at ff_hot. The other crossings were not run again on the drawn ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted ring
+     - ff_hot
+     - ss_rc_low
+   * - osc: range_low (at most 500 MHz)
+     - **545.5, missed**
+     - **512.7, missed**
+   * - osc: range_high (at least 750 MHz)
+     - 1086.5
+     - 879.1
+   * - osc: band_overlap (at least 20 %)
+     - 75.4
+     - 73.2
+   * - osc: divider_top (errors)
+     - 0
+     - 0

@@ -29,13 +29,28 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def drawn_cells(config):
+    """Cells that the configuration simulates from their layout."""
+    data = tomllib.loads(config.read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def netlist_text(drawn):
+    if not drawn:
+        return "on the schematic"
+    return (f"with the {', '.join(drawn)} extracted from its layout (capacitance only) and every "
+            "other block as its schematic")
+
+
 def table(values_csv, run_name):
     values = {}
     with open(values_csv, newline="") as handle:
         for entry in csv.DictReader(handle):
             values.setdefault(entry["row"], {})[entry["where"]] = (entry["value"], entry["netlist"])
     lines = [BEGIN, "",
-             f"Figures from `{run_name}`, on the schematic. Rows with no figure are not built yet.", "",
+             f"Figures from `{run_name}`, "
+             f"{netlist_text(drawn_cells(ROOT / 'signoff' / 'daplaneclock.toml'))}. "
+             "Rows with no figure are not built yet.", "",
              "| row | limit | tt | ss | ff |", "|---|---|---|---|---|"]
     for row in rows_of(ROOT / "signoff" / "daplaneclock.toml"):
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")

@@ -37,3 +37,29 @@ Every bench lost its ring when every block's fingers were joined
    ngspice was not pinned down. The join is now limited to the drawn ring,
    and the schematic blocks keep their repeated instances, as the design
    rules ask. A test keeps a schematic block unchanged.
+
+Open
+----
+
+Phase spacing over mismatch
+   On the schematic the worst of the 20 mismatch samples was 3.55 degrees.
+   On the extracted ring it is 6.62 degrees (tt sample 6), and 4 of the 20
+   samples lie above 4 degrees. The taps alone spread at most 2.6 degrees,
+   and the phase buffers add the rest, because the drawn ring's tap wiring
+   slows the tap edges that turn the buffers' first-stage threshold mismatch
+   into delay. A run of the unjoined extracted netlist gave the same spread
+   (mean 2.9 against 3.2 degrees, worst 4.49 degrees with other draws), so the
+   finger joining is not the cause. A larger first stage would load the taps
+   and cost the top band its margin at ss, so the row stands in
+   ``signoff/pending``.
+
+Supply jitter at ss
+   The drawn ring runs slower, so at ss the loop needs band 13 for N = 30 and
+   band 6 for N = 25, where pushing is +0.3 to +0.39 /V. The supply bench now
+   gives 77.8 ps at ss (39.4 ps on the schematic) and 42.9 ps at ff (56.4 ps).
+   The row was already missed at ff and stands in ``signoff/pending``.
+
+Band 0 at the hot crossings
+   Widening the legs raised band 0 with every other band, and the extracted
+   ring's band 0 now stops at 545.5 MHz at ff at 110 C and 1.71 V and at
+   512.7 MHz at ss with low resistors and capacitors (``doc/crossings.rst``).
