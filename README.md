@@ -65,7 +65,7 @@ Figures from `signoff run signoff/daplaneclock.toml`, with the ring extracted fr
 
 <!-- end of results -->
 
-The run was the whole of `.ci/run` on a clean clone, on 2026-12-22, on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 68 bench runs took 8315 s of CPU in all (the loop bench 811 to 1375 s a corner), and the three planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 809.8 MHz at ss (1055.5 at tt, 1344 at ff) against at least 750 MHz. Three binding rows are missed and stand in `signoff/pending` with their causes. Supply jitter reaches 78 ps at ss and 43 ps at ff, where the drawn ring's pushing in its upper bands at ss and its lowest band at ff is too large. Random jitter is 66 ps at ss against 15 ps in the model's estimate. The worst of the 20 phase-spacing mismatch samples is 6.6 degrees against 4, where the schematic gave 3.5 degrees, because the drawn ring's tap wiring slows the edges that turn the phase buffers' threshold mismatch into delay. The controller's flow rows are not built yet. Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
+The run was the whole of `.ci/run` on a clean clone, on 2026-12-22, on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 68 bench runs took 7704 s of CPU in all (the loop bench 684 to 1318 s a corner), and the ring configuration's three ring bench runs 98 s, and the three planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 809.8 MHz at ss (1055.5 at tt, 1344 at ff) against at least 750 MHz. Three binding rows are missed and stand in `signoff/pending` with their causes. Supply jitter reaches 78 ps at ss and 43 ps at ff, where the drawn ring's pushing in its upper bands at ss and its lowest band at ff is too large. Random jitter is 66 ps at ss against 15 ps in the model's estimate. The worst of the 20 phase-spacing mismatch samples is 6.6 degrees against 4, where the schematic gave 3.5 degrees, because the drawn ring's tap wiring slows the edges that turn the phase buffers' threshold mismatch into delay. The controller's flow rows are not built yet. Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
 
 The same run gave these figures, which no row bounds. They come from the extracted ring and the other schematics, through the benches named.
 
