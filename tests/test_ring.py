@@ -40,3 +40,15 @@ def test_netlist_that_already_holds_another_block_fails(tmp_path):
     text = DRAWN + ".subckt bias vdd vss ipump ivco\n.ends bias\n"
     with pytest.raises(SimulationError):
         ring.with_schematics(drawn_corner(tmp_path, text))
+
+
+def test_netlist_in_the_run_folder_is_left_as_it_was(tmp_path):
+    print("signoff's netlist beside the bench's files is not written over")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    netlist = folder / "cells.spice"
+    netlist.write_text(DRAWN)
+    corner = Corner("ss", 1.71, 110.0, Path(tmp_path / "h.spice"), netlist, folder, "")
+    joined = ring.with_schematics(corner)
+    assert netlist.read_text() == DRAWN
+    assert joined.netlist != netlist

@@ -23,8 +23,9 @@ def with_schematics(corner, cells=SCHEMATIC_CELLS):
         if re.search(rf"(?im)^\s*\.subckt\s+{cell}\s", ring):
             raise SimulationError(f"{corner.netlist} already holds {cell}")
         parts.append((ROOT / "circuits" / f"{cell}.spice").read_text())
+    # signoff's own netlist may lie in the same folder, so it is never written over
     corner.folder.mkdir(parents=True, exist_ok=True)
-    joined = corner.folder / "cells.spice"
+    joined = corner.folder / "ring_with_schematics.spice"
     joined.write_text("\n".join(parts) + "\n")
     return dataclasses.replace(corner, netlist=joined)
 
