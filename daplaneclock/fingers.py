@@ -30,13 +30,20 @@ def _parameters(text, line):
     return values
 
 
-def schematic_names(text):
-    """Each kit MOS of a schematic by its cell, model, gate, bulk and pair of channel nets."""
-    names, cell = {}, None
+def _lines_in_cells(text):
+    """Each line with the name of the subcircuit it lies in, or None outside every one."""
+    cell = None
     for line in text.splitlines():
         bound = SUBCIRCUIT.match(line)
         if bound:
             cell = bound.group(2).lower() if bound.group(1).lower() == "subckt" else None
+        yield cell, line
+
+
+def schematic_names(text):
+    """Each kit MOS of a schematic by its cell, model, gate, bulk and pair of channel nets."""
+    names = {}
+    for cell, line in _lines_in_cells(text):
         match = MOS.match(line)
         if match and cell:
             name, drain, gate, source, bulk, model, _ = match.groups()
@@ -66,11 +73,7 @@ def join_fingers(text, cells=DRAWN_CELLS, names=None):
     names = names or {}
     used = set()
     out, groups = [], {}
-    cell = None
-    for line in text.splitlines():
-        bound = SUBCIRCUIT.match(line)
-        if bound:
-            cell = bound.group(2).lower() if bound.group(1).lower() == "subckt" else None
+    for cell, line in _lines_in_cells(text):
         match = MOS.match(line) if cell in cells else None
         if not match:
             out.append(line)
