@@ -13,6 +13,11 @@ SUBCIRCUIT = re.compile(r"^\.(subckt|ends)\b\s*(\S*)", re.I)
 DRAWN_CELLS = ("ring",)
 
 
+def netlist_source(path):
+    """How a run's netlist holds the ring, for a plot's title."""
+    return "ring extracted" if "extracted by Magic" in Path(path).read_text() else "schematic"
+
+
 class NetlistError(ValueError):
     """A device line that can't be read."""
 

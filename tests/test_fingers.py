@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from daplaneclock.fingers import NetlistError, join_fingers, joined_copy, schematic_names
+from daplaneclock.fingers import (NetlistError, join_fingers, joined_copy, netlist_source,
+                                  schematic_names)
 from daplaneclock.ngspice import measured, run
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -122,3 +123,12 @@ def test_parallel_schematic_devices_fail_the_naming():
                  "XN2 vss g a vss sky130_fd_pr__nfet_01v8 w=1 l=0.3\n.ends ring\n")
     with pytest.raises(NetlistError):
         schematic_names(schematic)
+
+
+def test_netlist_source_names_an_extracted_ring(tmp_path):
+    print("a netlist with Magic's ring reads as extracted, another as schematic")
+    drawn, schematic = tmp_path / "drawn.spice", tmp_path / "schematic.spice"
+    drawn.write_text(DRAWN)
+    schematic.write_text(DRAWN.replace(", extracted by Magic", ""))
+    assert netlist_source(drawn) == "ring extracted"
+    assert netlist_source(schematic) == "schematic"

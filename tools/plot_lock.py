@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from daplaneclock import measure  # noqa: E402
+from daplaneclock.fingers import netlist_source  # noqa: E402
 from daplaneclock.ngspice import read_table  # noqa: E402
 
 
@@ -23,9 +24,7 @@ def main(run_folder, output, vdd=1.8):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     top.plot(wave["time"] * 1e6, wave["v(xpll.vctrl)"], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
-    source = ("ring extracted" if "extracted by Magic" in (Path(run_folder) / "cells.spice").read_text()
-              else "schematic")
-    top.set_title(f"Lock transient, {source}, tt")
+    top.set_title(f"Lock transient, {netlist_source(Path(run_folder) / 'cells.spice')}, tt")
     bottom.plot(divided * 1e6, errors * 1e9, marker=".", linewidth=0.8)
     bottom.axhspan(-0.25, 0.25, color="0.9", zorder=0)
     bottom.set_ylabel("phase error (ns)")

@@ -11,13 +11,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from daplaneclock.benches import common  # noqa: E402
-from daplaneclock.fingers import joined_copy  # noqa: E402
+from daplaneclock.fingers import joined_copy, netlist_source  # noqa: E402
 from daplaneclock.ngspice import Corner  # noqa: E402
-
-
-def netlist_source(netlist):
-    """How the run's netlist holds the ring, for the plot's title."""
-    return "ring extracted" if "extracted by Magic" in Path(netlist).read_text() else "schematic"
 
 
 def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
