@@ -15,6 +15,9 @@ osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 test:
 	$(PYTHON) -m pytest -q
 
+# every bench simulates the extracted ring, so draw it first
+loop osc pump supply phases drift pflag model jitter relock plots bringup signoff: layout
+
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
