@@ -101,17 +101,17 @@ The project needs these tools on the PATH: ngspice (45 or later, with XSPICE for
 
 ## Use
 
-Set up the Python packages once, then run the typical-corner loop:
+Set up the Python packages once, then run the tests (`.ci/run` installs the same packages and calls `make test` before the sign-off runs):
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest cocotb
-make loop CORNER=tt
-```
-
-Run the tests (this is what `.ci/run` calls before the sign-off runs):
-
-```
+python3 -m pip install numpy scipy matplotlib pytest cocotb klayout
 make test
+```
+
+Then run the whole PLL on transistors at the typical corner, which draws the ring first and takes about 20 minutes of one core:
+
+```
+make loop CORNER=tt
 ```
 
 | target | what it runs |
