@@ -9,7 +9,7 @@ WORKERS ?= 4
 
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
-.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic crossings signoff plots block \
+.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic flow crossings signoff plots block \
 	layout drc lvs ring
 
 test:
@@ -33,6 +33,10 @@ relock:
 
 logic:
 	$(PYTHON) benches/run.py logic
+
+# controller through the stock OpenROAD flow, work in build/flow
+flow:
+	$(PYTHON) benches/run.py flow
 
 # each block's shortest bench once at the crossing corners, outside sign-off
 CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
