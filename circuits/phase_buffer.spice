@@ -2,32 +2,38 @@
 
 .subckt phase_buffer vdd vss in out
 
-* first stage, fixed tap load
-* The slow tap edge turns threshold mismatch here into delay. Most of the
-* 0.45 um2 of gate goes to the NMOS, which sets the falling outputs, so that
-* rising and falling outputs spread about equally.
-XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ L 0.2 and two thirds of the gate area for matching
-XP1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rest of the gate area the ring assumes
+* first stage, ratioed, fixed tap load
+* The slow tap edge turns threshold mismatch here into delay, and each edge is timed by the
+* device that turns on. All of the 0.45 um2 of gate on the tap therefore goes to one NMOS,
+* which times both edges, while a long PMOS with its gate on vss pulls up. The stage draws
+* about 130 uA while the tap is high and switches near 0.89 V at tt.
+XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ whole input gate area
+XP1 stage1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-up, long for matching
 
 * second stage
-* A P/N ratio of 0.5 here offsets the weak XP1 pull-up, which alone left the
-* outputs high for 43 % of the period. With it they are high for 48 %.
-XN2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5x taper
-XP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P/N 0.5 for duty cycle
+* A strong NMOS catches the slow rise of stage1 early, which brings the outputs back to
+* about 51 % high at tt.
+XN2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L 0.2 for matching
+XP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* third stage
+XN3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * output stage
-XN3a out stage2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four legs
-XN3b out stage2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four legs
-XN3c out stage2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four legs
-XN3d out stage2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of four legs
-XP3a out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ P/N 2.75 into 200 fF
-XP3b out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ P/N 2.75 into 200 fF
-XP3c out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ P/N 2.75 into 200 fF
-XP3d out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ P/N 2.75 into 200 fF
+XN4a out stage3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of four legs
+XN4b out stage3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of four legs
+XN4c out stage3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of four legs
+XN4d out stage3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one of four legs
+XP4a out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P/N 2 into 200 fF
+XP4b out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P/N 2 into 200 fF
+XP4c out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P/N 2 into 200 fF
+XP4d out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ P/N 2 into 200 fF
 
 * estimated wire load
 CW1 stage1 vss 2f
 CW2 stage2 vss 2f
-CW3 out vss 2f
+CW3 stage3 vss 2f
+CW4 out vss 2f
 
 .ends phase_buffer

@@ -11,7 +11,7 @@ Vdd vdd 0 {vsup}
 Vtap tap 0 pulse(0 {vsup} 0.2n 200p 200p 0.6n 1.6n)
 Rtap tap in 1k
 
-* device under test
+* device under test, non-inverting
 Xbuffer vdd 0 in out phase_buffer
 
 * lane spine
@@ -42,8 +42,8 @@ meas tran rise_s trig v(out) val=$&lo rise=5 targ v(out) val=$&hi rise=5
 meas tran fall_s trig v(out) val=$&hi fall=5 targ v(out) val=$&lo fall=5
 meas tran input_rise_s trig v(in) val=$&lo rise=5 targ v(in) val=$&hi rise=5
 meas tran input_fall_s trig v(in) val=$&hi fall=5 targ v(in) val=$&lo fall=5
-meas tran delay_rise_s trig v(in) val=$&mid fall=5 targ v(out) val=$&mid rise=5
-meas tran delay_fall_s trig v(in) val=$&mid rise=5 targ v(out) val=$&mid fall=5
+meas tran delay_rise_s trig v(in) val=$&mid rise=5 targ v(out) val=$&mid rise=5
+meas tran delay_fall_s trig v(in) val=$&mid fall=5 targ v(out) val=$&mid fall=5
 meas tran supply_a avg i(vdd) from=8.0n to=14.4n
 let failed_measures = (rise_s eq sentinel) + (fall_s eq sentinel) + (input_rise_s eq sentinel)
 let failed_measures = failed_measures + (input_fall_s eq sentinel) + (delay_rise_s eq sentinel)
@@ -69,8 +69,8 @@ foreach supply 1.71 1.80 1.89
   let sentinel = -999
   let delay_rise_s = sentinel
   let delay_fall_s = sentinel
-  meas tran delay_rise_s trig v(in) val=$&mid fall=5 targ v(out) val=$&mid rise=5
-  meas tran delay_fall_s trig v(in) val=$&mid rise=5 targ v(out) val=$&mid fall=5
+  meas tran delay_rise_s trig v(in) val=$&mid rise=5 targ v(out) val=$&mid rise=5
+  meas tran delay_fall_s trig v(in) val=$&mid fall=5 targ v(out) val=$&mid fall=5
   let failed_measures = $failed + (delay_rise_s eq sentinel) + (delay_fall_s eq sentinel)
   set failed = "$&failed_measures"
   let delay_at_supply = (delay_rise_s + delay_fall_s)/2*1e12
