@@ -124,25 +124,25 @@ Normal operation
 After reset the controller is idle with preset and div_rst asserted. Write start with auto band set to run the sequence below. Clearing start returns the controller to idle from any state.
 
 1. Preset is held for 8 reference cycles, so that the bias and vctrl settle at the preset level.
-2. The band search counts fdiv edges in windows of W = 32 reference cycles, with preset asserted and div_rst released. Each trial band is held for 8 cycles before its window opens, and its count is read 4 cycles after the window closes, 46 cycles a trial. The search starts in band 8 and moves down by 4, 2 and 1 bands when the count is above W, and up otherwise. It goes on in single steps until a band counted at or below W and its neighbour counted above W are both known, then picks the one whose count lies nearer W (the slower one on a tie). A search that reaches band 0 with a count above W, or band 15 with a count at or below W, ends there.
+2. The band search counts fdiv edges in windows of W = 32 reference cycles, with preset asserted and div_rst released. Each trial band is held for 9 cycles before its window runs, and its count is read 4 cycles after the window closes, 47 cycles a trial. The search starts in band 8 and moves down by 4, 2 and 1 bands when the count is above W, and up otherwise. It goes on in single steps until a band counted at or below W and its neighbour counted above W are both known, then picks the one whose count lies nearer W (the slower one on a tie). A search that reaches band 0 with a count above W, or band 15 with a count at or below W, ends there.
 3. The loop is released from the band picked, bands 0 and 15 included. div_rst is asserted, preset falls on the next edge and div_rst falls on the edge after that.
 4. Count windows then run one after another, every 38 cycles. Lock is asserted after 32 cycles in a row with pflag low, once the last window read within one of W.
 
-A cold start at N = 25 locks about 10 us after start is written. An accepted divider write starts a new search. With auto band cleared, no search is run. The loop is released in the band that the band register holds, and the controller waits for lock with no timeout and never changes the band itself. A loss of lock then only sets lost and returns the controller to waiting. If you set auto band while it waits in this way, it searches from the held band at once, as after a loss of lock.
+A cold start at N = 25 locks about 10 us after start is written (9.56 us at tt in the model bench). An accepted divider write starts a new search. With auto band cleared, no search is run. The loop is released in the band that the band register holds, and the controller waits for lock with no timeout and never changes the band itself. A loss of lock then only sets lost and returns the controller to waiting. If you set auto band while it waits in this way, it searches from the held band at once, as after a loss of lock.
 
 Lock, loss and retries
 ----------------------
 
 Lock is lost after 4 cycles with pflag high within 8, or after a window two or more away from W. The lost bit is then set and stays until a status read. With auto band set, the controller searches again, walking one band at a time from the band it held until the count changes side, and picks between the last two bands as in the first search.
 
-A try fails when lock does not follow within 256 cycles of a release, or when lock is lost within 256 cycles of the release. Both spans are counted from the release, never from the lock, so a loss 256 cycles or more after the release starts a search from the held band however soon it follows the lock. The early-loss rule is there so that a target just outside band 15 or band 0 ends in cal_fail rather than in repeated searches. After a failed try the neighbouring band on the side of the last count error is tried once, from preset. The last count error is the last count since the release that differed from W. Before the loop has read such a count, the picked band's own count in the search decides, and a count of exactly W moves up. The controller parks with cal_fail, preset and div_rst asserted when the retry fails too, or when the neighbour would lie beyond band 0 or 15. An accepted divider write, or start cleared and set again, leaves the parked state.
+A try fails when lock does not follow within 256 cycles of a release, or when lock is lost within 256 cycles of the release. Both spans are counted from the release, never from the lock, so a loss 256 cycles or more after the release starts a search from the held band however soon it follows the lock. The early-loss rule is there so that a target just outside band 15 or band 0 ends in cal_fail rather than in repeated searches. After a failed try the neighbouring band on the side of the last count error is tried once, from preset. A count error is a window two or more away from W, as in the loss rule, because a count within one of W says nothing about the side. The last count error since the release decides, and before the loop has read one, the picked band's own count in the search does. When neither is in error, the held band itself is tried again from preset, so that a disturbance shortly after a release does not move the loop to a worse band. The controller parks with cal_fail, preset and div_rst asserted when the retry fails too, or when the neighbour would lie beyond band 0 or 15. An accepted divider write, or start cleared and set again, leaves the parked state.
 
 Standby
 -------
 
 Standby is a state of its own. Set the standby bit and the controller enters it on the next edge if it is waiting for lock or locked. A request made during a search or a release waits until the loop has been released, and a request made while parked waits for the next search to end. Entry clears lock without setting lost, asserts stby and div_rst, and leaves preset low, so that the held vctrl is untouched. The pflag and count checks are suspended, and the count windows stop with the fdiv counter cleared.
 
-When you clear the standby bit, stby falls with div_rst still held, and div_rst falls on the following edge. Lock is then judged afresh under the normal rule, and returns about 1.7 us after exit in the bench. If it has not returned after 256 cycles, or is lost within 256 cycles of the exit, the controller searches again from the held band, as after a loss of lock. No neighbour retry is made after standby.
+When you clear the standby bit, stby falls with div_rst still held, and div_rst falls ``WAKE_CYCLES`` (one) edges later. The prescaler has no reset of its own and takes its reset state only after two ring edges with div_rst high, while the ring is stopped through standby. The relock bench measures the restart of the extracted ring 5.7 to 7.2 ns after stby falls at tt, ss and ff and counts 21 or 22 ring cycles before div_rst falls, so one cycle leaves a wide margin. Lock is then judged afresh under the normal rule, and returns about 1.7 us after exit in the bench. If it has not returned after 256 cycles, or is lost within 256 cycles of the exit, the controller searches again from the held band, as after a loss of lock. No neighbour retry is made after standby.
 
 Refused writes
 --------------
@@ -195,6 +195,8 @@ The cases (``tb/test_controller.py`` and ``tb/test_losses.py``) run the controll
 - stby comes only in the standby state, with div_rst high and preset low, and div_rst stays high for a cycle after stby falls.
 - The search counts only with preset asserted.
 - Every count window lasts W cycles, is read 4 cycles after it closes, and reads within one of the fdiv edges driven in it.
+- After stby falls, div_rst stays high for at least 4 ring cycles of the model's ring, counted after an allowance of 20 ns for the transistor ring's restart.
+- The model's controller (``model.controller.Controller``), stepped on the same pflag, fdiv edges and bus transfers, gives the same outputs, lock and state code as the RTL in every cycle.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +217,7 @@ The cases (``tb/test_controller.py`` and ``tb/test_losses.py``) run the controll
    * - dead_pump_after_search, reversed_pump
      - cal_fail within 800 cycles and lock never asserted
    * - early_losses_are_failed_tries
-     - a loss within 256 cycles of the release tries the neighbour on the side of the last count error without a search, and a second loss within 256 cycles of the retry's release parks with cal_fail
+     - a loss within 256 cycles of the release tries the neighbour on the side of the last count error, or the held band when no count was in error, without a search, and a second loss within 256 cycles of the retry's release parks with cal_fail
    * - late_loss_walks_from_held_band
      - a loss more than 256 cycles after the release starts a new search from the held band, with lost set and no cal_fail
    * - drift_loss_and_new_search
@@ -232,6 +234,8 @@ The cases (``tb/test_controller.py`` and ``tb/test_losses.py``) run the controll
      - refused with cfg_err, the band stays on the trial and the search goes on to lock
    * - standby_100us_from_lock
      - 100 us of standby on the ss table with auto band set: lost stays 0, band kept, held level moves only by leakage, no preset or search, lock within 4 us of exit
+   * - standby_exit_restarts_the_divider
+     - two standby exits at N = 20 on the ss table, the slowest ring: at least 4 ring cycles with div_rst high after the ring's restart, the first divided edge within 10 ns of the reference, lock within 4 us
    * - standby_exit_after_drift
      - the band table slows in standby until the held band cannot reach: no search for 256 cycles after exit, then a search from the held band and lock in a faster band, with lost and cal_fail clear
    * - bad_divider_writes
@@ -265,7 +269,7 @@ The cases in ``tb/test_losses.py`` disturb the loop after it has locked. Each di
 Known misses
 ~~~~~~~~~~~~
 
-These cases are listed with their causes in ``tests/cases/logic_misses.txt``. They run every time, their misses are printed as ``listed_misses`` and kept out of ``failures``, and each stands in ``signoff/pending``. A listed case that passes again is reported so that it can be taken off the list. The band 15 cases set targets within 0.45 % of band 15's top, which lies above 900 MHz at ss and higher at tt and ff, so no divider setting of the specification (500 to 750 MHz) reaches them.
+These cases are listed with their causes in ``tests/cases/logic_misses.txt``. They run every time, their misses are printed as ``listed_misses`` and kept out of ``failures``, and each stands in ``signoff/pending``. A listed case that passes again is reported so that it can be taken off the list. Every listed case sets a target within 0.45 % of band 15's top. The oscillator bench gives band 15's top as 809 MHz at ss, 1055 MHz at tt and 1344 MHz at ff, so no divider setting of the specification (500 to 750 MHz) reaches these targets, and the controller is not changed for them.
 
 .. list-table::
    :header-rows: 1
@@ -277,9 +281,9 @@ These cases are listed with their causes in ``tests/cases/logic_misses.txt``. Th
      - With the target 0.2 % to 0.45 % inside band 15's top, the loop takes 258 to 441 cycles from the release to lock, which is longer than the 256-cycle lock timeout, so the controller gives cal_fail. With LOCK_TIMEOUT set to 511 all six cases lock.
    * - t8_margin_0p00pct
      - With the target exactly at band 15's top, the loop does not lock even with LOCK_TIMEOUT set to 511.
-   * - interior_two_glitches
-     - The second glitch falls within 256 cycles of the release after the first one, so it counts as a failed try and the loop relocks in the neighbouring band 7 at 0.62 V, not in band 6.
+
+``interior_two_glitches`` was listed until the retry rule changed. Its second glitch falls within 256 cycles of a release, so it is a failed try, and the loop was moved to band 7 at 0.62 V. It now relocks in band 6, as doc/failures/controller.rst records.
 
 The band tables are made by ``tools/band_tables.py CORNER``, which runs the oscillator bench at that corner through ``signoff sim`` and then sweeps the 16 bands at the preset level on the same run's header and cells. Each table holds every band's frequency at the two ends of the vctrl compliance range and at the preset level, and the model interpolates on straight lines between them. Run it again whenever the ring changes.
 
-``tests/faults/logic_lock_clean_count.patch`` is a deliberate bug for the faults check. It stops a high pflag from clearing the clean-cycle counter, so lock counts pflag-low cycles in total rather than in a row, and ``lock_rule_pflag_patterns`` then misses two checks.
+``tests/faults/logic_lock_clean_count.patch`` is a deliberate bug for the faults check. It stops a high pflag from clearing the clean-cycle counter, so lock counts pflag-low cycles in total rather than in a row. ``lock_rule_pflag_patterns`` then misses two checks, and the comparison with the model's controller misses in most cases.

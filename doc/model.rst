@@ -125,7 +125,7 @@ A small phase step agrees with ``error_response`` within 3 % of the step, once t
 Controller rules
 ----------------
 
-``model.controller.Controller`` is a Python model of the controller's rules, not the SystemVerilog controller. It exists so that the model can run a cold start and a relock by itself. The logic bench checks the SystemVerilog controller against the same loop. ``step(cycle)`` takes the period that has just ended and returns the controls for the next one.
+``model.controller.Controller`` follows the controller in ``rtl/`` one reference edge at a time, with the same steps, counters and registers: the sequencer's steps (idle, settle, trial, release, acquire, locked, standby, wake and failed), the count window and its fdiv counter, the lock detector with its two-flop pflag synchroniser, and the register checks. It lets the model run a cold start and a relock by itself. ``step(cycle)`` takes the period that has just ended, its pflag and its divided edges, and returns the controls for the next one. ``write(address, value)`` and ``read_status()`` are taken on the next step, as the register bus takes them. ``Controller()`` starts idle with start set, as just after the start write, and ``Controller.released(band)`` starts on the edge that releases div_rst after standby. The logic bench steps a ``Controller`` beside the RTL on the same inputs and requires the same outputs, lock and state code in every cycle of every case, so the two cannot drift apart unnoticed.
 
 .. list-table::
    :header-rows: 1
@@ -133,23 +133,25 @@ Controller rules
    * - Step
      - Rule
    * - Band trial
-     - preset and the band set, 8 periods of wait, divided edges counted over W = 32 periods, the count read 4 periods after the window closes (44 periods a trial)
-   * - Search from reset
-     - four binary steps from band 8 (a count above W moves down), then the last band at or below W is compared with its faster neighbour, and the count nearer W wins (the lower band on a tie)
-   * - Search after a loss of lock
-     - one band at a time from the band held, in the direction of the count error, until the count changes side, then the last two are compared
+     - preset and the band set, 9 periods of wait, a count window of W = 32 periods, the count read 4 periods after the window closes (47 periods a trial)
+   * - Search
+     - from band 8, down when the count is above W and up otherwise, by 4, 2 and 1 bands and then single bands, until a band at or below W and its faster neighbour above W are both counted; the count nearer W wins, the slower band on a tie. It ends in band 0 on a count above W, and in band 15 on a count at or below W
+   * - Walk
+     - the same, in single bands from the band held, after a late loss of lock, a failed try after standby, or auto band set during a wait
    * - Release
      - div_rst asserted with preset, preset dropped a period later, div_rst released a period after that
    * - Lock
-     - 32 periods in a row with pflag low, and the last count read within one of W
+     - count windows every 38 periods from the release; lock after 32 periods in a row with pflag low and the last count within one of W
    * - Loss of lock
      - 4 periods with pflag high within 8, or a count two or more away from W; sets the sticky lost bit
-   * - Failed try
-     - no lock within 256 periods of a release, or a loss of lock within them; the neighbouring band on the side of the last count error is tried once, and cal_fail parks the controller with div_rst asserted when that try fails or would leave band 0 or 15
+   * - Failed try (auto band set)
+     - no lock within 256 periods of a release, or a loss within them. The neighbour on the side of the last count two or more from W is tried once after 8 periods of preset, or the held band when no count was that far out. cal_fail parks the controller with preset and div_rst asserted when that try fails or would leave band 0 or 15
+   * - Auto band cleared
+     - no timeout and no failed try; a loss only sets lost and returns to waiting in the same band
    * - Standby
-     - waits for a search to end, clears lock without setting lost, asserts div_rst and stby; exit holds div_rst for one period, then releases it, and a search from the held band follows when lock has not returned within 256 periods
+     - entered from a wait or from lock, never during a search or while parked; clears lock without setting lost, asserts div_rst and stby; exit holds div_rst for one period, then releases it, and a failed try after exit walks from the held band
 
-``runs.cold_start(parameters, bands)`` runs loop and controller from reset release until lock or cal_fail. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
+``runs.cold_start(parameters, bands)`` runs loop and controller from the start write until lock or cal_fail. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the controller's lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
 
 These figures come from ``python3 -m model``, which runs the model alone with the plan's starting values and the made-up band table. They show what the model does and are no figure of the design.
 
@@ -161,11 +163,11 @@ These figures come from ``python3 -m model``, which runs the model alone with th
    * - crossover, phase margin, bandwidth, peaking
      - 1.00 MHz, 65.4 degrees, 1.48 MHz, 1.34 dB
    * - cold start to lock at N = 20, 25, 30
-     - 9.68, 8.56, 9.64 us (bands 3, 6, 8)
+     - 10.6, 9.56, 10.52 us (bands 3, 6, 8)
    * - relock after 100 us of standby at 1 nA
-     - 1.40 us, lock bit at 1.48 us
+     - 1.36 us, lock bit at 1.64 us
    * - relock from a 10 ns first-edge error
-     - 2.28 us, lock bit at 2.52 us
+     - 2.28 us, lock bit at 2.64 us
 
 Phase noise
 -----------
@@ -272,10 +274,10 @@ The divider, detector and buffers are left out of the noise, and the reference i
      - 2.27
      - 1.89
      - 2.56
-   * - cold start (us)
-     - 9.92
-     - 10.24
-     - 8.88
+   * - cold start (us), band
+     - 9.56, 2
+     - 11.52, 5
+     - none, cal_fail in band 0
    * - ring flicker corner (MHz)
      - 2.36
      - 1.60
@@ -284,6 +286,8 @@ The divider, detector and buffers are left out of the noise, and the reference i
      - 72.1
      - 70.7
      - 69.7
+
+The cold start row comes from the model bench on the extracted ring with the controller rules of the RTL (``signoff sim signoff/daplaneclock.toml model --corner CORNER``), and the other rows from an earlier schematic run. At ff the bench measured a net switching charge of -357.8 fC a cycle, against under 1 fC in the pump bench, because its charge run starts the filter's C1 away from vctrl. The model's loop then cannot lock, the controller parks with cal_fail after 770 cycles, and the bench prints the run's length, 30.8 us, as ``cold_start_us``. With -0.7 fC in its place the same model locks in band 0 after 11.92 us. doc/failures/controller.rst gives the details.
 
 The ring gives almost all of the jitter at every corner, and the pump and the filter resistor give under 2.5 ps each. Split by device from the ss run's noise tables, the ring's 71 ps is about 62 ps from the path of the fixed floor current alone (the bias block and the V-to-I's floor mirror) and about 35 ps from every other device, of which the stages' own devices give under 13 ps. Flicker dominates below 2 MHz and the bias lines' white noise above it. The largest single devices are the bias block's unit device (``xbias.xm1``), the ring's NMOS bias diode (``xring.xnd``) and the V-to-I's floor diode (``xvtoi.xnfd``). The ring's noise power must fall by about 14 dB to meet 15 ps.
 

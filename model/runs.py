@@ -26,10 +26,10 @@ class ColdStart:
 
 
 def cold_start(parameters, bands, program=None, swallow=None, pump_code=None, limit=4000):
-    """Run the loop and the controller's rules from reset release until lock or cal_fail.
+    """Run the loop and the controller's rules from the start write until lock or cal_fail.
 
     lock_s is the time of the reference edge at which lock is asserted,
-    counted from reset release, or None.
+    counted from the edge that takes the start write, or None.
     """
     if program is None:
         program, swallow = divmod(parameters.modulus, 4)
@@ -92,7 +92,8 @@ def relock(parameters, phase_error_s, frequency_hz, vctrl_v, zero_v=None, exit_t
     The loop starts at the release of div_rst with the first divided edge
     phase_error_s from its reference edge, the ring at frequency_hz and
     vctrl at vctrl_v (after the droop in standby), and exit_to_release_s
-    (one reference period unless given) after standby exit.
+    (one reference period unless given) after standby exit. Only the
+    controller's lock rule is applied, so the loop runs on in its band.
     """
     period = parameters.period_s
     offset = period if exit_to_release_s is None else float(exit_to_release_s)

@@ -14,6 +14,13 @@ package controller_pkg;
   // settling and lock timing, in reference cycles
   localparam int TRIAL_SETTLE = 8;
   localparam int PRESET_SETTLE = 8;
+
+  // The prescaler has no reset of its own and reaches its reset state only
+  // after two ring edges with div_rst high. The ring stops in standby, so
+  // div_rst stays high for WAKE_CYCLES after stby falls; one cycle leaves
+  // about 20 ring cycles once the ring has restarted.
+  localparam int WAKE_CYCLES = 1;
+
   localparam int LOCK_TIMEOUT = 256;
   localparam int CLEAN_CYCLES = 32;
   localparam int LOSS_SPAN = 8;

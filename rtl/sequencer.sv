@@ -62,11 +62,13 @@ module sequencer
   logic [3:0]            above_band, above_band_next;
   logic [COUNT_BITS-1:0] above_count, above_count_next;
   logic                  error_high, error_high_next;
+  logic                  error_seen, error_seen_next;
   logic                  retried, retried_next;
   logic                  from_standby, from_standby_next;
   logic                  manual, manual_next;
 
   logic                  above;
+  logic                  count_error;
   logic                  timed_out;
   logic                  early;
   logic [COUNT_BITS-1:0] below_distance;
@@ -78,6 +80,8 @@ module sequencer
   logic [3:0]            chosen;
 
   assign above = window_count > WINDOW;
+  // a count error is a window two or more away from W, as in the loss rule
+  assign count_error = (window_count < WINDOW - 1) || (window_count > WINDOW + 1);
   // Both count from the release or standby exit, never from the lock.
   assign timed_out = since_release == LOCK_TIMEOUT;
   assign early = since_release < LOCK_TIMEOUT;
@@ -103,6 +107,7 @@ module sequencer
     above_band_next = above_band;
     above_count_next = above_count;
     error_high_next = error_high;
+    error_seen_next = error_seen;
     retried_next = retried;
     from_standby_next = from_standby;
     manual_next = manual;
@@ -117,8 +122,10 @@ module sequencer
     chosen = band;
 
     // keep the side of the last count error for the neighbour retry
-    if (window_done && window_count != WINDOW)
+    if (window_done && count_error) begin
       error_high_next = above;
+      error_seen_next = 1'b1;
+    end
 
     case (step)
       IDLE:
@@ -216,17 +223,23 @@ module sequencer
         end
 
       STANDBY:
-        if (!standby_request)
+        if (!standby_request) begin
           step_next = WAKE;
+          timer_next = '0;
+        end
 
-      WAKE: begin
-        step_next = ACQUIRE;
-        since_release_next = '0;
-        restart = 1'b1;
-        retried_next = 1'b0;
-        from_standby_next = 1'b1;
-        manual_next = 1'b0;
-      end
+      WAKE:
+        if (timer != WAKE_CYCLES - 1) begin
+          timer_next = timer + 1'b1;
+        end else begin
+          step_next = ACQUIRE;
+          timer_next = '0;
+          since_release_next = '0;
+          restart = 1'b1;
+          retried_next = 1'b0;
+          from_standby_next = 1'b1;
+          manual_next = 1'b0;
+        end
 
       FAILED:
         do_search = divider_written;
@@ -236,12 +249,13 @@ module sequencer
     endcase
 
     // A failed try after standby searches again from the held band. Otherwise
-    // the neighbour on the side of the last count error is tried once, and a
-    // second failure or a neighbour beyond band 0 or 15 parks the controller.
+    // the neighbour on the side of the last count error is tried once, or the
+    // held band again when no count has been in error, and a second failure
+    // or a neighbour beyond band 0 or 15 parks the controller.
     if (do_failed_try) begin
       if (from_standby)
         do_walk = 1'b1;
-      else if (retried || (error_high ? band == 4'd0 : band == 4'd15))
+      else if (retried || (error_seen && (error_high ? band == 4'd0 : band == 4'd15)))
         step_next = FAILED;
       else begin
         step_next = SETTLE;
@@ -249,7 +263,8 @@ module sequencer
         searching_next = 1'b0;
         retried_next = 1'b1;
         band_load = 1'b1;
-        band_next = error_high ? band - 1'b1 : band + 1'b1;
+        if (error_seen)
+          band_next = error_high ? band - 1'b1 : band + 1'b1;
       end
     end
 
@@ -272,6 +287,8 @@ module sequencer
     if (do_finish) begin
       step_next = RELEASE_HOLD;
       error_high_next = chosen == above_band_next && above_valid_next;
+      error_seen_next = error_high_next ? above_count_next > WINDOW + 1
+                                        : below_count_next < WINDOW - 1;
       retried_next = 1'b0;
       from_standby_next = 1'b0;
       band_load = 1'b1;
@@ -299,6 +316,7 @@ module sequencer
       above_band <= '0;
       above_count <= '0;
       error_high <= 1'b0;
+      error_seen <= 1'b0;
       retried <= 1'b0;
       from_standby <= 1'b0;
       manual <= 1'b0;
@@ -319,6 +337,7 @@ module sequencer
       above_band <= above_band_next;
       above_count <= above_count_next;
       error_high <= error_high_next;
+      error_seen <= error_seen_next;
       retried <= retried_next;
       from_standby <= from_standby_next;
       manual <= manual_next;

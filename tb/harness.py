@@ -13,7 +13,8 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from daplaneclock.benches.logic import (BAND_FILE, RECORDS_VARIABLE, package_constant,
                                         read_band_table)
 from daplaneclock.ngspice import ROOT
-from model import BandTable, Controls, Loop
+from model import BandTable, Controls, Cycle, Loop
+from model.controller import Controller
 from model.plan import plan_parameters
 
 PERIOD_NS = 40
@@ -27,6 +28,11 @@ READ_DELAY = package_constant("READ_DELAY")
 LOCK_TIMEOUT = package_constant("LOCK_TIMEOUT")
 # standby leakage on vctrl, the plan's 1 nA budget at 110 C
 STANDBY_LEAKAGE_A = 1e-9
+# The model's ring runs at once when stby falls, while the transistor ring
+# takes up to 7.2 ns (relock bench), so the check allows about three times that.
+RING_START_S = 20e-9
+# two prescaler edges, with a factor of two
+RESTART_RING_CYCLES = 4
 
 # register map and fields
 CONTROL, DIVIDER, BAND, PUMP, STATUS, COUNT = range(6)
@@ -40,7 +46,9 @@ RULES = ("div_rst high a cycle before preset falls and as it falls",
          "search counts only with preset asserted",
          "stby only in the standby state",
          f"count windows last {WINDOW} cycles and are read {READ_DELAY} cycles after they close",
-         "each count lies within one of the fdiv edges driven in its window")
+         "each count lies within one of the fdiv edges driven in its window",
+         "the controller model's outputs and state match the RTL's in every cycle",
+         f"div_rst stays high for {RESTART_RING_CYCLES} ring cycles after the ring restarts")
 
 
 def divider_word(program, swallow):
@@ -72,6 +80,7 @@ class Sample:
     done: int
     count: int
     held: float
+    frequency: float
 
 
 @dataclass
@@ -106,6 +115,12 @@ class Bench:
         self._bus = deque()
         self._driving = None
         self._faults = {}
+        # the model's controller, stepped with the same inputs as the RTL
+        self.shadow = None
+        self._driven = (False, 0)
+        # ring cycles run with div_rst high since stby fell, or None, and at each release
+        self._restart_cycles = None
+        self.restarts = []
         # the detector's pflag can be forced, high in some periods or low in all
         self.pflag_high = None
         self.pflag_low = False
@@ -147,6 +162,7 @@ class Bench:
         await Timer(DRIVE_DELAY_PS, unit="ps")
         dut.rst_n.value = 1
         await self.run(4)
+        self.shadow = Controller(start=False)
 
     # one reference period
 
@@ -164,6 +180,7 @@ class Bench:
         window = int(dut.window_open.value)
         done = int(dut.window_done.value)
         count = int(dut.window_count.value)
+        self._follow_shadow(outputs, lock, state)
         if self._driving is not None:
             self._driving.done = True
             if not self._driving.write:
@@ -178,7 +195,7 @@ class Bench:
                                  outputs["icp"], outputs["stby"], outputs["preset"],
                                  outputs["div_rst"], lock, state, cycle.vctrl_v, cycle.pflag,
                                  cycle.phase_error_s, len(cycle.divided_edges), window, done,
-                                 count, self.held_level()))
+                                 count, self.held_level(), cycle.frequency_hz))
         self._rules()
 
         for edge in cycle.divided_edges:
@@ -186,7 +203,9 @@ class Bench:
 
         await Timer(DRIVE_DELAY_PS, unit="ps")
         pflag = cycle.pflag or (self.pflag_high is not None and self.pflag_high(len(self.trace)))
-        dut.pflag.value = int(pflag and not self.pflag_low)
+        pflag = bool(pflag and not self.pflag_low)
+        dut.pflag.value = int(pflag)
+        self._driven = (pflag, len(cycle.divided_edges))
         if self._bus:
             self._driving = self._bus.popleft()
             dut.sel.value = 1
@@ -196,6 +215,26 @@ class Bench:
         else:
             dut.sel.value = 0
             dut.we.value = 0
+
+    def _follow_shadow(self, outputs, lock, state):
+        """Step the model's controller on the edge that the RTL has just taken, and compare."""
+        if self.shadow is None:
+            return
+        if self._driving is not None:
+            if self._driving.write:
+                self.shadow.write(self._driving.address, self._driving.value)
+            elif self._driving.address == STATUS:
+                self.shadow.read_status()
+        pflag, edges = self._driven
+        controls = self.shadow.step(Cycle((0.0,) * edges, pflag, None, 0.0, 0.0, 0.0, 0.0))
+        model = (controls.band, controls.program, controls.swallow, controls.pump_code,
+                 int(controls.standby), int(controls.preset), int(controls.divider_reset),
+                 int(self.shadow.locked), self.shadow.code)
+        found = (outputs["band"], outputs["p"], outputs["s"], outputs["icp"], outputs["stby"],
+                 outputs["preset"], outputs["div_rst"], lock, state)
+        if model != found:
+            self._faults.setdefault(RULES[7], f"cycle {len(self.trace)}: model "
+                                    f"{self.shadow.state} {model}, RTL {found}")
 
     def held_level(self):
         """The filter's charge over its whole capacitance (V).
@@ -230,8 +269,25 @@ class Bench:
             broken.append((RULES[4], f"cycle {now.cycle}"))
         if now.done:
             broken += self._window_rules(now)
+        if before.stby and not now.stby:
+            self._restart_cycles = 0.0
+        if self._restart_cycles is not None:
+            if now.stby:
+                self._restart_cycles = None
+            elif now.div_rst:
+                self._restart_cycles += now.frequency * (PERIOD_PS * 1e-12)
+            else:
+                cycles = self.restart_cycles(before)
+                if cycles < RESTART_RING_CYCLES:
+                    broken.append((RULES[8], f"{cycles:.1f} ring cycles at cycle {now.cycle}"))
+                self.restarts.append(cycles)
+                self._restart_cycles = None
         for rule, detail in broken:
             self._faults.setdefault(rule, detail)
+
+    def restart_cycles(self, last):
+        """Ring cycles with div_rst high since stby fell, less the transistor ring's start."""
+        return self._restart_cycles - last.frequency * RING_START_S
 
     def _window_rules(self, now):
         """A count read: its window, its delay and its count against the edges driven."""

@@ -9,8 +9,8 @@ import cocotb
 from daplaneclock.benches.logic import RECORDS_VARIABLE
 from harness import (ACQUIRE, AUTO_BIT, BAND, CAL_FAIL_BIT, CFG_ERR_BIT, CONTROL, COUNT,
                      DIVIDER, FAILED, LOCK_BIT, LOCK_TIMEOUT, LOCKED, LOST_BIT, PUMP,
-                     READ_DELAY, SEARCH, STATUS, STANDBY_BIT, STANDBY_LEAKAGE_A, START_BIT,
-                     WINDOW, Bench, divider_word, status_state)
+                     READ_DELAY, RESTART_RING_CYCLES, SEARCH, STATUS, STANDBY_BIT,
+                     STANDBY_LEAKAGE_A, START_BIT, WINDOW, Bench, divider_word, status_state)
 
 RUN = AUTO_BIT | START_BIT
 # cold start stretch row, and the relock row's 4 us after standby
@@ -238,7 +238,7 @@ async def early_losses_are_failed_tries(bench):
     relocked = await bench.run_until(lambda sample: sample.lock, 2 * LOCK_TIMEOUT + 100)
     neighbour = bench.trace[-1].band
     side = retry_side(bench, started, first, held)
-    bench.check("the neighbour on the side of the last count error is tried",
+    bench.check("the neighbour on the side of the last count error, or the held band, is tried",
                 neighbour == held + side, f"band {neighbour}, held {held}, side {side:+d}")
     if not bench.check("lock returns in the neighbour", relocked is not None):
         return
@@ -287,18 +287,21 @@ async def late_loss_walks_from_held_band(bench):
 
 
 def retry_side(bench, started, lost, held):
-    """+1 or -1: the side of the last count error before a loss, as the retry must read it.
+    """+1, -1 or 0: the side of the last count error before a loss, as the retry must read it.
 
-    The loop's own counts since the release come first. When every one read W,
-    the held band's count in the search decides, and a count of W moves up.
+    A count error is a count two or more from W. The loop's own counts since
+    the release come first, then the held band's count in the search, and
+    with no error the held band is tried again.
     """
     released = bench.first(lambda sample: sample.state == ACQUIRE, started)
     reads = [sample.count for sample in bench.trace[released:lost]
-             if sample.done and sample.count != WINDOW]
+             if sample.done and abs(sample.count - WINDOW) >= 2]
     if not reads:
         reads = [sample.count for sample in bench.trace[started:released]
-                 if sample.done and sample.state == SEARCH and sample.band == held]
-    return -1 if reads and reads[-1] > WINDOW else 1
+                 if sample.done and sample.state == SEARCH and sample.band == held][-1:]
+    if not reads or abs(reads[-1] - WINDOW) < 2:
+        return 0
+    return -1 if reads[-1] > WINDOW else 1
 
 
 async def force_loss(bench):
@@ -504,6 +507,37 @@ async def standby_100us_from_lock(bench):
     value = await status(bench)
     bench.check("lost stays 0 through standby", not value & LOST_BIT, f"status {value:#04x}")
     bench.check("status shows lock", value & LOCK_BIT, f"status {value:#04x}")
+
+
+@case(corner="ss", modulus=20)
+async def standby_exit_restarts_the_divider(bench):
+    """standby exit at the slowest setting, ss table and N = 20: div_rst outlasts the ring's restart"""
+    await bench.write(DIVIDER, divider_word(5, 0))
+    started, locked = await lock_from_start(bench, 20)
+    if locked is None:
+        return
+    for _ in range(2):
+        await bench.run(50)
+        await bench.write(CONTROL, RUN | STANDBY_BIT)
+        await bench.run_until(lambda sample: sample.stby, 10)
+        await bench.run(20)
+        await bench.write(CONTROL, RUN)
+        exited = await bench.run_until(lambda sample: not sample.stby, 10)
+        released = await bench.run_until(lambda sample: not sample.div_rst, 10)
+        if not bench.check("div_rst falls after standby exit", None not in (exited, released)):
+            return
+        cycles = bench.restarts[-1]
+        bench.say(f"div_rst held {released - exited} cycles after stby fell, {cycles:.1f} ring "
+                  f"cycles after the ring's start at {bench.trace[released - 1].frequency / 1e6:.0f} MHz")
+        bench.check(f"at least {RESTART_RING_CYCLES} ring cycles with div_rst high after the restart",
+                    cycles >= RESTART_RING_CYCLES, f"{cycles:.1f}")
+        first = await bench.run_until(lambda sample: sample.error is not None, 4)
+        error = bench.trace[first].error if first is not None else None
+        bench.check("the first divided edge lands within 10 ns of the reference",
+                    error is not None and abs(error) <= 10e-9,
+                    "no edge" if error is None else f"{error * 1e9:.2f} ns")
+        relocked = await bench.run_until(lambda sample: sample.lock, RELOCK_CYCLES)
+        bench.check("lock returns within 4 us of standby exit", relocked is not None)
 
 
 @case()

@@ -1,55 +1,338 @@
 """Controller-rule model, cold start and relock tests"""
 
+import math
+
 import numpy as np
 import pytest
 
-from model import Controls, Cycle, Loop, ModelError, runs
-from model.controller import READ_DELAY, WINDOW, Controller, LockDetector
+from daplaneclock.benches.common import search_band
+from daplaneclock.benches.logic import package_constant
+from model import Controls, Cycle, Loop, ModelError, controller as rules, runs
+from model.controller import (LOCK_TIMEOUT, PRESET_SETTLE, READ_DELAY, WINDOW, WINDOW_PERIOD,
+                              Controller)
 from model.plan import plan_bands, plan_parameters
 
 PERIOD = 40e-9
+# the tt model bench's bands at the preset level (MHz), extracted ring
+TT_PRESET_MHZ = (554.357, 591.311, 626.839, 661.026, 693.849, 725.408, 755.663, 784.89,
+                 812.988, 839.888, 865.551, 890.16, 913.831, 936.568, 958.257, 979.09)
 
 
-def cycle(pflag=False, edges=1):
-    return Cycle(tuple([1e-9] * edges), pflag, 1e-9 if edges else None, 0.9, 0.0, 625e6, 0.0)
+class Ring:
+    """A stand-in loop whose band b gives ratios[b] divided edges a period, with no pump."""
+
+    def __init__(self, ratios):
+        self.ratios = list(ratios)
+        self.phase = 0.0
+
+    def cycle(self, controls, pflag=False):
+        edges = 0
+        if controls.divider_reset or controls.standby:
+            self.phase = 0.0
+        else:
+            following = self.phase + self.ratios[controls.band]
+            edges = math.floor(following) - math.floor(self.phase)
+            self.phase = following
+        return Cycle((1e-9,) * edges, bool(pflag), None, 0.9, 0.0, 625e6, 0.0)
 
 
-def test_lock_needs_32_clean_cycles_and_a_count_within_one():
-    detector = LockDetector()
-    states = [detector.step(cycle()) for _ in range(WINDOW + READ_DELAY)]
-    assert not any(states[:-1]) and states[-1]
-
-    # a count of 34 never locks, a count of 31 does
-    for edges, expected in ((34, False), (31, True)):
-        detector = LockDetector()
-        for index in range(WINDOW):
-            detector.step(cycle(edges=1 if index < edges else 0) if edges <= WINDOW
-                          else cycle(edges=2 if index < edges - WINDOW else 1))
-        for _ in range(READ_DELAY):
-            detector.step(cycle(edges=0))
-        assert detector.locked is expected, edges
+def steady(ratio):
+    return Ring([ratio] * 16)
 
 
-def test_lock_is_lost_after_four_flags_within_eight_and_not_after_three():
-    for flags, lost in ((3, False), (4, True)):
-        detector = LockDetector()
-        for _ in range(40):
-            detector.step(cycle())
-        assert detector.locked
-        pattern = [True, False] * flags + [False] * (8 - 2 * flags)
-        for flag in pattern[:8]:
-            detector.step(cycle(pflag=flag))
-        assert detector.lost is lost and detector.locked is not lost
+def run(controller, ring, cycles, pflag=lambda index: False, until=None):
+    """Step the controller around the ring; return its step and controls after every edge."""
+    trace = []
+    controls = controller.controls()
+    for index in range(cycles):
+        controls = controller.step(ring.cycle(controls, pflag(index)))
+        trace.append((controller.state, controls))
+        if until is not None and until(controller):
+            break
+    return trace
+
+
+def trials(trace):
+    """Bands counted in by the search, in order."""
+    found = []
+    for (before, _), (state, controls) in zip([("", None)] + trace, trace):
+        if state == "trial" and (before != "trial" or controls.band != found[-1]):
+            found.append(controls.band)
+    return found
+
+
+def counts(count, bands=16):
+    """Ratios that give a window count of count[b] in band b."""
+    return [value / WINDOW for value in count] + [0.0] * (bands - len(count))
+
+
+def test_timing_constants_are_the_rtl_package_values():
+    for name in ("WINDOW", "READ_DELAY", "TRIAL_SETTLE", "PRESET_SETTLE", "WAKE_CYCLES",
+                 "LOCK_TIMEOUT", "CLEAN_CYCLES", "LOSS_SPAN", "LOSS_HIGHS"):
+        assert getattr(rules, name) == package_constant(name), name
+
+
+# count window and lock rule
+
+def test_count_windows_run_every_38_cycles_and_read_4_cycles_after_closing():
+    controller = Controller.released(band=5, from_standby=False)
+    controller.auto_band = False
+    opened, done = [], []
+    ring = steady(1.0)
+    controls = controller.controls()
+    for index in range(200):
+        controls = controller.step(ring.cycle(controls))
+        opened.append(controller.window.window)
+        if controller.window.done:
+            done.append(index)
+    assert WINDOW_PERIOD == 38
+    assert np.all(np.diff(done) == WINDOW_PERIOD)
+    last_open = done[0] - READ_DELAY - 1
+    assert opened[last_open] and not any(opened[last_open + 1:done[0] + 1])
+    assert sum(opened[last_open - WINDOW + 1:last_open + 1]) == WINDOW
+    assert not opened[last_open - WINDOW]
+    assert controller.window.count == WINDOW
+
+
+@pytest.mark.parametrize("count, locks", [(34, False), (33, True), (31, True), (30, False)])
+def test_lock_needs_32_clean_cycles_and_a_count_within_one(count, locks):
+    controller = Controller.released(band=5, from_standby=False)
+    controller.auto_band = False
+    run(controller, steady(count / WINDOW), 200, until=lambda c: c.locked)
+    assert controller.locked is locks
+
+
+def test_lock_follows_the_first_good_count_and_32_clean_cycles():
+    controller = Controller.released(band=5, from_standby=False)
+    controller.auto_band = False
+    run(controller, steady(1.0), 200, until=lambda c: c.locked)
+    assert controller.lock_cycle == WINDOW_PERIOD + 2
+
+    # one high pflag near the end of the first window restarts the clean count, two
+    # synchroniser flops and one edge later
+    controller = Controller.released(band=5, from_standby=False)
+    controller.auto_band = False
+    run(controller, steady(1.0), 200, pflag=lambda index: index == 30, until=lambda c: c.locked)
+    assert controller.lock_cycle == 30 + 3 + 32 + 1
+
+
+@pytest.mark.parametrize("flags, lost", [(3, False), (4, True)])
+def test_lock_is_lost_after_four_flags_within_eight(flags, lost):
+    controller = Controller.released(band=5, from_standby=False)
+    controller.auto_band = False
+    ring = steady(1.0)
+    run(controller, ring, 100)
+    assert controller.locked
+    run(controller, ring, 10, pflag=lambda index: index < 2 * flags and index % 2 == 0)
+    assert controller.lost is lost and controller.locked is not lost
 
 
 def test_lock_is_lost_on_a_window_two_away():
-    detector = LockDetector()
-    for _ in range(40):
-        detector.step(cycle())
-    for index in range(WINDOW + 10):
-        detector.step(cycle(edges=0 if index in (50 - 40, 51 - 40) else 1))
-    assert detector.lost
+    controller = Controller.released(band=5, from_standby=False)
+    controller.auto_band = False
+    ring = steady(1.0)
+    run(controller, ring, 100)
+    ring.ratios = [34 / WINDOW] * 16
+    run(controller, ring, 2 * WINDOW_PERIOD, until=lambda c: c.lost)
+    assert controller.lost and controller.state == "acquire"
 
+
+# band search
+
+@pytest.mark.parametrize("count, expected, band", [
+    ((20, 22, 24, 26, 28, 31, 33, 35, 37, 39, 41, 43, 45, 47, 49, 51), [8, 4, 6, 5], 5),
+    ((20, 22, 24, 26, 28, 29, 30, 31, 34, 39, 41, 43, 45, 47, 49, 51), [8, 4, 6, 7], 7),
+    ((33, 35, 37, 39, 41, 43, 45, 47, 49, 51, 53, 55, 57, 59, 61, 63), [8, 4, 2, 1, 0], 0),
+    ((10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25), [8, 12, 14, 15], 15),
+])
+def test_search_steps_by_4_2_and_1_bands_until_a_pair_brackets_the_target(count, expected, band):
+    controller = Controller()
+    trace = run(controller, Ring(counts(count)), 400, until=lambda c: c.state == "acquire")
+    assert trials(trace) == expected
+    assert controller.band == band
+
+
+def test_search_takes_a_count_of_exactly_w_as_below_and_breaks_ties_to_the_slower_band():
+    # band 6 reads exactly W, so band 7 is counted too and band 6 is nearer
+    ratios = counts((20, 22, 24, 26, 28, 30, 32, 35, 37, 39, 41, 43, 45, 47, 49, 51))
+    controller = Controller(band=6)
+    controller.start = True
+    trace = run(controller, Ring(ratios), 400, until=lambda c: c.state == "acquire")
+    assert trials(trace)[-2:] == [6, 7] and controller.band == 6
+
+    # 31 and 33 lie one count either side, and the slower band wins
+    ratios = counts((20, 22, 24, 26, 28, 31, 33, 35, 37, 39, 41, 43, 45, 47, 49, 51))
+    controller = Controller()
+    run(controller, Ring(ratios), 400, until=lambda c: c.state == "acquire")
+    assert controller.band == 5
+
+
+def test_search_trial_waits_9_cycles_then_counts_for_38():
+    controller = Controller()
+    trace = run(controller, Ring(counts([20] * 8 + [40] * 8)), 400,
+                until=lambda c: c.state == "acquire")
+    steps = [state for state, _ in trace]
+    assert steps[:PRESET_SETTLE] == ["settle"] * PRESET_SETTLE
+    first = steps.index("trial")
+    bands = [controls.band for _, controls in trace[first:]]
+    assert bands[:9 + WINDOW_PERIOD] == [8] * (9 + WINDOW_PERIOD)
+    assert bands[9 + WINDOW_PERIOD] == 4
+    assert all(controls.preset for state, controls in trace if state == "trial")
+
+
+def test_release_asserts_div_rst_before_preset_falls():
+    controller = Controller()
+    trace = run(controller, Ring(counts([40] * 6 + [32] + [20] * 9)), 400,
+                until=lambda c: c.state == "acquire")
+    hold, drop, acquire = (controls for _, controls in trace[-3:])
+    assert hold.preset and hold.divider_reset
+    assert not drop.preset and drop.divider_reset
+    assert not acquire.preset and not acquire.divider_reset
+
+
+# tries, retries and auto band
+
+def failed_try(controller, ring, limit=LOCK_TIMEOUT + 2):
+    """Hold pflag high from a release until the controller leaves the wait."""
+    return run(controller, ring, limit, pflag=lambda index: True,
+               until=lambda c: c.state != "acquire")
+
+
+def test_a_timeout_retries_the_neighbour_with_8_cycles_of_preset():
+    controller = Controller.released(band=6, from_standby=False)
+    ring = steady(30 / WINDOW)
+    trace = failed_try(controller, ring)
+    assert len(trace) == LOCK_TIMEOUT + 1 and controller.state == "settle"
+    trace += run(controller, ring, 20, until=lambda c: c.state == "acquire")
+    presets = [controls.preset for _, controls in trace[LOCK_TIMEOUT:]]
+    assert presets == [True] * (PRESET_SETTLE + 1) + [False, False]
+    assert controller.band == 7
+
+
+def test_the_retry_side_comes_from_the_last_count_two_or_more_from_w():
+    # a count of 34, then only counts within one of W: the retry still moves down
+    controller = Controller.released(band=6, from_standby=False)
+    ring = steady(34 / WINDOW)
+    run(controller, ring, WINDOW_PERIOD + 2, pflag=lambda index: True)
+    ring.ratios = [33 / WINDOW] * 16
+    failed_try(controller, ring)
+    assert controller.band == 5
+
+    # no count error since the release or in the search: the held band again
+    for count in (31, 32, 33):
+        controller = Controller.released(band=6, from_standby=False)
+        failed_try(controller, steady(count / WINDOW))
+        assert controller.state == "settle" and controller.band == 6
+
+
+def test_the_search_count_of_the_chosen_band_sets_the_first_retry_side():
+    # band 5 reads 29 and band 6 reads 36, so 5 is picked with an error below W
+    ratios = counts((20, 22, 24, 26, 28, 29, 36, 38, 40, 42, 44, 46, 48, 50, 52, 54))
+    controller = Controller()
+    run(controller, Ring(ratios), 400, until=lambda c: c.state == "acquire")
+    assert controller.band == 5 and controller.error_seen and not controller.error_high
+    failed_try(controller, steady(1.0))
+    assert controller.band == 6
+
+
+def test_a_second_failed_try_or_a_retry_past_band_15_parks():
+    controller = Controller.released(band=6, from_standby=False)
+    ring = steady(1.0)
+    failed_try(controller, ring)
+    run(controller, ring, 20, until=lambda c: c.state == "acquire")
+    failed_try(controller, ring)
+    assert controller.cal_fail and controller.controls().divider_reset
+
+    controller = Controller.released(band=15, from_standby=False)
+    failed_try(controller, steady(29 / WINDOW))
+    assert controller.cal_fail and controller.band == 15
+
+
+def test_an_early_loss_is_a_failed_try_and_a_late_loss_walks_from_the_held_band():
+    for settle, expected in ((100, "settle"), (LOCK_TIMEOUT + 10, "settle")):
+        controller = Controller.released(band=6, from_standby=False)
+        ring = steady(1.0)
+        run(controller, ring, settle)
+        assert controller.locked
+        run(controller, ring, 8, pflag=lambda index: True, until=lambda c: not c.locked)
+        assert controller.lost and controller.state == expected
+        assert controller.searching is (settle > LOCK_TIMEOUT)
+        assert controller.band == 6
+
+
+def test_without_auto_band_there_is_no_timeout_and_a_loss_keeps_the_band():
+    controller = Controller.released(band=6, from_standby=False)
+    controller.auto_band = False
+    ring = steady(1.0)
+    run(controller, ring, 3 * LOCK_TIMEOUT, pflag=lambda index: True)
+    assert controller.state == "acquire" and controller.band == 6
+    run(controller, ring, 100)
+    assert controller.locked
+    run(controller, ring, 8, pflag=lambda index: True, until=lambda c: not c.locked)
+    assert controller.state == "acquire" and controller.lost and controller.band == 6
+
+
+def test_auto_band_set_during_a_wait_walks_from_the_held_band_at_once():
+    controller = Controller.released(band=6, from_standby=False)
+    controller.auto_band = False
+    ring = Ring(counts((20, 22, 24, 26, 28, 29, 30, 31, 34, 39, 41, 43, 45, 47, 49, 51)))
+    run(controller, ring, 50, pflag=lambda index: True)
+    assert controller.state == "acquire"
+    controller.auto_band = True
+    trace = run(controller, ring, 400, until=lambda c: c.state == "acquire")
+    assert trace[0][0] == "settle"
+    assert trials(trace) == [6, 7, 8] and controller.band == 7
+
+
+# standby
+
+def test_standby_waits_for_the_search_and_is_refused_while_parked():
+    controller = Controller()
+    controller.standby_request = True
+    trace = run(controller, steady(1.0), 400, until=lambda c: c.state == "standby")
+    steps = [state for state, _ in trace]
+    assert steps[-2:] == ["acquire", "standby"]
+    assert trace[-1][1].standby and trace[-1][1].divider_reset and not trace[-1][1].preset
+
+    controller = Controller.released(band=15, from_standby=False)
+    failed_try(controller, steady(29 / WINDOW))
+    controller.standby_request = True
+    run(controller, steady(1.0), 20)
+    assert controller.cal_fail and not controller.controls().standby
+
+
+def test_standby_exit_holds_div_rst_a_cycle_and_a_failed_try_walks():
+    controller = Controller.released(band=6, from_standby=False)
+    ring = steady(1.0)
+    run(controller, ring, 100)
+    controller.standby_request = True
+    run(controller, ring, 5)
+    assert controller.state == "standby" and not controller.lost
+    controller.standby_request = False
+    trace = run(controller, ring, 2)
+    assert [state for state, _ in trace] == ["wake", "acquire"]
+    assert trace[0][1].divider_reset and not trace[0][1].standby
+    assert not trace[1][1].divider_reset
+    failed_try(controller, ring)
+    assert controller.state == "settle" and controller.searching and controller.trial == 6
+
+
+def test_register_writes_are_checked_as_in_the_rtl():
+    controller = Controller(start=False)
+    for value in ((3 << 3) | 4, (3 << 3) | 3, (3 << 3) | 7):
+        controller.write(1, value)
+        run(controller, steady(0.0), 1)
+        assert (controller.program, controller.swallow) == (6, 1) and controller.cfg_err
+    controller.read_status()
+    run(controller, steady(0.0), 1)
+    assert not controller.cfg_err
+    controller.write(1, (2 << 3) | 6)
+    controller.write(2, 3)
+    with pytest.raises(ModelError):
+        run(controller, steady(0.0), 1)
+
+
+# cold start and relock
 
 @pytest.mark.parametrize("modulus", [20, 25, 30])
 def test_cold_start_picks_the_nearest_band_and_locks_within_30_us(modulus):
@@ -61,14 +344,23 @@ def test_cold_start_picks_the_nearest_band_and_locks_within_30_us(modulus):
     assert 4e-6 < start.lock_s < 30e-6
     errors = [entry.phase_error_s for entry in start.cycles[-28:]]
     assert all(abs(error) < 1e-9 for error in errors)
-    assert all(state == "search" for state in start.states[:100])
+    assert set(start.states[1:100]) <= {"settle", "trial"}
+
+
+def test_cold_start_at_tt_picks_the_band_of_the_loop_bench():
+    preset_hz = np.array(TT_PRESET_MHZ) * 1e6
+    band, _ = search_band(lambda code: preset_hz[code], 625e6)
+    controller = Controller()
+    run(controller, Ring(preset_hz / 625e6), 400, until=lambda c: c.state == "acquire")
+    assert controller.band == band == 2
 
 
 @pytest.mark.parametrize("fault", ["dead", "reversed"])
 def test_a_broken_pump_ends_in_cal_fail(fault):
-    start = runs.cold_start(plan_parameters(pump_fault=fault), plan_bands())
+    # band 6 of the plan table sits exactly on 625 MHz at preset, where a dead
+    # pump would hold lock, so move every band 1 % up
+    start = runs.cold_start(plan_parameters(pump_fault=fault), plan_bands().scaled(1.01))
     assert start.cal_fail and start.lock_s is None
-    assert start.states[-1] == "track"
     assert start.controller.controls().divider_reset
 
 
@@ -81,7 +373,7 @@ def test_a_target_above_band_15_ends_in_cal_fail():
     assert start.band == 15
 
 
-def test_search_steps_from_the_held_band_after_a_loss_of_lock():
+def test_search_walks_from_the_held_band_after_a_late_loss_of_lock():
     bands = plan_bands()
     start = runs.cold_start(plan_parameters(), bands)
     loop, controller = start.loop, start.controller
@@ -92,15 +384,15 @@ def test_search_steps_from_the_held_band_after_a_loss_of_lock():
 
     # the ring drifts 9 % fast, more than band 6 can follow
     loop.bands = bands.scaled(1.09)
-    trials = []
+    trials_seen = []
     for _ in range(1500):
         controls = controller.step(loop.reference_cycle(controls))
-        if controller.state == "search" and controller.trial not in trials:
-            trials.append(controller.trial)
-        if controller.locked and trials:
+        if controller.state == "trial" and controls.band not in trials_seen:
+            trials_seen.append(controls.band)
+        if controller.locked and trials_seen:
             break
     assert controller.lost and controller.locked
-    assert trials[0] == 6 and controller.band == 5
+    assert trials_seen[:2] == [6, 5] and controller.band == 5
 
 
 def test_relock_from_a_measured_restart_settles_within_4_us():
@@ -134,8 +426,9 @@ def test_standby_from_lock_relocks_without_setting_lost():
     assert start.controller.band == start.band
 
 
-def test_controller_starts_in_the_search_with_preset():
+def test_controller_starts_idle_with_preset_and_div_rst():
     controls = Controller().controls()
-    assert controls == Controls(band=8, program=6, swallow=1, pump_code=1, preset=True)
+    assert controls == Controls(band=8, program=6, swallow=1, pump_code=1, preset=True,
+                                divider_reset=True)
     loop = Loop(plan_parameters(), plan_bands())
     assert loop.reference_cycle(controls).vctrl_v == pytest.approx(0.84)

@@ -22,3 +22,10 @@ flop output. After the change every setting divides exactly at tt, ss and ff.
 You should keep the clocked device adjacent to every dynamic node when you edit
 these cells, because the fault shows up only as a wrong count and not as a
 slow edge.
+
+Prescaler state after standby
+-----------------------------
+
+The prescaler has no reset of its own. div_rst loads its flops through their clocked stages, so it takes its reset state only after two ring edges with div_rst high. In standby the ring stops while div_rst is high, and the prescaler keeps whatever state it stopped in. The controller therefore keeps div_rst high for ``WAKE_CYCLES`` reference cycles after stby falls (one, set in ``rtl/controller_pkg.sv``). The relock bench measures the ring's restart 5.7 to 7.2 ns after stby falls at tt, ss and ff and counts 21 or 22 ring cycles before div_rst falls. Band changes never stop the ring, and every other release follows at least two cycles of div_rst with the ring running.
+
+The logic bench checks in every case that at least 4 ring cycles of the model's ring pass with div_rst high after stby falls, counted after a 20 ns allowance for the ring's start. ``standby_exit_restarts_the_divider`` leaves standby twice at N = 20 on the ss table, the slowest ring of the bench (500 MHz), and gives 10.0 ring cycles, with the first divided edge within 10 ns of the reference and lock within 4 us (``nice -n 5 signoff sim signoff/daplaneclock.toml logic --out build/work/logic``, model ring, no transistors).
