@@ -1,0 +1,119 @@
+Random jitter design failures
+=============================
+
+The random-jitter row allows 15 ps rms from 10 kHz to 100 MHz at ss. Its figure, ``rj_rms_ps``, is a model estimate from simulated sensitivities and device noise on the extracted ring (see the Phase noise section of ``doc/model.rst``). No transient with noise sources has checked it. The ring gives almost all of it, and its noise comes from devices whose current noise moves every stage at once: the bias block, the V-to-I and the ring's own band legs and bias diodes.
+
+Every figure below comes from the model bench at ss on the extracted ring, run as
+
+.. code-block:: sh
+
+   nice -n 5 signoff sim signoff/daplaneclock.toml model --corner ss --out build/work/RUN
+
+The split by device group is taken from that run's ring noise tables with the bench's own ``ring_rows`` and ``phase_noise``. The floor path is the bias block and the V-to-I's floor mirror (``xnf``, ``xpfd``, ``xpfm``, ``xnfd``, ``xnfo`` and what was added to them). The other bias lines are the V-to-I's main diode and mirror and the ring's band legs and bias diodes. As a check on the white + k / f fit, each run was also integrated with every device's sampled spectrum at each offset. The two agree within 1.5 % in every run below, so the fit is not the cause of the figure.
+
+Noise split at ss
+-----------------
+
+.. list-table:: Ring jitter by group at ss (ps rms, model estimate, extracted ring)
+   :header-rows: 1
+
+   * - Group
+     - Before (``model_ss_base``)
+     - Attempt 1 (``model_ss_a1``)
+     - Attempt 5 (``model_ss_a5``)
+   * - floor path
+     - 59.1
+     - 56.5
+     - 5.9
+   * - of which the bias block
+     - 51.9
+     - 54.7
+     - 2.3
+   * - of which the V-to-I floor mirror
+     - 28.3
+     - 14.3
+     - 5.5
+   * - other bias lines
+     - 28.1
+     - 27.6
+     - 27.8
+   * - stage devices
+     - 9.3
+     - 9.1
+     - 9.2
+   * - ring, pump, resistor
+     - 66.09, 2.23, 1.11
+     - 63.56, 2.25, 1.12
+     - 29.90, 2.24, 1.12
+   * - ``rj_rms_ps``
+     - 66.1
+     - 63.6
+     - 30.0
+
+Before any change the largest single devices were the bias block's unit device ``xbias.xm1`` (36.2 ps alone) and the floor diode ``xvtoi.xnfd`` (24.2 ps). Once the floor path is filtered they are the ring's NMOS bias diode ``xring.xnd`` (18.8 ps), the V-to-I's NMOS diode ``xvtoi.xnd`` (17.8 ps), the stage starving device ``xring.xnt4`` (8.9 ps) and the NMOS base leg ``xring.xnlb`` (6.6 ps). All of them are L = 0.3 um devices, and flicker gives 26.9 of their 27.8 ps.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - ``rj_rms_ps`` at ss
+     - Floor path
+     - Result
+   * - 1, larger floor mirror devices
+     - 63.6
+     - 56.5
+     - reverted, more pushing at ff
+   * - 2, filtered floor gate
+     - 31.6
+     - 11.0
+     - replaced by 3
+   * - 3, filter and larger floor sink
+     - 29.5
+     - 5.0
+     - replaced by 4
+   * - 4, faster filter
+     - 29.6
+     - 5.5
+     - failed relock and osc, replaced by 5
+   * - 5, steered floor
+     - 30.0
+     - 5.9
+     - reverted, unreliable operating point
+
+Attempt 1 (run ``model_ss_a1``)
+   The floor mirror devices were given sixteen times their gate area at the same W/L (``xnfd`` 4/4, ``xnfo`` 16/4) and the PMOS pair four times (8/2.8), because flicker falls with W x L. The V-to-I part fell from 28.3 to 14.3 ps. The bias block, which the mirror only copies, stayed the largest source at 54.7 ps, so the total fell only to 63.6 ps. Phase margin was 63.6 degrees and the closed-loop bandwidth 1.53 MHz. The oscillator bench (``signoff sim ... osc --corner CORNER --samples 0``) gave 397.0 to 805.0 MHz with 78.2 % overlap at ss and 447.5 to 1342.9 MHz with 87.7 % at ff. The longer devices cut the floor's channel-length modulation, which had made the floor grow with VDD. Pushing in band 0 at ff went to -0.221 /V against -0.184 /V in ``signoff/pending``, where the supply row already fails, while band 15 at ss improved to +0.330 /V against +0.386 /V. For 2.5 ps of jitter this was not worth the worse supply row at ff, and the change was reverted. tt was not run.
+
+Attempt 2 (run ``model_ss_a2``)
+   An RC low-pass (``xrf``, 330 um of res_xhigh_po or about 2.3 Mohm at tt, and ``xcf``, a 5 pF MIM capacitor) was put between the floor diode and the gate of the floor sink, so that everything ahead of the sink is filtered far below the loop bandwidth. The floor mirror was kept biased in standby and the sink switched at its source, so that the filter holds its level. The bias block fell to 0.8 ps and the floor path to 11.0 ps, all of it the sink ``xnfo`` itself, and the total to 31.6 ps.
+
+Attempt 3 (run ``model_ss_a3``)
+   Attempt 2 with the sink and its diode at sixteen times their area, as in attempt 1. The floor path fell to 5.0 ps and the total to 29.5 ps.
+
+Attempt 4 (run ``model_ss_a4``)
+   The corner of attempt 3's filter was near 10 kHz at ss (16 us), so the resistor was cut to 110 um (30, 39 and 52 kHz at ss, tt and ff), which settles within about 40 us after power-up. The total was 29.6 ps. Two benches then failed. The relock bench at ss (``signoff sim ... relock --corner ss --at temp=110``) found the pump still pulsing 3 ns after every reference edge up to edge 20, because switching the large sink at its source moved its channel charge onto the filter and left the floor a few percent low for microseconds after exit. The oscillator bench at ss gave a range_low of 200.1 MHz against 404.4 MHz, because its initial operating point left the floor gate at 0.84 V instead of 1.10 V and the filter held that error through the 0.5 us run.
+
+Attempt 5 (run ``model_ss_a5``)
+   The sink stayed on in standby, and its current was steered to ``vbp`` by a PMOS switch while running and to VDD in standby, so its gate charge hardly moved at exit. The total was 30.0 ps, the relock bench at ss and 110 C gave 0.80 us (0.76 us in ``doc/failures/relock.rst``), and the oscillator bench gave 392.7 to 802.0 MHz at ss and 425.1 to 1047.2 MHz at tt. At ff it gave a range_low of 380.9 MHz against 449.6 MHz. Its initial operating point had stopped the bias block half started (``start`` at 0.70 V, the floor gate at 0.93 V instead of 1.07 V), which the bias leaves within 20 ns but the filter holds for microseconds. The same deck finds the right operating point with the old V-to-I and with the filter resistor at 80 kohm, and the wrong one with 800 kohm, even without the capacitor. A start-up without the latch (a weak load against the ``nbias`` sense) passed the bias bench at tt, ss and ff but found the same wrong point, and so did the bias with its injector disabled, so the start-up is not the cause. Every bench starts from an operating point, so the filter was reverted as well. Its floor section is kept here for a later try, once the benches' operating point of the bias is reliable:
+
+   .. code-block:: spice
+
+      XPFD ifloor ifloor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+      XPFM fm ifloor vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+      XNFD fm fm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+      XRF fm fmf vss sky130_fd_pr__res_xhigh_po w=0.35 l=110
+      XCF fmf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+      XNFO fo fmf vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+      XPFS vbp stby fo vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+      XPFB fo stby_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+   It replaces ``xnf``, ``xpfu`` and the old floor devices. In standby it draws about 150 uA that the old floor switch had cut.
+
+Why the row is out of reach here
+--------------------------------
+
+The filtered floor of attempt 5 shows what the floor path can give. With it at 5.9 ps, the other bias lines alone give 27.8 ps, almost all of it flicker of the NMOS bias chain: ``xvtoi.xnd`` (W = 3.9, L = 0.3), the ring's ``xnd`` and its stage and band legs (L = 0.3). Scaling their flicker in that run's tables shows what they need. At a quarter of their flicker power the ring gives 17.8 ps, and at a sixteenth (about four times the length at the same W/L) 13.1 ps, or about 13.4 ps with pump and resistor. The row therefore needs about 12 dB less flicker in that chain, and a floor path that is both quiet and settles at once from the operating point that the benches find. Neither is reached by the floor mirror alone.
+
+The circuits are therefore unchanged, and ``plots/noise_ss.png`` shows the run ``model_ss_base`` (66.1 ps).
