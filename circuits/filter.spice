@@ -74,6 +74,23 @@ XRDT dtop vmid vss sky130_fd_pr__res_high_po w=5.73 l=4.2 $ upper arm, with XRDB
 XRDB vmid dbot vss sky130_fd_pr__res_high_po w=5.73 l=9.8 $ lower arm, about 0.6 kohm
 XMDN dbot preset vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small drop next to the divider
 
+* vctrl follower
+* The follower keeps vmid at the vctrl level whenever preset is low, and the
+* pump side of the open hold switch in standby, so no switch that touches
+* vctrl sees a voltage across it. The unpowered divider alone let vmid float
+* near VDD and leak through the preset switches.
+XMFS fbias vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long channel sets about 2 uA
+XMFD fbias fbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail mirror diode
+XMFT ftail fbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, twice the diode
+XMFP fmir vctrl ftail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reaches low vctrl
+XMFN fout fout ftail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt reaches low vctrl
+XMFL fmir fmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the top of the range
+XMFM fout fmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt load keeps the top of the range
+XMFVN fout presetb vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min switch, static load
+XMFVP fout preset vmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min switch, static load
+XMFIN fout stby in vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min switch, static load
+XMFIP fout stbyb in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ min switch, static load
+
 * preset switches
 XMVN vmid preset vctrl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles c2 and the ring load
 XMVP vmid presetb vctrl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ settles c2 and the ring load

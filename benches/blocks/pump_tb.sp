@@ -13,6 +13,7 @@
 .param fperiod = 40n
 .param divreset = 0
 .param icpcode = 1
+.csparam supply = {vdd}
 .option method=trap
 
 * supplies, one per block for power
@@ -56,20 +57,17 @@ Cfree free 0 10f
 .control
 set num_threads=1
 option noinit
-* Compliance ends at 1.26 V at ss, 1.35 V at tt and 1.44 V at ff, so read
-* only the points inside the range of the corner that was run.
-let vlist = vector(5)
+* sweep the corner's own compliance range, 0.45 V to VDD - 0.45 V
+let vlist = vector(3)
 let vlist[0] = 0.45
 let vlist[1] = 0.9
-let vlist[2] = 1.26
-let vlist[3] = 1.35
-let vlist[4] = 1.44
+let vlist[2] = supply - 0.45
 let n = 0
 
 * static up and down currents
 echo "run: static currents"
 let k = 0
-while k < 5
+while k < 3
   let vh = vlist[k]
   alterparam vhold = $&vh
   alterparam rwidth = 250n
@@ -115,7 +113,7 @@ end
 * net charge and static phase error
 echo "run: net charge per cycle"
 let k = 0
-while k < 5
+while k < 3
   let vh = vlist[k]
   alterparam vhold = $&vh
   alterparam rwidth = 19.9n

@@ -10,12 +10,14 @@ from model.parameters import BandTable, LoopParameters, ModelError
 from .. import characterise, decks
 from ..measure import MeasurementError
 from .common import cpu_seconds, finish, preset_level, progress, report
+from .loop import pulsed_currents
 
 MODULUS = 25
 PUMP_CODE = 1
 COLD_START_LIMIT = 4000
 ESTIMATE = "model estimate from simulated sensitivities and device noise"
 LEADING_DEVICES = 5
+PULSE_WIDTH = 2e-9
 
 
 def loop_parameters(point, pump, values, charge, vdd, leakage=0.0):
@@ -58,11 +60,15 @@ def run(corner, behavioural=()):
         report(f"f_b{band:02d}_preset_mhz", frequency / 1e6)
     progress(f"model: band {point.band} locks at {point.lock_v:.4f} V ({cpu_seconds():.0f} s CPU)")
 
-    # pump and filter at the lock level
-    pump = characterise.pump_currents(corner, point.lock_v, PUMP_CODE, tag="pump")
+    # pump and filter at the lock level; the model takes the charge that pulses deliver
+    static = characterise.pump_currents(corner, point.lock_v, PUMP_CODE, tag="pump")
+    up, down = pulsed_currents(corner, point.lock_v, PUMP_CODE, PULSE_WIDTH)
+    pump = characterise.PumpCurrents(up_a=up, down_a=down, leakage_a=static.leakage_a)
     values = characterise.filter_values(corner, point.lock_v, tag="filter")
     charge = characterise.net_charge(corner, point.lock_v, PUMP_CODE, tag="charge")
     leakage = characterise.standby_leakage(corner, point.lock_v, PUMP_CODE, tag="standby")
+    report("icp_static_up_ua", static.up_a * 1e6)
+    report("icp_static_down_ua", static.down_a * 1e6)
     report("icp_up_ua", pump.up_a * 1e6)
     report("icp_down_ua", pump.down_a * 1e6)
     report("icp_mismatch_pct", pump.mismatch * 100)

@@ -98,40 +98,185 @@ Down pulse 38 ps wider than the up pulse
    ff      0.45, 1.44 V  373 ps      365 ps      +0.57 fC             +0.06 fC
    ======  ============  ==========  ==========  ===================  ====================
 
+Pulses delivered 10 to 14 % less charge than the static current
+   With the detector inputs 2 ns apart the pump gave 43.3 uA up and 41.9 uA
+   down at ss (1.0 V), against 48.0 and 48.4 uA in the operating point, and
+   44.7 and 43.9 against 49.3 and 49.8 uA at tt (1.064 V). These figures come
+   from schematic runs of ``characterise.charge_deck`` with fdiv in phase,
+   2 ns late and 2 ns early, and ``pump_currents`` beside them. The switch
+   timing was not the cause, because the 2 ns difference excludes both edges.
+   The bias lines were. When a pulse started, the gate charge of the two up
+   sources lifted ``vbp`` by 8.5 mV on its 3.6 pF, and ``vbp`` recovers
+   through its diode with a time constant of about 25 ns, so the whole pulse
+   ran low. At the end of each pulse the hold switches dumped the source
+   node's charge into ``vbp`` as well (another 11 mV), which kept the line
+   high on average while the pump pulsed. ``vcn``, the cascode gate of the
+   down legs, had no decoupling and dipped 100 mV at each down turn-on.
+
+   The attempts, all at icp = 1 on the schematic (ratio is pulsed over static
+   current, up and down):
+
+   ==========================================================  ===================  ===================
+   Change                                                      tt, 1.064 V          ss, 1.0 V
+   ==========================================================  ===================  ===================
+   None (starting point)                                       0.906 / 0.881        0.903 / 0.866
+   Source nodes held on own lines ``hp``, ``hn``; 1.8 pF       0.933 / 0.977        0.936 / 0.985
+   on ``vcn``
+   As above, 15 pF of PMOS gate capacitor on ``vbp`` and       0.989 / 0.993        0.983 / 0.989
+   7.6 pF of NMOS gate capacitor on ``vbn``
+   As above, up switch, leg select and replicas W 15 to 20     0.991 / 0.992        0.987 / 0.990
+   As above, hold lines 40 mV past their gate lines (kept)     0.988 / 0.990        0.996 / 0.983
+   ==========================================================  ===================  ===================
+
+   Holding the source nodes on their own lines and decoupling the bias lines
+   also moved the in-phase net charge at the lock level from -0.74 to
+   -1.77 fC at tt, because the down current now rises faster. Widening the up
+   switch to W 20, with its leg select and the replica switches in the
+   reference branches, brought it back to -0.68 fC at tt and -0.74 fC at ss.
+   A hold line at exactly the gate level (XMHPD W 16 beside XMPD) sat 6 mV on
+   the conducting side of ``vbp`` and was not kept. Each hold line is a copy
+   of its reference diode with about 1.7 kohm under it, 40 mV on the off side
+   of its gate line, decoupled with 1.8 pF of MIM and 7.6 pF of gate
+   capacitor. With that much capacitance the bias lines can no longer be
+   pulled to the rails in standby, so the reference branches now stay on
+   there (see the relock failures). The pump bench (``signoff sim
+   signoff/daplaneclock.toml pump --corner X``, schematic blocks with the
+   extracted ring) gave these figures
+   for the final design. The earlier figures in brackets are from the same
+   bench before the change at tt, and from the last recorded figures at ss
+   and ff.
+
+   ======  ======================  =====================  =====================  ====================
+   Corner  Static phase error      Reference spur         Net charge, low end    Net charge, high end
+   ======  ======================  =====================  =====================  ====================
+   tt      7.0 ps (10.1)           -57.2 dBc (-56.5)      +0.25 fC (-0.16)       -0.89 fC (-0.88)
+   ss      0.2 ps (7.7)            -59.0 dBc (-58.2)      +1.59 fC (+1.12)       -1.40 fC (-0.71)
+   ff      18.7 ps (5.2)           -56.5 dBc (-55.7)      +1.42 fC (+0.57)       +0.74 fC (+0.06)
+   ======  ======================  =====================  =====================  ====================
+
+   The 20 mismatch samples at tt gave 0.4 to 35.3 ps of static phase error
+   (27.5 ps at worst before) and a reference spur of -57.9 to -56.6 dBc. The
+   wider up switch moves ff the most, and a width between 15 and 20 was not
+   tried. The loop run at ss (``signoff sim signoff/daplaneclock.toml loop
+   --corner ss``) locked with a static phase error of 5.4 ps (5.0 ps before),
+   pulsed currents of 47.6 and 47.5 uA against 48.0 and 48.4 uA static (43.4
+   and 41.8 uA pulsed before), a pump charge ratio of 1.004 and a model
+   agreement of 4.5 %.
+
+Code currents read low in the design bench
+   ``pump_tb.sp`` gave 93 uA at icp = 3 and tt. Two things made it low. The
+   bench's own reference, 25 uA into a W 4 / L 1 NMOS mirror, sinks about
+   23.8 uA from ``vbp`` (47.6 uA at icp = 1), and the reading, 25 to 35 ns
+   after the long up pulse starts, fell while ``vbp`` was still recovering
+   from the four sources' gate charge (4 x 23.3 uA at icp = 3). The legs
+   themselves were right. With the bias block, the operating point at tt
+   (``characterise.pump_currents``, schematic) gave 25.1, 50.2, 75.3 and
+   100.4 uA up at 0.45 V and 24.8, 49.6, 74.4 and 99.2 uA up (24.9, 49.8,
+   74.7 and 99.6 uA down) at 0.9 V for icp = 0 to 3, so the leg sizes were
+   not changed. After the decoupling above, ``make block BENCH=pump
+   CORNER=tt`` gave 24.1, 47.8, 71.2 and 94.2 uA up and 24.3, 48.5, 72.5 and
+   96.5 uA down for icp = 0 to 3 (93.2 and 92.4 uA at icp = 3 before), and
+   ``CORNER=ss`` gave 24.0, 47.7, 71.0 and 93.9 uA up and 24.2, 48.4, 72.4
+   and 96.2 uA down. That is the bench's own unit times the code to within
+   2.3 %.
+
+Model bench took the static currents
+   The model bench handed the model the operating-point currents, while the
+   loop bench already measured the charge of 2 ns pulses. The model bench
+   now takes the pulsed currents through the loop bench's
+   ``pulsed_currents`` and prints the static ones beside them. At ss
+   (``signoff sim signoff/daplaneclock.toml model --corner ss``) it gave
+   47.75 and 47.67 uA pulsed against 47.98 and 48.38 uA static, a phase
+   margin of 63.8 deg, a bandwidth of 1.47 MHz and a standby leakage of
+   0.016 nA.
+
+Design bench drove vctrl outside the compliance range
+   ``pump_tb.sp`` swept vctrl over 0.45, 0.9, 1.26, 1.35 and 1.44 V at every
+   corner, so its ss figures at 1.35 and 1.44 V lay above the 1.26 V end that
+   the loop uses. It now reads the corner's supply (``.csparam``) and sweeps
+   0.45 V, 0.9 V and VDD - 0.45 V. At tt it gave a static mismatch of
+   +0.2, -1.4 and -3.5 % and a net charge of +0.25, -0.36 and -0.96 fC at
+   0.45, 0.9 and 1.35 V. At ss it gave a static mismatch of +0.9,
+   -1.4 and -3.4 % and a net charge of +1.52, -0.03 and -1.55 fC at 0.45,
+   0.9 and 1.26 V, and a preset error of 0.17 mV on vctrl and 1.34 mV on the
+   zero node.
+
 Open
 ----
 
-Net charge still depends on ``vctrl`` and corner
-   The net charge spans -0.86 to +1.12 fC over the compliance range and the
-   three corners, inside the 2 fC budget, with the worst case at ss and
-   0.45 V. The static phase error is measured at the 625 MHz level of
-   ``vctrl``, where it is 9.7 ps at tt, 7.7 ps at ss and 5.2 ps at ff. Two
-   seeded mismatch samples at tt gave 9.5 and 1.3 ps. The full 20-sample
-   run has not been made.
+Disabled legs still pass charge at the high end
+   A disabled leg's source node floated between its leg select and its switch.
+   Tying that node to the hold line through a W 1 switch when the leg is off
+   was simulated and did not help. With icp = 1 at ss, removing the two
+   disabled legs from the netlist changes the in-phase net charge by the
+   amounts below (schematic runs of ``characterise.net_charge`` on a copy of
+   the netlist without them).
 
-Disabled legs leak charge at ss
-   When a leg is off, the node between its leg select and its switch floats.
-   Every pulse charges that node through the source, and it leaks away
-   through the off select device. At ss and icp = 1 (with W 16 up switches) a
-   disabled down leg carried about 0.6 fC a cycle at 0.45 V, and a disabled up
-   leg 0.2 fC at 1.26 V. Tying the floating node to the bias line when the leg
-   is off should stop this. It was not simulated. Removing the two down leaks
-   would add about 1.2 fC at ss, 0.45 V, so the up switch width must be
-   retuned with it.
+   ====================================  ===========  ===========
+   Design                                0.45 V       1.26 V
+   ====================================  ===========  ===========
+   Before this work                      +0.02 fC     -0.73 fC
+   80 mV hold offset, tie switches       -0.09 fC     -1.49 fC
+   80 mV hold offset, no tie switches    -0.01 fC     -1.63 fC
+   Final (40 mV hold offset, no ties)    -0.07 fC     -1.27 fC
+   ====================================  ===========  ===========
+
+   The charge is a steady current, not a pulse. At 1.26 V a disabled up leg
+   draws 6.8 nA from vctrl all through the cycle. Its source has ``vbp``
+   (0.58 V) on its gate, so with vctrl at 1.26 V the drain acts as a source
+   0.68 V above the gate, and the device conducts backwards into the parked
+   source node. Every leg does the same while it is off, so the tie switches
+   were not kept. Before this work the hold charge lifted ``vbp`` by about
+   10 mV while the pump pulsed, which hid part of it. Stopping it needs the
+   legs' gates, not their source nodes, switched off when a leg is disabled,
+   or a higher ``vbp`` (wider sources). Neither was tried.
+
+   The same conduction sets the pump's off current at the ends of the range.
+   With icp = 1 at ss the operating point gives -27 nA into vctrl at 1.26 V
+   and +17 nA at 0.45 V (-29 and +17 nA before this work), against -0.09 nA
+   at 1.0 V. At 17 nA and 48 uA that is 14 ps of static phase error. The
+   cause at the low end was not isolated.
+
+Net charge still depends on ``vctrl`` and corner
+   The net charge spans -1.40 to +1.59 fC over the compliance range at ss,
+   inside the 2 fC budget. The worst case is still at ss and 0.45 V.
 
 Output current rise of 250 to 520 ps
-   The pump bench measures the source node time constant at 39 ps (up) and
-   18 ps (down) at tt, and 47 ps and 27 ps at ss. The output current takes
-   250 to 520 ps to reach 63 % in ``pump_tb.sp``, because the drain of each
-   L = 1 um source first supplies part of its channel charge. The reset pulse
-   is still 12 to 14 times the slower time constant at every corner.
+   The output current takes 250 to 520 ps to reach 63 % in ``pump_tb.sp``,
+   because the drain of each L = 1 um source first supplies part of its
+   channel charge. The reset pulse is still 12 to 14 times the slower switch
+   time constant at every corner.
 
-Source node held at the gate level
+Source node held past its gate level
    A source node held at its on level would keep the source conducting, so
-   each source node is held at its own gate line instead (Vgs = 0). The hold
-   charge goes into the decoupled bias line and not into ``vctrl``.
+   each source node is held on its own hold line, 40 mV on the off side of
+   its gate line. The hold charge goes into that line and not into ``vctrl``
+   or the gate lines.
 
-Up current falls off above 1.26 V at ss
-   At ss the supply is 1.71 V, so 1.35 V is outside the compliance range.
-   ``pump_tb.sp`` still drives 1.35 V at every corner, where ss gives -15 fC a
-   cycle. The pump bench takes the high end as VDD - 0.45 V at each corner.
+Loop bandwidth over the corners
+   The filter is sized for Kvco = 200 MHz/V, and the bands that the loop uses
+   give 261, 176 and 341 MHz/V at tt, ss and ff (pump bench). The table gives
+   the model's closed-loop bandwidth and phase margin for each pump code, from
+   ``model.linear`` with R, C1 and C2 fitted at each corner's lock level
+   (``characterise.filter_values``, schematic), those Kvco figures and the
+   measured unit current (24.8, 24.1 and 25.9 uA).
+
+   ======  ==================  ==================  ==================  ==================
+   Corner  icp = 0             icp = 1             icp = 2             icp = 3
+   ======  ==================  ==================  ==================  ==================
+   tt      0.98 MHz, 63.1 deg  1.93 MHz, 63.9 deg  2.88 MHz, 60.4 deg  3.73 MHz, 56.6 deg
+   ss      0.76 MHz, 63.3 deg  1.50 MHz, 63.7 deg  2.24 MHz, 60.1 deg  2.89 MHz, 56.1 deg
+   ff      1.13 MHz, 61.6 deg  2.19 MHz, 64.5 deg  3.31 MHz, 62.2 deg  4.35 MHz, 58.9 deg
+   ======  ==================  ==================  ==================  ==================
+
+   Bandwidth follows Icp x Kvco almost linearly here, and the codes step the
+   current by a factor of 2 between icp = 0 and 1. The stretch row's window of
+   1.2 to 1.8 MHz is a ratio of 1.5, so at tt and ff no code lands in it: tt
+   needs 0.62 to 0.93 times the icp = 1 current and ff 0.55 to 0.82 times.
+   A per-corner code can't hold the row with 25 uA steps. Steps of 12.5 uA
+   would: 37.5 uA gives 1.44 MHz at tt and 1.65 MHz at ff (64.6 and 64.3 deg)
+   in the same calculation, and 50 uA holds ss at 1.50 MHz. The controller
+   would then have to pick the code from a Kvco estimate, for example from
+   the counts at two vctrl levels during the band search, because the band
+   alone does not tell the corner. A resized filter alone can't, because
+   Kvco spans 1.94 to 1 over the corners. The filter was not resized.
