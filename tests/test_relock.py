@@ -274,9 +274,10 @@ def test_model_relock_counts_the_transistor_cycles_before_the_hand_off():
                                                      errors=[0.2e-9] * 7, times=times), offset)
     clean = handed_over([False] * 8)
     flagged = handed_over([False] * 7 + [True])
-    # 32 clean periods counted from the release, or from the flag in the last one
-    assert clean.lock_s == pytest.approx(offset + 36 * PERIOD)
-    assert flagged.lock_s == pytest.approx(offset + 40 * PERIOD)
+    # 32 clean periods and a good count window, counted from the release, or from the flag in
+    # the last one
+    assert clean.lock_s == pytest.approx(offset + 40 * PERIOD)
+    assert flagged.lock_s == pytest.approx(offset + 43 * PERIOD)
     # the model's edges follow the seven transistor edges
     assert clean.times_s[:7] == pytest.approx(times)
     assert clean.times_s[7] == pytest.approx(offset + 9 * PERIOD + 0.2e-9, abs=1e-12)
