@@ -3,7 +3,7 @@ Ring layout
 
 The ring is the only drawn block. ``layout/ring.py`` draws it on klayout.db
 with the SKY130 layers and rules, and ``make layout`` writes
-``build/layout/ring.gds`` (top cell ``ring``, 59.2 um by 55.8 um, 3301 um2).
+``build/layout/ring.gds`` (top cell ``ring``, 54.0 um by 60.8 um, 3278 um2).
 The GDS is built by every CI run and never committed. Every port of
 ``circuits/ring.spice`` is labelled on metal in the top cell.
 
@@ -16,9 +16,9 @@ Floorplan
 ---------
 
 The five stages are identical 6 um columns side by side. Each column holds,
-from top to bottom, its PMOS starving device (six 9 um fingers), the inverter
+from top to bottom, its PMOS starving device (six 13.5 um fingers), the inverter
 PMOS, the tap tracks, the inverter NMOS and its NMOS starving device (ten
-0.9 um fingers). The PMOS starving devices form one continuous row with the
+1.35 um fingers). The PMOS starving devices form one continuous row with the
 PMOS bias diode split into two halves at its ends, so that the diode's
 centroid sits on the array's centre, and with tied-off dummies beyond them.
 The NMOS row is drawn the same way with the NMOS bias diode. Each row has a
@@ -33,7 +33,7 @@ input and output track through metal2 and via2. The tracks are in the order
 edges are only 72 degrees apart, so their coupling slows the ring far less
 than coupling between neighbouring stages would.
 
-The band legs are 27 unit pairs (base 12 units, legs of 1, 2, 4 and 8 units)
+The band legs are 23 unit pairs (base 8 units, legs of 1, 2, 4 and 8 units)
 in one symmetric interleaved row with the 1-unit leg in the middle and
 dummies at both ends, for the PMOS legs and for the NMOS legs. Their switches
 sit in rows of their own. ``vbp_ring`` and ``vbn_ring`` run up the left side
@@ -59,7 +59,7 @@ Extraction
 Every bench of ``signoff/daplaneclock.toml`` simulates the extracted ring
 (capacitance only), and ``signoff/daplaneclock_ring.toml`` holds the row
 ``ring_range_high`` on it. Extraction puts these loads on the ring's nets
-(``signoff extract``, first drawing):
+(``signoff extract`` on the drawing with the widened tails):
 
 .. list-table::
    :header-rows: 1
@@ -67,21 +67,21 @@ Every bench of ``signoff/daplaneclock.toml`` simulates the extracted ring
    * - Net
      - Extracted wiring
    * - tap0 to tap4
-     - 12.2 to 12.6 fF each, within 3 % of each other
+     - 12.2 to 12.5 fF each, within 3 % of each other
    * - vbp_ring
-     - 80.8 fF
+     - 95.9 fF
    * - vbn_ring
-     - 57.0 fF
+     - 57.6 fF
 
-The whole cell carries 569 fF of wiring capacitance. The schematic had
+The whole cell carries 607 fF of wiring capacitance. The schematic had
 estimated 2 fF a tap and 10 fF on each bias line, and these estimates were
 removed from ``circuits/ring.spice`` when the ring was drawn.
 
 The oscillator bench was run on the extracted ring and on its bare schematic
 (``signoff sim signoff/daplaneclock.toml osc --corner tt,ss,ff --samples 0``,
-with and without ``--schematic``, on the resized ring of this landing).
-The extracted ring runs at this share of its bare schematic over the 16
-bands:
+with and without ``--schematic``, on the drawing before the tails were
+widened). The extracted ring ran at this share of its bare schematic over
+the 16 bands:
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,13 @@ bands:
 
 The first drawing reached 738 MHz at ss, so the band legs and their switches
 were widened by a quarter (``doc/failures/layout.rst``). The extracted ring
-then covers 434.6 to 1054.8 MHz at tt, 404.6 to 809.2 MHz at ss and 449.6 to
-1343.9 MHz at ff, with at least 77.5 % overlap between neighbouring bands.
+then covered 434.6 to 1054.8 MHz at tt, 404.6 to 809.2 MHz at ss and 449.6 to
+1343.9 MHz at ff. The stage tails and their local diodes were then widened by
+half and the base leg cut from 12 to 8 units, which lowers the supply
+jitter at ss and lets band 0 reach lower at the hot crossings
+(``doc/failures/vco.rst``). The extracted ring now covers 320.4 to
+1039.3 MHz at tt, 311.3 to 824.3 MHz at ss and 317.9 to 1291.0 MHz at ff,
+with at least 67.5 % overlap between neighbouring bands.
 
 Simulation of the extracted netlist
 -----------------------------------

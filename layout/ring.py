@@ -8,8 +8,8 @@ import klayout.db as db
 
 # device groups: finger width, fingers per device (or per unit), length, all in nm
 SIZES = {
-    "stage_pmos": (9000, 6, 700),      # XPT0..4, XPD
-    "stage_nmos": (900, 10, 300),      # XNT0..4, XND
+    "stage_pmos": (13500, 6, 700),     # XPT0..4, XPD
+    "stage_nmos": (1350, 10, 300),     # XNT0..4, XND
     "inverter_pmos": (4000, 2, 350),   # XPI0..4
     "inverter_nmos": (2000, 2, 150),   # XNI0..4
     "leg_pmos": (1565, 2, 700),        # one unit of XPLB, XPL0..3
@@ -23,11 +23,11 @@ SIZES = {
 # Neighbouring tracks carry taps two stages apart, which swing only 72 degrees
 # apart, so their coupling adds far less delay than a neighbouring stage's would.
 TRACK_ORDER = [0, 2, 4, 1, 3]
-LEG_UNITS = {"base": 12, "leg0": 1, "leg1": 2, "leg2": 4, "leg3": 8}
+LEG_UNITS = {"base": 8, "leg0": 1, "leg1": 2, "leg2": 4, "leg3": 8}
 
 # left half of the common-centroid leg order; leg0 sits in the middle
-LEG_HALF = ["base", "leg3", "base", "leg2", "leg3", "base", "leg3",
-            "base", "leg2", "leg3", "base", "leg1", "base"]
+LEG_HALF = ["leg3", "base", "leg2", "leg3", "base", "leg3",
+            "base", "leg2", "leg3", "leg1", "base"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),

@@ -345,21 +345,153 @@ margin is limited by the top of the held band's range, with 15 % to 36 % left
 below the target, so a slightly lower preset level would balance the two
 ends.
 
+Supply jitter on the drawn ring
+-------------------------------
+
+On the extracted ring the supply bench gave 77.8 ps at ss, 42.9 ps at ff and
+19.6 ps at tt, against 40 ps. Each attempt a1 to a7 below changed the ring's
+sizes, was redrawn with ``layout/ring.py`` into a scratch GDS and run on the
+extracted netlist with the supply bench at ss and ff::
+
+   nice -n 5 signoff sim build/work/NAME/daplaneclock.toml supply --corner ss --out build/work/supply_ss_NAME
+
+The scratch configuration differs from ``signoff/daplaneclock.toml`` only in
+the path of the GDS (and for v1 in the path of the schematics). Each figure is the bench's jitter_pp_ps from the
+extracted ring, with the band that the search picked in parentheses. A dash
+was not run, and a run stopped early gives only its first settings.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========
+Design  ss N = 20   ss N = 25   ss N = 30   ff N = 20   ff N = 25   ff N = 30
+======  ==========  ==========  ==========  ==========  ==========  ==========
+Landed  31.0 (1)    53.0 (6)    77.8 (13)   42.9 (0)    36.8 (0)    24.6 (3)
+a1      no figure   no figure   no figure   \-          \-          \-
+a2      24.1 (0)    41.3 (3)    61.7 (9)    49.0 (0)    stopped     stopped
+a3      12.7 (3)    31.2 (9)    50.8 (15)   63.9 (0)    stopped     stopped
+a4      11.7 (0)    24.3 (1)    43.7 (5)    \-          \-          \-
+a5      \-          \-          \-          75.4 (1)    64.6 (3)    52.4 (5)
+a6      no figure   no figure   no figure   \-          \-          \-
+a7      20.9 (3)    42.7 (8)    61.5 (13)   59.1 (1)    46.1 (3)    31.6 (6)
+v1      25.2 (3)    45.4 (7)    64.3 (12)   53.1 (0)    37.5 (3)    25.4 (6)
+======  ==========  ==========  ==========  ==========  ==========  ==========
+
+The landed ring has PMOS and NMOS tails (with their local diodes) of 54 and
+9 um, inverters of 8 and 4 um, leg units of 3.13 and 1.41 um and a base leg
+of 12 units. The attempts changed these sizes:
+
+- a1: inverters 12 and 6 um.
+- a2: tails 81 and 13.5 um.
+- a3: a2 with inverters 12 and 6 um.
+- a4: tails 108 and 18 um, inverters 12 and 6 um, leg units and switches
+  1.5 times wider.
+- a5: a4 with a base leg of 8 units.
+- a6: every ring device twice as wide, base leg of 8 units.
+- a7: a2 with a base leg of 8 units, kept.
+- v1: a7 with the V-to-I's supply-tracking resistor (``XRS`` in
+  ``vtoi.spice``) cut from 117 to 12 um (about 70 kohm), so that its share
+  of the diode current grows about tenfold. It ran with the schematics
+  copied into ``build/work/v1/circuits`` and was reverted.
+
+Stronger inverters alone (a1) load the taps, so band 15 at ss fell below
+750 MHz. Wider tails (a2) lower the tails' saturation voltage at ss, and the
+ring then reaches 750 MHz in band 9 rather than band 13. Stronger inverters
+on wider tails (a3) and more current in the legs (a4) make the ring more
+starved at ss and lower its figure there, but the same change pushes ff
+further negative (a5). In a6 the benches' finger joining stopped on an
+extracted perimeter written as ``1.06744k``, so no figure was obtained.
+The larger supply-tracking share (v1) lowered ff by 6.0 ps and raised ss by
+2.8 ps. It shifts the pushing of both corners upward and leaves their spread,
+and a share a little smaller than a7's would balance them near 60 ps. a7
+keeps the tails of a2 and cuts the base leg from 12 to 8 units, so that band
+0 reaches lower at the hot crossings. It was kept because it lowers the
+worst figure from 77.8 ps to 61.5 ps while the range rows still hold. At tt
+its figure rose from 19.6 ps to 30.5 ps, because N = 20 now runs in band 2,
+where the ring pushes at -0.17 /V.
+
+The kept ring gave these figures on the extracted netlist (``signoff sim
+signoff/daplaneclock.toml osc --corner C --samples 0`` and ``supply --corner
+C``). Pushing is the static figure at vctrl 0.9 V.
+
+=============================  ==========  ==========  ==========
+Figure                         tt          ss          ff
+=============================  ==========  ==========  ==========
+f_min (MHz)                    320.4       311.3       317.9
+f_max (MHz)                    1039.3      824.3       1291.0
+Top frequency (MHz)            1136.2      879.5       1446.5
+Overlap minimum (%)            76.2        67.5        82.5
+Kvco band 0 (MHz/V)            176         130         228
+Kvco band 15 (MHz/V)           273         163         424
+Pushing band 0 (/V)            -0.283      -0.182      -0.351
+Pushing band 15 (/V)           +0.197      +0.294      +0.104
+Divider errors                 0           0           0
+Supply jitter N = 20 (ps)      30.5 (2)    20.9 (3)    59.1 (1)
+Supply jitter N = 25 (ps)      13.5 (5)    42.7 (8)    46.1 (3)
+Supply jitter N = 30 (ps)      12.9 (8)    61.5 (13)   31.6 (6)
+=============================  ==========  ==========  ==========
+
+The kept ring also holds the other rows that the change could move:
+
+- drift_margin is 8.0 % at ss (``signoff sim signoff/daplaneclock.toml drift
+  --corner ss --samples 0``).
+- ``signoff run signoff/daplaneclock_ring.toml`` ends SIGNOFF PASS (DRC, LVS,
+  extraction, the fault ring_leg_contact, and ring_range_high at 1039.4,
+  824.7 and 1290.9 MHz at tt, ss and ff).
+- At the hot crossings band 0 now reaches 409.4 MHz at ss_rc_low and
+  401.8 MHz at ff_hot, against 512.7 and 545.5 MHz before
+  (``signoff sim --samples 0 benches/crossings.toml osc --corner ss_rc_low``
+  and ``--corner ff_hot``). The top of the range is 914.8 and 1108.0 MHz, with
+  61.7 % and 65.1 % overlap.
+
+Why 40 ps is out of reach
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For a 10 mV, 20 MHz ripple the time interval error is 159 ps for each 1 /V
+of pushing relative to frequency, so 40 ps allows 0.25 /V. The bench's
+figures divided by 159 ps give the pushing that the ring shows at 20 MHz:
+
+===============================  ===========  ===========  ==========
+Design                           ss, 750 MHz  ff, 500 MHz  Spread
+===============================  ===========  ===========  ==========
+Landed                           +0.49 /V     -0.27 /V     0.76 /V
+a7 (kept)                        +0.39 /V     -0.37 /V     0.76 /V
+v1                               +0.40 /V     -0.33 /V     0.74 /V
+a4 and a5                        +0.27 /V     -0.47 /V     0.75 /V
+===============================  ===========  ===========  ==========
+
+The signs come from the oscillator bench's static pushing at vctrl 0.9 V on
+the kept ring, which is +0.260 /V in band 13 at ss and -0.314 /V in band 1
+at ff (``signoff sim signoff/daplaneclock.toml osc --corner ss --samples 0``
+and ``--corner ff``). The slow, hot ring at 750 MHz
+works close to its inverters' limit and speeds up with VDD, while the fast,
+cold ring at 500 MHz is fully starved and slows down with VDD. Every sizing
+moved both ends by the same amount in the same direction, so the spread of
+about 0.75 /V stayed, against 0.5 /V that 40 ps allows even when both ends
+are centred. A supply-tracking share in the V-to-I also shifts both ends
+together (v1, and the second and third passes above), so the best that sizes
+and a common share can reach is about 0.75 / 2 x 159 = 60 ps, which a7 already
+gives. The band-to-band slope of pushing (0.3 /V on the landed ring and 0.46 to
+0.48 /V on the kept one, band 0 to band 15 at each corner) would need
+compensation per band on top of that, and the V-to-I has no band input.
+
+Meeting 40 ps therefore needs a ring supply that is cleaner than VDD. With
+the kept ring, the ripple that reaches the ring must be at most
+10 mV x 40 / 61.5 = 6.5 mV at 20 MHz, so a regulated or filtered ring supply
+with at least 4 dB of rejection at 20 MHz (6 dB for margin) at every corner
+is needed. That is a new block and an architecture change, which needs its
+own review before design work.
+
 Open
 ----
 
-Supply pushing over its budget
-   The budget is 0.16 /V in every band at every corner. The fourth-pass ring
-   misses it in bands 0 and 1 at tt (-0.192 /V), bands 11 to 15 at ss
-   (+0.226 /V) and bands 0 to 5 at ff (-0.307 /V). Pushing rises by about
-   0.3 /V from band 0 to band 15 at each corner and falls by about 0.23 /V
-   from ss (110 C) to ff (-40 C). A common current share moves every band
-   alike, so it cannot remove either spread. Cascoded starving legs or a
-   regulated ring supply are the remaining options.
+Supply jitter over its limit
+   The kept ring (a7) gives 61.5 ps at ss and 59.1 ps at ff against 40 ps.
+   The spread of about 0.75 /V between ss at 750 MHz and ff at 500 MHz holds
+   for every sizing tried, so the row needs a regulated or filtered ring
+   supply with at least 4 dB of rejection at 20 MHz (see above).
 
 Oscillator gain above the loop's starting values
-   Kvco over the compliance range runs from 171 MHz/V (band 0, ss) to
-   517 MHz/V (band 15, ff), against 120 to 300 MHz/V assumed for the first
+   Kvco over the compliance range of the kept ring runs from 130 MHz/V
+   (band 0, ss) to 424 MHz/V (band 15, ff), against 120 to 300 MHz/V assumed
+   for the first
    filter. The filter must be resized from the gain of the bands that the
    search picks.
 
