@@ -9,6 +9,9 @@ MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]
                  re.I)
 PARAMETERS = {"ad", "as", "pd", "ps", "w", "l"}
 SUBCIRCUIT = re.compile(r"^\.(subckt|ends)\b\s*(\S*)", re.I)
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*$", re.I)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # Schematic blocks repeat devices on purpose and stay exactly as written.
 DRAWN_CELLS = ("ring",)
 
@@ -22,16 +25,25 @@ class NetlistError(ValueError):
     """A device line that can't be read."""
 
 
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.5k, 2meg, 3u); None if it is no number."""
+    match = NUMBER.match(text)
+    if not match:
+        return None
+    scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
 def _parameters(text, line):
     values = {}
     for item in text.split():
         name, _, value = item.partition("=")
         if not value:
             raise NetlistError(f"no value in '{item}' of: {line}")
-        try:
-            values[name.lower()] = float(value)
-        except ValueError as error:
-            raise NetlistError(f"'{item}' is no number in: {line}") from error
+        number = spice_number(value)
+        if number is None:
+            raise NetlistError(f"'{item}' is no number in: {line}")
+        values[name.lower()] = number
     return values
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from daplaneclock.fingers import (NetlistError, join_fingers, joined_copy, netlist_source,
-                                  schematic_names)
+                                  schematic_names, spice_number)
 from daplaneclock.ngspice import measured, run
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
@@ -70,6 +70,23 @@ def test_garbled_parameter_fails(tmp_path):
     with pytest.raises(NetlistError):
         join_fingers(".subckt ring a g vss\n"
                      "X0 a g vss vss sky130_fd_pr__nfet_01v8 ad pd=1 as=0.1 ps=1.2 w=1 l=0.3\n")
+
+
+def test_scaled_perimeter_joins_with_its_scale():
+    print("a perimeter written as 1.06744k reads as 1067.44 and joins the flipped finger's drain")
+    text = DRAWN.replace("ad=0.3 pd=1.8 as=0.4 ps=2.0", "ad=0.3 pd=1.8 as=0.4 ps=1.06744k")
+    assert "pd=534.52" in devices(join_fingers(text))["X0"]
+
+
+def test_spice_numbers_take_their_scale():
+    print("scale suffixes, case and trailing units")
+    assert spice_number("1.5k") == pytest.approx(1500)
+    assert spice_number("2MEG") == pytest.approx(2e6)
+    assert spice_number("3m") == pytest.approx(3e-3)
+    assert spice_number("4uA") == pytest.approx(4e-6)
+    assert spice_number("1e-3") == pytest.approx(1e-3)
+    for garbled in ("k", "1.2.3", "x1", ""):
+        assert spice_number(garbled) is None
 
 
 def test_joined_copy_is_written_beside(tmp_path):
