@@ -107,3 +107,5 @@ Once the ring was drawn and its band legs widened by a quarter, osc was run agai
    * - osc: divider_top (errors)
      - 0
      - 0
+
+The ring was then resized for supply rejection (tails 1.5 times wider and an 8-unit base leg, ``doc/failures/vco.rst``), which also lowers band 0. On that extracted ring, band 0 reaches 401.8 MHz at ff_hot and 409.4 MHz at ss_rc_low, and the top reaches 1108.0 and 914.8 MHz with overlaps of 65.1 and 61.7 %, from the same two commands. Both crossings now hold the range, and the finding is closed. ss_cold and ff_rc_high were not run again on the resized ring.

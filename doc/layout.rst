@@ -48,8 +48,8 @@ Checks
 ``make drc`` and ``make lvs`` build the layout and run
 ``signoff run signoff/daplaneclock_ring.toml --only drc`` or ``--only lvs``.
 The drawing has no error in Magic's full rules or in the PDK's KLayout deck,
-and netgen matches it to ``circuits/ring.spice`` (55 devices after parallel
-fingers are merged, 14 ports). The planted fault ``ring_leg_contact`` drops
+and netgen matches it to ``circuits/ring.spice`` (69 devices in each
+netlist as netgen counts them after joining parallel fingers, 14 ports). The planted fault ``ring_leg_contact`` drops
 the via that joins the band switches' common drains to the bias diodes, and
 LVS must fail on it.
 

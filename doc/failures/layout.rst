@@ -63,3 +63,12 @@ Band 0 at the hot crossings
    Widening the legs raised band 0 with every other band, and the extracted
    ring's band 0 now stops at 545.5 MHz at ff at 110 C and 1.71 V and at
    512.7 MHz at ss with low resistors and capacitors (``doc/crossings.rst``).
+
+Since then
+   The phase buffers' first stage became one ratioed input NMOS that times
+   both tap edges, and the worst mismatch sample fell to 3.17 degrees
+   (``doc/failures/buffer.rst``). The ring was resized for supply rejection,
+   which brought supply jitter to 61.5 ps at ss and 59.1 ps at ff and let
+   band 0 reach below 500 MHz at both hot crossings (``doc/failures/vco.rst``
+   and ``doc/crossings.rst``). Supply jitter still stands in
+   ``signoff/pending``.
