@@ -10,7 +10,7 @@ WORKERS ?= 4
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
 .PHONY: test loop osc pump supply phases drift pflag model jitter relock logic crossings signoff plots block \
-	layout drc lvs ring
+	layout drc lvs ring datasheet
 
 test:
 	$(PYTHON) -m pytest -q
@@ -66,6 +66,10 @@ plots:
 	$(PYTHON) tools/plot_tuning.py build/signoff/daplaneclock.sim.osc/spec/osc/tt plots/tuning_tt.png
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/daplaneclock.sim.loop/spec/loop/tt plots/lock_tt.png
+
+# datasheet tables from the last whole sign-off run
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/daplaneclock
 
 # block design benches, for example make block BENCH=vco CORNER=ss
 block:

@@ -24,6 +24,22 @@ SOURCE_OHM = 100
 CODE_OHM = 1000
 EDGE_SECONDS = 100e-12
 
+# zero-volt sources that the loop deck puts in each block's supply branch, by
+# the subcircuit that holds the instances and the vector of each source's current
+SUPPLY_GROUPS = {
+    "daplaneclock": {"bias": ("Xbias",), "pfd": ("Xpfd",), "pump": ("Xpump",),
+                     "filter": ("Xfilter",), "divider": ("Xdivider",)},
+    "oscillator": {"vtoi": ("Xvtoi",), "ring": ("Xring",),
+                   "buffers": tuple(f"Xbuffer{index}" for index in range(5)),
+                   "feed": tuple(f"Xfeed{index}" for index in range(5))
+                   + tuple(f"Xdummy{index}" for index in range(1, 5))},
+    None: {"bench_loads": ("Xfdivloadp", "Xpflagloadp")},
+}
+SUPPLY_PATHS = {"daplaneclock": "xpll.", "oscillator": "xpll.xoscillator.", None: ""}
+SUPPLY_VECTORS = {block: f"i(v.{SUPPLY_PATHS[level]}vsense_{block})" if level
+                  else f"i(vsense_{block})"
+                  for level, groups in SUPPLY_GROUPS.items() for block in groups}
+
 
 def divider_setting(modulus):
     """P and S for N = 4P + S, with S in 0..3 and P in 5..7."""
@@ -218,7 +234,49 @@ def loop_deck(corner, vdd, stop, step, band=8, reference_delay=20e-9, modulus=25
 
     lines += _transient(step, stop, None, "v(ref) v(fdiv) v(xpll.dclk) v(xpll.vctrl) "
                         "v(xpll.xfilter.zero) i(vdd)")
-    return _swap_to_behavioural("\n".join(lines) + "\n", set(behavioural))
+    return sense_supplies(_swap_to_behavioural("\n".join(lines) + "\n", set(behavioural)))
+
+
+def sense_supplies(text):
+    """A deck with a zero-volt source between vdd and each block of SUPPLY_GROUPS.
+
+    Every instance listed moves its vdd terminals to its group's own node, so
+    the circuit is unchanged and the sources' currents add up to the supply's.
+    """
+    level = None
+    moved = set()
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+
+        # sources go in just before the end of their subcircuit, or of the deck
+        if head == ".subckt":
+            level = words[1]
+        elif ((head == ".ends" and level is not None and level in SUPPLY_GROUPS)
+              or (head == ".tran" and level is None)):
+            for block in SUPPLY_GROUPS[level]:
+                out.append(f"Vsense_{block} vdd vdd_{block} 0")
+            if level is None:
+                out.append(".save " + " ".join(SUPPLY_VECTORS.values()))
+        if head == ".ends":
+            level = None
+
+        # move the listed instances' vdd terminals
+        for block, instances in SUPPLY_GROUPS.get(level, {}).items():
+            if words and words[0] in instances:
+                if "vdd" not in words[1:]:
+                    raise ValueError(f"{words[0]} has no vdd terminal to sense")
+                line = " ".join([words[0]] + [f"vdd_{block}" if word == "vdd" else word
+                                               for word in words[1:]])
+                moved.add((level, words[0]))
+        out.append(line)
+
+    missing = [name for level, groups in SUPPLY_GROUPS.items() for instances in groups.values()
+               for name in instances if (level, name) not in moved]
+    if missing:
+        raise ValueError("no supply sense for missing instances " + ", ".join(missing))
+    return "\n".join(out) + "\n"
 
 
 def preset_deck(corner, vdd, temp=None):

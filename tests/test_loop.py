@@ -340,3 +340,53 @@ def test_pulsed_currents_take_off_the_charge_of_the_reset_pulse(monkeypatch, tmp
     assert offsets == [0.0, 2e-9, -2e-9]
     assert up == pytest.approx(44e-6, rel=1e-3)
     assert down == pytest.approx(42e-6, rel=1e-3)
+
+
+def sensed_wave(currents, total=None):
+    wave = loop_wave(60e-12)
+    size = wave["time"].size
+    for block, vector in decks.SUPPLY_VECTORS.items():
+        if block in currents:
+            wave[vector] = np.full(size, currents[block])
+    supply = sum(currents.values()) if total is None else total
+    wave["i(vdd)"] = np.full(size, -supply)
+    return wave
+
+
+def test_power_breakdown_gives_each_block_and_adds_up():
+    currents = {block: (index + 1) * 0.1e-3 for index, block in enumerate(decks.SUPPLY_VECTORS)}
+    wave = sensed_wave(currents)
+    total = loop.loop_figures(wave, 1.8, 0.0)["power_mw"]
+    figures = loop.power_breakdown(wave, 1.8, total)
+    assert figures["power_ring_mw"] == pytest.approx(1.8 * currents["ring"] * 1e3)
+    assert figures["power_bias_mw"] == pytest.approx(0.18)
+    assert sum(figures.values()) == pytest.approx(total)
+
+
+def test_power_breakdown_fails_on_a_missing_current_or_a_gap():
+    currents = {block: 0.5e-3 for block in decks.SUPPLY_VECTORS}
+    partial = dict(currents)
+    del partial["pump"]
+    wave = sensed_wave(partial, total=sum(currents.values()))
+    with pytest.raises(MeasurementError, match="pump"):
+        loop.power_breakdown(wave, 1.8, 1.8 * sum(currents.values()) * 1e3)
+
+    # a branch that no source senses leaves the blocks short of the supply
+    wave = sensed_wave(currents, total=sum(currents.values()) * 1.01)
+    total = loop.loop_figures(wave, 1.8, 0.0)["power_mw"]
+    with pytest.raises(MeasurementError, match="supply"):
+        loop.power_breakdown(wave, 1.8, total)
+
+
+def test_loop_deck_senses_every_block_supply(tmp_path):
+    text = decks.loop_deck(fake_corner(tmp_path), 1.8, 8e-6, 32e-12)
+    lines = text.splitlines()
+    assert "Xring vdd_ring vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring" in lines
+    assert "Vsense_buffers vdd vdd_buffers 0" in lines
+    assert ".save " + " ".join(decks.SUPPLY_VECTORS.values()) in lines
+    # every listed instance hangs on its own sensed node
+    for groups in decks.SUPPLY_GROUPS.values():
+        for block, instances in groups.items():
+            for name in instances:
+                words = next(line for line in lines if line.startswith(name + " ")).split()
+                assert f"vdd_{block}" in words and "vdd" not in words

@@ -16,7 +16,9 @@ from .common import (ATTEMPTS, BAND_SETTLE, BIAS_SETTLE, EDGE_GAP, ERROR_TOLERAN
                      search_band, write_table)
 
 VECTORS = ["time", "v(ref)", "v(fdiv)", "v(xpll.dclk)", "v(xpll.vctrl)",
-           "v(xpll.xfilter.zero)", "i(vdd)"]
+           "v(xpll.xfilter.zero)", "i(vdd)"] + list(decks.SUPPLY_VECTORS.values())
+# the blocks' supply currents must add up to the supply's own within this share
+POWER_SUM_TOLERANCE = 1e-3
 START_BAND = 8
 # the controller moves preset and div_rst this long after a reference edge
 CLOCK_TO_OUT = 1e-9
@@ -286,6 +288,27 @@ def loop_figures(wave, vdd, release, cycles=16):
     return figures
 
 
+def power_breakdown(wave, vdd, total_mw, cycles=16):
+    """Each block's power over the last cycles, from its sense source's current, in mW.
+
+    Fails when a block's current is missing or the blocks do not add up to
+    total_mw within POWER_SUM_TOLERANCE, because then a branch of the supply
+    is not sensed.
+    """
+    missing = [vector for vector in decks.SUPPLY_VECTORS.values() if vector not in wave]
+    if missing:
+        raise MeasurementError("no supply current for " + ", ".join(missing))
+    stop = wave["time"][-1]
+    start = stop - cycles / decks.REFERENCE_HZ
+    figures = {f"power_{block}_mw": measure.average_power(wave["time"], wave[vector], vdd, start,
+                                                          stop) * 1e3
+               for block, vector in decks.SUPPLY_VECTORS.items()}
+    total = sum(figures.values())
+    if not abs(total - total_mw) <= POWER_SUM_TOLERANCE * abs(total_mw):
+        raise MeasurementError(f"the blocks draw {total:.4f} mW and the supply {total_mw:.4f} mW")
+    return figures
+
+
 @dataclass(frozen=True)
 class ReleaseState:
     """What the transistor loop held at release, for the model to start from.
@@ -486,6 +509,7 @@ def run(corner, shortest=2.0e-6, longest=6.0e-6, initial_error=2e-9, modulus=25,
     wave = loop.wave
     write_table(corner.folder / "loop" / "loop.dat", wave)
     figures = loop_figures(wave, corner.vdd, release)
+    figures.update(power_breakdown(wave, corner.vdd, figures["power_mw"]))
     figures["settled"] = int(settled)
     figures["run_us"] = (wave["time"][-1] - release) * 1e6
     for name, value in figures.items():

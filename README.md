@@ -19,6 +19,8 @@ The oscillator is a five-stage current-starved single-ended ring. Its starving d
 
 The phases in time order are taps 0, 2, 4, 1 and 3 of the ring, brought out as ph0 to ph4.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the ports, registers and operating conditions, every row's figure with its source and run, the power by block and the area (`make datasheet` regenerates its tables).
+
 ## Results
 
 The ring is drawn (`doc/layout.rst`), and every bench simulates its extracted netlist (capacitance only) with the other blocks as schematics with estimated wire loads. signoff's own `values.csv` marks these figures `schematic`, because every block but the ring is one. The table is the last whole sign-off run, `signoff run signoff/daplaneclock.toml`, at its three corners: tt (1.80 V, 25 C), ss (1.71 V, 110 C, high R and C) and ff (1.89 V, -40 C, low R and C). Rows that are not met or not built yet stand in `signoff/pending`. The rows below the stretch rows are the project's own (pflag and band drift).
