@@ -95,7 +95,10 @@ class Transient:
 
     def run_to(self, time):
         """Run, or resume, until the simulation time passes time."""
-        self.command("delete all")
+        # Clear the last stop only once the run has started. Before it, 'delete all' would
+        # also drop the deck's .save list, and the run would keep every node.
+        if self._started:
+            self.command("delete all")
         self.command(f"stop when time > {time:g}")
         self.command("resume" if self._started else "run")
         self._started = True
