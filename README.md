@@ -129,6 +129,8 @@ make loop CORNER=tt
 | `make jitter` | the model at ss, and the plot of phase noise by source in `plots/` |
 | `make relock STANDBY_US=100 CORNER=tt` | standby at 110 C on transistors, then the relock from the model |
 | `make logic` | the controller's reset test, synthesis check and self-checking bench |
+| `make flow` | the controller through the stock OpenROAD flow, with its slack, route and antenna figures |
+| `make datasheet` | the datasheet's tables from the last whole sign-off run |
 | `make layout` | the ring's layout, `build/layout/ring.gds`, from `layout/ring.py` |
 | `make drc` and `make lvs` | the layout, then `signoff run signoff/daplaneclock_ring.toml --only drc` or `--only lvs` |
 | `make ring CORNER=ss` | the layout, then the drawn ring's top band on its extracted netlist, with the bias and V-to-I schematics |
@@ -139,7 +141,7 @@ make loop CORNER=tt
 
 `make osc`, `make loop` and `make plots` run up to four simulations of a bench at once (`WORKERS=4`; set `WORKERS=1` for one core). A whole sign-off run gives each bench one core and runs as many benches at once as the machine has cores, so there each bench runs its simulations one after another. The loop run needs ngspice's shared library (`libngspice`), which it drives in stretches until the phase error has settled.
 
-The controller's OpenROAD flow (`make flow`) and `make datasheet` are not built yet, and stand in `signoff/pending`.
+`make flow` takes the controller through the stock OpenROAD flow for sky130hd (`flow/run.sh` with `flow/config.mk` and `flow/controller.sdc`, work in `build/flow/`), and prints setup and hold slack at the slow and fast Liberty corners with a 5 % derate, route violations and antenna violations. It needs `openroad` and `$FLOW_HOME`, and its SDC sources the helpers that `signoff` installs. `make datasheet` regenerates the datasheet's tables from the last whole sign-off run in `build/signoff/daplaneclock/`.
 
 ## Layout of the project
 
