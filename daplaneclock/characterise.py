@@ -24,6 +24,12 @@ FILTER_SWEEP = (10e3, 100e6)
 FIT_TOLERANCE = 0.02
 CHARGE_CYCLES = 6
 CHARGE_STEP = 10e-12
+# With bypass the operating point can stop on a false solution, with the logic
+# near mid-rail and the filter's preset path half on, which leaves C1 about
+# 0.2 V from vctrl (ff). Its recharge through R then reads as switching charge.
+CHARGE_OPTIONS = ".option bypass=0"
+# largest departure of one kept cycle's charge from their mean
+CHARGE_SPREAD = 0.1e-15
 
 # Bypass skips a device whose terminals moved little, and in a free-running ring
 # it leaves a slow phase wander of several ps, larger than the kicks' shifts.
@@ -449,7 +455,7 @@ def charge_deck(corner, vctrl, pump_code, cycles=CHARGE_CYCLES, save="charge.dat
     start = 20e-9
     lines = [f"* daplaneclock pump net charge, fdiv offset {offset * 1e9:+.2f} ns, "
              f"vctrl {vctrl:.3f} V, code {pump_code}",
-             decks.netlist(corner), "Vdd vdd 0 {vdd}"]
+             decks.netlist(corner), CHARGE_OPTIONS, "Vdd vdd 0 {vdd}"]
     lines += decks._clock_source("ref", "ref", start, vdd)
     lines += decks._clock_source("fdiv", "fdiv", start + offset, vdd)
     lines += [f"Vrst rst_source 0 PWL(0 {vdd:g} 10n {vdd:g} {10e-9 + decks.EDGE_SECONDS:g} 0)",
@@ -504,14 +510,21 @@ def pulse_width(time, value, level, after):
 
 
 def net_charge(corner, vctrl, pump_code, tag=None, cycles=CHARGE_CYCLES):
-    """NetCharge with the detector inputs in phase; the first half of the run is left to settle."""
+    """NetCharge with the detector inputs in phase; the first half of the run is left to settle.
+
+    The kept cycles must agree within CHARGE_SPREAD, so that a filter still
+    recharging from its start fails rather than passing for switching charge.
+    """
     tag = tag or f"charge_{vctrl * 1e3:.0f}mv_code{pump_code}"
     folder = corner.folder / tag
     run(charge_deck(corner, vctrl, pump_code, cycles), folder, "charge")
     wave = read_table(folder / "charge.dat", ["time", "i(vsense)", "v(up)", "v(dn)"])
     period = 1 / decks.REFERENCE_HZ
     kept = cycles // 2
-    charge, _ = charge_per_cycle(wave["time"], wave["i(vsense)"], period, kept)
+    charge, spread = charge_per_cycle(wave["time"], wave["i(vsense)"], period, kept)
+    if spread > CHARGE_SPREAD:
+        raise MeasurementError(f"the net charge of one of the last {kept} cycles departs "
+                               f"{spread * 1e15:.2f} fC from their mean")
     after = wave["time"][-1] - kept * period
     return NetCharge(charge, pulse_width(wave["time"], wave["v(up)"], corner.vdd / 2, after),
                      pulse_width(wave["time"], wave["v(dn)"], corner.vdd / 2, after))

@@ -151,7 +151,7 @@ Controller rules
    * - Standby
      - entered from a wait or from lock, never during a search or while parked; clears lock without setting lost, asserts div_rst and stby; exit holds div_rst for one period, then releases it, and a failed try after exit walks from the held band
 
-``runs.cold_start(parameters, bands)`` runs loop and controller from the start write until lock or cal_fail. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the controller's lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
+``runs.cold_start(parameters, bands)`` runs loop and controller from the start write until lock or cal_fail. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. A run that never locks stops at cal_fail or at the limit of 4000 reference cycles, and ``lock_s`` is None. The bench then prints ``cal_fail = 1`` (when the controller parked), a comment line that says no lock was reached and after how many cycles, and the whole limit (160 us) as ``cold_start_us``. That is a lower bound, so the cold start row is missed. The run's own length is never printed, because cal_fail can stop it well inside 30 us. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the controller's lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
 
 These figures come from ``python3 -m model``, which runs the model alone with the plan's starting values and the made-up band table. They show what the model does and are no figure of the design.
 
@@ -230,7 +230,7 @@ The model bench measures the blocks on transistors at one corner with ``daplanec
      - AC sweep of the admittance on vctrl from 10 kHz to 100 MHz with the pump off and the V-to-I attached, fitted within 2 %
      - ``r_kohm``, ``c1_pf``, ``c2_pf``
    * - switching charge, reset pulse
-     - Detector and pump for six reference cycles with ref and fdiv in phase
+     - Detector, pump and filter for six reference cycles with ref and fdiv in phase and vctrl held at the lock level, read over the last three. Device bypass is off in this run, and the three cycles must agree within 0.1 fC.
      - ``net_charge_fc``, ``switching_charge_fc``, ``reset_pulse_ps``
    * - standby leakage
      - Operating point with stby asserted and vctrl held, positive when it lowers vctrl
@@ -275,9 +275,9 @@ The divider, detector and buffers are left out of the noise, and the reference i
      - 1.89
      - 2.56
    * - cold start (us), band
-     - 9.56, 2
-     - 11.52, 5
-     - none, cal_fail in band 0
+     - 10.44, 2
+     - 10.08, 6
+     - 12.20, 0
    * - ring flicker corner (MHz)
      - 2.36
      - 1.60
@@ -287,11 +287,13 @@ The divider, detector and buffers are left out of the noise, and the reference i
      - 70.7
      - 69.7
 
-The cold start row comes from the model bench on the extracted ring with the controller rules of the RTL (``signoff sim signoff/daplaneclock.toml model --corner CORNER``), and the other rows from an earlier schematic run. At ff the bench measured a net switching charge of -357.8 fC a cycle, against under 1 fC in the pump bench, because its charge run starts the filter's C1 away from vctrl. The model's loop then cannot lock, the controller parks with cal_fail after 770 cycles, and the bench prints the run's length, 30.8 us, as ``cold_start_us``. With -0.7 fC in its place the same model locks in band 0 after 11.92 us. doc/failures/controller.rst gives the details.
+The cold start row comes from the model bench on the extracted ring and the schematic of every other block, with the controller rules of the RTL (``signoff sim signoff/daplaneclock.toml model --corner CORNER``), and the other rows from an earlier schematic run. None of the three cold starts ended in cal_fail. The net charge that those runs measured at the lock level (-0.60 fC at tt, +0.28 fC at ss and +0.22 fC at ff) lies between the pump bench's figures at the two compliance ends at each corner.
+
+The charge run holds vctrl with a bench source and reads the charge through it, so anything that moves C1 during the run is read as pump charge. With device bypass on, ngspice's operating point at ff (reached through true gmin stepping) stopped on a false solution with the detector's and filter's inverters near mid-rail, so the preset switches and the preset divider were half on and C1's node sat at 0.94 V against 1.15 V on vctrl. C1 then recharged through R for the whole run, and the bench read -424.8 fC a cycle, which parked the model's controller with cal_fail. The charge run now turns bypass off, which gives the true operating point with C1 at vctrl, and it fails when its three measured cycles differ by more than 0.1 fC. doc/failures/loop.rst gives the figures.
 
 The ring gives almost all of the jitter at every corner, and the pump and the filter resistor give under 2.5 ps each. Split by device from the ss run's noise tables, the ring's 71 ps is about 62 ps from the path of the fixed floor current alone (the bias block and the V-to-I's floor mirror) and about 35 ps from every other device, of which the stages' own devices give under 13 ps. Flicker dominates below 2 MHz and the bias lines' white noise above it. The largest single devices are the bias block's unit device (``xbias.xm1``), the ring's NMOS bias diode (``xring.xnd``) and the V-to-I's floor diode (``xvtoi.xnfd``). The ring's noise power must fall by about 14 dB to meet 15 ps.
 
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. ``tests/test_characterise.py`` holds the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.
+``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. ``tests/test_characterise.py`` holds the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.

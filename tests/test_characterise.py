@@ -107,6 +107,41 @@ def test_pulse_width_of_known_pulses():
         characterise.pulse_width(time, wave, 0.9, 170e-9)
 
 
+def charge_wave(folder, recharge_a):
+    """Six cycles with 0.5 fC a cycle in a 0.2 ns pulse, and C1's recharge through R."""
+    time = np.linspace(0, 260e-9, 26001)
+    edges = 20e-9 + 40e-9 * np.arange(6)
+    pulse = np.zeros(time.size, dtype=bool)
+    for edge in edges:
+        pulse |= (time >= edge) & (time < edge + 0.2e-9)
+    current = np.where(pulse, 0.5e-15 / 0.2e-9, 0.0) - recharge_a * np.exp(-time / 0.54e-6)
+    level = np.where(pulse, 1.8, 0.0)
+    rows = np.column_stack([time, current, level, level])
+    np.savetxt(folder / "charge.dat", rows, header="time i(vsense) v(up) v(dn)", comments="")
+
+
+def test_net_charge_of_a_settled_run(tmp_path, monkeypatch):
+    print("net charge of a settled trace and of one with C1 still recharging")
+    corner = fake_corner(tmp_path)
+    folder = tmp_path / "charge"
+    folder.mkdir()
+    monkeypatch.setattr(characterise, "run", lambda deck, where, name: charge_wave(where, 0.0))
+    charge = characterise.net_charge(corner, 1.15, 1, tag="charge")
+    assert charge.charge_c == pytest.approx(0.5e-15, rel=0.02)
+    assert charge.up_width_s == pytest.approx(0.2e-9, rel=0.02)
+
+    # 11.7 uA out of vctrl decaying with R x C1, the ff start on a false operating point
+    monkeypatch.setattr(characterise, "run", lambda deck, where, name: charge_wave(where, 11.7e-6))
+    with pytest.raises(MeasurementError, match="net charge"):
+        characterise.net_charge(corner, 1.15, 1, tag="charge")
+
+
+def test_charge_deck_turns_bypass_off_after_the_netlist(tmp_path):
+    lines = characterise.charge_deck(fake_corner(tmp_path), 1.15, 1).splitlines()
+    options = [index for index, line in enumerate(lines) if line.startswith(".option")]
+    assert lines[options[-1]] == ".option bypass=0"
+
+
 def test_switching_charge_takes_off_the_static_mismatch():
     pump = characterise.PumpCurrents(up_a=51e-6, down_a=49e-6, leakage_a=0.0)
     charge = characterise.NetCharge(charge_c=1.0e-15, up_width_s=0.4e-9, down_width_s=0.6e-9)

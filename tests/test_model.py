@@ -247,3 +247,35 @@ def test_largest_gap_of_two_known_responses():
 def test_largest_gap_refuses_garbled_responses(transistor, model, initial):
     with pytest.raises(ModelError):
         largest_gap_pct(transistor, model, initial)
+
+
+# cold start reporting
+
+def cold_start_report(capsys, lock_s, cycles, cal_fail):
+    from daplaneclock.benches import model as bench
+    from model.runs import ColdStart
+
+    start = ColdStart(lock_s, 0, cal_fail, [None] * cycles, [], None, None)
+    bench.report_cold_start(start, PERIOD)
+    text = capsys.readouterr().out
+    print(text)
+    figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    notes = [line for line in text.splitlines() if line.startswith("#")]
+    return {name: float(value) for name, value in figures.items()}, notes
+
+
+def test_cold_start_without_lock_reports_the_whole_limit(capsys):
+    from daplaneclock.benches.model import COLD_START_LIMIT
+
+    # cal_fail after 700 cycles, 28 us, inside the 30 us row
+    figures, notes = cold_start_report(capsys, None, 700, True)
+    assert figures["cal_fail"] == 1
+    assert figures["cold_start_us"] == pytest.approx(COLD_START_LIMIT * PERIOD * 1e6)
+    assert figures["cold_start_us"] > 30
+    assert any("no lock reached" in note and "lower bound" in note for note in notes)
+
+
+def test_cold_start_with_lock_reports_the_lock_time(capsys):
+    figures, notes = cold_start_report(capsys, 9.56e-6, 239, False)
+    assert figures == {"cold_start_band": 0, "cal_fail": 0, "cold_start_us": 9.56}
+    assert notes == []

@@ -136,11 +136,23 @@ def run(corner, behavioural=()):
     progress(f"model: cold start at N = {MODULUS} ({cpu_seconds():.0f} s CPU)")
     levels, rows = characterise.band_table_points(point, corner.vdd)
     start = runs.cold_start(parameters, BandTable(levels, rows), limit=COLD_START_LIMIT)
-    report("cold_start_band", start.band)
-    if start.lock_s is None:
-        progress(f"model: no lock within {COLD_START_LIMIT} reference cycles "
-                 f"(cal_fail {int(start.cal_fail)}); cold_start_us is the run's length")
-        report("cold_start_us", len(start.cycles) * parameters.period_s * 1e6)
-    else:
-        report("cold_start_us", start.lock_s * 1e6)
+    report_cold_start(start, parameters.period_s)
     finish("model", started)
+
+
+def report_cold_start(start, period_s, limit=COLD_START_LIMIT):
+    """Band, cal_fail and cold_start_us of a cold start.
+
+    A run that never locks may stop early on cal_fail, so its length says
+    nothing about the time to lock. It reports the whole limit instead, a
+    lower bound that fails the row.
+    """
+    report("cold_start_band", start.band)
+    report("cal_fail", int(start.cal_fail))
+    if start.lock_s is not None:
+        report("cold_start_us", start.lock_s * 1e6)
+        return
+    stop = "cal_fail" if start.cal_fail else "the limit"
+    progress(f"model: no lock reached, the run stopped on {stop} after {len(start.cycles)} "
+             f"reference cycles; cold_start_us is the limit of {limit} cycles, a lower bound")
+    report("cold_start_us", limit * period_s * 1e6)

@@ -114,3 +114,41 @@ Pump pulses delivered less than the static current
    With the pump's static currents from an operating point, the model came within 11.0 % of the 2 ns step at tt, 17.6 % at ss and 4.0 % at ff. The transistor loop undershot further (-1.82 ns against the model's -1.67 ns at tt, -2.72 ns against -2.47 ns at ss). Along the run the ring followed the measured Kvco (300 against 303 MHz/V at tt), but the filter's charge, read before each pulse, rose by only 0.90 (tt), 0.84 (ss) and 0.93 (ff) of the static current times the phase error (``pump_charge_ratio``, the median over cycles with at least 0.2 ns of error). A detector and pump run with vctrl held at its lock level and fdiv 2 ns late or early then gave 43.4 uA up and 41.8 uA down at ss, against 48.0 and 48.4 uA static. The bench now gives the model the pulsed currents, from three such runs (fdiv in phase, 2 ns late and 2 ns early, the charge of the in-phase reset pulse taken off).
 
    With the pulsed currents the model came within 6.7 % at tt, 2.9 % at ss and 2.9 % at ff, and ``pump_charge_ratio`` rose to 1.00 (tt), 0.95 (ss) and 1.03 (ff).
+
+Model's charge run read C1's recharge at ff
+   The model bench's cold start at ff ended in cal_fail, and the bench printed the run's length (29.44 us in CI, 30.8 us in ``signoff sim signoff/daplaneclock.toml model --corner ff --out build/work/model_ff``) as ``cold_start_us``. The charge run gave -424.8 fC a cycle there, and its kept cycles read -456.8, -424.0 and -393.4 fC, falling with R x C1 (0.54 us). The run's initial solution had stby and preset at 0 V but the filter's stbyb and presetb at 0.86 V, the detector's nodes near mid-rail and the pump's bias off, so the preset switches and divider were half on and C1's node sat at 0.937 V against 1.149 V on vctrl. ngspice reached it by true gmin stepping after dynamic gmin stepping failed, with device bypass on (``.option klu bypass=1`` from ``decks.SPICE_OPTIONS``). The bench's deck, run again by ``ngspice -b`` in ``build/work/probe_ff`` with more vectors saved, showed this. The same deck with ``.option bypass=0`` converged by dynamic gmin stepping to a true solution (stbyb and presetb at 1.89 V, C1's node at vctrl) and read 0.20, 0.24, 0.22, 0.22, 0.22 fC over the last five cycles, in 24 s of CPU. At tt and ss the old deck (``build/work/oldcharge_X``) also reached a true solution, and read -0.57 and -0.22 fC with 0.10 and 0.14 fC of spread over the kept cycles.
+
+   The charge run now turns bypass off and fails when a kept cycle departs from their mean by more than 0.1 fC. An ``.ic`` on C1's node alone was not tried, because the false solution would still start the pump's bias off and the preset switches half on. The model bench (``signoff sim signoff/daplaneclock.toml model --corner X --out build/work/model2_X``, extracted ring, every other block schematic) then gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - net charge at the lock level (fC), spread
+        - -0.60, 0.006
+        - +0.28, 0.017
+        - +0.22, 0.004
+      * - pump bench net charge at 0.45 V and VDD - 0.45 V (fC)
+        - -0.16, -0.86
+        - +1.12, -0.68
+        - +0.57, +0.10
+      * - cold start (us), band, cal_fail
+        - 10.44, 2, 0
+        - 10.08, 6, 0
+        - 12.20, 0, 0
+      * - phase margin (degrees), bandwidth (MHz)
+        - 63.99, 1.91
+        - 63.84, 1.47
+        - 64.51, 2.19
+      * - rj_rms_ps (model estimate)
+        - 71.1
+        - 64.2
+        - 67.4
+
+   The pump bench rows come from ``signoff sim signoff/daplaneclock.toml pump --corner X --samples 0``. The last recorded cold starts were 9.56 us in band 2 at tt and 11.52 us in band 5 at ss. The charge fix moved the tt and ss net charge by under 0.6 fC, and this tree's tt Kvco (258 MHz/V) differs from the table's earlier run, so those changes are not the fix's alone. The loop bench takes its pulsed currents from the same charge deck, at fdiv in phase and 2 ns either way. Its ff run with the fix (``signoff sim signoff/daplaneclock.toml loop --corner ff --out build/work/loop_ff``) locked with 8.2 ps of static phase error, gave 46.96 and 47.12 uA pulsed and a model error of 1.97 %, in 1217 s of CPU. The loop bench was not rerun at tt or ss.
+
+Cold start without lock read as met
+   On a run that never locked the model bench printed the run's length as ``cold_start_us``. cal_fail stops the run early, so a failed calibration could print under 30 us and meet the stretch row. The bench now prints ``cal_fail`` and, without lock, the whole limit of 4000 reference cycles (160 us) as a lower bound with a comment line saying that no lock was reached (``tests/test_model.py``).
