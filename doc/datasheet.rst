@@ -181,7 +181,7 @@ Operation
 
 After reset the controller is idle with preset and div_rst asserted. Write the divider register if you need an N other than 25, then write control with start and auto band set. The controller holds preset for 8 reference cycles, searches the 16 bands by counting fdiv edges in 32-cycle windows, releases the loop in the band picked and asserts lock after 32 clean cycles. A cold start at N = 25 locks in about 10 us. A loss of lock sets lost, and with auto band set the controller searches again from the band it held.
 
-To save power, set the standby bit. The ring, buffers, divider and pump stop, and the filter holds vctrl. When you clear the bit, the loop restarts from the held band and vctrl and relocks within the relock row's figure below. If no band can reach the target, the controller parks with cal_fail and preset and div_rst asserted.
+To save power, set the standby bit. The ring and divider stop, the pump's switches stay open, and the filter holds vctrl while a follower drives the pump side of its hold switch to the vctrl level. The bias, the pump's reference branches and the follower stay on, so that the loop needs no start-up at exit, and the first stages of the two phase buffers whose taps park high draw a static current (``signoff/pending``). When you clear the bit, the loop restarts from the held band and vctrl and relocks within the relock row's figure below. If no band can reach the target, the controller parks with cal_fail and preset and div_rst asserted.
 
 Performance
 -----------
@@ -231,7 +231,7 @@ Plots
 
 .. figure:: ../plots/ring_layout.png
 
-   Layout of the ring, 59.2 um by 55.8 um.
+   Layout of the ring, 54.0 um by 60.8 um.
 
 The tuning curves come from design runs of ``tools/plot_tuning.py`` (``make plots``) on the same circuits and layout. The noise plot is made by ``make jitter``, and the layout plot by ``tools/plot_layout.py``.
 
