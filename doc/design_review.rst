@@ -220,3 +220,78 @@ The first controller counted a loss of lock within 256 cycles of the lock, not o
      - minor
      - Open. These targets lie above 900 MHz, outside the specification's 500 to 750 MHz at every corner.
      - Logic bench cases ``t8_margin_minus0p20pct`` to ``t8_margin_minus0p45pct`` and ``t8_margin_0p00pct``, listed misses.
+
+Review of the phase buffer, pump standby and filter follower
+------------------------------------------------------------
+
+Three blocks had departed from the plan's wording: the phase buffer's ratioed first stage, the pump's reference branches left on in standby, and the follower that now drives ``vmid`` and the pump side of the hold switch. A reviewer who had no part in these changes read the specification, the plan, the three circuits and their failure notes, and worked the cases below. Figures marked *read* come from the failure notes and were not rerun. The other figures come from short schematic runs made for this review in ``build/work/review_dc`` (operating points, DC sweeps and 30 ns transients of the buffer, the filter, and the bias with the pump, at icp = 1), from ``make block BENCH=buffer CORNER=ss``, and from the supply bench at ss on schematic blocks with the extracted ring (``nice -n 10 signoff sim --samples 0 signoff/daplaneclock.toml supply --corner ss --out build/work/supply_ss``). The skewed corners use the kit's sf and fs models at 25 C and 1.8 V. The pump side of the hold switch is taken as about 0.1 pF, which is an estimate from its device areas. No case below is a blocking fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or proposal
+     - Covered by
+   * - V1
+     - In standby the ring parks taps 1 and 3 high, so two first stages conduct through their pull-ups. With the tap at VDD a buffer draws 131 uA at tt, 112 uA at ss, 165 uA at ff, 90 uA at ss_cold and 129 uA at ff_hot. That is 0.47 mW at tt and 0.62 mW at ff in standby, where the plan has standby stop the buffers.
+     - minor
+     - Proposed: give the buffer a standby input. XP1's gate goes to ``stby`` instead of vss, and a minimum NMOS gated by ``stby`` pulls ``stage1`` low, so every output sits low in standby. The tap load does not change and ``stage1`` gains under 1 fF.
+     - Not covered. No bench prints standby current (``buffer_standby_current`` in ``signoff/pending``).
+   * - V2
+     - In normal running the pull-up conducts for about half of every period, about 0.12 mW a buffer at tt. The buffer bench gives 0.90 mW at tt with the 200 fF spine (*read*), so five buffers take 4.5 mW against their 6 mW budget line. The case holds.
+     - none
+     - None.
+     - Loop row ``power`` at tt, and the buffer design bench's ``power_mw``.
+   * - V3
+     - The first stage's switching point must not move so far with process, supply and temperature that the duty cycle or the spacing shifts. It is 0.893 V at tt, ss and ff, 0.914 V at ss_cold, 0.839 V at ff_hot, and 0.832 and 0.955 V with the sf and fs models. Its low level with the tap high is 22 to 43 mV. With the buffer bench's 50 % input the output is high for 50.6 % at tt, 50.4 % at ff, 50.7 % at ss_cold, 50.9 % at ff_hot, 51.3 % with sf and 49.9 % with fs. The case holds.
+     - none
+     - None.
+     - Phases bench row ``phase_spacing`` at every corner, and at the four crossings 0.50 to 0.67 degrees (*read*). The sf and fs models are not covered.
+   * - V4
+     - The ratioed stage may add supply jitter. Its switching point moves 0.246, 0.247 and 0.242 mV per mV of supply at tt, ss and ff (1.71 to 1.89 V), against about 0.5 for a tap crossing at half supply. On a tap edge of about 5 mV/ps that adds about 0.05 ps/mV, of opposite sign on rising and falling taps. At ss the buffer bench gives a delay pushing of 0.253 ps/mV, against the budget's 0.5 ps/mV. The case holds. Note that the bench's 160 ps input edges are faster than the extracted taps, so it understates the first stage's share by about 0.05 ps/mV. Under the 10 mV, 20 MHz ripple at ss the supply bench gives 24.5, 43.4 and 63.6 ps at the output against 22.2, 42.5 and 63.1 ps at the tap, for N = 20, 25 and 30, so the buffer adds 2.3 ps at most against its 10 ps budget line.
+     - none
+     - None.
+     - Buffer design bench (``pushing_ps_per_mv``), and the supply bench row ``supply_jitter``, which is unmet because of the ring (pending).
+   * - V5
+     - The buffer must drive the 200 fF spine at ss. It gives 93.7 ps rise, 67.8 ps fall and 313.1 ps delay at ss, as the failure notes record. The case holds.
+     - none
+     - None.
+     - Buffer design bench at ss.
+   * - V6
+     - The first stage has 3 um of gate width on the tap instead of 2.5 um, at the same area. The top band at ss fell from 809.3 to 797.9 MHz on the extracted ring (*read*). ``range_high`` still holds, but the margin is 6.4 % against the plan's 10 % at each end.
+     - minor
+     - None now. Any further load on the taps must be followed by the osc bench at ss.
+     - osc bench row ``range_high`` at ss.
+   * - V7
+     - The long pull-up now times the falling outputs, so its mismatch enters the spacing. The 20-sample run gives 1.05 to 3.17 degrees, worst at sample 10 (*read*, ``build/work/phases_tt_2`` of the buffer notes). The case holds with 0.83 degrees to spare.
+     - none
+     - None.
+     - Phases bench row ``phase_spacing_mismatch``.
+   * - V8
+     - The pump's reference and hold-line branches stay on in standby, where the plan has standby stop the pump. The operating point (bias and pump, switches off, ``stby`` high) gives 132 uA at tt, 129 uA at ss, 137 uA at ff, 86 uA at ss_cold and 203 uA at ff_hot. The failure notes give about 125 uA at tt.
+     - minor
+     - Proposed: keep the design, and change the plan to say that standby holds the pump's switches open through ``div_rst`` and keeps its bias. A bench should print the standby supply current.
+     - Not covered (``pump_standby_bias`` in ``signoff/pending``).
+   * - V9
+     - With ``stby`` unused in the pump, only the detector's reset keeps the switches open in standby. A standby without ``div_rst`` would pump about 50 uA into the pump side, against a follower whose tail carries a few microamps, and the hold switch would close at exit on a node near a rail. The controller holds ``div_rst`` through standby and for a cycle after ``stby`` falls. At exit the bias lines have stayed at their running levels, and the relock bench at 110 C gives 0.84, 0.40 and 0.28 us at tt, ss and ff (*read*). The case holds.
+     - none
+     - None.
+     - Logic bench rules ``standby holds div_rst with preset low`` and ``div_rst held for a cycle after stby falls``, checked in every cycle (``tb/harness.py``), and the relock bench row ``relock``.
+   * - V10
+     - The follower must hold the pump side and ``vmid`` at vctrl over the whole compliance range. In standby with vctrl held, the pump side sits above vctrl by 13.8, 3.5 and -3.8 mV at 0.45 V, 0.9 V and VDD - 0.45 V at tt, 13.4, 3.4 and -2.7 mV at ss, 15.6, 4.0 and -4.5 mV at ff, 11.9, 0.0 and -6.3 mV at ss_cold, and 34.7, 10.4 and 1.7 mV at ff_hot. With the pump's off current added, the largest move is 3.5 mV (ff_hot at 1.26 V) and the worst offset 36.1 mV (ff_hot at 0.45 V). Each device of the open hold switch has its gate at least 0.45 V past its source on the off side, so the offset sets no channel leakage. At exit the worst offset shares about 3.6 fC into the filter, 0.12 mV on 30 pF. The case holds.
+     - none
+     - None. The failure notes say the output is within 2 mV of vctrl from 1.15 V to the top of the range at 110 C, while these runs give -2.7 mV at ss and 1.26 V, which the notes should correct.
+     - Relock bench row ``relock`` and the standby leakage figure, at 110 C only. The cold crossing is not covered.
+   * - V11
+     - The follower must be stable on its loads. A 50 mV step on vctrl with ``vmid`` as load overshoots by 3.8 mV rising and 4.3 mV falling at ff, and by 0.42 mV or less at tt, ss_cold, ff_hot, sf and fs. At ss_cold ``vmid`` moved only 15 of the 50 mV in 10 ns while the follower's own output moved 48 mV, because the minimum transmission gate hardly conducts near mid rail at 1.71 V and -40 C. Nothing needs ``vmid`` to track faster than the loop, so the case holds.
+     - none
+     - None.
+     - Not covered (design runs for this review only).
+   * - V12
+     - The follower is always on and must not load vctrl. It draws 1.7 to 9.1 uA over the corners and the range (ss_cold at 0.45 V to ff at VDD - 0.45 V), and vctrl sees only its input gate. The leakage out of vctrl in standby is 0.012 to 0.019 nA at 110 C (*read*), against the 1 nA budget. The case holds.
+     - none
+     - None.
+     - Relock bench row ``relock``, and the model bench's standby leakage.
