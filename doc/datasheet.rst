@@ -206,7 +206,7 @@ The controller is not part of the loop bench, so its power is not in the table. 
 Area
 ----
 
-The ring is measured from its layout (the bounding box of the top cell of ``build/layout/ring.gds``), and the controller from its routed layout when the flow bench has run. Every other block is an estimate from its netlist in ``circuits/``. Each transistor's W x L (and each poly resistor's body) is summed and multiplied by the layout factor of the drawn ring, which is the ring's measured box over the gate area of ``circuits/ring.spice``. That factor covers the ring's contacts, guard rings, wiring and spacing, and it is carried over to the other analog blocks because they are drawn in the same style. Blocks made of minimum-size logic devices (the divider and the PFD) are likely to be larger than this estimate, because their contacts and spacing outweigh their gates far more than in the ring. Each MIM capacitor is placed on the pitch of its side plus 1.48 um, which is the metal3 enclosure of the capacitor (0.14 um a side) and the 1.2 um spacing between bottom plates in the PDK's rules. The MIM capacitors can also sit above other circuits, so their share is an upper bound.
+The ring is measured from its layout (the bounding box of the top cell of ``build/layout/ring.gds``), and the controller from its routed layout when the flow bench has run. Every other block is an estimate from its netlist in ``circuits/``. Each transistor's W x L (and each poly resistor's body) is summed and multiplied by the layout factor of the drawn ring, which is the ring's measured box over the gate area of ``circuits/ring.spice``. That factor covers the ring's contacts, guard rings, wiring and spacing, and it is carried over to the other analog blocks because they are drawn in the same style. A MOS gate capacitor (drain, source and bulk on one net, as on the pump's bias lines) is one large gate on its own diffusion, so it is counted at 1.2 times its gate area for its contacts and tap rather than at the ring's factor. Blocks made of minimum-size logic devices (the divider and the PFD) are likely to be larger than this estimate, because their contacts and spacing outweigh their gates far more than in the ring. Each MIM capacitor is placed on the pitch of its side plus 1.48 um, which is the metal3 enclosure of the capacitor (0.14 um a side) and the 1.2 um spacing between bottom plates in the PDK's rules. The MIM capacitors can also sit above other circuits, so their share is an upper bound.
 
 .. include:: datasheet/area.rst
 

@@ -143,6 +143,17 @@ def test_device_areas_of_a_known_netlist():
     assert datasheet.instance_counts(cells, "top", {"leaf"})["leaf"] == 2
 
 
+def test_gate_capacitor_is_told_from_a_transistor():
+    print("# drain, source and bulk on one net make a gate capacitor; a diode-connected device does not")
+    cells = datasheet.parse_netlists([".subckt caps a g vss\n"
+                                      "XC1 vss g vss vss sky130_fd_pr__nfet_01v8 w=30 l=15\n"
+                                      "XM1 a a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5\n"
+                                      ".ends caps\n"])
+    area = datasheet.cell_area(cells, "caps")
+    assert area.gate_capacitor == pytest.approx(450.0)
+    assert area.gate == pytest.approx(1.0)
+
+
 def test_netlist_without_a_size_or_with_a_garbled_one_fails():
     print("# unusable device lines")
     def cell(line):
@@ -175,7 +186,14 @@ def test_area_table_factor_and_controller(tmp_path):
     filter_area = datasheet.cell_area(cells, "filter")
     estimate = next(row for row in rows if row.block == "loop filter").area_um2
     assert estimate == pytest.approx(factor * (filter_area.gate + filter_area.resistor)
-                                     + filter_area.mim_footprint)
+                                     + filter_area.mim_footprint
+                                     + datasheet.GATE_CAPACITOR_FACTOR * filter_area.gate_capacitor)
+    pump_area = datasheet.cell_area(cells, "pump")
+    assert pump_area.gate_capacitor > 0
+    estimate = next(row for row in rows if row.block == "charge pump").area_um2
+    assert estimate == pytest.approx(factor * (pump_area.gate + pump_area.resistor)
+                                     + pump_area.mim_footprint
+                                     + datasheet.GATE_CAPACITOR_FACTOR * pump_area.gate_capacitor)
     assert math.isnan(rows[-1].area_um2)
     lines = datasheet.area_lines(rows, factor, ring_gate, "a test")
     assert "**total without the controller**" in "\n".join(lines)

@@ -52,6 +52,9 @@ TOP_CELL = "daplaneclock"
 # MIM capacitors are placed on a pitch of their side plus the kit's metal3
 # enclosure of capm (capm.3, 0.14 um a side) and bottom-plate spacing (capm.2b, 1.2 um)
 MIM_MARGIN_UM = 2 * 0.14 + 1.2
+# A MOS gate capacitor is one large gate on its diffusion, so it takes its own area plus
+# its contacts and tap, not the ring's layout factor.
+GATE_CAPACITOR_FACTOR = 1.2
 
 POWER_LABELS = {
     "ring": "ring",
@@ -327,19 +330,22 @@ def evaluate(text, params):
 
 @dataclass
 class Area:
-    """Drawn device areas in um2: transistor gates, poly resistor bodies, MIM plates and their footprint."""
+    """Drawn device areas in um2: transistor gates, MOS gate capacitors, poly resistor bodies,
+    MIM plates and their footprint."""
     gate: float = 0.0
     resistor: float = 0.0
     mim: float = 0.0
     mim_footprint: float = 0.0
+    gate_capacitor: float = 0.0
 
     def __add__(self, other):
         return Area(self.gate + other.gate, self.resistor + other.resistor, self.mim + other.mim,
-                    self.mim_footprint + other.mim_footprint)
+                    self.mim_footprint + other.mim_footprint,
+                    self.gate_capacitor + other.gate_capacitor)
 
     def __mul__(self, count):
         return Area(self.gate * count, self.resistor * count, self.mim * count,
-                    self.mim_footprint * count)
+                    self.mim_footprint * count, self.gate_capacitor * count)
 
 
 def logical_lines(text):
@@ -385,6 +391,10 @@ def parse_netlists(texts):
                 if models:
                     values = {key: evaluate(value, params) for key, value in settings.items()
                               if key in ("w", "l", "m", "mult", "nf")}
+                    # drain, source and bulk on one net: a gate capacitor
+                    nets = positional[:positional.index(models[0])]
+                    if "fet" in models[0] and len(nets) == 4 and nets[0] == nets[2] == nets[3]:
+                        values["gate_capacitor"] = 1.0
                     cells[current][0].append((models[0], values, words[0]))
                 else:
                     multiplicity = evaluate(settings.get("m", "1"), params)
@@ -398,6 +408,8 @@ def device_area(model, values, name):
             raise DatasheetError(f"{name} ({model}) has no {key}")
     width, length = values["w"], values["l"]
     count = values.get("m", 1.0) * values.get("mult", 1.0)
+    if "fet" in model and values.get("gate_capacitor"):
+        return Area(gate_capacitor=width * length * count)
     if "fet" in model:
         return Area(gate=width * length * count)
     if "res_" in model:
@@ -474,7 +486,7 @@ def area_rows(cells, gds, flow):
     """Measured, estimated and flow areas of each block, and the layout factor used."""
     width, height, ring_box = drawn_box_um2(gds)
     ring = cell_area(cells, "ring")
-    if ring.gate <= 0 or ring.resistor or ring.mim:
+    if ring.gate <= 0 or ring.resistor or ring.mim or ring.gate_capacitor:
         raise DatasheetError("the ring's netlist must hold transistors alone")
     factor = ring_box / ring.gate
     counts = instance_counts(cells, TOP_CELL, {cell for group in AREA_BLOCKS.values()
@@ -492,8 +504,11 @@ def area_rows(cells, gds, flow):
                 raise DatasheetError(f"the top level places no {cell}")
             area = area + cell_area(cells, cell) * counts[cell]
             placed.append(f"{counts[cell]:g} {cell}" if counts[cell] > 1 else cell)
-        estimate = factor * (area.gate + area.resistor) + area.mim_footprint
+        estimate = (factor * (area.gate + area.resistor) + area.mim_footprint
+                    + GATE_CAPACITOR_FACTOR * area.gate_capacitor)
         basis = f"{', '.join(placed)}: gates {area.gate:.1f} um2"
+        if area.gate_capacitor:
+            basis += f", MOS gate capacitors {area.gate_capacitor:.0f} um2"
         if area.resistor:
             basis += f", resistors {area.resistor:.1f} um2"
         if area.mim:

@@ -31,59 +31,59 @@ Figures from `signoff run signoff/daplaneclock.toml`, with the ring extracted fr
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 434.8 | 404.4 | 449.3 |
-| range_high | at least 750 MHz | 1055 | 809.3 | 1344 |
-| band_overlap | at least 20 % | 83.18 | 77.44 | 87.49 |
+| range_low | at most 500 MHz | 314 | 305.7 | 311.1 |
+| range_high | at least 750 MHz | 1023 | 812.5 | 1269 |
+| band_overlap | at least 20 % | 76.13 | 67.69 | 82.42 |
 | divider_top | at most 0 | 0 | 0 | 0 |
-| static_phase_error | at most 100 ps | 11.55 | 5.025 | 3.933 |
-| static_phase_error_mismatch | at most 100 ps | 27.46 (worst of 20) |  |  |
-| reference_spur | at most -35 dBc | -56.46 | -58.18 | -55.75 |
-| reference_spur_mismatch | at most -35 dBc | -55.85 (worst of 20) |  |  |
-| supply_jitter | at most 40 ps | 19.64 | 77.84 | 42.92 |
-| random_jitter | at most 15 ps |  | 66.14 |  |
-| phase_spacing | at most 4 deg | 0.7866 | 0.6586 | 0.7408 |
-| phase_spacing_mismatch | at most 4 deg | 6.618 (worst of 20) |  |  |
-| relock | at most 4 us | 1.239 | 0.7589 | 1.599 |
-| power | at most 34 mW | 6.427 |  |  |
+| static_phase_error | at most 100 ps | 14.48 | 1.255 | 18.18 |
+| static_phase_error_mismatch | at most 100 ps | 33.83 (worst of 20) |  |  |
+| reference_spur | at most -35 dBc | -56.9 | -58.41 | -55.97 |
+| reference_spur_mismatch | at most -35 dBc | -56.36 (worst of 20) |  |  |
+| supply_jitter | at most 40 ps | 29.85 | 63.62 | 58.61 |
+| random_jitter | at most 15 ps |  | 71.29 |  |
+| phase_spacing | at most 4 deg | 0.6837 | 0.5876 | 0.7171 |
+| phase_spacing_mismatch | at most 4 deg | 3.673 (worst of 20) |  |  |
+| relock | at most 4 us | 0.07915 | 0.3591 | 0.2391 |
+| power | at most 34 mW | 7.421 |  |  |
 | lock_typical | at least 1 | 1 |  |  |
 | lock_every_corner | at least 1 | 1 | 1 | 1 |
-| model_agreement | at most 20 % | 2.183 | 5.945 | 1.781 |
+| model_agreement | at most 20 % | 2.241 | 6.974 | 5.765 |
 | logic_bench | at most 0 | 0 |  |  |
-| logic_cases | at least 8 | 51 |  |  |
+| logic_cases | at least 8 | 52 |  |  |
 | logic_reset | at most 0 | 0 |  |  |
-| flow_setup_slow | at least 0 ns | not built |  |  |
-| flow_hold_slow | at least 0 ns | not built |  |  |
-| flow_setup_fast | at least 0 ns | not built |  |  |
-| flow_hold_fast | at least 0 ns | not built |  |  |
-| flow_route | at most 0 | not built |  |  |
-| flow_antenna | at most 0 | not built |  |  |
-| phase_margin (stretch) | at least 60 deg | 63.9 | 63.83 | 64.48 |
-| cold_start (stretch) | at most 30 us | 8.6 | 10.6 | 29.44 |
-| loop_bandwidth (stretch) | at least 1.2 and at most 1.8 MHz | 1.94 | 1.482 | 2.22 |
+| flow_setup_slow | at least 0 ns | 9.343 |  |  |
+| flow_hold_slow | at least 0 ns | 0.3141 |  |  |
+| flow_setup_fast | at least 0 ns | 13.05 |  |  |
+| flow_hold_fast | at least 0 ns | 0.1062 |  |  |
+| flow_route | at most 0 | 0 |  |  |
+| flow_antenna | at most 0 | 0 |  |  |
+| phase_margin (stretch) | at least 60 deg | 63.85 | 63.49 | 64.35 |
+| cold_start (stretch) | at most 30 us | 9.56 | 9.76 | 10.52 |
+| loop_bandwidth (stretch) | at least 1.2 and at most 1.8 MHz | 1.944 | 1.555 | 2.291 |
 | pflag_late | at least 1 | 1 | 1 | 1 |
 | pflag_early | at least 1 | 1 | 1 | 1 |
 | pflag_in_phase | at most 0 | 0 | 0 | 0 |
-| drift_margin | at least 0 % | 6.628 | 7.309 | 11.43 |
+| drift_margin | at least 0 % | 10.49 | 10.4 | 8.401 |
 
 <!-- end of results -->
 
-The run was the whole of `.ci/run` on a clean clone, on 2026-12-22, on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 68 bench runs took 7704 s of CPU in all (the loop bench 684 to 1318 s a corner), and the ring configuration's three ring bench runs 98 s, and the three planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 809.8 MHz at ss (1055.5 at tt, 1344 at ff) against at least 750 MHz. Three binding rows are missed and stand in `signoff/pending` with their causes. Supply jitter reaches 78 ps at ss and 43 ps at ff, where the drawn ring's pushing in its upper bands at ss and its lowest band at ff is too large. Random jitter is 66 ps at ss against 15 ps in the model's estimate. The worst of the 20 phase-spacing mismatch samples is 6.6 degrees against 4, where the schematic gave 3.5 degrees, because the drawn ring's tap wiring slows the edges that turn the phase buffers' threshold mismatch into delay. The controller's flow rows are not built yet. Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
+The run was the whole of `.ci/run` on a clean clone, on 2026-12-23, on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 69 bench runs took 9483 s of CPU in all (the loop bench 706 to 1234 s a corner, the oscillator bench 774 to 897 s and the controller's flow 302 s), the ring configuration's three ring bench runs 124 s, and the three planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 812 MHz at ss. The flow rows come from the routed controller, not from a simulation. Two binding rows are missed and stand in `signoff/pending` with their recorded attempts and causes. Supply jitter reaches 63.6 ps at ss and 58.6 ps at ff, because the ring's pushing spans about 0.75 /V between the slow corner's top bands and the fast corner's bottom bands, which no sizing inside the ring and V-to-I brought within the 0.5 /V that 40 ps allows (`doc/failures/vco.rst`). Random jitter is 71 ps at ss against 15 ps in the model's estimate, most of it flicker noise of the ring's bias chain (`doc/failures/noise.rst`). Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
 
 The same run gave these figures, which no row bounds. They come from the extracted ring and the other schematics, through the benches named.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst pushing relative to frequency, every band (osc, /V) | +0.262 (band 15) | +0.386 (band 15) | -0.184 (band 0) |
-| band picked for 625 MHz, frequency at the preset vctrl (loop, MHz) | 2 (625.5) | 6 (631.8) | 0 (615.1) |
+| worst pushing relative to frequency, every band (osc, /V) | -0.277 (band 0) | +0.293 (band 15) | -0.350 (band 0) |
+| band picked for 625 MHz, frequency at the preset vctrl (loop, MHz) | 5 (622.5) | 8 (626.3) | 4 (640.3) |
 | preset vctrl (loop, V) | 1.068 | 1.033 | 1.090 |
-| Kvco in the band in use, 25 mV either side of lock (pump, MHz/V) | 261 | 176 | 341 |
-| loop run settling to 250 ps, after release (loop, us) | 0.96 | 2.24 | 0.84 |
-| supply jitter at the ring's tap against a fitted line (supply, ps pp) | 18.0 | 77.6 | 42.3 |
-| random jitter by source: ring, pump, resistor (model estimate, ps rms) | 72.1, 2.2, 1.2 | 66.1, 2.2, 1.1 | 68.0, 2.2, 1.2 |
+| Kvco in the band in use, 25 mV either side of lock (pump, MHz/V) | 268 | 189 | 365 |
+| loop run settling to 250 ps, after release (loop, us) | 0.28 | 1.40 | 1.36 |
+| supply jitter at the ring's tap, worst of N = 20, 25 and 30 (supply, ps pp) | 28.4 | 63.1 | 58.1 |
+| random jitter by source: ring, pump, resistor (model estimate, ps rms) | 74.7, 2.3, 1.2 | 71.2, 2.3, 1.1 | 72.2, 2.2, 1.2 |
 
 The loop run searches its band inside its own transient, releases the loop with a 2 ns phase error, and stops once the phase error has settled and the static error is known to within 5 ps. The model is then started from the run's own state at release (first phase error, frequency error from the first divided periods, vctrl) with the local Kvco, the pulsed pump currents, R, C1 and C2 measured at the same corner, and `model_agreement` is the largest gap between the two phase-error responses as a share of the 2 ns step.
 
-The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. There band 0 cannot reach 500 MHz at ss with low resistors and capacitors, nor, on the drawn ring, at ff at 110 C and 1.71 V, which stands in `signoff/pending`.
+The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. On the resized drawn ring, band 0 reaches 409 MHz at ss with low resistors and capacitors and 402 MHz at ff at 110 C and 1.71 V, where it missed 500 MHz before.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
