@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from daplaneclock.benches import common  # noqa: E402
+from daplaneclock.benches import common, osc  # noqa: E402
 from daplaneclock.fingers import joined_copy, netlist_source  # noqa: E402
 from daplaneclock.ngspice import Corner  # noqa: E402
 
@@ -22,9 +22,13 @@ def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
                     joined_copy(netlist, run_folder / "tuning"), run_folder / "tuning", "")
     vctrl = np.linspace(0.45, vdd - 0.45, 5)
     print(f"# tuning curves at {corner_name}: 16 bands x {vctrl.size} points", flush=True)
-    frequency = np.array(common._in_parallel(
-        lambda index, v: common.band_frequencies(corner, range(16), v, f"curve_{index}", vdd, temp),
-        list(enumerate(vctrl)))).T / 1e6
+
+    # sweep as the oscillator bench does, which lengthens its windows for a slow band
+    def curve(index, v):
+        ceiling = 1 / (common.STEPS_PER_CYCLE * common.step_guess(15, v, vdd))
+        return osc.sweep(corner, range(16), v, f"curve_{index}", ceiling, vdd)
+
+    frequency = np.array(common._in_parallel(curve, list(enumerate(vctrl)))).T / 1e6
 
     figure, axes = plt.subplots(figsize=(6, 4.5), dpi=100)
     for band in range(16):
