@@ -67,7 +67,7 @@ Figures from `signoff run signoff/daplaneclock.toml`, with the ring extracted fr
 
 <!-- end of results -->
 
-The run was the whole of `.ci/run` on a clean clone, on 2026-12-23, on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 69 bench runs took 9483 s of CPU in all (the loop bench 706 to 1234 s a corner, the oscillator bench 774 to 897 s and the controller's flow 302 s), the ring configuration's three ring bench runs 124 s, and the three planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 812 MHz at ss. The flow rows come from the routed controller, not from a simulation. Two binding rows are missed and stand in `signoff/pending` with their recorded attempts and causes. Supply jitter reaches 63.6 ps at ss and 58.6 ps at ff, because the ring's pushing spans about 0.75 /V between the slow corner's top bands and the fast corner's bottom bands, which no sizing inside the ring and V-to-I brought within the 0.5 /V that 40 ps allows (`doc/failures/vco.rst`). Random jitter is 71 ps at ss against 15 ps in the model's estimate, most of it flicker noise of the ring's bias chain (`doc/failures/noise.rst`). Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
+The run was the whole of `.ci/run` on a clean clone, on 2026-12-23 (its figures are the same in two such runs), on a machine whose benches run about 2.6 times longer than on the one that set the CPU budget. Its 69 bench runs took 8586 s of CPU in all (the loop bench 632 to 1099 s a corner, the oscillator bench 682 to 795 s and the controller's flow 296 s), the ring configuration's three ring bench runs 118 s, and the three planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 812 MHz at ss. The flow rows come from the routed controller, not from a simulation. Two binding rows are missed and stand in `signoff/pending` with their recorded attempts and causes. Supply jitter reaches 63.6 ps at ss and 58.6 ps at ff, because the ring's pushing spans about 0.75 /V between the slow corner's top bands and the fast corner's bottom bands, which no sizing inside the ring and V-to-I brought within the 0.5 /V that 40 ps allows (`doc/failures/vco.rst`). Random jitter is 71 ps at ss against 15 ps in the model's estimate, most of it flicker noise of the ring's bias chain (`doc/failures/noise.rst`). Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
 
 The same run gave these figures, which no row bounds. They come from the extracted ring and the other schematics, through the benches named.
 
