@@ -26,7 +26,7 @@ def main(run_folder, output, corner_name="tt", vdd=1.8, temp=25):
     # sweep as the oscillator bench does, which lengthens its windows for a slow band
     def curve(index, v):
         ceiling = 1 / (common.STEPS_PER_CYCLE * common.step_guess(15, v, vdd))
-        return osc.sweep(corner, range(16), v, f"curve_{index}", ceiling, vdd)
+        return osc.sweep(corner, range(16), v, f"curve_{index}", ceiling, vdd, temp=temp)
 
     frequency = np.array(common._in_parallel(curve, list(enumerate(vctrl)))).T / 1e6
 

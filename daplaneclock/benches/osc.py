@@ -22,7 +22,7 @@ LOW_SHARE = 0.9
 TOP_HEADROOM = 1.1
 
 
-def sweep(corner, bands, vctrl, tag, ceiling, vdd=None, behavioural=()):
+def sweep(corner, bands, vctrl, tag, ceiling, vdd=None, behavioural=(), temp=None):
     """Frequencies in Hz of the bands at one vctrl, at a fiftieth of the ceiling's cycle.
 
     A sweep in which some band ran above the ceiling is run again at a
@@ -32,15 +32,15 @@ def sweep(corner, bands, vctrl, tag, ceiling, vdd=None, behavioural=()):
     bands = list(bands)
     step = 1 / (STEPS_PER_CYCLE * ceiling)
     try:
-        found = np.array(_sweep(corner, bands, vctrl, vdd, None, step, tag, behavioural))
+        found = np.array(_sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural))
     except MeasurementError as error:
         # rerun a band too slow for its window with windows four times as long
         progress(f"osc: {tag}: {error}; again with {4 * WINDOW * 1e9:.0f} ns windows")
-        found = np.array(_sweep(corner, bands, vctrl, vdd, None, step, f"{tag}_long",
+        found = np.array(_sweep(corner, bands, vctrl, vdd, temp, step, f"{tag}_long",
                                 behavioural, window=4 * WINDOW))
     if found.max() * step * STEPS_PER_CYCLE > 1:
         step = 1 / (1.1 * STEPS_PER_CYCLE * found.max())
-        found = np.array(_sweep(corner, bands, vctrl, vdd, None, step, f"{tag}_again",
+        found = np.array(_sweep(corner, bands, vctrl, vdd, temp, step, f"{tag}_again",
                                 behavioural))
         if found.max() * step * STEPS_PER_CYCLE > 1:
             raise MeasurementError(f"{tag}: a band ran faster than {STEPS_PER_CYCLE} steps "
