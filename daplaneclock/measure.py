@@ -188,3 +188,37 @@ def high_share(time, value, sample_times, threshold):
     if sample_times.min() < time[0] or sample_times.max() > time[-1]:
         raise MeasurementError("sample times lie outside the trace")
     return float(np.mean(np.interp(sample_times, time, value) > threshold))
+
+
+def tone_amplitude(time, value, frequency_hz, start, stop, points_per_period=64):
+    """Amplitude of the part of value that is a sine at frequency_hz between start and stop.
+
+    The trace is resampled on an even grid and fitted by least squares with
+    a straight line beside the sine, so a slow drift does not read as tone.
+    The window must hold whole periods, so that a faster ripple (the ring's
+    own switching) averages out.
+    """
+    time, value = _check_trace(time, value)
+    if not frequency_hz > 0:
+        raise MeasurementError("the tone's frequency must be positive")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError("tone window lies outside the trace")
+    periods = (stop - start) * frequency_hz
+    if periods < 1 or abs(periods - round(periods)) > 1e-6 * periods:
+        raise MeasurementError(f"the tone window holds {periods:.3f} periods, not a whole number")
+    grid = np.linspace(start, stop, int(round(periods)) * points_per_period, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    angle = 2 * np.pi * frequency_hz * grid
+    columns = np.column_stack([np.ones_like(grid), grid - start, np.cos(angle), np.sin(angle)])
+    coefficients = np.linalg.lstsq(columns, sampled, rcond=None)[0]
+    return float(np.hypot(coefficients[2], coefficients[3]))
+
+
+def rejection_db(supply_amplitude, rail_amplitude):
+    """Attenuation in dB of a ripple from the supply to a regulated rail."""
+    supply_amplitude, rail_amplitude = float(supply_amplitude), float(rail_amplitude)
+    if not (np.isfinite(supply_amplitude) and np.isfinite(rail_amplitude)):
+        raise MeasurementError("ripple amplitudes must be finite")
+    if supply_amplitude <= 0 or rail_amplitude <= 0:
+        raise MeasurementError("ripple amplitudes must be positive")
+    return float(20 * np.log10(supply_amplitude / rail_amplitude))

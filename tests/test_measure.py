@@ -184,3 +184,35 @@ def test_high_share_counts_samples_above_threshold():
         measure.high_share(time, value, [150e-9], 0.9)
     with pytest.raises(MeasurementError):
         measure.high_share(time, value, [], 0.9)
+
+
+def test_tone_amplitude_reads_a_sine_beside_a_drift_and_a_fast_ripple():
+    time = np.linspace(0, 1e-6, 200001)
+    value = (1.5 + 2e3 * time + 4e-3 * np.sin(2 * np.pi * 20e6 * time + 0.3)
+             + 10e-3 * np.sin(2 * np.pi * 625e6 * time))
+    amplitude = measure.tone_amplitude(time, value, 20e6, 0.1e-6, 0.9e-6)
+    assert amplitude == pytest.approx(4e-3, rel=0.01)
+    assert measure.tone_amplitude(time, 2 * value, 20e6, 0.1e-6, 0.9e-6) \
+        == pytest.approx(8e-3, rel=0.01)
+
+
+def test_tone_amplitude_refuses_part_periods_and_windows_outside_the_trace():
+    time = np.linspace(0, 1e-6, 20001)
+    value = np.sin(2 * np.pi * 20e6 * time)
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(time, value, 20e6, 0.1e-6, 0.925e-6)
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(time, value, 20e6, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(time, value[:-1], 20e6, 0.1e-6, 0.9e-6)
+    with pytest.raises(MeasurementError):
+        measure.tone_amplitude(time, value, 0, 0.1e-6, 0.9e-6)
+
+
+def test_rejection_is_supply_over_rail_in_db_and_refuses_a_zero():
+    assert measure.rejection_db(10e-3, 2.5e-3) == pytest.approx(12.04, abs=0.01)
+    assert measure.rejection_db(2.5e-3, 10e-3) == pytest.approx(-12.04, abs=0.01)
+    with pytest.raises(MeasurementError):
+        measure.rejection_db(10e-3, 0)
+    with pytest.raises(MeasurementError):
+        measure.rejection_db(float("nan"), 1e-3)
