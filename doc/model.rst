@@ -212,7 +212,7 @@ The ISF needs at least 8 kicks, and 20 to 50 resolve the edges of a five-stage r
 Model bench
 -----------
 
-The model bench measures the blocks on transistors at one corner with ``daplaneclock/characterise.py``, passes the results to the model and prints the model's figures. You run it one corner at a time, for example ``signoff sim signoff/daplaneclock.toml model --corner ss``, and ``make jitter`` also draws ``plots/noise_ss.png`` from the slow corner's table. Every block simulation runs at the lock level of the band in use, so the parameters describe the loop as it sits in lock at that corner.
+The model bench measures the blocks on transistors at one corner with the modules of ``daplaneclock/characterise/``, one for each block, passes the results to the model and prints the model's figures. You run it one corner at a time, for example ``signoff sim signoff/daplaneclock.toml model --corner ss``, and ``make jitter`` also draws ``plots/noise_ss.png`` from the slow corner's table. Every block simulation runs at the lock level of the band in use, so the parameters describe the loop as it sits in lock at that corner.
 
 .. list-table:: Block simulations
    :header-rows: 1
@@ -296,4 +296,4 @@ The ring gives almost all of the jitter at every corner, and the pump and the fi
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. ``tests/test_characterise.py`` holds the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.
+``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.

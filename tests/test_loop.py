@@ -3,8 +3,11 @@
 import numpy as np
 import pytest
 
-from daplaneclock import characterise, decks
+from daplaneclock import decks
 from daplaneclock.benches import common, loop
+from daplaneclock.characterise import filter as characterise_filter
+from daplaneclock.characterise import pump as characterise_pump
+from daplaneclock.characterise import ring as characterise_ring
 from daplaneclock.measure import MeasurementError
 from daplaneclock.ngspice import Corner
 
@@ -277,12 +280,12 @@ def test_measured_parameters_take_the_short_runs_at_the_lock_level(monkeypatch, 
 
     def filter_values(corner, vctrl=None, tag=None):
         asked.append(("filter", vctrl))
-        return characterise.FilterValues(r_ohm=16.45e3, c1_f=44.2e-12, c2_f=2.36e-12,
-                                         worst_fit=0.001)
+        return characterise_filter.FilterValues(r_ohm=16.45e3, c1_f=44.2e-12, c2_f=2.36e-12,
+                                                worst_fit=0.001)
 
-    monkeypatch.setattr(characterise, "kvco_local", kvco)
+    monkeypatch.setattr(characterise_ring, "kvco_local", kvco)
     monkeypatch.setattr(loop, "pulsed_currents", pump)
-    monkeypatch.setattr(characterise, "filter_values", filter_values)
+    monkeypatch.setattr(characterise_filter, "filter_values", filter_values)
     parameters = loop.measured_parameters(fake_corner(tmp_path), 2, 1.03, 25, 1, 1.068)
     print(f"asked for {asked}")
     assert asked == [("kvco", 2, 1.03), ("pump", 1.03, 1, 2e-9), ("filter", 1.03)]
@@ -309,7 +312,7 @@ def test_charge_ratio_reads_the_charge_that_each_pulse_left():
 
 
 def test_charge_deck_offsets_fdiv_and_holds_vctrl(tmp_path):
-    text = characterise.charge_deck(fake_corner(tmp_path), 0.98, 1, 6, offset=2e-9)
+    text = characterise_pump.charge_deck(fake_corner(tmp_path), 0.98, 1, 6, offset=2e-9)
     lines = text.splitlines()
     print(lines[0])
     assert "Vref ref_source 0 PULSE(0 1.8 2e-08 1e-10 1e-10 1.99e-08 4e-08)" in lines

@@ -8,7 +8,10 @@ import numpy as np
 
 from model import Loop, LoopParameters, largest_gap_pct
 
-from .. import characterise, decks, measure, ngspice, shared
+from .. import decks, measure, ngspice, shared
+from ..characterise import filter as characterise_filter
+from ..characterise import pump as characterise_pump
+from ..characterise import ring as characterise_ring
 from ..measure import MeasurementError
 from ..ngspice import SimulationError, read_table
 from .common import (ATTEMPTS, BAND_SETTLE, BIAS_SETTLE, EDGE_GAP, ERROR_TOLERANCE,
@@ -359,20 +362,20 @@ def pulsed_currents(corner, vctrl, pump_code, width):
     charges = {}
     for name, offset in (("aligned", 0.0), ("late", width), ("early", -width)):
         folder = corner.folder / f"model_pulse_{name}"
-        ngspice.run(characterise.charge_deck(corner, vctrl, pump_code, PULSE_CYCLES,
-                                             offset=offset), folder, "charge")
+        ngspice.run(characterise_pump.charge_deck(corner, vctrl, pump_code, PULSE_CYCLES,
+                                                  offset=offset), folder, "charge")
         wave = read_table(folder / "charge.dat", ["time", "i(vsense)"])
-        charges[name] = characterise.charge_per_cycle(wave["time"], wave["i(vsense)"], period,
-                                                      PULSE_CYCLES // 2)[0]
+        charges[name] = characterise_pump.charge_per_cycle(wave["time"], wave["i(vsense)"],
+                                                           period, PULSE_CYCLES // 2)[0]
     return ((charges["late"] - charges["aligned"]) / width,
             (charges["aligned"] - charges["early"]) / width)
 
 
 def measured_parameters(corner, band, vctrl, modulus, pump_code, preset, width=2e-9):
     """Loop parameters from short runs at the corner: Kvco of the band, pulsed pump, filter."""
-    kvco = characterise.kvco_local(corner, band, vctrl, tag="model_kvco")
+    kvco = characterise_ring.kvco_local(corner, band, vctrl, tag="model_kvco")
     up, down = pulsed_currents(corner, vctrl, pump_code, width)
-    values = characterise.filter_values(corner, vctrl, tag="model_filter")
+    values = characterise_filter.filter_values(corner, vctrl, tag="model_filter")
     return LoopParameters(modulus=modulus, kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down,
                           r_ohm=values.r_ohm, c1_f=values.c1_f, c2_f=values.c2_f,
                           pump_code=pump_code, preset_v=preset, vdd=corner.vdd)
@@ -422,7 +425,7 @@ def compare_with_model(corner, wave, release, band, modulus, pump_code, preset):
     locked_at = lock_vctrl(wave)
     progress(f"loop: model from {state.frequency_hz / 1e6:.3f} MHz at {state.vctrl_v:.4f} V, "
              f"parameters at {locked_at:.4f} V ({cpu_seconds():.0f} s CPU)")
-    static = characterise.pump_currents(corner, locked_at, pump_code, tag="model_pump")
+    static = characterise_pump.pump_currents(corner, locked_at, pump_code, tag="model_pump")
     parameters = measured_parameters(corner, band, locked_at, modulus, pump_code, preset)
     figures = {
         "release_mhz": state.frequency_hz / 1e6,

@@ -7,7 +7,10 @@ import numpy as np
 from model import linear, noise, runs
 from model.parameters import BandTable, LoopParameters, ModelError
 
-from .. import characterise, decks
+from .. import decks
+from ..characterise import filter as characterise_filter
+from ..characterise import pump as characterise_pump
+from ..characterise import ring as characterise_ring
 from ..measure import MeasurementError
 from .common import cpu_seconds, finish, preset_level, progress, report
 from .loop import pulsed_currents
@@ -51,7 +54,7 @@ def run(corner, behavioural=()):
     # oscillator: band search, lock level and gain
     progress(f"model at {corner.name}: band search, lock level and gain of the ring")
     vmid = preset_level(corner)
-    point = characterise.lock_point(corner, vmid, target)
+    point = characterise_ring.lock_point(corner, vmid, target)
     report("preset_v", vmid)
     report("band", point.band)
     report("lock_v", point.lock_v)
@@ -61,12 +64,12 @@ def run(corner, behavioural=()):
     progress(f"model: band {point.band} locks at {point.lock_v:.4f} V ({cpu_seconds():.0f} s CPU)")
 
     # pump and filter at the lock level; the model takes the charge that pulses deliver
-    static = characterise.pump_currents(corner, point.lock_v, PUMP_CODE, tag="pump")
+    static = characterise_pump.pump_currents(corner, point.lock_v, PUMP_CODE, tag="pump")
     up, down = pulsed_currents(corner, point.lock_v, PUMP_CODE, PULSE_WIDTH)
-    pump = characterise.PumpCurrents(up_a=up, down_a=down, leakage_a=static.leakage_a)
-    values = characterise.filter_values(corner, point.lock_v, tag="filter")
-    charge = characterise.net_charge(corner, point.lock_v, PUMP_CODE, tag="charge")
-    leakage = characterise.standby_leakage(corner, point.lock_v, PUMP_CODE, tag="standby")
+    pump = characterise_pump.PumpCurrents(up_a=up, down_a=down, leakage_a=static.leakage_a)
+    values = characterise_filter.filter_values(corner, point.lock_v, tag="filter")
+    charge = characterise_pump.net_charge(corner, point.lock_v, PUMP_CODE, tag="charge")
+    leakage = characterise_pump.standby_leakage(corner, point.lock_v, PUMP_CODE, tag="standby")
     report("icp_static_up_ua", static.up_a * 1e6)
     report("icp_static_down_ua", static.down_a * 1e6)
     report("icp_up_ua", pump.up_a * 1e6)
@@ -93,27 +96,28 @@ def run(corner, behavioural=()):
         raise MeasurementError(f"the model refused the measured loop: {error}") from None
 
     # ring sensitivity and device noise
-    progress(f"model: ISF of the ring from {characterise.KICKS} charge kicks at "
+    progress(f"model: ISF of the ring from {characterise_ring.KICKS} charge kicks at "
              f"{point.lock_v:.4f} V")
-    ring_run = characterise.ring_sensitivity(corner, point.band, point.lock_v, target)
+    ring_run = characterise_ring.ring_sensitivity(corner, point.band, point.lock_v, target)
     sensitivity = ring_run.sensitivity
     report("isf_frequency_mhz", sensitivity.frequency_hz / 1e6)
     report("isf_peak_ps_per_fc", float(np.max(np.abs(sensitivity.s_per_c))) * 1e-3)
     report("isf_mean_ps_per_fc", float(np.mean(sensitivity.s_per_c)) * 1e-3)
     progress(f"model: .noise of the ring at its bias points ({cpu_seconds():.0f} s CPU)")
-    devices = characterise.ring_device_noise(corner, point.band, point.lock_v, ring_run)
+    devices = characterise_ring.ring_device_noise(corner, point.band, point.lock_v, ring_run)
     report("noise_bias_points", devices.bias_phase.size)
-    ring, names = characterise.ring_rows(sensitivity, devices)
+    ring, names = characterise_ring.ring_rows(sensitivity, devices)
 
     # check the bias lines' path against the measured gain
-    predicted = characterise.kvco_through_isf(sensitivity, devices)
+    predicted = characterise_ring.kvco_through_isf(sensitivity, devices)
     report("kvco_isf_mhz_per_v", predicted / 1e6)
     report("kvco_isf_gap_pct", (predicted / point.kvco_hz_per_v - 1) * 100)
 
     # pump and resistor noise
     progress("model: .noise of the pump and the filter resistor")
-    pump_noise, _ = characterise.pump_noise(corner, point.lock_v, PUMP_CODE, tag="pump_noise")
-    resistor = characterise.resistor_noise(corner, point.lock_v, values.r_ohm)
+    pump_noise, _ = characterise_pump.pump_noise(corner, point.lock_v, PUMP_CODE,
+                                                 tag="pump_noise")
+    resistor = characterise_filter.resistor_noise(corner, point.lock_v, values.r_ohm)
 
     # phase noise by source
     progress(f"model: phase noise by source, a {ESTIMATE}; the divider, detector and "
@@ -140,7 +144,7 @@ def run(corner, behavioural=()):
 
     # cold start with the controller's rules
     progress(f"model: cold start at N = {MODULUS} ({cpu_seconds():.0f} s CPU)")
-    levels, rows = characterise.band_table_points(point, corner.vdd)
+    levels, rows = characterise_ring.band_table_points(point, corner.vdd)
     start = runs.cold_start(parameters, BandTable(levels, rows), limit=COLD_START_LIMIT)
     report_cold_start(start, parameters.period_s)
     finish("model", started)

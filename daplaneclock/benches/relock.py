@@ -12,7 +12,10 @@ from model.controller import LockDetector
 from model.parameters import LoopParameters, ModelError
 from model.runs import settling_time
 
-from .. import characterise, decks, measure
+from .. import decks, measure
+from ..characterise import filter as characterise_filter
+from ..characterise import pump as characterise_pump
+from ..characterise import ring as characterise_ring
 from ..measure import MeasurementError
 from . import tuning
 from .common import (STEPS_PER_CYCLE, cpu_seconds, finish, preset_level, progress, report,
@@ -400,7 +403,7 @@ def lock_point(corner, folder, target):
     oscillator.settle_bias()
     band, _ = search_band(lambda band: oscillator.frequency(band, vmid), target)
     level, _ = oscillator.lock_level(band, target, vmid)
-    lock, kvco, _, _ = characterise.local_gain(oscillator, band, level, target)
+    lock, kvco, _, _ = characterise_ring.local_gain(oscillator, band, level, target)
     return vmid, band, lock, kvco, oscillator
 
 
@@ -459,8 +462,8 @@ def run(corner, behavioural=()):
     progress(f"relock: band {band} locks at {lock:.4f} V ({cpu_seconds():.0f} s CPU)")
 
     # filter and pump at the lock level
-    filter_values = characterise.filter_values(corner, lock, tag="filter")
-    pump = characterise.pump_currents(corner, lock, PUMP_CODE, tag="pump")
+    filter_values = characterise_filter.filter_values(corner, lock, tag="filter")
+    pump = characterise_pump.pump_currents(corner, lock, PUMP_CODE, tag="pump")
     report("r_kohm", filter_values.r_ohm / 1e3)
     report("c1_pf", filter_values.c1_f * 1e12)
     report("c2_pf", filter_values.c2_f * 1e12)

@@ -1,0 +1,1 @@
+"""Block measurements for the phase-domain model, one module a block"""
