@@ -8,6 +8,8 @@ from daplaneclock.benches import common, drift
 from daplaneclock.measure import MeasurementError
 from daplaneclock.ngspice import Corner, SimulationError, measured, read_table
 
+from test_measure import square
+
 
 def test_divider_setting_covers_the_range():
     assert decks.divider_setting(20) == (5, 0)
@@ -153,6 +155,38 @@ def test_band_frequencies_run_again_when_a_band_beats_its_step(monkeypatch):
     fake_sweeps(monkeypatch, [[1.2 / (50 * first)], [2.0 / (50 * first)]])
     with pytest.raises(MeasurementError):
         common.band_frequencies(fake_corner_stub(), [0], 0.9, "t")
+
+
+def test_band_frequencies_give_a_slow_band_longer_windows(tmp_path, monkeypatch):
+    print("a band with too few edges in its window is swept again in windows four times as long")
+    runs = []
+
+    def run(deck, folder, name):
+        transient = next(line for line in deck.splitlines() if line.startswith(".tran "))
+        runs.append((folder.name, float(transient.split()[2])))
+        return ""
+
+    def ring_at(frequency):
+        def read(path, names):
+            time, wave = square(frequency, 0.1e-9, runs[-1][1])
+            return {"time": time, "v(ph0)": wave}
+        return read
+
+    # 200 MHz leaves 4 edges in a 20 ns window and 16 in an 80 ns one
+    monkeypatch.setattr(common, "run", run)
+    monkeypatch.setattr(common, "read_table", ring_at(200e6))
+    found = common.band_frequencies(fake_corner(tmp_path), [0], 0.9, "slow")
+    assert found == pytest.approx([200e6], rel=1e-6)
+    assert [tag for tag, _ in runs] == ["slow", "slow_long"]
+    assert [stop for _, stop in runs] == pytest.approx(
+        [common.BIAS_SETTLE + common.WINDOW, common.BIAS_SETTLE + 4 * common.WINDOW])
+
+    # 50 MHz leaves 4 edges even in the longer window
+    runs.clear()
+    monkeypatch.setattr(common, "read_table", ring_at(50e6))
+    with pytest.raises(MeasurementError):
+        common.band_frequencies(fake_corner(tmp_path), [0], 0.9, "slower")
+    assert [tag for tag, _ in runs] == ["slower", "slower_long"]
 
 
 def fake_corner_stub():

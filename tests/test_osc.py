@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from daplaneclock.benches import osc
+from daplaneclock.benches import common, osc
 from daplaneclock.measure import MeasurementError
 from daplaneclock.ngspice import Corner
 
@@ -41,7 +41,7 @@ def test_sweep_runs_again_at_a_finer_step_when_a_band_is_too_fast(tmp_path, monk
         steps.append(step)
         return [500e6, 1.1e9]
 
-    monkeypatch.setattr(osc, "_sweep", fake_sweep)
+    monkeypatch.setattr(common, "_sweep", fake_sweep)
     found = osc.sweep(fake_corner(tmp_path), [0, 15], 1.35, "t", 1e9)
     assert list(found) == [500e6, 1.1e9]
     assert steps[0] == pytest.approx(1 / (50 * 1e9))
@@ -51,7 +51,7 @@ def test_sweep_runs_again_at_a_finer_step_when_a_band_is_too_fast(tmp_path, monk
 def test_sweep_keeps_its_first_run_below_the_ceiling(tmp_path, monkeypatch):
     print("a sweep below its ceiling runs once")
     calls = []
-    monkeypatch.setattr(osc, "_sweep", lambda *args: calls.append(args) or [400e6, 900e6])
+    monkeypatch.setattr(common, "_sweep", lambda *args: calls.append(args) or [400e6, 900e6])
     osc.sweep(fake_corner(tmp_path), [0, 15], 0.45, "t", 1e9)
     assert len(calls) == 1
 
@@ -59,7 +59,7 @@ def test_sweep_keeps_its_first_run_below_the_ceiling(tmp_path, monkeypatch):
 def test_sweep_fails_when_the_second_run_is_still_too_fast(tmp_path, monkeypatch):
     print("a sweep too fast twice is an error")
     runs = iter([[1.1e9], [1.3e9]])
-    monkeypatch.setattr(osc, "_sweep", lambda *args: next(runs))
+    monkeypatch.setattr(common, "_sweep", lambda *args: next(runs))
     with pytest.raises(MeasurementError):
         osc.sweep(fake_corner(tmp_path), [15], 1.35, "t", 1e9)
 

@@ -20,6 +20,8 @@ PUSHING_BANDS = (0, 8, 15)
 BIAS_SETTLE = 120e-9
 BAND_SETTLE = 5e-9
 WINDOW = 20e-9
+# a band too slow to leave enough edges in WINDOW is measured again in this one
+LONG_WINDOW = 4 * WINDOW
 RESET_HOLD = 5e-9
 EDGE_GAP = 1e-9
 STEPS_PER_CYCLE = 50
@@ -87,7 +89,7 @@ def sweep_plan(bands, window=WINDOW):
     return segments, windows
 
 
-def _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural, window=WINDOW):
+def _run_sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural, window):
     segments, windows = sweep_plan(bands, window)
     folder = corner.folder / tag
     run(decks.oscillator_deck(corner, segments, vctrl, vdd, step, behavioural=behavioural,
@@ -98,16 +100,34 @@ def _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural, window=WINDO
             for begin, end in windows]
 
 
-def band_frequencies(corner, bands, vctrl, tag, vdd=None, temp=None, behavioural=()):
+def _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural):
+    """Frequencies of the bands from one sweep, or from a second in longer windows.
+
+    A band too slow for its window leaves too few edges in it, and the whole
+    sweep is then run again with every window LONG_WINDOW long.
+    """
+    try:
+        return _run_sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural, WINDOW)
+    except MeasurementError as error:
+        progress(f"sweep {tag}: {error}; again with {LONG_WINDOW * 1e9:.0f} ns windows")
+        return _run_sweep(corner, bands, vctrl, vdd, temp, step, f"{tag}_long", behavioural,
+                          LONG_WINDOW)
+
+
+def band_frequencies(corner, bands, vctrl, tag, vdd=None, temp=None, behavioural=(), step=None):
     """Frequencies of ph0 in Hz for the bands at one vctrl, divider held, from one sweep.
 
-    Every figure comes from a run of at least 50 steps a cycle: a sweep in
-    which some band ran faster than its step allows is run again at a
-    fiftieth of a cycle of the fastest band, less a tenth.
+    The step is the one given, or else the finest step_guess of the bands. A
+    sweep in which a band was too slow for its window is run again with
+    windows four times as long. Every figure comes from a run of at least 50
+    steps a cycle: a sweep in which some band ran faster than its step
+    allows is run again at a fiftieth of a cycle of the fastest band, less a
+    tenth.
     """
     vdd = corner.vdd if vdd is None else vdd
     bands = list(bands)
-    step = min(step_guess(band, vctrl, vdd) for band in bands)
+    if step is None:
+        step = min(step_guess(band, vctrl, vdd) for band in bands)
     found = _sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural)
     if max(found) * step * STEPS_PER_CYCLE > 1:
         step = 1 / (1.1 * STEPS_PER_CYCLE * max(found))

@@ -8,8 +8,8 @@ from .. import decks, measure
 from ..measure import MeasurementError
 from ..ngspice import read_table, run as run_deck
 from .common import (BIAS_SETTLE, COMPLIANCE_MARGIN, EDGE_GAP, PUSHING_SUPPLIES, RESET_HOLD,
-                     STEPS_PER_CYCLE, WINDOW, _sweep, cpu_seconds, finish, progress, report,
-                     step_guess)
+                     STEPS_PER_CYCLE, WINDOW, band_frequencies, cpu_seconds, finish, progress,
+                     report, step_guess)
 
 BANDS = range(16)
 PUSHING_LEVEL = 0.9
@@ -25,27 +25,12 @@ TOP_HEADROOM = 1.1
 def sweep(corner, bands, vctrl, tag, ceiling, vdd=None, behavioural=(), temp=None):
     """Frequencies in Hz of the bands at one vctrl, at a fiftieth of the ceiling's cycle.
 
-    A sweep in which some band ran above the ceiling is run again at a
-    fiftieth of that band's cycle, less a tenth.
+    band_frequencies runs the sweep again in longer windows if a band was too
+    slow for its window, and at a fiftieth of the fastest band's cycle, less
+    a tenth, if some band ran above the ceiling.
     """
-    vdd = corner.vdd if vdd is None else vdd
-    bands = list(bands)
-    step = 1 / (STEPS_PER_CYCLE * ceiling)
-    try:
-        found = np.array(_sweep(corner, bands, vctrl, vdd, temp, step, tag, behavioural))
-    except MeasurementError as error:
-        # rerun a band too slow for its window with windows four times as long
-        progress(f"osc: {tag}: {error}; again with {4 * WINDOW * 1e9:.0f} ns windows")
-        found = np.array(_sweep(corner, bands, vctrl, vdd, temp, step, f"{tag}_long",
-                                behavioural, window=4 * WINDOW))
-    if found.max() * step * STEPS_PER_CYCLE > 1:
-        step = 1 / (1.1 * STEPS_PER_CYCLE * found.max())
-        found = np.array(_sweep(corner, bands, vctrl, vdd, temp, step, f"{tag}_again",
-                                behavioural))
-        if found.max() * step * STEPS_PER_CYCLE > 1:
-            raise MeasurementError(f"{tag}: a band ran faster than {STEPS_PER_CYCLE} steps "
-                                   "a cycle twice")
-    return found
+    return band_frequencies(corner, bands, vctrl, tag, vdd, temp, behavioural,
+                            step=1 / (STEPS_PER_CYCLE * ceiling))
 
 
 def relative_pushing(supplies, frequencies):
