@@ -102,7 +102,7 @@ Pulses delivered 10 to 14 % less charge than the static current
    With the detector inputs 2 ns apart the pump gave 43.3 uA up and 41.9 uA
    down at ss (1.0 V), against 48.0 and 48.4 uA in the operating point, and
    44.7 and 43.9 against 49.3 and 49.8 uA at tt (1.064 V). These figures come
-   from schematic runs of ``characterise.charge_deck`` with fdiv in phase,
+   from schematic runs of ``characterise.pump.charge_deck`` with fdiv in phase,
    2 ns late and 2 ns early, and ``pump_currents`` beside them. The switch
    timing was not the cause, because the 2 ns difference excludes both edges.
    The bias lines were. When a pulse started, the gate charge of the two up
@@ -170,7 +170,7 @@ Code currents read low in the design bench
    after the long up pulse starts, fell while ``vbp`` was still recovering
    from the four sources' gate charge (4 x 23.3 uA at icp = 3). The legs
    themselves were right. With the bias block, the operating point at tt
-   (``characterise.pump_currents``, schematic) gave 25.1, 50.2, 75.3 and
+   (``characterise.pump.pump_currents``, schematic) gave 25.1, 50.2, 75.3 and
    100.4 uA up at 0.45 V and 24.8, 49.6, 74.4 and 99.2 uA up (24.9, 49.8,
    74.7 and 99.6 uA down) at 0.9 V for icp = 0 to 3, so the leg sizes were
    not changed. After the decoupling above, ``make block BENCH=pump
@@ -209,7 +209,7 @@ Disabled legs still pass charge at the high end
    Tying that node to the hold line through a W 1 switch when the leg is off
    was simulated and did not help. With icp = 1 at ss, removing the two
    disabled legs from the netlist changes the in-phase net charge by the
-   amounts below (schematic runs of ``characterise.net_charge`` on a copy of
+   amounts below (schematic runs of ``characterise.pump.net_charge`` on a copy of
    the netlist without them).
 
    ====================================  ===========  ===========
@@ -258,7 +258,7 @@ Loop bandwidth over the corners
    give 261, 176 and 341 MHz/V at tt, ss and ff (pump bench). The table gives
    the model's closed-loop bandwidth and phase margin for each pump code, from
    ``model.linear`` with R, C1 and C2 fitted at each corner's lock level
-   (``characterise.filter_values``, schematic), those Kvco figures and the
+   (``characterise.filter.filter_values``, schematic), those Kvco figures and the
    measured unit current (24.8, 24.1 and 25.9 uA).
 
    ======  ==================  ==================  ==================  ==================

@@ -40,7 +40,7 @@ vctrl leaked up through the preset switches in standby
    whenever preset is low, and the pump side of the hold switch through
    another one in standby. Every switch on vctrl then
    sees only the follower's error. The standby operating point at 110 C
-   (``characterise.standby_leakage_deck``, schematic, icp = 1, vctrl held)
+   (``characterise.pump.standby_leakage_deck``, schematic, icp = 1, vctrl held)
    gave these currents out of vctrl:
 
    ======  ===========  ===========  ===============
