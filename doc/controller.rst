@@ -60,6 +60,9 @@ The reference input is called ``ref_clk`` in the RTL, because ``ref`` is a Syste
    * - stby, preset, div_rst
      - out
      - loop controls, each straight from a flop
+   * - settle
+     - out
+     - closes the bypass switches of the bias filter and the ring supply's reference filter, straight from a flop; high in reset and for 64 edges after it, then low until the next reset
 
 Registers
 ---------
@@ -121,14 +124,36 @@ A status read clears lost and cfg_err unless the same edge sets them again. Writ
 Normal operation
 ----------------
 
-After reset the controller is idle with preset and div_rst asserted. Write start with auto band set to run the sequence below. Clearing start returns the controller to idle from any state.
+After reset the controller is idle with preset, div_rst and settle asserted. Write start with auto band set to run the sequence below. Clearing start returns the controller to idle from any state.
 
 1. Preset is held for 8 reference cycles, so that the bias and vctrl settle at the preset level.
 2. The band search counts fdiv edges in windows of W = 32 reference cycles, with preset asserted and div_rst released. Each trial band is held for 9 cycles before its window runs, and its count is read 4 cycles after the window closes, 47 cycles a trial. The search starts in band 8 and moves down by 4, 2 and 1 bands when the count is above W, and up otherwise. It goes on in single steps until a band counted at or below W and its neighbour counted above W are both known, then picks the one whose count lies nearer W (the slower one on a tie). A search that reaches band 0 with a count above W, or band 15 with a count at or below W, ends there.
 3. The loop is released from the band picked, bands 0 and 15 included. div_rst is asserted, preset falls on the next edge and div_rst falls on the edge after that.
 4. Count windows then run one after another, every 38 cycles. Lock is asserted after 32 cycles in a row with pflag low, once the last window read within one of W.
 
-A cold start at N = 25 locks about 10 us after start is written (9.56 us at tt in the model bench). An accepted divider write starts a new search. With auto band cleared, no search is run. The loop is released in the band that the band register holds, and the controller waits for lock with no timeout and never changes the band itself. A loss of lock then only sets lost and returns the controller to waiting. If you set auto band while it waits in this way, it searches from the held band at once, as after a loss of lock.
+A cold start at N = 25 locks about 10 us after the search begins (9.6 us at tt in the logic bench), and 12.2 us after reset when start is written during settle. An accepted divider write starts a new search. With auto band cleared, no search is run. The loop is released in the band that the band register holds, and the controller waits for lock with no timeout and never changes the band itself. A loss of lock then only sets lost and returns the controller to waiting. If you set auto band while it waits in this way, it searches from the held band at once, as after a loss of lock.
+
+Start-up
+--------
+
+settle closes the bypass switches across the resistors of the bias filter and of the ring supply's reference filter, so that the filtered lines follow their unfiltered level while the bias starts, rather than charging for tens of microseconds. It is asserted asynchronously as soon as rst_n is low. After rst_n rises, the reset synchroniser takes two reference edges and settle falls on the ``SETTLE_CYCLES`` (64) edge after that, 66 edges (2.64 us) after the release. The bias starts within about 1 us of power-up, so the count leaves more than twice that. With settle low the filters hold their level through their resistors alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Reference edge after rst_n rises
+     - settle and sequencer
+   * - 1 and 2
+     - reset synchroniser, settle high
+   * - 3 to 65
+     - settle high, sequencer idle
+   * - 66
+     - settle falls, sequencer still idle
+   * - 67
+     - search begins if start is set
+
+settle stays low from then until the next reset, through every search, lock, loss, standby and wake, because the bias and the ring supply stay on in standby. It is therefore never high while lock is asserted. A start written before settle falls is held, and the search begins on the edge after it falls, so that no trial counts across the step that opening the bypasses gives the filtered lines. A reset at any time, also in lock, clears lock and raises settle at once.
 
 Lock, loss and retries
 ----------------------
@@ -187,7 +212,7 @@ Verification
    * - reset_unknown_outputs
      - outputs that were ever unknown after a reset in the Icarus reset test
 
-The bench runs three steps. The reset test (``tb/reset_test.sv``) runs in Icarus alone. It powers up in reset with the idle bus lines and pflag unknown and fdiv stopped, resets again in the middle of a band search, and reads every register, checking every output in every cycle. Yosys then reads the RTL with ``read_slang``, runs ``synth -top controller`` and ``check -assert``, and any problem that the check reports stops the bench. The same synthesis runs in ``tests/test_logic.py``, which fails when Yosys is missing.
+The bench runs three steps. The reset test (``tb/reset_test.sv``) runs in Icarus alone. It powers up in reset with the idle bus lines and pflag unknown and fdiv stopped, runs through settle, resets again in the middle of a band search and runs through settle again, and reads every register, checking every output (settle included) in every cycle. Yosys then reads the RTL with ``read_slang``, runs ``synth -top controller`` and ``check -assert``, and any problem that the check reports stops the bench. The same synthesis runs in ``tests/test_logic.py``, which fails when Yosys is missing.
 
 The cases (``tb/test_controller.py`` and ``tb/test_losses.py``) run the controller in Icarus under cocotb. In each reference period the harness (``tb/harness.py``) reads the controller's outputs, runs one period of the phase-domain model's ``Loop`` with them, drives the fdiv edges at the times that the model returns and sets pflag 1 ns after the edge for the next period. The model uses a band table from ``tests/cases/``, a 50 uA pump with the filter sized for 200 MHz/V and a 1.0 MHz crossover and, in the 100 us standby case, 1 nA of leakage on vctrl. The held level in the standby checks is the filter's charge over C1 + C2, because charge still moves between C1 and C2 after the last pump pulse. Every case also checks these rules in every period:
 
@@ -196,7 +221,10 @@ The cases (``tb/test_controller.py`` and ``tb/test_losses.py``) run the controll
 - The search counts only with preset asserted.
 - Every count window lasts W cycles, is read 4 cycles after it closes, and reads within one of the fdiv edges driven in it.
 - After stby falls, div_rst stays high for at least 4 ring cycles of the model's ring, counted after an allowance of 20 ns for the transistor ring's restart.
-- The model's controller (``model.controller.Controller``), stepped on the same pflag, fdiv edges and bus transfers, gives the same outputs, lock and state code as the RTL in every cycle.
+- The model's controller (``model.controller.Controller``), stepped on the same pflag, fdiv edges and bus transfers, gives the same outputs, settle included, lock and state code as the RTL in every cycle. It starts on the sequencer's first edge after reset.
+- settle is never high while lock is asserted, rises only with rst_n low, and holds the controller idle while it is high.
+
+Each case begins once settle has fallen after the power-up reset, so that its own timing counts from the start write.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +234,8 @@ The cases (``tb/test_controller.py`` and ``tb/test_losses.py``) run the controll
      - Checks
    * - cold_start_n25
      - register reset values, search from band 8 with halving steps, lock within 30 us, band within one count of the nearest at preset, phase error within 250 ps, status and count registers
+   * - settle_after_reset
+     - settle falls 66 edges after the power-up reset is released, rises with lock falling as soon as rst_n goes low in lock, falls 66 edges after that reset is released with start written meanwhile, the controller idles until then and searches on the next edge, lock follows, and settle stays low through standby and wake
    * - n20_ff_table, n30_ss_table
      - lock at N = 20 on the ff table and N = 30 on the ss table, band choice, settling, no cal_fail
    * - end_band_0_below_preset, end_band_15_above_preset

@@ -11,6 +11,7 @@ READ_DELAY = 4
 TRIAL_SETTLE = 8
 PRESET_SETTLE = 8
 WAKE_CYCLES = 1
+SETTLE_CYCLES = 64
 LOCK_TIMEOUT = 256
 CLEAN_CYCLES = 32
 LOSS_SPAN = 8
@@ -128,13 +129,17 @@ class Controller:
     """The controller of rtl/, one reference edge a step.
 
     step(cycle) takes the period that has just ended (its pflag and divided
-    edges) and returns the controls for the next one. Created with start
-    set, the controller sits in idle as just after the start write, and its
-    first step begins the search.
+    edges) and returns the controls for the next one. A new controller is
+    idle just out of reset, so that its first step is the sequencer's first
+    edge, with settle_cycles edges of settle to go. Created with start set,
+    as when start is written at once, it begins the search on the edge after
+    settle falls, or on its first step when settle_cycles is 0.
     """
 
     def __init__(self, program=PROGRAM_RESET, swallow=SWALLOW_RESET, pump_code=PUMP_RESET,
-                 auto_band=True, start=True, band=BAND_RESET):
+                 auto_band=True, start=True, band=BAND_RESET, settle_cycles=SETTLE_CYCLES):
+        if not 0 <= settle_cycles <= SETTLE_CYCLES:
+            raise ModelError(f"settle_cycles = {settle_cycles} lies outside 0 to {SETTLE_CYCLES}")
         self.program = program
         self.swallow = swallow
         self.pump_code = pump_code
@@ -169,12 +174,14 @@ class Controller:
         self.stby = False
         self.preset = True
         self.div_rst = True
+        self.settle = settle_cycles > 0
+        self.settle_timer = SETTLE_CYCLES - settle_cycles
 
     @classmethod
     def released(cls, band, program=PROGRAM_RESET, swallow=SWALLOW_RESET, pump_code=PUMP_RESET,
                  from_standby=True):
         """A controller on the edge that releases div_rst, from standby exit unless told."""
-        controller = cls(program, swallow, pump_code, band=band)
+        controller = cls(program, swallow, pump_code, band=band, settle_cycles=0)
         controller.step_name = "acquire"
         controller.from_standby = from_standby
         controller.preset = False
@@ -245,6 +252,11 @@ class Controller:
         self.detector.clock(cycle.pflag, restart, self.window)
         self.window.clock(self._window_run)
 
+        # settle falls SETTLE_CYCLES edges after reset and stays low
+        if self.settle:
+            self.settle = self.settle_timer != SETTLE_CYCLES - 1
+            self.settle_timer += 1
+
         if self.locked and self.lock_cycle is None:
             self.lock_cycle = self.cycles
         return self.controls()
@@ -301,8 +313,9 @@ class Controller:
         if window.done and count_error(count):
             error_high, error_seen = above, True
 
+        # the search waits for settle to fall
         if step == "idle":
-            do_search = self.start
+            do_search = self.start and not self.settle
 
         elif step == "settle":
             if timer != PRESET_SETTLE - 1:

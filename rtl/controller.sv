@@ -20,7 +20,8 @@ module controller
   output logic [1:0] icp,
   output logic       stby,
   output logic       preset,
-  output logic       div_rst
+  output logic       div_rst,
+  output logic       settle
 );
 
   logic                  rst_sync_n;
@@ -100,7 +101,8 @@ module controller
     .state_code      (state_code),
     .stby            (stby),
     .preset          (preset),
-    .div_rst         (div_rst)
+    .div_rst         (div_rst),
+    .settle          (settle)
   );
 
   count_window window (

@@ -21,6 +21,11 @@ package controller_pkg;
   // about 20 ring cycles once the ring has restarted.
   localparam int WAKE_CYCLES = 1;
 
+  // The bias starts within about 1 us of power-up. settle holds the filter
+  // bypasses closed for SETTLE_CYCLES edges after reset (2.56 us, over twice
+  // that), so that the filters take the level of a started bias.
+  localparam int SETTLE_CYCLES = 64;
+
   localparam int LOCK_TIMEOUT = 256;
   localparam int CLEAN_CYCLES = 32;
   localparam int LOSS_SPAN = 8;

@@ -33,7 +33,8 @@ module sequencer
   // loop controls
   output logic                  stby,
   output logic                  preset,
-  output logic                  div_rst
+  output logic                  div_rst,
+  output logic                  settle
 );
 
   typedef enum logic [3:0] {
@@ -66,6 +67,7 @@ module sequencer
   logic                  retried, retried_next;
   logic                  from_standby, from_standby_next;
   logic                  manual, manual_next;
+  logic [$clog2(SETTLE_CYCLES)-1:0] settle_timer;
 
   logic                  above;
   logic                  count_error;
@@ -128,8 +130,10 @@ module sequencer
     end
 
     case (step)
+      // The search waits for settle to fall, so that no trial counts across
+      // the step that opening the bypasses gives the filtered bias lines.
       IDLE:
-        do_search = start;
+        do_search = start && !settle;
 
       SETTLE:
         if (timer != PRESET_SETTLE - 1) begin
@@ -345,6 +349,17 @@ module sequencer
       preset <= step_next == IDLE || step_next == SETTLE || step_next == TRIAL
                 || step_next == RELEASE_HOLD || step_next == FAILED;
       div_rst <= !(step_next == TRIAL || step_next == ACQUIRE || step_next == LOCKED);
+    end
+  end
+
+  // filter bypasses, from reset until SETTLE_CYCLES edges after it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settle <= 1'b1;
+      settle_timer <= '0;
+    end else if (settle) begin
+      settle <= settle_timer != SETTLE_CYCLES - 1;
+      settle_timer <= settle_timer + 1'b1;
     end
   end
 

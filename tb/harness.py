@@ -26,6 +26,9 @@ FDIV_HIGH_PS = 2_000
 WINDOW = package_constant("WINDOW")
 READ_DELAY = package_constant("READ_DELAY")
 LOCK_TIMEOUT = package_constant("LOCK_TIMEOUT")
+SETTLE_CYCLES = package_constant("SETTLE_CYCLES")
+# edges from the release of rst_n to the sequencer's first, through the reset synchroniser
+RESET_SYNC_EDGES = 2
 # standby leakage on vctrl, the plan's 1 nA budget at 110 C
 STANDBY_LEAKAGE_A = 1e-9
 # The model's ring runs at once when stby falls, while the transistor ring
@@ -48,7 +51,10 @@ RULES = ("div_rst high a cycle before preset falls and as it falls",
          f"count windows last {WINDOW} cycles and are read {READ_DELAY} cycles after they close",
          "each count lies within one of the fdiv edges driven in its window",
          "the controller model's outputs and state match the RTL's in every cycle",
-         f"div_rst stays high for {RESTART_RING_CYCLES} ring cycles after the ring restarts")
+         f"div_rst stays high for {RESTART_RING_CYCLES} ring cycles after the ring restarts",
+         "settle is never high while lock is asserted",
+         "settle rises only with reset asserted",
+         "the controller stays idle while settle is high")
 
 
 def divider_word(program, swallow):
@@ -70,6 +76,8 @@ class Sample:
     stby: int
     preset: int
     div_rst: int
+    settle: int
+    reset: int
     lock: int
     state: int
     vctrl: float
@@ -161,8 +169,21 @@ class Bench:
             await RisingEdge(dut.ref_clk)
         await Timer(DRIVE_DELAY_PS, unit="ps")
         dut.rst_n.value = 1
-        await self.run(4)
+        await self.release()
+        await self.run_until(lambda sample: not sample.settle, SETTLE_CYCLES)
+
+    async def release(self):
+        """Run the reset synchroniser's edges, then start the model's controller beside the RTL."""
+        await self.run(RESET_SYNC_EDGES)
         self.shadow = Controller(start=False)
+
+    async def reset(self, cycles):
+        """Assert rst_n for some reference edges and release it 1 ns after an edge."""
+        self.shadow = None
+        self.dut.rst_n.value = 0
+        await self.run(cycles)
+        self.dut.rst_n.value = 1
+        await self.release()
 
     # one reference period
 
@@ -171,7 +192,9 @@ class Bench:
         await RisingEdge(dut.ref_clk)
         await ReadOnly()
         outputs = {name: int(getattr(dut, name).value)
-                   for name in ("band", "p", "s", "icp", "stby", "preset", "div_rst", "rdata")}
+                   for name in ("band", "p", "s", "icp", "stby", "preset", "div_rst", "settle",
+                                "rdata")}
+        reset = int(int(dut.rst_n.value) == 0)
         # Probe lock, state and the count window inside the controller every
         # period; the cases confirm lock and state through status reads, which
         # would clear lost here.
@@ -193,7 +216,8 @@ class Bench:
         cycle = self.loop.reference_cycle(controls)
         self.trace.append(Sample(len(self.trace), outputs["band"], outputs["p"], outputs["s"],
                                  outputs["icp"], outputs["stby"], outputs["preset"],
-                                 outputs["div_rst"], lock, state, cycle.vctrl_v, cycle.pflag,
+                                 outputs["div_rst"], outputs["settle"], reset, lock, state,
+                                 cycle.vctrl_v, cycle.pflag,
                                  cycle.phase_error_s, len(cycle.divided_edges), window, done,
                                  count, self.held_level(), cycle.frequency_hz))
         self._rules()
@@ -229,9 +253,9 @@ class Bench:
         controls = self.shadow.step(Cycle((0.0,) * edges, pflag, None, 0.0, 0.0, 0.0, 0.0))
         model = (controls.band, controls.program, controls.swallow, controls.pump_code,
                  int(controls.standby), int(controls.preset), int(controls.divider_reset),
-                 int(self.shadow.locked), self.shadow.code)
+                 int(self.shadow.settle), int(self.shadow.locked), self.shadow.code)
         found = (outputs["band"], outputs["p"], outputs["s"], outputs["icp"], outputs["stby"],
-                 outputs["preset"], outputs["div_rst"], lock, state)
+                 outputs["preset"], outputs["div_rst"], outputs["settle"], lock, state)
         if model != found:
             self._faults.setdefault(RULES[7], f"cycle {len(self.trace)}: model "
                                     f"{self.shadow.state} {model}, RTL {found}")
@@ -267,6 +291,12 @@ class Bench:
             broken.append((RULES[3], f"cycle {now.cycle}"))
         if now.stby and now.state != STANDBY:
             broken.append((RULES[4], f"cycle {now.cycle}"))
+        if now.settle and now.lock:
+            broken.append((RULES[9], f"cycle {now.cycle}"))
+        if now.settle and not before.settle and not now.reset:
+            broken.append((RULES[10], f"cycle {now.cycle}"))
+        if now.settle and now.state != IDLE:
+            broken.append((RULES[11], f"state {now.state} at cycle {now.cycle}"))
         if now.done:
             broken += self._window_rules(now)
         if before.stby and not now.stby:

@@ -4,7 +4,7 @@
 
 module reset_test;
 
-  localparam int OUTPUTS = 8;
+  localparam int OUTPUTS = 9;
   localparam real PERIOD = 40.0;
 
   logic       ref_clk = 1'b0;
@@ -23,6 +23,7 @@ module reset_test;
   logic       stby;
   logic       preset;
   logic       div_rst;
+  logic       settle;
 
   logic [OUTPUTS-1:0] unknown = '0;
   int                 checks = 0;
@@ -42,11 +43,12 @@ module reset_test;
   task automatic check(input string when);
     logic [OUTPUTS-1:0] found;
     found = {$isunknown(rdata), $isunknown(band), $isunknown(p), $isunknown(s),
-             $isunknown(icp), $isunknown(stby), $isunknown(preset), $isunknown(div_rst)};
+             $isunknown(icp), $isunknown(stby), $isunknown(preset), $isunknown(div_rst),
+             $isunknown(settle)};
     checks++;
     if (found != '0 && (found & ~unknown) != '0)
-      $display("# unknown output at %0t ns (%s): rdata %b band %b p %b s %b icp %b stby %b preset %b div_rst %b",
-               $time, when, rdata, band, p, s, icp, stby, preset, div_rst);
+      $display("# unknown output at %0t ns (%s): rdata %b band %b p %b s %b icp %b stby %b preset %b div_rst %b settle %b",
+               $time, when, rdata, band, p, s, icp, stby, preset, div_rst, settle);
     unknown |= found;
   endtask
 
@@ -83,7 +85,7 @@ module reset_test;
     check("power-up reset");
     run_cycles(4, "power-up reset");
     #3 rst_n = 1'b1;
-    run_cycles(40, "after power-up reset");
+    run_cycles(80, "after power-up reset, through settle");
 
     // start a search, then reset in the middle of it
     $display("# reset in the middle of a band search");
@@ -96,7 +98,7 @@ module reset_test;
     check("reset during search");
     run_cycles(4, "reset during search");
     #3 rst_n = 1'b1;
-    run_cycles(40, "after reset during search");
+    run_cycles(80, "after reset during search, through settle");
 
     // read every register once
     $display("# register reads after reset");

@@ -7,10 +7,13 @@ import os
 import cocotb
 
 from daplaneclock.benches.logic import RECORDS_VARIABLE
+from cocotb.triggers import Timer
+
 from harness import (ACQUIRE, AUTO_BIT, BAND, CAL_FAIL_BIT, CFG_ERR_BIT, CONTROL, COUNT,
-                     DIVIDER, FAILED, LOCK_BIT, LOCK_TIMEOUT, LOCKED, LOST_BIT, PUMP,
-                     READ_DELAY, RESTART_RING_CYCLES, SEARCH, STATUS, STANDBY_BIT,
-                     STANDBY_LEAKAGE_A, START_BIT, WINDOW, Bench, divider_word, status_state)
+                     DIVIDER, FAILED, IDLE, LOCK_BIT, LOCK_TIMEOUT, LOCKED, LOST_BIT, PUMP,
+                     READ_DELAY, RESET_SYNC_EDGES, RESTART_RING_CYCLES, SEARCH, SETTLE_CYCLES,
+                     STATUS, STANDBY, STANDBY_BIT, STANDBY_LEAKAGE_A, START_BIT, WINDOW, Bench,
+                     divider_word, status_state)
 
 RUN = AUTO_BIT | START_BIT
 # cold start stretch row, and the relock row's 4 us after standby
@@ -151,6 +154,70 @@ async def cold_start_n25(bench):
     count = await bench.read(COUNT)
     bench.check("the count register holds a count within one of W", abs(count - WINDOW) <= 1,
                 f"count {count}")
+
+
+def settle_span(bench, released):
+    """Edges from a release of rst_n until settle falls, or None when it stays high."""
+    fallen = bench.first(lambda sample: not sample.settle, released)
+    return None if fallen is None else fallen - released + 1
+
+
+@case()
+async def settle_after_reset(bench):
+    """settle after power-up and after a reset in lock, with start written while settle is high"""
+    edges = SETTLE_CYCLES + RESET_SYNC_EDGES
+    span = settle_span(bench, 0)
+    bench.check(f"settle falls {edges} edges after the power-up reset is released",
+                span == edges, f"{span} edges")
+    bench.check("settle stays high from the power-up reset until it falls",
+                all(sample.settle for sample in bench.trace[:edges - 1]))
+    started, locked = await lock_from_start(bench, 25)
+    if locked is None:
+        return
+    await bench.run(100)
+
+    # reset in lock: settle rises and lock falls at once
+    bench.dut.rst_n.value = 0
+    await Timer(1, unit="ns")
+    settle, lock = int(bench.dut.settle.value), int(bench.dut.control.lock.value)
+    bench.check("settle rises and lock falls as reset is asserted", settle == 1 and lock == 0,
+                f"settle {settle}, lock {lock}")
+    await bench.reset(3)
+    released = len(bench.trace) - RESET_SYNC_EDGES
+    bench.check("settle and preset stay high in reset",
+                all(sample.settle and sample.preset and not sample.lock
+                    for sample in bench.trace[released - 3:released]))
+
+    # start while settle is high: the search waits for it
+    await bench.run(10)
+    await bench.write(CONTROL, RUN)
+    fallen = await bench.run_until(lambda sample: not sample.settle, SETTLE_CYCLES)
+    span = settle_span(bench, released)
+    if not bench.check(f"settle falls {edges} edges after the second reset is released",
+                       span == edges, f"{span} edges"):
+        return
+    bench.check("the controller idles while settle is high",
+                all(sample.state == IDLE for sample in bench.trace[released:fallen + 1]))
+    await bench.run(1)
+    bench.check("the search starts on the edge after settle falls",
+                bench.trace[-1].state == SEARCH, f"state {bench.trace[-1].state}")
+    relocked = await bench.run_until(lambda sample: sample.lock, COLD_START_CYCLES)
+    if not bench.check("lock follows the search", relocked is not None):
+        return
+    bench.say(f"settle fell {bench.microseconds(span):.2f} us after the reset, lock "
+              f"{bench.microseconds(relocked - released):.1f} us after it")
+
+    # standby and wake keep settle low
+    standby_from = len(bench.trace)
+    await bench.write(CONTROL, RUN | STANDBY_BIT)
+    await bench.run(50)
+    await bench.write(CONTROL, RUN)
+    back = await bench.run_until(lambda sample: sample.lock, RELOCK_CYCLES)
+    bench.check("lock returns after standby", back is not None)
+    bench.check("the controller went through standby",
+                any(sample.state == STANDBY for sample in bench.trace[standby_from:]))
+    bench.check("settle stays low from its fall through lock, standby and wake",
+                not any(sample.settle for sample in bench.trace[fallen:]))
 
 
 @case(corner="ff", modulus=20)
@@ -642,6 +709,7 @@ async def lock_rule_pflag_patterns(bench):
     band = min(range(bands.bands),
                key=lambda index: abs(bands.frequency(index, bench.parameters.preset_v) - target))
     await bench.write(BAND, band)
+    written = len(bench.trace)
     bench.pflag_high = lambda cycle: cycle % 20 == 0
     await bench.write(CONTROL, START_BIT)
     await bench.run(400)
@@ -668,7 +736,7 @@ async def lock_rule_pflag_patterns(bench):
     bench.check("status shows lost and no cal_fail",
                 value & LOST_BIT and not value & CAL_FAIL_BIT, f"status {value:#04x}")
     bench.check("the band is never changed without auto band",
-                all(sample.band == band for sample in bench.trace[-(len(bench.trace) - 20):]))
+                all(sample.band == band for sample in bench.trace[written:]))
 
 
 @case()

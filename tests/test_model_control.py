@@ -8,8 +8,8 @@ import pytest
 from daplaneclock.benches.common import search_band
 from daplaneclock.benches.logic import package_constant
 from model import Controls, Cycle, Loop, ModelError, controller as rules, runs
-from model.controller import (LOCK_TIMEOUT, PRESET_SETTLE, READ_DELAY, WINDOW, WINDOW_PERIOD,
-                              Controller)
+from model.controller import (LOCK_TIMEOUT, PRESET_SETTLE, READ_DELAY, SETTLE_CYCLES, WINDOW,
+                              WINDOW_PERIOD, Controller)
 from model.plan import plan_bands, plan_parameters
 
 PERIOD = 40e-9
@@ -68,7 +68,7 @@ def counts(count, bands=16):
 
 def test_timing_constants_are_the_rtl_package_values():
     for name in ("WINDOW", "READ_DELAY", "TRIAL_SETTLE", "PRESET_SETTLE", "WAKE_CYCLES",
-                 "LOCK_TIMEOUT", "CLEAN_CYCLES", "LOSS_SPAN", "LOSS_HIGHS"):
+                 "SETTLE_CYCLES", "LOCK_TIMEOUT", "CLEAN_CYCLES", "LOSS_SPAN", "LOSS_HIGHS"):
         assert getattr(rules, name) == package_constant(name), name
 
 
@@ -168,7 +168,7 @@ def test_search_takes_a_count_of_exactly_w_as_below_and_breaks_ties_to_the_slowe
 
 
 def test_search_trial_waits_9_cycles_then_counts_for_38():
-    controller = Controller()
+    controller = Controller(settle_cycles=0)
     trace = run(controller, Ring(counts([20] * 8 + [40] * 8)), 400,
                 until=lambda c: c.state == "acquire")
     steps = [state for state, _ in trace]
@@ -188,6 +188,61 @@ def test_release_asserts_div_rst_before_preset_falls():
     assert hold.preset and hold.divider_reset
     assert not drop.preset and drop.divider_reset
     assert not acquire.preset and not acquire.divider_reset
+
+
+# settle after reset
+
+def test_settle_falls_after_settle_cycles_and_the_search_waits_for_it():
+    controller = Controller()
+    settle, steps = [], []
+    for _ in range(SETTLE_CYCLES + 2):
+        run(controller, steady(1.0), 1)
+        settle.append(controller.settle)
+        steps.append(controller.state)
+    assert settle == [True] * (SETTLE_CYCLES - 1) + [False] * 3
+    assert steps == ["idle"] * SETTLE_CYCLES + ["settle", "settle"]
+
+
+def test_a_start_after_settle_searches_on_the_next_edge():
+    controller = Controller(start=False)
+    run(controller, steady(1.0), SETTLE_CYCLES + 10)
+    assert not controller.settle and controller.state == "idle"
+    controller.write(0, 6)
+    trace = run(controller, steady(1.0), 2)
+    assert [state for state, _ in trace] == ["idle", "settle"]
+
+
+def test_settle_stays_low_through_lock_standby_and_wake():
+    controller = Controller()
+    ring = steady(1.0)
+    steps = []
+
+    # record settle with the step after every edge
+    def stepped(cycles, until=lambda c: False):
+        for _ in range(cycles):
+            run(controller, ring, 1)
+            steps.append((controller.state, controller.settle))
+            if until(controller):
+                return
+
+    stepped(600, until=lambda c: c.locked)
+    assert controller.locked
+    controller.standby_request = True
+    stepped(20)
+    controller.standby_request = False
+    stepped(100, until=lambda c: c.locked)
+    assert controller.locked
+    visited = {state for state, _ in steps}
+    assert {"trial", "acquire", "locked", "standby", "wake"} <= visited
+    assert [high for _, high in steps] == [True] * (SETTLE_CYCLES - 1) + [False] * (
+        len(steps) - SETTLE_CYCLES + 1)
+    assert not Controller.released(band=6).settle
+
+
+@pytest.mark.parametrize("cycles", [-1, SETTLE_CYCLES + 1])
+def test_settle_cycles_outside_the_count_are_refused(cycles):
+    with pytest.raises(ModelError):
+        Controller(settle_cycles=cycles)
 
 
 # tries, retries and auto band
@@ -344,7 +399,8 @@ def test_cold_start_picks_the_nearest_band_and_locks_within_30_us(modulus):
     assert 4e-6 < start.lock_s < 30e-6
     errors = [entry.phase_error_s for entry in start.cycles[-28:]]
     assert all(abs(error) < 1e-9 for error in errors)
-    assert set(start.states[1:100]) <= {"settle", "trial"}
+    assert start.states[:SETTLE_CYCLES + 1] == ["idle"] * (SETTLE_CYCLES + 1)
+    assert set(start.states[SETTLE_CYCLES + 1:SETTLE_CYCLES + 100]) <= {"settle", "trial"}
 
 
 def test_cold_start_at_tt_picks_the_band_of_the_loop_bench():
@@ -427,7 +483,9 @@ def test_standby_from_lock_relocks_without_setting_lost():
 
 
 def test_controller_starts_idle_with_preset_and_div_rst():
-    controls = Controller().controls()
+    controller = Controller()
+    assert controller.settle
+    controls = controller.controls()
     assert controls == Controls(band=8, program=6, swallow=1, pump_code=1, preset=True,
                                 divider_reset=True)
     loop = Loop(plan_parameters(), plan_bands())
