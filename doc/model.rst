@@ -125,7 +125,7 @@ A small phase step agrees with ``error_response`` within 3 % of the step, once t
 Controller rules
 ----------------
 
-``model.controller.Controller`` follows the controller in ``rtl/`` one reference edge at a time, with the same steps, counters and registers: the sequencer's steps (idle, settle, trial, release, acquire, locked, standby, wake and failed), the count window and its fdiv counter, the lock detector with its two-flop pflag synchroniser, and the register checks. It lets the model run a cold start and a relock by itself. ``step(cycle)`` takes the period that has just ended, its pflag and its divided edges, and returns the controls for the next one. ``write(address, value)`` and ``read_status()`` are taken on the next step, as the register bus takes them. ``Controller()`` starts idle with start set, as just after the start write, and ``Controller.released(band)`` starts on the edge that releases div_rst after standby. The logic bench steps a ``Controller`` beside the RTL on the same inputs and requires the same outputs, lock and state code in every cycle of every case, so the two cannot drift apart unnoticed.
+``model.controller.Controller`` follows the controller in ``rtl/`` one reference edge at a time, with the same steps, counters and registers: the sequencer's steps (idle, preset wait, trial, release, acquire, locked, standby, wake and failed), the count window and its fdiv counter, the lock detector with its two-flop pflag synchroniser, and the register checks. It lets the model run a cold start and a relock by itself. ``step(cycle)`` takes the period that has just ended, its pflag and its divided edges, and returns the controls for the next one. ``write(address, value)`` and ``read_status()`` are taken on the next step, as the register bus takes them. ``Controller()`` starts on the sequencer's first edge after reset, with start set and settle high for its 64 edges (the ``settle_cycles`` argument shortens the wait), and ``Controller.released(band)`` starts on the edge that releases div_rst after standby. The logic bench steps a ``Controller`` beside the RTL on the same inputs and requires the same outputs, lock and state code in every cycle of every case, so the two cannot drift apart unnoticed.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ Controller rules
    * - Standby
      - entered from a wait or from lock, never during a search or while parked; clears lock without setting lost, asserts div_rst and stby; exit holds div_rst for one period, then releases it, and a failed try after exit walks from the held band
 
-``runs.cold_start(parameters, bands)`` runs loop and controller from the start write until lock or cal_fail. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. A run that never locks stops at cal_fail or at the limit of 4000 reference cycles, and ``lock_s`` is None. The bench then prints ``cal_fail = 1`` (when the controller parked), a comment line that says no lock was reached and after how many cycles, and the whole limit (160 us) as ``cold_start_us``. That is a lower bound, so the cold start row is missed. The run's own length is never printed, because cal_fail can stop it well inside 30 us. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the controller's lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
+``runs.cold_start(parameters, bands)`` runs loop and controller from the first edge after reset, with start written at once, until lock or cal_fail, so its time includes the 64 edges for which settle holds the search off. Its ``lock_s`` is the time of the reference edge at which lock is asserted, which the model bench prints as ``cold_start_us``. A run that never locks stops at cal_fail or at the limit of 4000 reference cycles, and ``lock_s`` is None. The bench then prints ``cal_fail = 1`` (when the controller parked), a comment line that says no lock was reached and after how many cycles, and the whole limit (160 us) as ``cold_start_us``. That is a lower bound, so the cold start row is missed. The run's own length is never printed, because cal_fail can stop it well inside 30 us. ``runs.relock(parameters, phase_error_s, frequency_hz, vctrl_v, exit_to_release_s=None)`` starts from a measured restart (vctrl after the droop, the first divided edge's error and the ring's frequency) and returns ``relock_s``, the time from standby exit until the phase error stays within 100 ps of its final value (the mean of the last 16 edges), and ``lock_s``, the time at which the controller's lock rule asserts lock. ``runs.relock_after_standby`` runs the whole sequence in the model: cold start, lock, standby with leakage, exit and relock.
 
 These figures come from ``python3 -m model``, which runs the model alone with the plan's starting values and the made-up band table. They show what the model does and are no figure of the design.
 

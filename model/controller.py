@@ -30,8 +30,8 @@ MODULUS_MIN, MODULUS_MAX = 20, 30
 
 # status codes of the sequencer's steps, and the steps that set each control
 CODES = {"idle": 0, "acquire": 2, "locked": 3, "standby": 4, "wake": 4, "failed": 5}
-BUSY = ("settle", "trial", "release_hold", "release_drop", "standby", "wake")
-PRESET_STEPS = ("idle", "settle", "trial", "release_hold", "failed")
+BUSY = ("preset_wait", "trial", "release_hold", "release_drop", "standby", "wake")
+PRESET_STEPS = ("idle", "preset_wait", "trial", "release_hold", "failed")
 RUNNING_STEPS = ("trial", "acquire", "locked")
 
 
@@ -317,7 +317,7 @@ class Controller:
         if step == "idle":
             do_search = self.start and not self.settle
 
-        elif step == "settle":
+        elif step == "preset_wait":
             if timer != PRESET_SETTLE - 1:
                 timer += 1
             else:
@@ -420,7 +420,7 @@ class Controller:
             elif self.retried or (self.error_seen and edge):
                 following = "failed"
             else:
-                following = "settle"
+                following = "preset_wait"
                 timer = 0
                 searching = False
                 retried = True
@@ -430,7 +430,7 @@ class Controller:
 
         # search from band 8, or walk from the held band; without auto band, release as held
         if do_search or do_walk:
-            following = "settle"
+            following = "preset_wait"
             timer = 0
             searching = self.auto_band
             trial = band if do_walk else 8

@@ -39,7 +39,7 @@ module sequencer
 
   typedef enum logic [3:0] {
     IDLE,
-    SETTLE,
+    PRESET_WAIT,
     TRIAL,
     RELEASE_HOLD,
     RELEASE_DROP,
@@ -135,7 +135,7 @@ module sequencer
       IDLE:
         do_search = start && !settle;
 
-      SETTLE:
+      PRESET_WAIT:
         if (timer != PRESET_SETTLE - 1) begin
           timer_next = timer + 1'b1;
         end else begin
@@ -262,7 +262,7 @@ module sequencer
       else if (retried || (error_seen && (error_high ? band == 4'd0 : band == 4'd15)))
         step_next = FAILED;
       else begin
-        step_next = SETTLE;
+        step_next = PRESET_WAIT;
         timer_next = '0;
         searching_next = 1'b0;
         retried_next = 1'b1;
@@ -275,7 +275,7 @@ module sequencer
     // Search from the middle band, or walk from the held band. Without auto
     // band the loop is released in the band it holds.
     if (do_search || do_walk) begin
-      step_next = SETTLE;
+      step_next = PRESET_WAIT;
       timer_next = '0;
       searching_next = auto_band;
       trial_next = do_walk ? band : 4'd8;
@@ -346,7 +346,7 @@ module sequencer
       from_standby <= from_standby_next;
       manual <= manual_next;
       stby <= step_next == STANDBY;
-      preset <= step_next == IDLE || step_next == SETTLE || step_next == TRIAL
+      preset <= step_next == IDLE || step_next == PRESET_WAIT || step_next == TRIAL
                 || step_next == RELEASE_HOLD || step_next == FAILED;
       div_rst <= !(step_next == TRIAL || step_next == ACQUIRE || step_next == LOCKED);
     end
@@ -364,7 +364,7 @@ module sequencer
   end
 
   // status
-  assign busy = step == SETTLE || step == TRIAL || step == RELEASE_HOLD || step == RELEASE_DROP
+  assign busy = step == PRESET_WAIT || step == TRIAL || step == RELEASE_HOLD || step == RELEASE_DROP
                 || step == STANDBY || step == WAKE;
   assign lock = step == LOCKED;
   assign cal_fail = step == FAILED;

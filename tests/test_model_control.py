@@ -172,7 +172,7 @@ def test_search_trial_waits_9_cycles_then_counts_for_38():
     trace = run(controller, Ring(counts([20] * 8 + [40] * 8)), 400,
                 until=lambda c: c.state == "acquire")
     steps = [state for state, _ in trace]
-    assert steps[:PRESET_SETTLE] == ["settle"] * PRESET_SETTLE
+    assert steps[:PRESET_SETTLE] == ["preset_wait"] * PRESET_SETTLE
     first = steps.index("trial")
     bands = [controls.band for _, controls in trace[first:]]
     assert bands[:9 + WINDOW_PERIOD] == [8] * (9 + WINDOW_PERIOD)
@@ -200,7 +200,7 @@ def test_settle_falls_after_settle_cycles_and_the_search_waits_for_it():
         settle.append(controller.settle)
         steps.append(controller.state)
     assert settle == [True] * (SETTLE_CYCLES - 1) + [False] * 3
-    assert steps == ["idle"] * SETTLE_CYCLES + ["settle", "settle"]
+    assert steps == ["idle"] * SETTLE_CYCLES + ["preset_wait", "preset_wait"]
 
 
 def test_a_start_after_settle_searches_on_the_next_edge():
@@ -209,7 +209,7 @@ def test_a_start_after_settle_searches_on_the_next_edge():
     assert not controller.settle and controller.state == "idle"
     controller.write(0, 6)
     trace = run(controller, steady(1.0), 2)
-    assert [state for state, _ in trace] == ["idle", "settle"]
+    assert [state for state, _ in trace] == ["idle", "preset_wait"]
 
 
 def test_settle_stays_low_through_lock_standby_and_wake():
@@ -257,7 +257,7 @@ def test_a_timeout_retries_the_neighbour_with_8_cycles_of_preset():
     controller = Controller.released(band=6, from_standby=False)
     ring = steady(30 / WINDOW)
     trace = failed_try(controller, ring)
-    assert len(trace) == LOCK_TIMEOUT + 1 and controller.state == "settle"
+    assert len(trace) == LOCK_TIMEOUT + 1 and controller.state == "preset_wait"
     trace += run(controller, ring, 20, until=lambda c: c.state == "acquire")
     presets = [controls.preset for _, controls in trace[LOCK_TIMEOUT:]]
     assert presets == [True] * (PRESET_SETTLE + 1) + [False, False]
@@ -277,7 +277,7 @@ def test_the_retry_side_comes_from_the_last_count_two_or_more_from_w():
     for count in (31, 32, 33):
         controller = Controller.released(band=6, from_standby=False)
         failed_try(controller, steady(count / WINDOW))
-        assert controller.state == "settle" and controller.band == 6
+        assert controller.state == "preset_wait" and controller.band == 6
 
 
 def test_the_search_count_of_the_chosen_band_sets_the_first_retry_side():
@@ -304,7 +304,7 @@ def test_a_second_failed_try_or_a_retry_past_band_15_parks():
 
 
 def test_an_early_loss_is_a_failed_try_and_a_late_loss_walks_from_the_held_band():
-    for settle, expected in ((100, "settle"), (LOCK_TIMEOUT + 10, "settle")):
+    for settle, expected in ((100, "preset_wait"), (LOCK_TIMEOUT + 10, "preset_wait")):
         controller = Controller.released(band=6, from_standby=False)
         ring = steady(1.0)
         run(controller, ring, settle)
@@ -335,7 +335,7 @@ def test_auto_band_set_during_a_wait_walks_from_the_held_band_at_once():
     assert controller.state == "acquire"
     controller.auto_band = True
     trace = run(controller, ring, 400, until=lambda c: c.state == "acquire")
-    assert trace[0][0] == "settle"
+    assert trace[0][0] == "preset_wait"
     assert trials(trace) == [6, 7, 8] and controller.band == 7
 
 
@@ -369,7 +369,7 @@ def test_standby_exit_holds_div_rst_a_cycle_and_a_failed_try_walks():
     assert trace[0][1].divider_reset and not trace[0][1].standby
     assert not trace[1][1].divider_reset
     failed_try(controller, ring)
-    assert controller.state == "settle" and controller.searching and controller.trial == 6
+    assert controller.state == "preset_wait" and controller.searching and controller.trial == 6
 
 
 def test_register_writes_are_checked_as_in_the_rtl():
@@ -400,7 +400,7 @@ def test_cold_start_picks_the_nearest_band_and_locks_within_30_us(modulus):
     errors = [entry.phase_error_s for entry in start.cycles[-28:]]
     assert all(abs(error) < 1e-9 for error in errors)
     assert start.states[:SETTLE_CYCLES + 1] == ["idle"] * (SETTLE_CYCLES + 1)
-    assert set(start.states[SETTLE_CYCLES + 1:SETTLE_CYCLES + 100]) <= {"settle", "trial"}
+    assert set(start.states[SETTLE_CYCLES + 1:SETTLE_CYCLES + 100]) <= {"preset_wait", "trial"}
 
 
 def test_cold_start_at_tt_picks_the_band_of_the_loop_bench():
