@@ -23,18 +23,26 @@ SPINE_FARAD = 200e-15
 SOURCE_OHM = 100
 CODE_OHM = 1000
 EDGE_SECONDS = 100e-12
+# settle holds the filter bypasses closed for the operating point and falls
+# this long into every transient, as the controller drops it after the bias
+# has started; a deck with no transient holds it low, as in lock
+SETTLE_FALL = 20e-9
 
 # zero-volt sources that the loop deck puts in each block's supply branch, by
 # the subcircuit that holds the instances and the vector of each source's current
 SUPPLY_GROUPS = {
     "daplaneclock": {"bias": ("Xbias",), "pfd": ("Xpfd",), "pump": ("Xpump",),
                      "filter": ("Xfilter",), "divider": ("Xdivider",)},
-    "oscillator": {"vtoi": ("Xvtoi",), "ring": ("Xring",),
+    "oscillator": {"vtoi": ("Xvtoi",), "ring": ("Xring",), "ring_supply": ("Xsupply",),
+                   "ring_rail": ("Xring",),
                    "buffers": tuple(f"Xbuffer{index}" for index in range(5)),
                    "feed": tuple(f"Xfeed{index}" for index in range(5))
                    + tuple(f"Xdummy{index}" for index in range(1, 5))},
     None: {"bench_loads": ("Xfdivloadp", "Xpflagloadp")},
 }
+# the supply net that each group's source senses, where it is not vdd: the
+# ring's rail, which the ring supply feeds
+SENSED_NETS = {"ring_rail": "vring"}
 SUPPLY_PATHS = {"daplaneclock": "xpll.", "oscillator": "xpll.xoscillator.", None: ""}
 SUPPLY_VECTORS = {block: f"i(v.{SUPPLY_PATHS[level]}vsense_{block})" if level
                   else f"i(vsense_{block})"
@@ -73,6 +81,37 @@ def netlist(corner, vdd=None, behavioural=(), temp=None):
     for block in behavioural:
         parts.append((ROOT / "benches" / "behavioural" / f"{block}_behavioural.spice").read_text())
     return "\n".join(parts) + "\n"
+
+
+def settle_source(vdd, fall=SETTLE_FALL):
+    """settle high for the operating point, falling at fall into the transient."""
+    return [f"Vsettle settle_source 0 PWL(0 {vdd:g} {fall:g} {vdd:g} "
+            f"{fall + EDGE_SECONDS:g} 0)", f"Rsettle settle_source settle {CODE_OHM}"]
+
+
+def settle_low():
+    """settle held low, as in lock, for a deck with no transient."""
+    return ["Vsettle settle_source 0 0", f"Rsettle settle_source settle {CODE_OHM}"]
+
+
+def bias_instance():
+    return "Xbias vdd 0 ipump ivco isupply bias"
+
+
+def oscillator_instance(stby="stby"):
+    return (f"Xoscillator vdd 0 vctrl ivco isupply settle {stby} band0 band1 band2 band3 "
+            "ph0 ph1 ph2 ph3 ph4 dclk oscillator")
+
+
+def pll_instance():
+    return ("Xpll vdd 0 ref ph0 ph1 ph2 ph3 ph4 band0 band1 band2 band3 "
+            "p0 p1 p2 s0 s1 icp0 icp1 stby settle preset div_rst fdiv pflag daplaneclock")
+
+
+def diode_load(name, node):
+    """A PMOS diode that stands in for the block that a bias output feeds."""
+    return (f"X{name} {node} {node} vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
+            "ad=1.16 as=1.16 pd=8.58 ps=8.58")
 
 
 def _code_sources(prefix, value, width, vdd):
@@ -182,13 +221,10 @@ def oscillator_deck(corner, segments, vctrl, vdd, step, save="osc.dat", behaviou
     # tap starts the ring
     lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}",
               f"Ikick xoscillator.tap0 0 PULSE(0 {KICK_AMPS:g} 0.2n 50p 50p 200p 1)"]
+    lines += settle_source(vdd)
 
     # blocks and their loads
-    lines += ["Xbias vdd 0 ipump ivco bias",
-              "Xpumpdiode ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-              "Xoscillator vdd 0 vctrl ivco stby band0 band1 band2 band3 "
-              "ph0 ph1 ph2 ph3 ph4 dclk oscillator",
+    lines += [bias_instance(), diode_load("pumpdiode", "ipump"), oscillator_instance(),
               "Xdivider vdd 0 dclk p0 p1 p2 s0 s1 div_rst fdiv divider"]
     for phase in range(5):
         lines.append(f"Cspine{phase} ph{phase} 0 {SPINE_FARAD:g}")
@@ -223,10 +259,10 @@ def loop_deck(corner, vdd, stop, step, band=8, reference_delay=20e-9, modulus=25
     lines += _code_sources("s", swallow, 2, vdd)
     lines += _code_sources("icp", pump_code, 2, vdd)
     lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {CODE_OHM}"]
+    lines += settle_source(vdd)
     lines += _held_source("preset", "preset", vdd) + _held_source("rst", "div_rst", vdd)
 
-    lines.append("Xpll vdd 0 ref ph0 ph1 ph2 ph3 ph4 band0 band1 band2 band3 "
-                 "p0 p1 p2 s0 s1 icp0 icp1 stby preset div_rst fdiv pflag daplaneclock")
+    lines.append(pll_instance())
     for phase in range(5):
         lines.append(f"Cspine{phase} ph{phase} 0 {SPINE_FARAD:g}")
     lines += _load_inverter("fdivload", "fdiv")
@@ -238,10 +274,11 @@ def loop_deck(corner, vdd, stop, step, band=8, reference_delay=20e-9, modulus=25
 
 
 def sense_supplies(text):
-    """A deck with a zero-volt source between vdd and each block of SUPPLY_GROUPS.
+    """A deck with a zero-volt source between a supply net and each block of SUPPLY_GROUPS.
 
-    Every instance listed moves its vdd terminals to its group's own node, so
-    the circuit is unchanged and the sources' currents add up to the supply's.
+    Every instance listed moves its terminals on the group's net (vdd, or
+    the ring's rail for ring_rail) to the group's own node, so the circuit
+    is unchanged and the sources' currents add up to the supply's.
     """
     level = None
     moved = set()
@@ -256,24 +293,28 @@ def sense_supplies(text):
         elif ((head == ".ends" and level is not None and level in SUPPLY_GROUPS)
               or (head == ".tran" and level is None)):
             for block in SUPPLY_GROUPS[level]:
-                out.append(f"Vsense_{block} vdd vdd_{block} 0")
+                net = SENSED_NETS.get(block, "vdd")
+                out.append(f"Vsense_{block} {net} {net}_{block} 0")
             if level is None:
                 out.append(".save " + " ".join(SUPPLY_VECTORS.values()))
         if head == ".ends":
             level = None
 
-        # move the listed instances' vdd terminals
+        # move the listed instances' supply terminals
         for block, instances in SUPPLY_GROUPS.get(level, {}).items():
             if words and words[0] in instances:
-                if "vdd" not in words[1:]:
-                    raise ValueError(f"{words[0]} has no vdd terminal to sense")
-                line = " ".join([words[0]] + [f"vdd_{block}" if word == "vdd" else word
-                                               for word in words[1:]])
-                moved.add((level, words[0]))
+                net = SENSED_NETS.get(block, "vdd")
+                words = line.split()
+                if net not in words[1:-1]:
+                    raise ValueError(f"{words[0]} has no {net} terminal to sense")
+                line = " ".join([words[0]] + [f"{net}_{block}" if word == net else word
+                                               for word in words[1:-1]] + [words[-1]])
+                moved.add((level, words[0], block))
         out.append(line)
 
-    missing = [name for level, groups in SUPPLY_GROUPS.items() for instances in groups.values()
-               for name in instances if (level, name) not in moved]
+    missing = [name for level, groups in SUPPLY_GROUPS.items()
+               for block, instances in groups.items()
+               for name in instances if (level, name, block) not in moved]
     if missing:
         raise ValueError("no supply sense for missing instances " + ", ".join(missing))
     return "\n".join(out) + "\n"
@@ -300,9 +341,7 @@ def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
               f"Rrst rst_source div_rst {CODE_OHM}",
               "Vstby stby 0 0", "Vpreset preset 0 0"]
     lines += _code_sources("icp", 1, 2, vdd)
-    lines += ["Xbias vdd 0 ipump ivco bias",
-              "Xivcoload ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-              "ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    lines += [bias_instance(), diode_load("ivcoload", "ivco"), diode_load("isupplyload", "isupply"),
               "Xpfd vdd 0 ref fdiv div_rst up upb dn dnb pflag pfd",
               "Xpump vdd 0 ipump up upb dn dnb icp0 icp1 stby pump_out pump",
               "Xfilter vdd 0 pump_out vctrl stby preset filter",

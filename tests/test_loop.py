@@ -351,31 +351,39 @@ def sensed_wave(currents, total=None):
     for block, vector in decks.SUPPLY_VECTORS.items():
         if block in currents:
             wave[vector] = np.full(size, currents[block])
-    supply = sum(currents.values()) if total is None else total
+    drawn = sum(value for block, value in currents.items() if block not in loop.RAIL_CARRIERS)
+    supply = drawn if total is None else total
     wave["i(vdd)"] = np.full(size, -supply)
     return wave
 
 
 def test_power_breakdown_gives_each_block_and_adds_up():
     currents = {block: (index + 1) * 0.1e-3 for index, block in enumerate(decks.SUPPLY_VECTORS)}
+    currents["ring_rail"] = 0.3e-3
     wave = sensed_wave(currents)
     total = loop.loop_figures(wave, 1.8, 0.0)["power_mw"]
     figures = loop.power_breakdown(wave, 1.8, total)
-    assert figures["power_ring_mw"] == pytest.approx(1.8 * currents["ring"] * 1e3)
     assert figures["power_bias_mw"] == pytest.approx(0.18)
+
+    # the rail current moves from the ring supply's share to the ring's
+    assert "power_ring_rail_mw" not in figures
+    assert figures["power_ring_mw"] == pytest.approx(1.8 * (currents["ring"] + 0.3e-3) * 1e3)
+    assert figures["power_ring_supply_mw"] \
+        == pytest.approx(1.8 * (currents["ring_supply"] - 0.3e-3) * 1e3)
     assert sum(figures.values()) == pytest.approx(total)
 
 
 def test_power_breakdown_fails_on_a_missing_current_or_a_gap():
     currents = {block: 0.5e-3 for block in decks.SUPPLY_VECTORS}
+    drawn = 0.5e-3 * (len(currents) - len(loop.RAIL_CARRIERS))
     partial = dict(currents)
     del partial["pump"]
-    wave = sensed_wave(partial, total=sum(currents.values()))
+    wave = sensed_wave(partial, total=drawn)
     with pytest.raises(MeasurementError, match="pump"):
-        loop.power_breakdown(wave, 1.8, 1.8 * sum(currents.values()) * 1e3)
+        loop.power_breakdown(wave, 1.8, 1.8 * drawn * 1e3)
 
     # a branch that no source senses leaves the blocks short of the supply
-    wave = sensed_wave(currents, total=sum(currents.values()) * 1.01)
+    wave = sensed_wave(currents, total=drawn * 1.01)
     total = loop.loop_figures(wave, 1.8, 0.0)["power_mw"]
     with pytest.raises(MeasurementError, match="supply"):
         loop.power_breakdown(wave, 1.8, total)
@@ -384,12 +392,15 @@ def test_power_breakdown_fails_on_a_missing_current_or_a_gap():
 def test_loop_deck_senses_every_block_supply(tmp_path):
     text = decks.loop_deck(fake_corner(tmp_path), 1.8, 8e-6, 32e-12)
     lines = text.splitlines()
-    assert "Xring vdd_ring vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring" in lines
+    assert ("Xring vdd_ring vring_ring_rail vss vbp vbn band0 band1 band2 band3 stby "
+            "tap0 tap1 tap2 tap3 tap4 ring") in lines
     assert "Vsense_buffers vdd vdd_buffers 0" in lines
+    assert "Vsense_ring_rail vring vring_ring_rail 0" in lines
     assert ".save " + " ".join(decks.SUPPLY_VECTORS.values()) in lines
     # every listed instance hangs on its own sensed node
     for groups in decks.SUPPLY_GROUPS.values():
         for block, instances in groups.items():
+            net = decks.SENSED_NETS.get(block, "vdd")
             for name in instances:
                 words = next(line for line in lines if line.startswith(name + " ")).split()
-                assert f"vdd_{block}" in words and "vdd" not in words
+                assert f"{net}_{block}" in words and net not in words

@@ -1,5 +1,6 @@
 * Behavioural bias for loop bring-up
-.subckt bias_behavioural vdd vss ipump ivco
+.subckt bias_behavioural vdd vss ipump ivco isupply
 Ipump ipump vss 25u
 Ivco ivco vss 25u
+Isupply isupply vss 25u
 .ends bias_behavioural

@@ -291,6 +291,10 @@ def loop_figures(wave, vdd, release, cycles=16):
     return figures
 
 
+# sensed rails, with the block that feeds each from vdd and the block it feeds
+RAIL_CARRIERS = {"ring_rail": ("ring_supply", "ring")}
+
+
 def power_breakdown(wave, vdd, total_mw, cycles=16):
     """Each block's power over the last cycles, from its sense source's current, in mW.
 
@@ -303,9 +307,16 @@ def power_breakdown(wave, vdd, total_mw, cycles=16):
         raise MeasurementError("no supply current for " + ", ".join(missing))
     stop = wave["time"][-1]
     start = stop - cycles / decks.REFERENCE_HZ
-    figures = {f"power_{block}_mw": measure.average_power(wave["time"], wave[vector], vdd, start,
-                                                          stop) * 1e3
-               for block, vector in decks.SUPPLY_VECTORS.items()}
+    drawn = {block: measure.average_power(wave["time"], wave[vector], vdd, start, stop) * 1e3
+             for block, vector in decks.SUPPLY_VECTORS.items()}
+
+    # the ring's rail current is drawn from vdd through the ring supply, so it
+    # counts to the ring, and the ring supply keeps only its own share
+    for rail, (source, load) in RAIL_CARRIERS.items():
+        share = drawn.pop(rail)
+        drawn[source] -= share
+        drawn[load] += share
+    figures = {f"power_{block}_mw": value for block, value in drawn.items()}
     total = sum(figures.values())
     if not abs(total - total_mw) <= POWER_SUM_TOLERANCE * abs(total_mw):
         raise MeasurementError(f"the blocks draw {total:.4f} mW and the supply {total_mw:.4f} mW")

@@ -196,9 +196,7 @@ def _oscillator_blocks(filter_node):
     A mismatch sample draws its device offsets in instance order, so these
     come first in both parts, in the same order, and the detector's blocks after them.
     """
-    lines = ["Xbias vdd 0 ipump ivco bias",
-             "Xoscillator vdd 0 vctrl ivco osc_stby band0 band1 band2 band3 "
-             "ph0 ph1 ph2 ph3 ph4 dclk oscillator",
+    lines = [decks.bias_instance(), decks.oscillator_instance("osc_stby"),
              "Xdclkload vdd 0 dclk feed_dummy"]
     lines += [f"Cspine{phase} ph{phase} 0 {decks.SPINE_FARAD:g}" for phase in range(5)]
     lines += [f"Xfilter vdd 0 filter_in {filter_node} stby preset filter"]
@@ -226,7 +224,7 @@ def oscillator_part_deck(corner, vctrl, band, stop, step, behavioural=()):
              f"Rctrl vctrl_source vctrl {decks.SOURCE_OHM}"]
     lines += decks._code_steps("band", 4, [(0.0, band)], vdd)
     lines += _held("preset", "preset", vdd) + _held("stby", "stby", 0)
-    lines += _held("oscstby", "osc_stby", 0)
+    lines += _held("oscstby", "osc_stby", 0) + decks.settle_source(vdd)
     lines += [f"Ikick xoscillator.tap0 0 PULSE(0 {decks.KICK_AMPS:g} 0.2n 50p 50p 200p 1)"]
     lines += _oscillator_blocks("preset_level")
     lines += decks._transient(step, stop, None, "v(ph0) v(preset_level)")
@@ -250,7 +248,7 @@ def detector_deck(corner, band, vctrl, offsets, behavioural=()):
               f"{RELEASE + decks.EDGE_SECONDS:g} 0)", f"Rrst rst_source div_rst {decks.CODE_OHM}"]
     lines += decks._code_sources("band", band, 4, vdd)
     lines += _held("preset", "preset", 0) + _held("stby", "stby", 0)
-    lines += _held("oscstby", "osc_stby", vdd)
+    lines += _held("oscstby", "osc_stby", vdd) + decks.settle_source(vdd)
     lines += decks._code_sources("icp", PUMP_CODE, 2, vdd)
     lines += _oscillator_blocks("vctrl") + _detector_blocks()
     lines += [f".ic v(vctrl)={vctrl:g} v(xfilter.zero)={vctrl:g}"]

@@ -156,8 +156,8 @@ def restart_deck(corner, band, vctrl, timeline, step):
     lines += _steps("stby", "stby", [(0, 0.0), (timeline.entry, vdd), (timeline.exit, 0.0)], vdd)
     lines += _steps("rst", "div_rst", [(0, vdd), (timeline.release, 0.0)], vdd)
     lines += ["Vpreset preset_source 0 0", f"Rpreset preset_source preset {decks.CODE_OHM}"]
-    lines.append("Xpll vdd 0 ref ph0 ph1 ph2 ph3 ph4 band0 band1 band2 band3 "
-                 "p0 p1 p2 s0 s1 icp0 icp1 stby preset div_rst fdiv pflag daplaneclock")
+    lines += decks.settle_source(vdd)
+    lines.append(decks.pll_instance())
     for phase in range(5):
         lines.append(f"Cspine{phase} ph{phase} 0 {decks.SPINE_FARAD:g}")
     lines += decks._load_inverter("fdivload", "fdiv")

@@ -15,6 +15,9 @@ HOLD_OHM = 1e6
 PHASES = 5
 # ph0's tap, to tell the ring's share from the buffer's
 TAP = "v(xoscillator.tap0)"
+# the ring's rail, whose ripple against VDD's gives the ring supply's rejection
+RAIL = "v(xoscillator.vring)"
+SUPPLY = "v(vdd)"
 HARMONICS = 3
 TREND_DEGREE = 3
 MINIMUM_RIPPLE_PERIODS = 10
@@ -102,8 +105,8 @@ def supply_deck(corner, band, vctrl, step):
     # resistance far above the filter's impedance at the ripple frequency.
     lines += [f"Vhold hold_source 0 {vctrl:g}", f"Rhold hold_source pump_out {HOLD_OHM:g}",
               "Xfilter vdd 0 pump_out vctrl stby preset filter"]
-    lines += oscillator_lines()
-    vectors = " ".join([f"v(ph{phase})" for phase in range(PHASES)] + [TAP])
+    lines += oscillator_lines(vdd)
+    vectors = " ".join([f"v(ph{phase})" for phase in range(PHASES)] + [TAP, RAIL, SUPPLY])
     lines += decks._transient(step, LONGEST, None, vectors)
     return "\n".join(lines) + "\n"
 
@@ -124,7 +127,7 @@ def ripple_figures(transient, corner, setting, band, vctrl, frequency):
     ripple_period = 1 / RIPPLE_HZ
     step = 1 / (STEPS_PER_CYCLE * 1.01 * frequency)
     transient.load(supply_deck(corner, band, vctrl, step))
-    names = ["time", TAP] + [f"v(ph{phase})" for phase in range(PHASES)]
+    names = ["time", TAP, RAIL, SUPPLY] + [f"v(ph{phase})" for phase in range(PHASES)]
 
     def edges(wave, phase, begin, end):
         node = phase if phase == TAP else f"v(ph{phase})"
@@ -163,6 +166,11 @@ def ripple_figures(transient, corner, setting, band, vctrl, frequency):
         raise MeasurementError(f"{setting}: the periodic error was not steady after "
                                f"{STEADY_TRIES} more ripple periods")
 
+    # ripple on VDD and on the rail over the window's whole ripple periods
+    last = begin + np.floor((now - begin) * RIPPLE_HZ) / RIPPLE_HZ
+    supply_ripple = measure.tone_amplitude(wave["time"], wave[SUPPLY], RIPPLE_HZ, begin, last)
+    rail_ripple = measure.tone_amplitude(wave["time"], wave[RAIL], RIPPLE_HZ, begin, last)
+
     window_hz = measure.frequency(trains[0])
     if window_hz * step * STEPS_PER_CYCLE > 1:
         raise MeasurementError(f"{setting}: the ring ran faster than {STEPS_PER_CYCLE} steps "
@@ -171,7 +179,10 @@ def ripple_figures(transient, corner, setting, band, vctrl, frequency):
             "window_start_ns": begin * 1e9,
             "tap_jitter_pp_ps": periodic_error_pp(edges(wave, TAP, begin, now)) * 1e12,
             "jitter_pp_ps": max(periodic) * 1e12,
-            "line_pp_ps": max(line_error_pp(train) for train in trains) * 1e12}
+            "line_pp_ps": max(line_error_pp(train) for train in trains) * 1e12,
+            "rail_v": float(np.mean(wave[RAIL][(wave["time"] > begin) & (wave["time"] <= now)])),
+            "rail_ripple_mv": rail_ripple * 1e3,
+            "rejection_db": measure.rejection_db(supply_ripple, rail_ripple)}
 
 
 def run(corner):
@@ -191,7 +202,7 @@ def run(corner):
                  f"vctrl {level:.4f} V")
         settings.append((modulus, band, level, found))
 
-    worst, worst_line = 0.0, 0.0
+    worst, worst_line, rejection = 0.0, 0.0, np.inf
     for modulus, band, level, found in settings:
         setting = f"n{modulus}"
         progress(f"supply: ripple at N = {modulus}, band {band}, vctrl {level:.4f} V")
@@ -200,6 +211,8 @@ def run(corner):
             report(f"{setting}_{name}", value)
         worst = max(worst, figures["jitter_pp_ps"])
         worst_line = max(worst_line, figures["line_pp_ps"])
+        rejection = min(rejection, figures["rejection_db"])
     report("line_pp_ps", worst_line)
+    report("rejection_db", rejection)
     report("jitter_pp_ps", worst)
     finish("supply", started)

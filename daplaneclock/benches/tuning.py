@@ -30,14 +30,11 @@ MINIMUM_STEPS_PER_CYCLE = 50
 LONGEST = 3e-6
 
 
-def oscillator_lines(prescaler=False):
+def oscillator_lines(vdd, prescaler=False):
     """Bias, oscillator with its five spines, and the load on the divider feed."""
-    lines = [f"Ikick xoscillator.tap0 0 PULSE(0 {decks.KICK_AMPS:g} 0.2n 50p 50p 200p 1)",
-             "Xbias vdd 0 ipump ivco bias",
-             "Xpumpdiode ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-             "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             "Xoscillator vdd 0 vctrl ivco stby band0 band1 band2 band3 "
-             "ph0 ph1 ph2 ph3 ph4 dclk oscillator"]
+    lines = decks.settle_source(vdd) + [f"Ikick xoscillator.tap0 0 PULSE(0 {decks.KICK_AMPS:g} 0.2n 50p 50p 200p 1)",
+             decks.bias_instance(), decks.diode_load("pumpdiode", "ipump"),
+             decks.oscillator_instance()]
     if prescaler:
         # The counters hang on the prescaler's output, not on dclk, so the
         # prescaler alone is the feed's true load; it divides by 4 as it does
@@ -61,7 +58,7 @@ def tuning_deck(corner, vctrl, step, vectors, prescaler=False, vdd=None, temp=No
              f"Vctrl vctrl_source 0 {vctrl:g}", f"Rctrl vctrl_source vctrl {decks.SOURCE_OHM}"]
     lines += decks._code_sources("band", START_BAND, 4, vdd)
     lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {decks.CODE_OHM}"]
-    lines += oscillator_lines(prescaler)
+    lines += oscillator_lines(vdd, prescaler)
     lines += decks._transient(step, LONGEST, None, " ".join(vectors))
     return "\n".join(lines) + "\n"
 

@@ -42,10 +42,9 @@ def _static(name, node, level, ac=False):
 
 
 def _pump_bias():
-    """The bias block with a copy of the V-to-I floor diode on its oscillator output."""
-    return ["Xbias vdd 0 ipump ivco bias",
-            "Xivcoload ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-            "ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    """The bias block with diodes standing in for the V-to-I and the ring supply."""
+    return [decks.bias_instance(), decks.diode_load("ivcoload", "ivco"),
+            decks.diode_load("isupplyload", "isupply")]
 
 
 def _pump_lines(corner, pump_code, up, down, noise_input=False, standby=False):

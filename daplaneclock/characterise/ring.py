@@ -41,12 +41,9 @@ P_STARVING = "@m.xoscillator.xring.xpt4.msky130_fd_pr__pfet_01v8_lvt[id]"
 N_STARVING = "@m.xoscillator.xring.xnt4.msky130_fd_pr__nfet_01v8[id]"
 
 
-def _oscillator_lines():
-    return ["Xbias vdd 0 ipump ivco bias",
-            "Xpumpdiode ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
-            "ad=1.16 as=1.16 pd=8.58 ps=8.58",
-            "Xoscillator vdd 0 vctrl ivco stby band0 band1 band2 band3 "
-            "ph0 ph1 ph2 ph3 ph4 dclk oscillator"] + [
+def _oscillator_lines(settle):
+    return settle + [decks.bias_instance(), decks.diode_load("pumpdiode", "ipump"),
+                     decks.oscillator_instance()] + [
         f"Cspine{phase} ph{phase} 0 {decks.SPINE_FARAD:g}" for phase in range(5)]
 
 
@@ -183,7 +180,8 @@ def ring_isf_deck(corner, band, vctrl, plan, step, save="isf.dat"):
     lines += [f"Ikick xoscillator.tap0 0 PULSE(0 {decks.KICK_AMPS:g} 0.2n 50p 50p 200p 1)",
               _kick_source(plan)]
 
-    lines += _oscillator_lines() + ["Xdivider vdd 0 dclk p0 p1 p2 s0 s1 div_rst fdiv divider"]
+    lines += _oscillator_lines(decks.settle_source(vdd))
+    lines += ["Xdivider vdd 0 dclk p0 p1 p2 s0 s1 div_rst fdiv divider"]
     lines += decks._load_inverter("fdivload", "fdiv")
     lines += decks._transient(step, plan.stop, save, " ".join(TAP_VECTORS))
     return "\n".join(lines) + "\n"
@@ -349,7 +347,7 @@ def ring_noise_deck(corner, band, vctrl, points):
              f"{len(points)} bias points", quiet_netlist(corner), "Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 DC {vctrl:g} AC 1"]
     lines += decks._code_sources("band", band, 4, vdd) + _static("stby", "stby", 0)
-    lines += _oscillator_lines() + decks._load_inverter("dclkload", "dclk")
+    lines += _oscillator_lines(decks.settle_low()) + decks._load_inverter("dclkload", "dclk")
     for tap, level in enumerate(points[0]):
         lines.append(f"Vtap{tap} xoscillator.tap{tap} 0 DC {level:g}")
     lines.append("Hsense sense 0 Vtap0 1")
