@@ -71,6 +71,41 @@ def test_restart_deck_enters_and_leaves_standby_from_the_lock_level(tmp_path):
     tran = next(line for line in lines if line.startswith(".tran"))
     assert tran.split() == [".tran", "2.9e-11", f"{timeline.stop:g}"]
     assert "preset_source 0 0" in text
+    # settle is high for the operating point and falls 20 ns in
+    settle = next(line for line in lines if line.startswith("Vsettle "))
+    assert settle.endswith("PWL(0 1.8 2e-08 1.8 2.01e-08 0)")
+    assert relock.RAIL.replace("v(", "").rstrip(")") in text.split(".save")[-1]
+
+
+def rail_wave(timeline, standby=1.60, running=1.50, dip=0.12, tau=80e-9):
+    """A rail held in standby that dips at exit and recovers on an exponential."""
+    time = np.linspace(0, timeline.exit + 3e-6, 400001)
+    after = np.clip(time - timeline.exit, 0, None)
+    rail = np.where(time < timeline.exit, standby, running - dip * np.exp(-after / tau))
+    return {"time": time, relock.RAIL: rail}
+
+
+def test_rail_figures_of_a_dip_and_its_recovery():
+    timeline = relock.Timeline(2e-6)
+    figures = relock.rail_figures(rail_wave(timeline), timeline)
+    assert figures["rail_standby_v"] == pytest.approx(1.60)
+    assert figures["rail_lowest_after_exit_v"] == pytest.approx(1.38, abs=1e-3)
+    assert figures["rail_final_v"] == pytest.approx(1.50, abs=1e-4)
+    # back within 1 % (15 mV) of 1.50 V once 0.12 exp(-t / tau) < 0.015
+    expected = 80e-9 * math.log(0.12 / 0.015)
+    assert figures["rail_recovery_ns"] == pytest.approx(expected * 1e9, rel=0.01)
+    slower = relock.rail_figures(rail_wave(timeline, tau=160e-9), timeline)
+    assert slower["rail_recovery_ns"] == pytest.approx(2 * expected * 1e9, rel=0.01)
+
+
+def test_rail_figures_refuse_a_run_without_standby_samples_or_a_missing_rail():
+    timeline = relock.Timeline(2e-6)
+    wave = rail_wave(timeline)
+    with pytest.raises(MeasurementError):
+        relock.rail_figures({"time": wave["time"][-10:], relock.RAIL: wave[relock.RAIL][-10:]},
+                            timeline)
+    with pytest.raises(MeasurementError):
+        relock.rail_figures({"time": wave["time"]}, timeline)
 
 
 # recovery, droop and settling

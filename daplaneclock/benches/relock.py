@@ -51,6 +51,9 @@ RING_GAP = 0.5e-9
 BIAS_TOLERANCE = 0.02
 # drains of the bias's output mirrors, under their cascodes
 BIAS_NODES = ["v(xpll.xbias.pumpmid)", "v(xpll.xbias.vcomid)"]
+# the ring's rail, which the ring supply holds through standby on its bleed
+RAIL = "v(xpll.xoscillator.vring)"
+RAIL_TOLERANCE = 0.01
 # pflag is read this long before the reference edge at which the controller samples it
 PFLAG_SAMPLE = 0.5e-9
 
@@ -60,7 +63,7 @@ MODEL_LONGEST = 2000
 
 RESTART_VECTORS = (["time", "v(ref)", "v(fdiv)", "v(xpll.dclk)", "v(pflag)", "v(xpll.up)",
                     "v(xpll.dn)", "v(xpll.vctrl)", "v(xpll.xfilter.zero)", "v(xpll.pump_out)"]
-                   + PUMP_LINES + BIAS_NODES)
+                   + PUMP_LINES + BIAS_NODES + [RAIL])
 
 
 def standby_seconds(environment=None):
@@ -407,6 +410,22 @@ def lock_point(corner, folder, target):
     return vmid, band, lock, kvco, oscillator
 
 
+def rail_figures(wave, timeline):
+    """The ring's rail in standby, its lowest after exit, and when it is back within 1 %."""
+    if RAIL not in wave:
+        raise MeasurementError(f"the restart run holds no {RAIL}")
+    time_s, rail = measure._check_trace(wave["time"], wave[RAIL])
+    held = (time_s >= timeline.entry + SLOPE_SHARE * timeline.standby) & (time_s <= timeline.exit)
+    after = time_s >= timeline.exit
+    if not held.any() or not after.any():
+        raise MeasurementError("the run holds no rail samples in standby or after exit")
+    return {"rail_standby_v": float(np.mean(rail[held])),
+            "rail_lowest_after_exit_v": float(np.min(rail[after])),
+            "rail_final_v": float(np.mean(rail[time_s >= time_s[-1] - timeline.period])),
+            "rail_recovery_ns": recovery_time(time_s, rail, timeline.exit, RAIL_TOLERANCE,
+                                              timeline.period) * 1e9}
+
+
 def run_restart(transient, timeline, vdd):
     """Standby in long steps, then the restart in stretches until the pump's lines settle.
 
@@ -504,6 +523,9 @@ def run(corner, behavioural=()):
     bias = [recovery_time(wave["time"], wave[vector], timeline.exit, BIAS_TOLERANCE,
                           timeline.period) for vector in BIAS_NODES]
     report("bias_recovery_ns", max(bias) * 1e9)
+    rail = rail_figures(wave, timeline)
+    for name, value in rail.items():
+        report(name, value)
     report("ring_start_ns", restart.ring_start_s * 1e9)
     report("ring_cycles_before_release", restart.cycles_before_release)
     report("first_count", restart.first_count)
