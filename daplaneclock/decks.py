@@ -28,6 +28,9 @@ EDGE_SECONDS = 100e-12
 # has started; a deck with no transient holds it low, as in lock
 SETTLE_FALL = 20e-9
 
+# the ring's current from its rail, in a deck built with sense_rail
+RAIL_CURRENT = "i(v.xoscillator.vrailsense)"
+
 # zero-volt sources that the loop deck puts in each block's supply branch, by
 # the subcircuit that holds the instances and the vector of each source's current
 SUPPLY_GROUPS = {
@@ -68,8 +71,39 @@ def _swap_to_behavioural(text, blocks):
     return re.sub(r"(?m)^(X\S*(?:[ \t]+\S+)*?[ \t]+)(\S+)[ \t]*$", replace, text)
 
 
-def netlist(corner, vdd=None, behavioural=(), temp=None):
-    """Header, cells and the levels above them, with chosen blocks behavioural."""
+def _replace_once(pattern, replacement, text, what):
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise ValueError(f"the oscillator level holds {count} {what}, one expected")
+    return text
+
+
+def rail_on_source(text, level):
+    """The oscillator level with the ring supply replaced by a bench source on the rail.
+
+    For measurements of the ring against its rail only: the ring's pushing,
+    and its noise without the ring supply's own, which the model adds apart.
+    A diode stands in for the ring supply on the bias's isupply output.
+    """
+    return _replace_once(r"^Xsupply\s+vdd\s+vss\s+isupply\s+settle\s+vring\s+ring_supply\s*$",
+                         f"Vrail vring vss DC {level:.6g}\n" + diode_load("supplyload", "isupply"),
+                         text, "ring supply instance")
+
+
+def rail_sensed(text):
+    """The oscillator level with a zero-volt source between the rail and the ring."""
+    text = _replace_once(r"^(Xring\s+vdd\s+)vring(\s)", r"\1vring_sensed\2", text,
+                         "ring instance on vring")
+    return _replace_once(r"^\.ends\s+oscillator\s*$", f"Vrailsense vring vring_sensed 0\n.ends oscillator",
+                         text, "end of the oscillator")
+
+
+def netlist(corner, vdd=None, behavioural=(), temp=None, rail=None, sense_rail=False):
+    """Header, cells and the levels above them, with chosen blocks behavioural.
+
+    rail puts the ring on a bench source at that level in place of the ring
+    supply, and sense_rail adds the source whose current is RAIL_CURRENT.
+    """
     unknown = set(behavioural) - set(BEHAVIOURAL)
     if unknown:
         raise ValueError("no behavioural model for " + ", ".join(sorted(unknown)))
@@ -77,7 +111,13 @@ def netlist(corner, vdd=None, behavioural=(), temp=None):
     for level in LEVELS:
         if level.endswith("/divider.spice") and "divider" in behavioural:
             continue
-        parts.append(_swap_to_behavioural((ROOT / level).read_text(), set(behavioural)))
+        text = (ROOT / level).read_text()
+        if level.endswith("/oscillator.spice"):
+            if rail is not None:
+                text = rail_on_source(text, rail)
+            if sense_rail:
+                text = rail_sensed(text)
+        parts.append(_swap_to_behavioural(text, set(behavioural)))
     for block in behavioural:
         parts.append((ROOT / "benches" / "behavioural" / f"{block}_behavioural.spice").read_text())
     return "\n".join(parts) + "\n"

@@ -52,6 +52,33 @@ class Spectrum:
         return self.white + self.flicker / np.asarray(frequency_hz, dtype=float)
 
 
+@dataclass(frozen=True)
+class TableSpectrum:
+    """Single-sided density sampled at rising frequencies, straight lines between on log-log axes."""
+
+    frequency_hz: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        frequency = _array("frequency_hz", self.frequency_hz)
+        values = _array("values", self.values)
+        if frequency.shape != values.shape or frequency.size < 2:
+            raise ModelError("a tabulated spectrum needs two or more frequencies and values")
+        if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+            raise ModelError("a tabulated spectrum's frequencies must be positive and rising")
+        if np.any(values <= 0):
+            raise ModelError("a tabulated spectrum's densities must be positive")
+        object.__setattr__(self, "frequency_hz", frequency)
+        object.__setattr__(self, "values", values)
+
+    def density(self, frequency_hz):
+        frequency = np.asarray(frequency_hz, dtype=float)
+        if np.any(frequency < self.frequency_hz[0]) or np.any(frequency > self.frequency_hz[-1]):
+            raise ModelError("an offset lies outside the tabulated spectrum")
+        return np.exp(np.interp(np.log(frequency), np.log(self.frequency_hz),
+                                np.log(self.values)))
+
+
 def resistor_spectrum(r_ohm, temperature_c):
     """Thermal noise voltage of a resistor, 4 k T R (V^2/Hz)."""
     kelvin = temperature_c + 273.15
@@ -188,8 +215,8 @@ class PhaseNoise:
 
 
 def phase_noise(parameters, ring=None, pump=None, pump_duty=None, resistor=None,
-                divider=0.0, detector=0.0, reference_buffer=0.0, phase_buffer=0.0,
-                offsets_hz=None):
+                ring_supply=None, divider=0.0, detector=0.0, reference_buffer=0.0,
+                phase_buffer=0.0, offsets_hz=None):
     """Output phase noise by source in the locked loop, a model estimate.
 
     ring is a RingNoise, shaped by 1 / (1 + G). pump is the pump's output
@@ -199,7 +226,10 @@ def phase_noise(parameters, ring=None, pump=None, pump_duty=None, resistor=None,
     through (2 pi N / Icp)^2 |G / (1 + G)|^2. resistor is the filter
     resistor's voltage noise (Spectrum, V^2/Hz), which reaches vctrl through
     C1 / ((C1 + C2)(1 + s tp)) and the output through 2 pi Kvco / s and
-    1 / (1 + G). divider, detector and reference_buffer are timing noise at
+    1 / (1 + G). ring_supply is a pair of the ring supply's output noise
+    (Spectrum or TableSpectrum, V^2/Hz at the rail) and the ring's pushing
+    against its rail (Hz/V), which reaches the output through
+    2 pi pushing / s and 1 / (1 + G). divider, detector and reference_buffer are timing noise at
     the detector (rms seconds a reference edge, or a Spectrum in s^2/Hz),
     shaped by |G / (1 + G)|^2, and phase_buffer the buffers' own timing
     noise at the output (rms seconds an output edge, or a Spectrum), which
@@ -237,6 +267,19 @@ def phase_noise(parameters, ring=None, pump=None, pump_duty=None, resistor=None,
         to_vctrl = (c1 / (c1 + c2)) ** 2 / (1 + (omega * pole) ** 2)
         to_phase = (2 * np.pi * parameters.kvco_hz_per_v / omega) ** 2
         result.sources["resistor"] = resistor.density(offsets) * to_vctrl * to_phase * high_pass
+
+    if ring_supply is not None:
+        try:
+            rail, pushing = ring_supply
+        except (TypeError, ValueError):
+            raise ModelError("ring_supply must be a pair of a spectrum and a pushing") from None
+        if not isinstance(rail, (Spectrum, TableSpectrum)):
+            raise ModelError("the ring supply's noise must be a Spectrum or a TableSpectrum")
+        if isinstance(pushing, bool) or not isinstance(pushing, (int, float)) \
+                or not math.isfinite(pushing):
+            raise ModelError(f"the ring's pushing {pushing!r} is not a number of Hz/V")
+        to_phase = (2 * np.pi * pushing / omega) ** 2
+        result.sources["ring_supply"] = rail.density(offsets) * to_phase * high_pass
 
     # timing noise at the detector and at the output
     for name, jitter in (("divider", divider), ("detector", detector),

@@ -121,6 +121,49 @@ def test_loop_shapes_each_source_as_its_transfer_says():
     assert result.total == pytest.approx(sum(result.sources.values()))
 
 
+def test_ring_supply_noise_reaches_the_output_through_the_pushing_and_the_loop():
+    parameters = plan_parameters()
+    offsets = np.array([1e3, 1e5, 1e6, 3e8])
+    rail = noise.Spectrum(1e-16)
+    result = noise.phase_noise(parameters, ring_supply=(rail, 300e6), offsets_hz=offsets)
+
+    # far above the loop, free running: (pushing / f)^2 of the rail's density
+    free = 1e-16 * (300e6 / offsets) ** 2
+    supply = result.sources["ring_supply"]
+    assert supply[-1] / free[-1] == pytest.approx(1.0, rel=0.01)
+    assert supply[0] < 1e-3 * free[0]
+
+    # a resistor's noise takes the same path but through the filter's divider and pole
+    resistor = noise.phase_noise(parameters, resistor=rail, offsets_hz=offsets)
+    c1, c2 = parameters.c1_f, parameters.c2_f
+    pole = parameters.r_ohm * c1 * c2 / (c1 + c2)
+    to_vctrl = (c1 / (c1 + c2)) ** 2 / (1 + (2 * math.pi * offsets * pole) ** 2)
+    expected = (300e6 / parameters.kvco_hz_per_v) ** 2 / to_vctrl
+    assert supply / resistor.sources["resistor"] == pytest.approx(expected, rel=1e-6)
+
+    # twice the pushing, four times the noise; a table gives the same as its spectrum
+    doubled = noise.phase_noise(parameters, ring_supply=(rail, 600e6), offsets_hz=offsets)
+    assert doubled.sources["ring_supply"] / supply == pytest.approx(np.full(4, 4.0), rel=1e-9)
+    table = noise.TableSpectrum([1e2, 1e9], [1e-16, 1e-16])
+    tabled = noise.phase_noise(parameters, ring_supply=(table, 300e6), offsets_hz=offsets)
+    assert tabled.sources["ring_supply"] / supply == pytest.approx(np.ones(4), rel=1e-9)
+
+
+def test_table_spectrum_interpolates_on_log_axes_and_refuses_garbled_tables():
+    table = noise.TableSpectrum([1e3, 1e5], [1e-14, 1e-18])
+    assert table.density([1e4])[0] / 1e-16 == pytest.approx(1.0, rel=1e-9)
+    with pytest.raises(ModelError):
+        table.density([1e6])
+    for frequency, values in (([1e3], [1e-14]), ([1e5, 1e3], [1e-14, 1e-18]),
+                              ([1e3, 1e5], [1e-14, 0.0]), ([1e3, 1e5], [1e-14, float("nan")])):
+        with pytest.raises(ModelError):
+            noise.TableSpectrum(frequency, values)
+    with pytest.raises(ModelError):
+        noise.phase_noise(plan_parameters(), ring_supply=(1e-16, 300e6))
+    with pytest.raises(ModelError):
+        noise.phase_noise(plan_parameters(), ring_supply=(table, "300e6"))
+
+
 def test_buffer_jitter_integrates_to_its_share_of_the_band():
     result = noise.phase_noise(plan_parameters(), phase_buffer=1e-12)
     expected = 1e-12 * math.sqrt(2 * (100e6 - 10e3) / CARRIER)

@@ -50,11 +50,16 @@ def oscillator_lines(vdd, prescaler=False):
     return lines
 
 
-def tuning_deck(corner, vctrl, step, vectors, prescaler=False, vdd=None, temp=None):
-    """The oscillator with band codes and vctrl from bench sources, for a run in stretches."""
+def tuning_deck(corner, vctrl, step, vectors, prescaler=False, vdd=None, temp=None, rail=None,
+                sense_rail=False):
+    """The oscillator with band codes and vctrl from bench sources, for a run in stretches.
+
+    rail and sense_rail are as in decks.netlist.
+    """
     vdd = corner.vdd if vdd is None else vdd
     lines = [f"* daplaneclock band search and lock level, vctrl {vctrl:.4f} V",
-             decks.netlist(corner, vdd, temp=temp), EXACT_OPTIONS, "Vdd vdd 0 {vdd}",
+             decks.netlist(corner, vdd, temp=temp, rail=rail, sense_rail=sense_rail),
+             EXACT_OPTIONS, "Vdd vdd 0 {vdd}",
              f"Vctrl vctrl_source 0 {vctrl:g}", f"Rctrl vctrl_source vctrl {decks.SOURCE_OHM}"]
     lines += decks._code_sources("band", START_BAND, 4, vdd)
     lines += ["Vstby stby_source 0 0", f"Rstby stby_source stby {decks.CODE_OHM}"]
@@ -72,7 +77,7 @@ class TuningRun:
     """
 
     def __init__(self, corner, vctrl, step, folder, vectors=("v(ph0)",), prescaler=False,
-                 vdd=None, temp=None):
+                 vdd=None, temp=None, rail=None, sense_rail=False):
         if "v(ph0)" not in vectors:
             raise ValueError("a tuning run must keep v(ph0)")
         self.corner = corner
@@ -80,12 +85,13 @@ class TuningRun:
         self.step = step
         self.vectors = ["time"] + list(vectors)
         self.transient = shared.Transient(tuning_deck(corner, vctrl, step, vectors, prescaler,
-                                                      self.vdd, temp),
+                                                      self.vdd, temp, rail, sense_rail),
                                           folder, "tuning")
         self.now = 0.0
         self.band = START_BAND
         self.vctrl = vctrl
         self.found = {}
+        self.windows = {}
 
     def table(self):
         return self.transient.table(self.vectors)
@@ -145,7 +151,19 @@ class TuningRun:
                 if edges.size >= WINDOW_EDGES:
                     break
             self.found[key] = self._check_step(measure.settled_frequency(edges))
+            self.windows[key] = (begin, self.now)
         return self.found[key]
+
+    def mean(self, vector, band, vctrl):
+        """Mean of a kept vector over the window in which a band's frequency was measured."""
+        self.frequency(band, vctrl)
+        begin, end = self.windows[(band, vctrl)]
+        wave = self.transient.table(["time", vector])
+        inside = (wave["time"] >= begin) & (wave["time"] <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"no samples of {vector} in band {band}'s window")
+        return float(np.trapezoid(wave[vector][inside], wave["time"][inside])
+                     / (wave["time"][inside][-1] - wave["time"][inside][0]))
 
     def search(self, target, vctrl):
         """The band that the controller's search picks for the target at vctrl."""
