@@ -12,7 +12,7 @@ from daplaneclock.ngspice import Corner, SimulationError  # noqa: E402
 from daplaneclock.measure import MeasurementError  # noqa: E402
 from model import ModelError  # noqa: E402
 
-BENCHES = ("osc", "loop", "pflag", "drift", "pump", "supply", "phases", "model", "relock",
+BENCHES = ("osc", "loop", "pflag", "drift", "pump", "supply", "phases", "model", "relock", "rail",
            "logic", "ring", "flow")
 
 

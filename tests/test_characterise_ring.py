@@ -28,7 +28,7 @@ def test_band_table_follows_the_band_in_use():
         preset_v=0.84, band=6, lock_v=0.85, kvco_hz_per_v=250e6,
         preset_hz=600e6 * 1.05 ** (np.arange(16) - 6) * (622.5 / 600),
         points_v=np.array([0.825, 0.85, 0.875]),
-        points_hz=np.array([618.75e6, 625e6, 631.25e6]))
+        points_hz=np.array([618.75e6, 625e6, 631.25e6]), rail_v=1.55, rail_a=0.8e-3)
     levels, rows = characterise_ring.band_table_points(point, 1.8)
     table = BandTable(levels, rows)
     assert table.frequency(6, 0.85) == pytest.approx(625e6)

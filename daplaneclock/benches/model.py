@@ -11,6 +11,7 @@ from .. import decks
 from ..characterise import filter as characterise_filter
 from ..characterise import pump as characterise_pump
 from ..characterise import ring as characterise_ring
+from ..characterise import ring_supply as characterise_supply
 from ..measure import MeasurementError
 from .common import cpu_seconds, finish, preset_level, progress, report
 from .loop import pulsed_currents
@@ -59,6 +60,8 @@ def run(corner, behavioural=()):
     report("band", point.band)
     report("lock_v", point.lock_v)
     report("kvco_mhz_per_v", point.kvco_hz_per_v / 1e6)
+    report("rail_v", point.rail_v)
+    report("rail_ma", point.rail_a * 1e3)
     for band, frequency in enumerate(point.preset_hz):
         report(f"f_b{band:02d}_preset_mhz", frequency / 1e6)
     progress(f"model: band {point.band} locks at {point.lock_v:.4f} V ({cpu_seconds():.0f} s CPU)")
@@ -104,7 +107,8 @@ def run(corner, behavioural=()):
     report("isf_peak_ps_per_fc", float(np.max(np.abs(sensitivity.s_per_c))) * 1e-3)
     report("isf_mean_ps_per_fc", float(np.mean(sensitivity.s_per_c)) * 1e-3)
     progress(f"model: .noise of the ring at its bias points ({cpu_seconds():.0f} s CPU)")
-    devices = characterise_ring.ring_device_noise(corner, point.band, point.lock_v, ring_run)
+    devices = characterise_ring.ring_device_noise(corner, point.band, point.lock_v, ring_run,
+                                                  rail=point.rail_v)
     report("noise_bias_points", devices.bias_phase.size)
     ring, names = characterise_ring.ring_rows(sensitivity, devices)
 
@@ -119,11 +123,26 @@ def run(corner, behavioural=()):
                                                  tag="pump_noise")
     resistor = characterise_filter.resistor_noise(corner, point.lock_v, values.r_ohm)
 
+    # ring supply noise and the ring's pushing against its rail
+    progress(f"model: .noise of the ring supply at {point.rail_a * 1e3:.3f} mA, and the ring's "
+             f"pushing against its rail ({cpu_seconds():.0f} s CPU)")
+    rail_noise = characterise_supply.rail_noise(corner, point.rail_a)
+    for offset in characterise_supply.NOISE_HZ:
+        density = characterise_supply.at_frequency(rail_noise.frequency_hz, rail_noise.density,
+                                                    offset)
+        report(f"rail_noise_{offset / 1e6:g}mhz_nv", np.sqrt(density) * 1e9)
+    pushing = characterise_supply.rail_pushing(corner, point.band, point.lock_v, point.rail_v,
+                                               target)
+    report("rail_pushing_mhz_per_v", pushing / 1e6)
+    report("rail_pushing_per_v", pushing / target)
+    ring_supply = (characterise_supply.rail_spectrum(rail_noise), pushing)
+
     # phase noise by source
     progress(f"model: phase noise by source, a {ESTIMATE}; the divider, detector and "
              "buffers are left out")
     try:
-        phase = noise.phase_noise(parameters, ring=ring, pump=pump_noise, resistor=resistor)
+        phase = noise.phase_noise(parameters, ring=ring, pump=pump_noise, resistor=resistor,
+                                  ring_supply=ring_supply)
     except ModelError as error:
         raise MeasurementError(f"the model refused the measured noise: {error}") from None
     table = noise.write_table(corner.folder, phase, corner.name)

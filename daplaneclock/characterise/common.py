@@ -22,18 +22,18 @@ RING_FLICKER_FIT = (0.1e6, 3e6)
 PUMP_FIT = (10e3, 2e6)
 
 
-def bench_netlist(corner, options="", vdd=None, temp=None):
+def bench_netlist(corner, options="", vdd=None, temp=None, rail=None):
     """The bench netlist with its own option line in place of the shared one."""
-    text = decks.netlist(corner, vdd, temp=temp)
+    text = decks.netlist(corner, vdd, temp=temp, rail=rail)
     line = decks.SPICE_OPTIONS + "\n"
     if text.count(line) != 1:
         raise MeasurementError("the netlist does not carry its option line exactly once")
     return text.replace(line, options + "\n" if options else "", 1)
 
 
-def quiet_netlist(corner, vdd=None, temp=None):
+def quiet_netlist(corner, vdd=None, temp=None, rail=None):
     """The bench netlist without KLU, which breaks .noise and is not needed for AC or DC."""
-    return bench_netlist(corner, "", vdd, temp)
+    return bench_netlist(corner, "", vdd, temp, rail)
 
 
 def _static(name, node, level, ac=False):

@@ -75,6 +75,12 @@ class LockPoint:
     preset_hz: np.ndarray
     points_v: np.ndarray
     points_hz: np.ndarray
+    rail_v: float
+    rail_a: float
+
+
+# the ring's rail and its current from it, kept in the lock point's run
+RAIL = "v(xoscillator.vring)"
 
 
 def lock_point(corner, vmid, target=decks.TARGET_HZ, tag="tuning"):
@@ -86,13 +92,16 @@ def lock_point(corner, vmid, target=decks.TARGET_HZ, tag="tuning"):
     level come from a line through the three.
     """
     step = 1 / (STEPS_PER_CYCLE * TUNING_HEADROOM * target)
-    oscillator = tuning.TuningRun(corner, vmid, step, corner.folder / tag)
+    oscillator = tuning.TuningRun(corner, vmid, step, corner.folder / tag,
+                                  vectors=("v(ph0)", RAIL, decks.RAIL_CURRENT), sense_rail=True)
     oscillator.settle_bias()
     preset_hz = np.array([oscillator.frequency(band, vmid) for band in range(16)])
     band, _ = search_band(lambda code: preset_hz[code], target)
     level, _ = oscillator.lock_level(band, target, vmid)
     lock, kvco, points, found = local_gain(oscillator, band, level, target)
-    return LockPoint(float(vmid), int(band), lock, kvco, preset_hz, points, found)
+    rail_v = oscillator.mean(RAIL, band, level)
+    rail_a = oscillator.mean(decks.RAIL_CURRENT, band, level)
+    return LockPoint(float(vmid), int(band), lock, kvco, preset_hz, points, found, rail_v, rail_a)
 
 
 def local_gain(oscillator, band, level, target):
@@ -335,7 +344,7 @@ def bias_phases(tap0, vdd, uniform=16, switching=24):
 
 # ring noise
 
-def ring_noise_deck(corner, band, vctrl, points):
+def ring_noise_deck(corner, band, vctrl, points, rail=None):
     """The oscillator with its five taps held at each bias point in turn, and .noise of tap0's current.
 
     points holds the five tap levels of each bias point. A unity
@@ -344,7 +353,7 @@ def ring_noise_deck(corner, band, vctrl, points):
     """
     vdd = corner.vdd
     lines = [f"* daplaneclock ring noise, band {band}, vctrl {vctrl:.4f} V, "
-             f"{len(points)} bias points", quiet_netlist(corner), "Vdd vdd 0 {vdd}",
+             f"{len(points)} bias points", quiet_netlist(corner, rail=rail), "Vdd vdd 0 {vdd}",
              f"Vctrl vctrl 0 DC {vctrl:g} AC 1"]
     lines += decks._code_sources("band", band, 4, vdd) + _static("stby", "stby", 0)
     lines += _oscillator_lines(decks.settle_low()) + decks._load_inverter("dclkload", "dclk")
@@ -380,12 +389,18 @@ class RingDeviceNoise:
     vctrl_gain: np.ndarray = None
 
 
-def ring_device_noise(corner, band, vctrl, ring, tag="ring_noise"):
-    """.noise of tap0's current at bias points taken from the kicked run's undisturbed cycles."""
+def ring_device_noise(corner, band, vctrl, ring, rail=None, tag="ring_noise"):
+    """.noise of tap0's current at bias points taken from the kicked run's undisturbed cycles.
+
+    With rail given the ring sits on a bench source at that level, so the
+    ring supply's own noise stays out of the table; the model adds it apart,
+    through the ring's pushing against its rail.
+    """
     grid = np.arange(400) / 400
     phases = bias_phases(ring.levels(grid)[:, 0], corner.vdd)
     folder = corner.folder / tag
-    log = run(ring_noise_deck(corner, band, vctrl, ring.levels(phases)), folder, "ring_noise")
+    log = run(ring_noise_deck(corner, band, vctrl, ring.levels(phases), rail), folder,
+              "ring_noise")
     p_current = np.array([measured(log, f"p_{index}_a") for index in range(phases.size)])
     n_current = np.array([measured(log, f"n_{index}_a") for index in range(phases.size)])
     white, flicker = {}, {}

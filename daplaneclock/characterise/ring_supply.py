@@ -8,6 +8,8 @@ import numpy as np
 from model import noise as model_noise
 
 from .. import decks
+from ..benches.tuning import TuningRun
+from ..benches.common import STEPS_PER_CYCLE
 from ..measure import MeasurementError
 from ..ngspice import measured, read_table, run
 from .common import noise_table, quiet_netlist
@@ -30,6 +32,9 @@ SETTLE_CHECK = 1e-6
 POWER_UP_TAIL = 2e-6
 POWER_UP_STEP = 1e-9
 SETTLE_TOLERANCE = 0.01
+# the ring's pushing against its rail, from a bench source this far either side
+RAIL_STEP = 20e-3
+PUSHING_HEADROOM = 1.5
 
 
 def broken_loop(text):
@@ -131,7 +136,7 @@ def complex_table(path, names):
     return columns
 
 
-def _at(frequency, values, target):
+def at_frequency(frequency, values, target):
     """A value at target, interpolated on a log frequency scale."""
     if not frequency[0] <= target <= frequency[-1]:
         raise MeasurementError(f"{target:g} Hz lies outside the sweep")
@@ -145,7 +150,7 @@ def rejection_db(frequency, rail, supply, targets=REJECTION_HZ):
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(ratio)) \
             or np.any(ratio <= 0):
         raise MeasurementError("a rejection needs a rising sweep of finite, non-zero ratios")
-    return [-_at(frequency, 20 * np.log10(ratio), target) for target in targets]
+    return [-at_frequency(frequency, 20 * np.log10(ratio), target) for target in targets]
 
 
 @dataclass(frozen=True)
@@ -240,7 +245,7 @@ def rail_noise(corner, load_a, tag="rail_noise", leading=5):
     density = np.asarray(columns["onoise_spectrum"], dtype=float)
     if not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise MeasurementError("the ring supply's noise density is not positive everywhere")
-    shares = sorted(((_at(frequency, values, 1e6), name)
+    shares = sorted(((at_frequency(frequency, values, 1e6), name)
                      for name, values in _generators(columns).items()), reverse=True)
     return RailNoise(frequency, density, shares[:leading])
 
@@ -274,3 +279,18 @@ def power_up(corner, load_ohm, tag="power_up"):
     run(power_up_deck(corner, load_ohm), folder, "power_up")
     wave = read_table(folder / "power_up.dat", ["time", "v(vring)"])
     return settle_error(wave["time"], wave["v(vring)"], RAMP + SETTLE_AFTER_RAMP)
+
+
+def rail_pushing(corner, band, vctrl, rail_v, frequency_hz, tag="rail_pushing"):
+    """The ring's frequency change per volt on its rail (Hz/V) at a band and vctrl.
+
+    The ring runs on a bench source RAIL_STEP either side of the rail's own
+    level, with the ring supply taken out, in one run each.
+    """
+    step = 1 / (STEPS_PER_CYCLE * PUSHING_HEADROOM * frequency_hz)
+    found = []
+    for name, level in (("low", rail_v - RAIL_STEP), ("high", rail_v + RAIL_STEP)):
+        oscillator = TuningRun(corner, vctrl, step, corner.folder / tag / name, rail=level)
+        oscillator.settle_bias()
+        found.append(oscillator.frequency(band, vctrl))
+    return (found[1] - found[0]) / (2 * RAIL_STEP)
