@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 from daplaneclock.decks import SUPPLY_VECTORS  # noqa: E402
-from daplaneclock.benches.loop import POWER_SUM_TOLERANCE  # noqa: E402
+from daplaneclock.benches.loop import POWER_SUM_TOLERANCE, RAIL_CARRIERS  # noqa: E402
 from results_table import limit_text, rows_of  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "daplaneclock.toml"
@@ -47,6 +47,7 @@ AREA_BLOCKS = {
     "charge pump": ("pump",),
     "loop filter": ("filter",),
     "bias": ("bias",),
+    "ring supply": ("ring_supply",),
 }
 TOP_CELL = "daplaneclock"
 # MIM capacitors are placed on a pitch of their side plus the kit's metal3
@@ -56,8 +57,12 @@ MIM_MARGIN_UM = 2 * 0.14 + 1.2
 # its contacts and tap, not the ring's layout factor.
 GATE_CAPACITOR_FACTOR = 1.2
 
+# blocks of the power table: every sensed supply branch but the rails, whose
+# current the loop bench already carries over to the block they feed
+POWER_BLOCKS = [block for block in SUPPLY_VECTORS if block not in RAIL_CARRIERS]
 POWER_LABELS = {
-    "ring": "ring",
+    "ring": "ring (its rail current as drawn from VDD, and its band legs)",
+    "ring_supply": "ring supply (its own share: reference, amplifier and bleed)",
     "vtoi": "V-to-I",
     "buffers": "phase buffers (five, 200 fF each)",
     "feed": "divider feed and dummies",
@@ -545,11 +550,11 @@ def power_breakdown(figures, where):
     """Each block's power at tt from a loop run's figures, checked against the total."""
     if "power_mw" not in figures:
         raise DatasheetError(f"{where} has no power_mw")
-    names = [f"power_{block}_mw" for block in SUPPLY_VECTORS]
+    names = [f"power_{block}_mw" for block in POWER_BLOCKS]
     missing = [name for name in names if name not in figures]
     if missing:
         raise DatasheetError(f"{where} has no " + ", ".join(missing))
-    blocks = {block: figures[f"power_{block}_mw"] for block in SUPPLY_VECTORS}
+    blocks = {block: figures[f"power_{block}_mw"] for block in POWER_BLOCKS}
     total = figures["power_mw"]
     if abs(sum(blocks.values()) - total) > POWER_SUM_TOLERANCE * abs(total):
         raise DatasheetError(f"{where}: the blocks add up to {sum(blocks.values()):.4f} mW, "
@@ -566,6 +571,50 @@ def power_lines(blocks, total, source, run_text):
     table.append(["**supply, power_mw**", f"**{total:.3f}**", "100"])
     lines = [generated_line(source), "", f"From {run_text}.", ""]
     lines += list_table(["Block", "Power (mW)", "Share (%)"], table, [50, 25, 25])
+    return lines
+
+
+# ring supply
+
+RING_SUPPLY_FIGURES = (
+    ("rejection_5mhz_db", "rejection at 5 MHz, worst running load (dB)"),
+    ("rejection_20mhz_db", "rejection at 20 MHz, worst running load (dB)"),
+    ("rejection_50mhz_db", "rejection at 50 MHz, worst running load (dB)"),
+    ("phase_margin_deg", "phase margin, bleed alone to the top current (deg)"),
+    ("ring_low_ma", "ring's rail current, band 0 at the bottom of vctrl (mA)"),
+    ("ring_top_ma", "ring's rail current, band 15 at the top of vctrl (mA)"),
+    ("rail_top_v", "rail at the top current (V)"),
+    ("dropout_v", "dropout, VDD less the rail at the top current (V)"),
+    ("standby_ua", "supply current in standby, bleed alone (uA)"),
+    ("own_current_ua", "own supply current at the top current (uA)"),
+    ("noise_100khz_nv", "output noise at 100 kHz, middle load (nV/sqrt(Hz))"),
+    ("noise_1mhz_nv", "output noise at 1 MHz, middle load (nV/sqrt(Hz))"),
+    ("settle_error_pct", "rail's distance from its level 1 us after settle falls (%)"),
+)
+
+
+def ring_supply_lines(run, source):
+    """The rail bench's figures at each corner, and the supply bench's rejection in the ring."""
+    table = []
+    for name, label in RING_SUPPLY_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            figures = run.bench_log("rail", corner)
+            if name not in figures:
+                raise DatasheetError(f"the rail bench at {corner} printed no {name}")
+            cells.append(figure_text(figures[name]))
+        table.append([label] + cells)
+    cells = []
+    for corner in CORNERS:
+        figures = run.bench_log("supply", corner)
+        if "rejection_db" not in figures:
+            raise DatasheetError(f"the supply bench at {corner} printed no rejection_db")
+        cells.append(figure_text(figures["rejection_db"]))
+    table.append(["rejection at 20 MHz in the ring, worst of N = 20, 25 and 30 (dB)"] + cells)
+    lines = [generated_line(source), "",
+             "From the rail bench (the ring supply on a replica load, schematic) and the supply "
+             "bench (the whole oscillator with the drawn ring) of the sign-off run.", ""]
+    lines += list_table(["Figure", "tt", "ss", "ff"], table, [58, 14, 14, 14])
     return lines
 
 
@@ -606,6 +655,7 @@ def main(argv=None):
         out = Path(args.out)
 
         write(out, "results.rst", results_lines(run, source))
+        write(out, "ring_supply.rst", ring_supply_lines(run, source))
 
         flow = flow_figures(run)
         rows, factor, ring_gate = area_rows(parse_netlists(circuit_texts()), args.gds, flow)

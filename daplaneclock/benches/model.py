@@ -127,10 +127,10 @@ def run(corner, behavioural=()):
     progress(f"model: .noise of the ring supply at {point.rail_a * 1e3:.3f} mA, and the ring's "
              f"pushing against its rail ({cpu_seconds():.0f} s CPU)")
     rail_noise = characterise_supply.rail_noise(corner, point.rail_a)
-    for offset in characterise_supply.NOISE_HZ:
+    for name, offset in characterise_supply.NOISE_HZ.items():
         density = characterise_supply.at_frequency(rail_noise.frequency_hz, rail_noise.density,
                                                     offset)
-        report(f"rail_noise_{offset / 1e6:g}mhz_nv", np.sqrt(density) * 1e9)
+        report(f"rail_noise_{name}_nv", np.sqrt(density) * 1e9)
     pushing = characterise_supply.rail_pushing(corner, point.band, point.lock_v, point.rail_v,
                                                target)
     report("rail_pushing_mhz_per_v", pushing / 1e6)

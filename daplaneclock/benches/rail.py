@@ -87,9 +87,9 @@ def run(corner):
     # output noise at the middle load
     progress("rail: output noise at the middle load")
     rail_noise = ring_supply.rail_noise(corner, loads[2])
-    for offset in ring_supply.NOISE_HZ:
+    for name, offset in ring_supply.NOISE_HZ.items():
         density = ring_supply.at_frequency(rail_noise.frequency_hz, rail_noise.density, offset)
-        report(f"noise_{offset / 1e6:g}mhz_nv", np.sqrt(density) * 1e9)
+        report(f"noise_{name}_nv", np.sqrt(density) * 1e9)
     for density, name in rail_noise.leading:
         progress(f"rail: {name} gives {np.sqrt(density) * 1e9:.3g} nV/sqrt(Hz) at 1 MHz")
 

@@ -19,7 +19,7 @@ SENSE_DEVICE = "XNS"
 REJECTION_HZ = (5e6, 20e6, 50e6)
 AC_SWEEP = (1e3, 1e9)
 AC_PER_DECADE = 40
-NOISE_HZ = (100e3, 1e6)
+NOISE_HZ = {"100khz": 100e3, "1mhz": 1e6}
 # The break closes the loop at DC through the inductor and opens it at every
 # frequency swept; the capacitor injects the test signal at the sense gate.
 BREAK_HENRY = 1e9
