@@ -9,8 +9,9 @@ from .common import COMPLIANCE_MARGIN, band_frequencies, finish, progress, repor
 
 TOP_BAND = 15
 # every leaf block but the ring stays a schematic with estimated wire loads
-SCHEMATIC_CELLS = ("bias", "vtoi", "phase_buffer", "feed_inverter", "feed_dummy", "prescaler",
-                   "count_cell", "program_logic", "swallow_logic", "pfd", "pump", "filter")
+SCHEMATIC_CELLS = ("bias", "vtoi", "ring_supply", "phase_buffer", "feed_inverter", "feed_dummy",
+                   "prescaler", "count_cell", "program_logic", "swallow_logic", "pfd", "pump",
+                   "filter")
 
 
 def with_schematics(corner, cells=SCHEMATIC_CELLS):
