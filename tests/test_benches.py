@@ -206,3 +206,63 @@ def test_written_table_reads_back(tmp_path):
     back = read_table(tmp_path / "loop.dat", ["time", "v(ref)", "i(vdd)"])
     for name in wave:
         assert back[name] == pytest.approx(wave[name])
+
+
+def settle_line(text):
+    lines = [line for line in text.splitlines() if line.startswith("Vsettle ")]
+    assert len(lines) == 1, "a deck with the oscillator drives settle once"
+    return lines[0]
+
+
+def transient_decks(tmp_path):
+    """Every transient deck that carries the ring supply, built on a fake corner."""
+    from daplaneclock.benches import pump, relock, supply, tuning
+    from daplaneclock.characterise import ring as characterise_ring
+    corner = fake_corner(tmp_path)
+    segments, _ = common.sweep_plan([3])
+    plan = characterise_ring.kick_plan(1.6e-9)
+    return {
+        "oscillator": decks.oscillator_deck(corner, segments, 0.9, 1.8, 20e-12),
+        "loop": decks.loop_deck(corner, 1.8, 8e-6, 32e-12),
+        "tuning": tuning.tuning_deck(corner, 0.9, 20e-12, ["v(ph0)"]),
+        "supply": supply.supply_deck(corner, 5, 0.9, 8e-12),
+        "pump oscillator": pump.oscillator_part_deck(corner, 0.9, 5, 100e-9, 20e-12),
+        "pump detector": pump.detector_deck(corner, 5, 0.9, [0.0, 1e-9]),
+        "relock": relock.restart_deck(corner, 5, 0.9, relock.Timeline(20e-6), 30e-12),
+        "ring sensitivity": characterise_ring.ring_isf_deck(corner, 5, 0.9, plan, 16e-12),
+    }
+
+
+def test_every_transient_takes_its_operating_point_with_settle_high(tmp_path):
+    print("# settle in every deck that carries the ring supply")
+    for name, text in transient_decks(tmp_path).items():
+        source = settle_line(text).split("PWL(", 1)
+        assert len(source) == 2, f"{name}: settle is not a PWL"
+        points = [float(value) for value in source[1].rstrip(")").split()]
+        times, levels = points[0::2], points[1::2]
+        # high at the operating point, falling no earlier than 20 ns in, low after
+        assert times[0] == 0 and levels[0] == 1.8, name
+        fall = next(time for time, level in zip(times, levels) if level == 0)
+        assert fall >= 20e-9 and levels[-1] == 0, name
+
+
+def test_a_deck_with_no_transient_holds_settle_low(tmp_path):
+    from daplaneclock.characterise import ring as characterise_ring
+    text = characterise_ring.ring_noise_deck(fake_corner(tmp_path), 5, 0.9, [[0.0, 1.8, 0.0, 1.8, 0.9]])
+    assert settle_line(text) == "Vsettle settle_source 0 0"
+
+
+def test_rail_source_and_sense_replace_the_ring_supply_and_tap_the_rail(tmp_path):
+    corner = fake_corner(tmp_path)
+    plain = decks.netlist(corner)
+    assert "Xsupply vdd vss isupply settle vring ring_supply" in plain.splitlines()
+    on_source = decks.netlist(corner, rail=1.525)
+    assert "Xsupply" not in on_source and "Vrail vring vss DC 1.525" in on_source.splitlines()
+    assert "Xsupplyload isupply isupply vdd vdd" in on_source
+    sensed = decks.netlist(corner, sense_rail=True)
+    lines = sensed.splitlines()
+    ring = next(line for line in lines if line.startswith("Xring "))
+    assert ring.split()[1:3] == ["vdd", "vring_sensed"]
+    assert lines[lines.index(".ends oscillator") - 1] == "Vrailsense vring vring_sensed 0"
+    with pytest.raises(ValueError):
+        decks.rail_on_source("Xring vdd vring vss ring\n.ends oscillator\n", 1.5)
