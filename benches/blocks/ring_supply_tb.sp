@@ -1,0 +1,355 @@
+ring_supply_tb: ring supply with the constant-gm bias and a replica load
+
+.include header.spice
+.include circuits/bias.spice
+.include circuits/ring_supply.spice
+.csparam supply = {vdd}
+.option method=trap
+
+* supply, rippled in the ac runs and ramped in the power-up run
+VDD vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1 {vdd})
+VSENSE vdd vddreg 0
+
+* bias on the same supply, its other outputs into PMOS diodes
+XBIAS vdd 0 ipump ivco isupply bias
+XPUMP ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVCO ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* settle through 100 ohm, low as in lock except in the power-up run
+VSETTLE settle_src 0 dc 0 pwl(0 0 1 0)
+RSETTLE settle_src settle 100
+
+* place the regulator
+XREG vddreg 0 isupply settle vring ring_supply
+
+* replica load in mA, set by VLOAD
+* The sink fades out below 0.5 V so that the power-up run starts from a dead rail.
+VLOAD loadset 0 dc 0 pwl(0 0 1 0)
+BLOAD vring 0 i = 1e-3 * v(loadset) * min(1, max(v(vring), 0) / 0.5)
+
+.control
+set num_threads=1
+set noaskquit
+let vd = supply
+let sentinel = -999
+set failed = 0
+
+* name the loads, the bleed alone first and the top band's current last
+let loads = vector(5)
+let loads[0] = 0
+let loads[1] = 0.4
+let loads[2] = 0.8
+let loads[3] = 1.3
+let loads[4] = 2.5
+let rails = vector(5)
+let k = 0
+while k < 5
+  let il = loads[k]
+  alter vload dc = il
+  echo "run: load $&il mA"
+  echo "load_ma = $&il"
+
+  * read the operating point
+  op
+  let rail = v(vring)
+  let rails[k] = rail
+  let idd = i(vsense) * 1e3
+  let iown = idd - il
+  let pown = iown * vd
+  let ipass = 3 * @m.xreg.xpp1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e3
+  let idiode = @m.xreg.xpd.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+  let ratio = ipass * 1e3 / idiode
+  let itail = @m.xreg.xmt.msky130_fd_pr__nfet_01v8[id] * 1e6
+  let isup = @m.xreg.xpr.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+  echo "rail_v = $&rail"
+  echo "pass_ma = $&ipass"
+  echo "pass_to_diode_ratio = $&ratio"
+  echo "tail_ua = $&itail"
+  echo "isupply_ua = $&isup"
+  echo "supply_ma = $&idd"
+  echo "own_ma = $&iown"
+  echo "own_mw = $&pown"
+  if il = 0
+    let standby = idd * 1e3
+    echo "standby_supply_ua = $&standby"
+  end
+  if (isup < 3) | (isup > 12)
+    echo "fail: bias not started"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+
+  * check saturation margins, Vds - Vdsat
+  let sat_pass = @m.xreg.xpp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xreg.xpp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let sat_ref = @m.xreg.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xreg.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_sense = @m.xreg.xns.msky130_fd_pr__nfet_01v8[vds] - @m.xreg.xns.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_tail = @m.xreg.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xreg.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat_copy = @m.xreg.xpc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xreg.xpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+  let sat_mirror = @m.xreg.xncm.msky130_fd_pr__nfet_01v8[vds] - @m.xreg.xncm.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "sat_pass_v = $&sat_pass"
+  echo "sat_pair_ref_v = $&sat_ref"
+  echo "sat_pair_sense_v = $&sat_sense"
+  echo "sat_tail_v = $&sat_tail"
+  echo "sat_servo_copy_v = $&sat_copy"
+  echo "sat_servo_mirror_v = $&sat_mirror"
+  let margins = vector(5)
+  let margins[0] = sat_ref
+  let margins[1] = sat_sense
+  let margins[2] = sat_tail
+  let margins[3] = sat_copy
+  let margins[4] = sat_mirror
+  if vecmin(margins) < 0.05
+    echo "fail: an amplifier device within 50 mV of triode"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  if (il > 0) & (sat_pass < 0)
+    echo "fail: pass device in triode"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  destroy all
+
+  * reject VDD ripple
+  ac dec 20 100k 100meg
+  let rejection = -db(v(vring))
+  let r5 = sentinel
+  let r20 = sentinel
+  let r50 = sentinel
+  meas ac r5 find rejection at=5e6
+  meas ac r20 find rejection at=20e6
+  meas ac r50 find rejection at=50e6
+  echo "rejection_5mhz_db = $&r5"
+  echo "rejection_20mhz_db = $&r20"
+  echo "rejection_50mhz_db = $&r50"
+  let rejections = vector(3)
+  let rejections[0] = r5
+  let rejections[1] = r20
+  let rejections[2] = r50
+  if vecmin(rejections) < 12
+    echo "fail: rejection under 12 dB"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  destroy all
+
+  * split the output noise by device
+  noise v(vring) vdd dec 10 10k 10meg 1
+  setplot noise1
+  let spectrum = onoise_spectrum * 1e9
+  let n100k = spectrum[10]
+  let n1m = spectrum[20]
+  echo "noise_100khz_nv = $&n100k"
+  echo "noise_1mhz_nv = $&n1m"
+  echo "noise shares at 100 kHz and 1 MHz, nV/sqrt(Hz)"
+  let largest = 0
+  set largest_device = none
+  foreach device xm1 xns xmt xnc xncm
+    let share = onoise.m.xreg.{$device}.msky130_fd_pr__nfet_01v8 * 1e9
+    let s100k = share[10]
+    let s1m = share[20]
+    echo "noise_{$device}_nv = $&s100k $&s1m"
+    if s1m > largest
+      let largest = s1m
+      set largest_device = $device
+    end
+  end
+  foreach device xpd xps xpc1 xpc2 xpp1
+    let share = onoise.m.xreg.{$device}.msky130_fd_pr__pfet_01v8_lvt * 1e9
+    let s100k = share[10]
+    let s1m = share[20]
+    echo "noise_{$device}_nv = $&s100k $&s1m"
+    if s1m > largest
+      let largest = s1m
+      set largest_device = $device
+    end
+  end
+  foreach device xrf xrof xrd2
+    let share = onoise_r.xreg.{$device}.rbody * 1e9
+    let s100k = share[10]
+    let s1m = share[20]
+    echo "noise_{$device}_nv = $&s100k $&s1m"
+    if s1m > largest
+      let largest = s1m
+      set largest_device = $device
+    end
+  end
+  let percent = 100 * (largest / n1m)^2
+  echo "noise_largest_1mhz = $largest_device $&largest nV, $&percent % of the power"
+  destroy all
+  let k = k + 1
+end
+
+* band step as a load step
+echo "run: band step, 0.6 to 0.7 mA and back"
+alter vload dc = 0.6
+alter vload pwl = [ 0 0.6 0.5e-6 0.6 0.502e-6 0.7 2.5e-6 0.7 2.502e-6 0.6 ]
+tran 0.5n 4.5u 0 0.5n
+meas tran before avg v(vring) from=0.4u to=0.5u
+meas tran settled avg v(vring) from=2.4u to=2.5u
+meas tran after avg v(vring) from=4.4u to=4.5u
+meas tran dip min v(vring) from=0.5u to=2.5u
+meas tran bump max v(vring) from=2.5u to=4.5u
+meas tran late_up find v(vring) at=0.822u
+meas tran late_down find v(vring) at=2.822u
+let dip_mv = (dip - before) * 1e3
+let bump_mv = (bump - settled) * 1e3
+let error_up_mv = (late_up - settled) * 1e3
+let error_down_mv = (late_down - after) * 1e3
+let static_mv = (settled - before) * 1e3
+echo "step_up_excursion_mv = $&dip_mv"
+echo "step_up_error_320ns_mv = $&error_up_mv"
+echo "step_down_excursion_mv = $&bump_mv"
+echo "step_down_error_320ns_mv = $&error_down_mv"
+echo "step_static_mv = $&static_mv"
+destroy all
+
+* standby exit and entry, bleed to 0.8 mA and back
+echo "run: standby exit and entry at 0.8 mA"
+alter vload dc = 0
+alter vload pwl = [ 0 0 1e-6 0 1.002e-6 0.8 5e-6 0.8 5.002e-6 0 ]
+tran 0.5n 9u 0 0.5n
+meas tran standby avg v(vring) from=0.9u to=1u
+meas tran running avg v(vring) from=4.9u to=5u
+meas tran standby_again avg v(vring) from=8.9u to=9u
+meas tran low min v(vring) from=1u to=5u
+meas tran high max v(vring) from=5u to=9u
+meas tran at100 find v(vring) at=1.102u
+meas tran at200 find v(vring) at=1.202u
+meas tran at500 find v(vring) at=1.502u
+let shift_mv = (standby - running) * 1e3
+let exit_dip_mv = (low - running) * 1e3
+let exit_100ns_mv = (at100 - running) * 1e3
+let exit_200ns_mv = (at200 - running) * 1e3
+let exit_500ns_mv = (at500 - running) * 1e3
+let entry_peak_mv = (high - standby_again) * 1e3
+echo "standby_minus_running_mv = $&shift_mv"
+echo "exit_dip_mv = $&exit_dip_mv"
+echo "exit_error_100ns_mv = $&exit_100ns_mv"
+echo "exit_error_200ns_mv = $&exit_200ns_mv"
+echo "exit_error_500ns_mv = $&exit_500ns_mv"
+echo "entry_peak_mv = $&entry_peak_mv"
+destroy all
+
+* capacity, the load at which the rail falls 1 % under its 2.5 mA level
+echo "run: capacity"
+alter vload pwl = [ 0 0 1 0 ]
+dc vload 2.5 20 0.1
+let top = v(vring)[0]
+let limit = 0.99 * top
+let capacity = sentinel
+meas dc capacity when v(vring)=limit fall=1
+if capacity > 0
+  echo "capacity_ma = $&capacity"
+else
+  echo "capacity_ma = above 20"
+end
+destroy all
+
+* power-up, settle high until 1.5 us after the bias starts
+echo "run: power-up at 0.8 mA"
+alter vload dc = 0.8
+alter vload pwl = [ 0 0.8 1 0.8 ]
+alter vdd pwl = [ 0 0 1e-6 $&vd ]
+alter vsettle pwl = [ 0 0 0.2e-6 0 1e-6 $&vd 2.3e-6 $&vd 2.31e-6 0 ]
+save all @m.xreg.xpr.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 1n 7u 0 1n
+let ibias = @m.xreg.xpr.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran bias_final avg ibias from=6u to=7u
+let bias90 = 0.9 * bias_final
+let bias_start = sentinel
+meas tran bias_start when ibias=bias90 rise=1
+meas tran rail_final avg v(vring) from=6.5u to=7u
+meas tran rail_at_fall find v(vring) at=2.31u
+meas tran rail_late_min min v(vring) from=3.31u to=7u
+meas tran rail_late_max max v(vring) from=3.31u to=7u
+meas tran rail_peak max v(vring) from=0 to=7u
+let start_us = bias_start * 1e6
+let margin_us = 2.31 - start_us
+let error_fall_pct = 100 * (rail_at_fall - rail_final) / rail_final
+let error_late_pct = 100 * (rail_late_min - rail_final) / rail_final
+if abs(100 * (rail_late_max - rail_final) / rail_final) > abs(error_late_pct)
+  let error_late_pct = 100 * (rail_late_max - rail_final) / rail_final
+end
+let overshoot_pct = 100 * (rail_peak - rail_final) / rail_final
+echo "bias_start_us = $&start_us"
+echo "settle_after_bias_us = $&margin_us"
+echo "powerup_rail_v = $&rail_final"
+echo "powerup_error_at_settle_fall_pct = $&error_fall_pct"
+echo "powerup_error_after_1us_pct = $&error_late_pct"
+echo "powerup_overshoot_pct = $&overshoot_pct"
+if abs(error_late_pct) > 1
+  echo "fail: rail not within 1 % 1 us after settle falls"
+  let count = $failed + 1
+  set failed = "$&count"
+end
+destroy all
+
+* open the loop at the sense gate
+* The copy renames the gate net of XNS only, and the bench drives it through a large
+* capacitor while a large inductor keeps the closed loop's operating point.
+echo "run: loop gain at the sense gate"
+shell cp circuits/ring_supply.spice ring_supply_open.spice
+shell sed -i -e /^xns[[:space:]]/Is/vring/vring_open/ ring_supply_open.spice
+circbyline ring_supply_tb open loop
+circbyline .include header.spice
+circbyline .include circuits/bias.spice
+circbyline .include ring_supply_open.spice
+circbyline .option method=trap
+circbyline VDD vdd 0 {vdd}
+circbyline XBIAS vdd 0 ipump ivco isupply bias
+circbyline XPUMP ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+circbyline XVCO ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+circbyline VSETTLE settle 0 0
+circbyline XREG vdd 0 isupply settle vring ring_supply
+circbyline VLOAD loadset 0 0
+circbyline BLOAD vring 0 i = 1e-3 * v(loadset) * min(1, max(v(vring), 0) / 0.5)
+circbyline LBREAK vring xreg.vring_open 1g
+circbyline CBREAK xreg.vring_open test 1
+circbyline VTEST test 0 dc 0 ac 1
+circbyline .end
+let k = 0
+while k < 5
+  let il = loads[k]
+  alter vload dc = il
+  echo "load_ma = $&il"
+  ac dec 50 10 1g
+  let loop = -v(vring) / v(xreg.vring_open)
+  let gain_db = db(loop)
+  let phase_deg = 180 * cph(loop) / pi
+  let t_dc = gain_db[0]
+  let fc = sentinel
+  let pc = sentinel
+  meas ac fc when gain_db=0 fall=last
+  meas ac pc find phase_deg at=fc
+  echo "loop_gain_dc_db = $&t_dc"
+  if fc > 0
+    let fc_mhz = fc / 1e6
+    let pm = 180 + pc
+    echo "crossover_mhz = $&fc_mhz"
+    echo "phase_margin_deg = $&pm"
+    if pm < 45
+      echo "fail: phase margin under 45 degrees"
+      let count = $failed + 1
+      set failed = "$&count"
+    end
+  else
+    echo "crossover_mhz = none"
+    echo "fail: no crossover"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  destroy all
+  let k = k + 1
+end
+
+* judge the rail at the top load on the low supply
+let top = rails[4]
+if (vd < 1.75) & (top < 1.45)
+  echo "fail: rail under 1.45 V at the top load"
+  let count = $failed + 1
+  set failed = "$&count"
+end
+echo "failures = $failed"
+.endc
+.end
