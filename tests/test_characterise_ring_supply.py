@@ -23,8 +23,8 @@ XNS a vring b vss sky130_fd_pr__nfet_01v8 w=1 l=1
 def test_broken_loop_moves_only_the_sense_gate_and_adds_the_port():
     print("# loop break at the ring supply's sense gate")
     text = ring_supply.broken_loop(CELLS)
-    assert ".subckt ring_supply vdd vss isupply settle vring sense\n" in text
-    assert "XNS tail sense drain vss" in text
+    assert ".subckt ring_supply vdd vss isupply settle vring loop_break\n" in text
+    assert "XNS tail loop_break drain vss" in text
     # the pass device and the other subcircuit keep their rail
     assert "XPP vring gate vdd vdd" in text
     assert "XNS a vring b vss" in text
@@ -34,6 +34,7 @@ def test_broken_loop_moves_only_the_sense_gate_and_adds_the_port():
     CELLS.replace("XNS tail vring", "XNS tail vref"),
     CELLS.replace(".subckt ring_supply", ".subckt other_supply"),
     CELLS + CELLS,
+    CELLS.replace("XNR tail vref other", "XNR tail vref loop_break"),
 ])
 def test_broken_loop_refuses_cells_without_one_sense_gate(cells):
     with pytest.raises(MeasurementError):
@@ -131,3 +132,22 @@ def test_settle_error_of_an_exponential_rail():
         ring_supply.settle_error(time[:40000], rail[:40000], fall)
     with pytest.raises(MeasurementError):
         ring_supply.settle_error(time, np.zeros_like(time), fall)
+
+
+def test_noise_generators_keep_device_totals_and_leave_their_parts_inside():
+    total = np.array([4e-16, 2e-16])
+    columns = {
+        "frequency": np.array([1e5, 1e6]),
+        "onoise_spectrum": total,
+        "onoise.m.xsupply.xm1.msky130_fd_pr__nfet_01v8": np.array([3e-16, 1e-16]),
+        "onoise.m.xsupply.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([2e-16, 0.5e-16]),
+        "onoise.m.xsupply.xm1.msky130_fd_pr__nfet_01v8.id": np.array([1e-16, 0.5e-16]),
+        "onoise_r.xsupply.xrf.rbody": np.array([0.6e-16, 0.6e-16]),
+        "onoise_r.xsupply.xrf.rbody_thermal": np.array([0.6e-16, 0.6e-16]),
+        "onoise_r.xsupply.xrf.rhead": np.array([0.4e-16, 0.4e-16]),
+    }
+    devices = ring_supply._generators(columns)
+    assert sorted(devices) == ["xsupply.xm1", "xsupply.xrf"]
+    assert devices["xsupply.xm1"] == pytest.approx([3e-16, 1e-16], rel=1e-12)
+    assert devices["xsupply.xrf"] == pytest.approx([1e-16, 1e-16], rel=1e-12)
+    assert sum(devices.values()) == pytest.approx(total, rel=1e-12)

@@ -17,7 +17,7 @@ from .common import noise_table, quiet_netlist
 # the amplifier device whose gate senses the rail, where the replica deck breaks the loop
 SENSE_DEVICE = "XNS"
 REJECTION_HZ = (5e6, 20e6, 50e6)
-AC_SWEEP = (1e3, 1e9)
+AC_SWEEP = (10, 1e9)
 AC_PER_DECADE = 40
 NOISE_HZ = {"100khz": 100e3, "1mhz": 1e6}
 # The break closes the loop at DC through the inductor and opens it at every
@@ -37,17 +37,23 @@ RAIL_STEP = 20e-3
 PUSHING_HEADROOM = 1.5
 
 
+# the port that the replica brings the sense gate out on, a name no cell uses
+BREAK_PORT = "loop_break"
+
+
 def broken_loop(text):
-    """The cells with the ring supply's sense gate brought out as a port named sense."""
+    """The cells with the ring supply's sense gate brought out as the port BREAK_PORT."""
     header = re.compile(r"(?im)^(\.subckt\s+ring_supply\s+vdd\s+vss\s+isupply\s+settle\s+vring)\s*$")
-    text, count = header.subn(r"\1 sense", text)
+    if re.search(rf"(?i)\b{BREAK_PORT}\b", text):
+        raise MeasurementError(f"the cells already use the net name {BREAK_PORT}")
+    text, count = header.subn(rf"\1 {BREAK_PORT}", text)
     if count != 1:
         raise MeasurementError(f"the cells hold {count} ring_supply subcircuits, one expected")
     start = text.lower().index(".subckt ring_supply")
     end = text.lower().index(".ends", start)
     body = text[start:end]
     device = re.compile(rf"(?im)^({SENSE_DEVICE}\s+\S+\s+)vring(\s)")
-    body, count = device.subn(r"\1sense\2", body)
+    body, count = device.subn(rf"\1{BREAK_PORT}\2", body)
     if count != 1:
         raise MeasurementError(f"the ring supply holds {count} {SENSE_DEVICE} with its gate on vring")
     return text[:start] + body + text[end:]
@@ -66,9 +72,9 @@ def _replica(corner, load_a, broken):
              decks.diode_load("vcoload", "ivco")]
     lines += decks.settle_low()
     if broken:
-        lines += [f"Xsupply {ports.replace('ring_supply', 'sense ring_supply')}",
-                  f"Lbreak vring sense {BREAK_HENRY:g}", "Vinject inject 0 DC 0 AC 1",
-                  f"Cinject inject sense {BREAK_FARAD:g}"]
+        lines += [f"Xsupply {ports.replace('ring_supply', 'loop_break ring_supply')}",
+                  f"Lbreak vring loop_break {BREAK_HENRY:g}", "Vinject inject 0 DC 0 AC 1",
+                  f"Cinject inject loop_break {BREAK_FARAD:g}"]
     else:
         lines.append(f"Xsupply {ports}")
     lines.append(f"Iload vring 0 DC {load_a:.6g}")
@@ -81,7 +87,7 @@ def ac_deck(corner, load_a, broken=False, save="ac.dat"):
              f"load {load_a * 1e3:.3f} mA"] + _replica(corner, load_a, broken)
     if not broken:
         lines[lines.index(f"Vdd vdd 0 DC {corner.vdd:g}")] += " AC 1"
-    vectors = "v(vring) v(sense)" if broken else "v(vring) v(vdd)"
+    vectors = "v(vring) v(loop_break)" if broken else "v(vring) v(vdd)"
     lines += [".control", "op", "let rail_v = v(vring)", "let supply_a = i(vsupplysense)",
               "print rail_v supply_a", f"ac dec {AC_PER_DECADE} {AC_SWEEP[0]:g} {AC_SWEEP[1]:g}",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {save} {vectors}", "quit",
@@ -206,8 +212,8 @@ def replica_point(corner, load_a, tag):
     ripple = complex_table(folder / "rejection" / "ac.dat", ["v(vring)", "v(vdd)"])
     rejection = rejection_db(ripple["frequency"], ripple["v(vring)"], ripple["v(vdd)"])
     run(ac_deck(corner, load_a, broken=True), folder / "loop", "ac")
-    broken = complex_table(folder / "loop" / "ac.dat", ["v(vring)", "v(sense)"])
-    loop = loop_margin(broken["frequency"], -broken["v(vring)"] / broken["v(sense)"])
+    broken = complex_table(folder / "loop" / "ac.dat", ["v(vring)", "v(loop_break)"])
+    loop = loop_margin(broken["frequency"], -broken["v(vring)"] / broken["v(loop_break)"])
     return ReplicaPoint(load_a, measured(log, "rail_v"), abs(measured(log, "supply_a")),
                         rejection, loop)
 
@@ -221,17 +227,22 @@ class RailNoise:
 
 
 def _generators(columns):
-    """Each noise generator's density by instance, flicker parts left inside their device's total."""
+    """Each device's total density by instance, its partial generators left inside it.
+
+    A partial generator's column extends its device's own (for example
+    '.1overf' or '_thermal'), and a device's instance is its path without the
+    primitive, which the kit's subcircuits add.
+    """
+    names = [name for name in columns if name.startswith("onoise")
+             and name not in ("onoise_spectrum", "onoise_total")]
+    present = set(names)
     devices = {}
-    for name, values in columns.items():
-        if not name.startswith("onoise") or name in ("onoise_spectrum", "onoise_total"):
+    for name in names:
+        if any(name[:index] in present for index in range(len(name)) if name[index] in "._"):
             continue
-        if name.endswith((".1overf", "_1overf")):
-            continue
-        body = name[len("onoise"):].lstrip("._")
-        parts = body.split(".")
-        instance = ".".join(parts[1:-1]) if len(parts) >= 3 and len(parts[0]) == 1 else body
-        devices[instance] = devices.get(instance, 0) + np.asarray(values, dtype=float)
+        parts = name[len("onoise"):].lstrip("._").split(".")
+        instance = ".".join(parts[1:-1]) if len(parts) >= 3 and len(parts[0]) == 1 else name
+        devices[instance] = devices.get(instance, 0) + np.asarray(columns[name], dtype=float)
     return devices
 
 
@@ -245,8 +256,11 @@ def rail_noise(corner, load_a, tag="rail_noise", leading=5):
     density = np.asarray(columns["onoise_spectrum"], dtype=float)
     if not np.all(np.isfinite(density)) or np.any(density <= 0):
         raise MeasurementError("the ring supply's noise density is not positive everywhere")
+    devices = _generators(columns)
+    if not devices or np.any(np.abs(sum(devices.values()) - density) > 0.01 * density):
+        raise MeasurementError("the ring supply's devices do not add up to its noise")
     shares = sorted(((at_frequency(frequency, values, 1e6), name)
-                     for name, values in _generators(columns).items()), reverse=True)
+                     for name, values in devices.items()), reverse=True)
     return RailNoise(frequency, density, shares[:leading])
 
 
