@@ -148,6 +148,6 @@ def test_noise_generators_keep_device_totals_and_leave_their_parts_inside():
     }
     devices = ring_supply._generators(columns)
     assert sorted(devices) == ["xsupply.xm1", "xsupply.xrf"]
-    assert devices["xsupply.xm1"] == pytest.approx([3e-16, 1e-16], rel=1e-12)
-    assert devices["xsupply.xrf"] == pytest.approx([1e-16, 1e-16], rel=1e-12)
-    assert sum(devices.values()) == pytest.approx(total, rel=1e-12)
+    assert devices["xsupply.xm1"] == pytest.approx([3e-16, 1e-16], rel=1e-12, abs=0)
+    assert devices["xsupply.xrf"] == pytest.approx([1e-16, 1e-16], rel=1e-12, abs=0)
+    assert sum(devices.values()) == pytest.approx(total, rel=1e-12, abs=0)
