@@ -9,19 +9,19 @@ WORKERS ?= 4
 
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
-.PHONY: test loop osc pump supply phases drift pflag model jitter relock logic flow crossings signoff plots block \
+.PHONY: test loop osc pump supply phases drift pflag model rail jitter relock logic flow crossings signoff plots block \
 	layout drc lvs ring datasheet
 
 test:
 	$(PYTHON) -m pytest -q
 
 # every bench simulates the extracted ring, so draw it first
-loop osc pump supply phases drift pflag model jitter relock plots bringup signoff: layout
+loop osc pump supply phases drift pflag model rail jitter relock plots bringup signoff: layout
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-osc pump supply phases drift pflag model:
+osc pump supply phases drift pflag model rail:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # phase noise by source and its integral at the slow corner, with its plot
@@ -43,7 +43,7 @@ flow:
 
 # each block's shortest bench once at the crossing corners, outside sign-off
 CROSSINGS := ss_cold ff_hot ss_rc_low ff_rc_high
-CROSSING_BENCHES := pflag phases pump osc
+CROSSING_BENCHES := pflag phases pump osc rail
 JOBS ?= 4
 crossings:
 	status=0; for corner in $(CROSSINGS); do \
