@@ -12,6 +12,9 @@ from .tuning import TuningRun
 
 RAIL = "v(xoscillator.vring)"
 TOP_BAND = 15
+# the controller's wait after a band change, 8 reference cycles, which also
+# lets the rail take up the ring's new load before the window
+BAND_WAIT = 8 / decks.REFERENCE_HZ
 
 
 def ring_currents(corner):
@@ -27,7 +30,7 @@ def ring_currents(corner):
     oscillator.settle_bias()
     figures = {}
     for name, band, vctrl in (("top", TOP_BAND, high), ("low", 0, low)):
-        frequency = oscillator.frequency(band, vctrl)
+        frequency = oscillator.frequency(band, vctrl, settle=BAND_WAIT)
         current = oscillator.mean(decks.RAIL_CURRENT, band, vctrl)
         if not current > 0:
             raise MeasurementError(f"the ring drew {current:g} A from its rail in band {band}")

@@ -114,7 +114,13 @@ class TuningRun:
         return frequency
 
     def settle_bias(self):
-        """Run until two stretches in a row agree in frequency; return the last one's."""
+        """Run until two stretches in a row agree in frequency; return the last one's.
+
+        The stretches begin once settle has fallen, so that the ring supply's
+        rail is compared at its running level and not at its settle preset.
+        """
+        if self.now < decks.SETTLE_FALL:
+            self.advance(decks.SETTLE_FALL - self.now)
         before = None
         for _ in range(SETTLE_STRETCHES):
             begin = self.now
@@ -138,12 +144,15 @@ class TuningRun:
             self.transient.command(f"alter vctrl dc={vctrl:.6g}")
             self.vctrl = vctrl
 
-    def frequency(self, band, vctrl):
-        """Settled frequency of ph0 in a band at a vctrl level, measured once."""
+    def frequency(self, band, vctrl, settle=BAND_SETTLE):
+        """Settled frequency of ph0 in a band at a vctrl level, measured once.
+
+        The window opens settle after the band and vctrl are set.
+        """
         key = (band, vctrl)
         if key not in self.found:
             self.set(band, vctrl)
-            self.advance(BAND_SETTLE)
+            self.advance(settle)
             begin = self.now
             for _ in range(WINDOW_STRETCHES):
                 self.advance(WINDOW_STRETCH)
