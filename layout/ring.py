@@ -7,15 +7,17 @@ from collections import defaultdict
 import klayout.db as db
 
 # device groups: finger width, fingers per device (or per unit), length, all in nm
+# The PMOS starving fingers stop at 22.5 um, because the n-taps sit only above and
+# below that row and every point of its diffusion must lie within 15 um of one (LU.3).
 SIZES = {
-    "stage_pmos": (13500, 6, 700),     # XPT0..4, XPD
-    "stage_nmos": (1350, 10, 300),     # XNT0..4, XND
+    "stage_pmos": (22500, 6, 700),     # XPT0..4, XPD
+    "stage_nmos": (3380, 10, 300),     # XNT0..4, XND
     "inverter_pmos": (4000, 2, 350),   # XPI0..4
-    "inverter_nmos": (2000, 2, 150),   # XNI0..4
-    "leg_pmos": (1565, 2, 700),        # one unit of XPLB, XPL0..3
-    "leg_nmos": (705, 2, 300),         # one unit of XNLB, XNL0..3
-    "switch_pmos": (1565, 2, 150),     # one unit of XPW0..3
-    "switch_nmos": (705, 3, 150),      # one unit of XNW0..3
+    "inverter_nmos": (2500, 2, 150),   # XNI0..4
+    "leg_pmos": (2350, 2, 700),        # one unit of XPLB, XPL0..3
+    "leg_nmos": (1060, 2, 300),        # one unit of XNLB, XNL0..3
+    "switch_pmos": (2350, 2, 150),     # one unit of XPW0..3
+    "switch_nmos": (1060, 3, 150),     # one unit of XNW0..3
     "logic_pmos": (840, 1, 150),
     "logic_nmos": (420, 1, 150),
     "park": (420, 1, 150),
@@ -23,11 +25,11 @@ SIZES = {
 # Neighbouring tracks carry taps two stages apart, which swing only 72 degrees
 # apart, so their coupling adds far less delay than a neighbouring stage's would.
 TRACK_ORDER = [0, 2, 4, 1, 3]
-LEG_UNITS = {"base": 8, "leg0": 1, "leg1": 2, "leg2": 4, "leg3": 8}
+LEG_UNITS = {"base": 4, "leg0": 1, "leg1": 2, "leg2": 4, "leg3": 8}
 
 # left half of the common-centroid leg order; leg0 sits in the middle
-LEG_HALF = ["leg3", "base", "leg2", "leg3", "base", "leg3",
-            "base", "leg2", "leg3", "leg1", "base"]
+LEG_HALF = ["leg3", "base", "leg2", "leg3", "leg3",
+            "leg2", "leg3", "leg1", "base"]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -44,6 +46,8 @@ PAD = 160         # half width of a via1 landing pad
 TRACK = 1200      # tap track pitch
 TRACK_WIDTH = 340
 COLUMN = 2400     # logic column pitch
+# tap to tap between n-wells on different supplies: enclosure, nwell.2a, enclosure
+WELL_GAP = 180 + 1270 + 180
 
 
 class Frame:
@@ -334,7 +338,9 @@ def main(path):
         else:
             diode_n = (diode, f.y((bar[0] + bar[1]) // 2))
         row_ends.append(centers[-1] + SD // 2)
-    x_logic = max(row_ends) + 1300
+    # The logic sits in the vdd well, beyond the stage well's own tap ring.
+    x_stage_right = max(row_ends) + 900 + TAP
+    x_logic = x_stage_right + WELL_GAP + TAP + 1000
 
     # draw each stage's inverter and its park device
     stby_line = {"p": 3500, "n": 3000}
@@ -405,8 +411,8 @@ def main(path):
         inputs.append(column_x + 300)
         outputs.append(column_x + 1400)
 
-    # draw the two leg arrays beyond the stage rings
-    legs_up = Frame(shapes, 0, up.y(up_ring))
+    # draw the two leg arrays beyond the stage rings, the PMOS legs in a well of their own
+    legs_up = Frame(shapes, 0, up.y(up_ring + TAP + WELL_GAP))
     legs_down = Frame(shapes, 0, down.y(down_ring), flip=True)
     legs_p_top, legs_p_lines, legs_p_pads, legs_p_right = leg_array(legs_up, 3000, "p", "vbp", diode_n[0])
     legs_n_top, legs_n_lines, legs_n_pads, legs_n_right = leg_array(legs_down, 3000, "n", "vbn", diode_p[0])
@@ -440,20 +446,25 @@ def main(path):
 
     # close the tap rings
     x_right = max(x_logic + 5 * COLUMN + 500, legs_p_right + 1000, legs_n_right + 1000)
-    ring(up, x_left, 0, x_right, up_ring + TAP, "n")
+    x_logic_left = x_stage_right + WELL_GAP
+    ring(up, x_left, 0, x_stage_right, up_ring + TAP, "n")
+    ring(up, x_logic_left, 0, x_right, up_ring + TAP + WELL_GAP, "n")
     ring(legs_up, x_left, 0, x_right, legs_p_top, "n")
     ring(down, x_left, 0, x_right, down_ring + TAP, "p")
     ring(legs_down, x_left, 0, x_right, legs_n_top, "p")
 
     # widen the supply straps beside the starving rows
-    up.box("m1", x_left, starve_p_top + 360, x_right, up_ring)
+    up.box("m1", x_left, starve_p_top + 360, x_stage_right, up_ring)
     legs_up.box("m1", x_left, 0, x_right, 2850)
     down.box("m1", x_left, starve_n_top + 360, x_right, down_ring)
     legs_down.box("m1", x_left, 0, x_right, 2850)
 
-    # cover the PMOS groups with one well and label the supplies
-    top.box("nwell", x_left - 180, y_pmos - 180, x_right + 180, legs_up.y(legs_p_top) + 180)
-    label(shapes, "m1", "vdd", x_left + TAP // 2, up.y(up_ring // 2))
+    # cover the stage PMOS with the vring well, and the legs, switches and logic with the vdd well
+    top.box("nwell", x_left - 180, y_pmos - 180, x_stage_right + 180, up.y(up_ring + TAP) + 180)
+    top.box("nwell", x_logic_left - 180, y_pmos - 180, x_right + 180, legs_up.y(0))
+    top.box("nwell", x_left - 180, legs_up.y(0) - 180, x_right + 180, legs_up.y(legs_p_top) + 180)
+    label(shapes, "m1", "vring", x_left + TAP // 2, up.y(up_ring // 2))
+    label(shapes, "m1", "vdd", x_left + TAP // 2, legs_up.y(legs_p_top // 2))
     label(shapes, "m1", "vss", x_left + TAP // 2, down.y(down_ring // 2))
 
     # write the cell

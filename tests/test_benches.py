@@ -26,7 +26,7 @@ def test_bits_are_least_significant_first():
 
 
 def test_behavioural_swap_touches_only_block_instances():
-    text = ("Xring vdd vss vbp vbn b0 b1 b2 b3 stby t0 t1 t2 t3 t4 ring\n"
+    text = ("Xring vdd vdd vss vbp vbn b0 b1 b2 b3 stby t0 t1 t2 t3 t4 ring\n"
             "XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
             "Xbuffer0 vdd vss tap0 ph0 phase_buffer\n")
     swapped = decks._swap_to_behavioural(text, {"ring"})

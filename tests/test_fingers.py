@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 from header import header  # noqa: E402
 
 DRAWN = """* ring, extracted by Magic
-.subckt ring vdd vss a b
+.subckt ring vdd vring vss a b
 X0 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.6 as=0.1 ps=1.2 w=1 l=0.3
 X1 vss g a vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=1.8 as=0.4 ps=2.0 w=1 l=0.3
 X2 a g vss vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.6 as=0.1 ps=1.2 w=2 l=0.3
@@ -50,7 +50,7 @@ def test_shorted_dummy_is_dropped_and_other_lines_stay():
 
 def test_schematic_blocks_keep_their_repeated_devices():
     print("two parallel devices of a schematic block stay two devices")
-    text = DRAWN.replace(".subckt ring vdd vss a b", ".subckt phase_buffer vdd vss a b").replace(
+    text = DRAWN.replace(".subckt ring vdd vring vss a b", ".subckt phase_buffer vdd vring vss a b").replace(
         ".ends ring", ".ends phase_buffer")
     assert join_fingers(text) == text
 

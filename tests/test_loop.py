@@ -381,7 +381,7 @@ def test_power_breakdown_fails_on_a_missing_current_or_a_gap():
 def test_loop_deck_senses_every_block_supply(tmp_path):
     text = decks.loop_deck(fake_corner(tmp_path), 1.8, 8e-6, 32e-12)
     lines = text.splitlines()
-    assert "Xring vdd_ring vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring" in lines
+    assert "Xring vdd_ring vdd_ring vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring" in lines
     assert "Vsense_buffers vdd vdd_buffers 0" in lines
     assert ".save " + " ".join(decks.SUPPLY_VECTORS.values()) in lines
     # every listed instance hangs on its own sensed node

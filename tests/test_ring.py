@@ -8,7 +8,7 @@ from daplaneclock.benches import ring
 from daplaneclock.ngspice import Corner, SimulationError
 
 DRAWN = """* extracted ring
-.subckt ring vdd vss vbp vbn b0 b1 b2 b3 stby tap0 tap1 tap2 tap3 tap4
+.subckt ring vdd vring vss vbp vbn b0 b1 b2 b3 stby tap0 tap1 tap2 tap3 tap4
 .ends ring
 """
 

@@ -8,6 +8,7 @@ vco_tb: V-to-I and band-switched ring with tap loads
 .include circuits/feed_inverter.spice
 .include circuits/feed_dummy.spice
 .csparam supply = {vdd}
+.csparam rail = {vdd-0.26}
 .option method=trap noinit
 
 * load a tap with its phase buffer and divider-feed inverter
@@ -20,8 +21,10 @@ XFEED vdd vss tap feed feed_inverter
 XDUMMY vdd vss feed feed_dummy
 .ends vco_tb_load
 
-* feed the core and the tap loads
+* feed the core, the ring's rail and the tap loads
+* The rail stands where the ring supply will put it, 0.26 V below VDD.
 VCORE vdd 0 {vdd}
+VRING vring 0 {vdd-0.26}
 VLOAD vddl 0 {vdd}
 
 * sink the floor from the constant-gm bias on its own supply
@@ -53,7 +56,7 @@ RPARK park_src park 100
 
 * place the blocks under test
 XVTOI vdd 0 vctrl ifloor stby vbp vbn vtoi
-XRING vdd 0 vbp vbn b0 b1 b2 b3 park tap0 tap1 tap2 tap3 tap4 ring
+XRING vdd vring 0 vbp vbn b0 b1 b2 b3 park tap0 tap1 tap2 tap3 tap4 ring
 XL0 vddl 0 tap0 vco_tb_load
 XL1 vddl 0 tap1 vco_tb_load
 XL2 vddl 0 tap2 vco_tb_load
@@ -78,6 +81,7 @@ let vlist[3] = vmid + 0.1
 let vlist[4] = vhigh
 let freq = unitvec(80) * 0
 let power = unitvec(80) * 0
+let ringcur = unitvec(80) * 0
 
 * step bands and control voltage
 let band = 0
@@ -103,10 +107,12 @@ while band < 16
     meas tran t1 when v(tap0)=v(half) rise=1 from=7n
     meas tran t2 when v(tap0)=v(half) rise=5 from=7n
     meas tran icore avg i(vcore) from=t1 to=t2
+    meas tran iring avg i(vring) from=t1 to=t2
     let index = 5 * band + point
     if (t1 > 0) & (t2 > t1)
       let freq[index] = 4 / (t2 - t1) / 1e6
-      let power[index] = -icore * supply * 1e3
+      let power[index] = -(icore * supply + iring * rail) * 1e3
+      let ringcur[index] = -iring * 1e6
     else
       let freq[index] = 0
     end
@@ -150,6 +156,12 @@ while band < 15
 end
 echo overlap_min_pct = $&overlap_min
 
+* report the rail current (stages and local PMOS diode) at the top of the compliance range
+foreach railband 0 8 15
+  let irail = ringcur[5 * $railband + 4]
+  echo rail_b{$railband}_ua = $&irail
+end
+
 * find the band that holds 625 MHz nearest mid-range
 let best = 0
 let band = 0
@@ -171,12 +183,17 @@ echo kvco_625_high_mhz_per_v = $&k3
 echo kvco_rising = $&rising
 echo power_625_mw = $&p625
 
-* push the supply in bands 0, 8 and 15 at mid-range control
+* push the rail, then VDD with the rail held, in bands 0, 8 and 15 at mid-range control
+* The band legs and the logic stay on VDD, so the rail and VDD each move the ring.
 alter vctl dc = vmid
 let supplies = vector(3)
-let supplies[0] = 1.71
-let supplies[1] = 1.8
-let supplies[2] = 1.89
+let supplies[0] = supply - 0.09
+let supplies[1] = supply
+let supplies[2] = supply + 0.09
+let rails = vector(3)
+let rails[0] = rail - 0.09
+let rails[1] = rail
+let rails[2] = rail + 0.09
 let fpush = vector(3)
 foreach pushband 0 8 15
   let bits = $pushband
@@ -186,43 +203,75 @@ foreach pushband 0 8 15
   let bits = bits - 4 * b2v
   let b1v = floor(bits / 2)
   let b0v = bits - 2 * b1v
-  let point = 0
-  while point < 3
-    let vs = supplies[point]
-    alter vcore dc = vs
-    alter vload dc = vs
-    alter vbias dc = vs
-    alter vb0 dc = b0v * vs
-    alter vb1 dc = b1v * vs
-    alter vb2 dc = b2v * vs
-    alter vb3 dc = b3v * vs
-    tran 10p 24n 0 10p
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(tap0)=v(half) rise=1 from=7n
-    meas tran t2 when v(tap0)=v(half) rise=5 from=7n
-    if (t1 > 0) & (t2 > t1)
-      let fpush[point] = 4 / (t2 - t1) / 1e6
+  foreach pushed 0 1
+    if $pushed = 0
+      set pname = rail
     else
-      let fpush[point] = 0
+      set pname = vdd
     end
-    destroy tran1
-    let point = point + 1
+    let point = 0
+    while point < 3
+      if $pushed = 0
+        let vs = supply
+        alter vring dc = rails[point]
+      else
+        let vs = supplies[point]
+        alter vring dc = rail
+      end
+      alter vcore dc = vs
+      alter vload dc = vs
+      alter vbias dc = vs
+      alter vb0 dc = b0v * vs
+      alter vb1 dc = b1v * vs
+      alter vb2 dc = b2v * vs
+      alter vb3 dc = b3v * vs
+      tran 10p 24n 0 10p
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(tap0)=v(half) rise=1 from=7n
+      meas tran t2 when v(tap0)=v(half) rise=5 from=7n
+      if (t1 > 0) & (t2 > t1)
+        let fpush[point] = 4 / (t2 - t1) / 1e6
+      else
+        let fpush[point] = 0
+      end
+      destroy tran1
+      let point = point + 1
+    end
+    let push = (fpush[2] - fpush[0]) / 0.18
+    let push_low = (fpush[1] - fpush[0]) / 0.09
+    let push_high = (fpush[2] - fpush[1]) / 0.09
+    let push_rel = push / fpush[1]
+    let fp = fpush[1]
+    echo push_{$pname}_b{$pushband}_f_mhz = $&fp
+    echo push_{$pname}_b{$pushband}_mhz_per_v = $&push
+    echo push_{$pname}_b{$pushband}_low_mhz_per_v = $&push_low
+    echo push_{$pname}_b{$pushband}_high_mhz_per_v = $&push_high
+    echo push_{$pname}_b{$pushband}_per_v = $&push_rel
   end
-  let push = (fpush[2] - fpush[0]) / 0.18
-  let push_low = (fpush[1] - fpush[0]) / 0.09
-  let push_high = (fpush[2] - fpush[1]) / 0.09
-  let push_norm = push * 625 / fpush[1]
-  let fp = fpush[1]
-  echo push_b{$pushband}_f_mhz = $&fp
-  echo push_b{$pushband}_mhz_per_v = $&push
-  echo push_b{$pushband}_low_mhz_per_v = $&push_low
-  echo push_b{$pushband}_high_mhz_per_v = $&push_high
-  echo push_b{$pushband}_at625_mhz_per_v = $&push_norm
 end
 alter vcore dc = supply
+alter vring dc = rail
 alter vload dc = supply
 alter vbias dc = supply
+
+* report the rail current in band 15 with vctrl at VDD
+alter vctl dc = supply
+alter vb0 dc = supply
+alter vb1 dc = supply
+alter vb2 dc = supply
+alter vb3 dc = supply
+tran 10p 24n 0 10p
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(tap0)=v(half) rise=1 from=7n
+meas tran t2 when v(tap0)=v(half) rise=5 from=7n
+meas tran iring avg i(vring) from=t1 to=t2
+let ftop = 4 / (t2 - t1) / 1e6
+let irail = -iring * 1e6
+echo f_b15_top_mhz = $&ftop
+echo rail_b15_top_ua = $&irail
+destroy tran1
 
 * check saturation at the top of the compliance range in band 15
 alter vctl dc = vhigh
@@ -231,7 +280,7 @@ alter vb1 dc = supply
 alter vb2 dc = supply
 alter vb3 dc = supply
 op
-let sat_vtoi = @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8[vds] - @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8[vdsat]
+let sat_vtoi = @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xvtoi.xnv.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sat_mirror = abs(@m.xvtoi.xpm.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xvtoi.xpm.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sat_floor = @m.xvtoi.xnfo.msky130_fd_pr__nfet_01v8[vds] - @m.xvtoi.xnfo.msky130_fd_pr__nfet_01v8[vdsat]
 let sat_band_p = abs(@m.xring.xplb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xring.xplb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -258,6 +307,8 @@ alter vstby dc = supply
 alter vpark pulse = [ 1.8 1.8 0 80p 80p 1 2 ]
 op
 let istby = -i(vcore) * 1e6
+let istby_rail = -i(vring) * 1e6
 echo standby_ua = $&istby
+echo standby_rail_ua = $&istby_rail
 .endc
 .end

@@ -1,7 +1,7 @@
 * Oscillator with phase buffers and divider feed
 .subckt oscillator vdd vss vctrl ivco stby band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 dclk
 Xvtoi vdd vss vctrl ivco stby vbp vbn vtoi
-Xring vdd vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring
+Xring vdd vdd vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring
 
 * phase buffers in time order
 Xbuffer0 vdd vss tap0 ph0 phase_buffer
