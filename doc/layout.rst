@@ -3,9 +3,11 @@ Ring layout
 
 The ring is the only drawn block. ``layout/ring.py`` draws it on klayout.db
 with the SKY130 layers and rules, and ``make layout`` writes
-``build/layout/ring.gds`` (top cell ``ring``, 54.0 um by 60.8 um, 3278 um2).
+``build/layout/ring.gds`` (top cell ``ring``, 57.0 um by 76.6 um, 4367 um2).
 The GDS is built by every CI run and never committed. Every port of
-``circuits/ring.spice`` is labelled on metal in the top cell.
+``circuits/ring.spice`` is labelled on metal in the top cell, with the two
+supplies ``vdd`` and ``vring`` labelled on their own tap rings and ``vss`` on
+the p-tap ring.
 
 .. image:: ../plots/ring_layout.png
 
@@ -16,9 +18,9 @@ Floorplan
 ---------
 
 The five stages are identical 6 um columns side by side. Each column holds,
-from top to bottom, its PMOS starving device (six 13.5 um fingers), the inverter
+from top to bottom, its PMOS starving device (six 22.5 um fingers), the inverter
 PMOS, the tap tracks, the inverter NMOS and its NMOS starving device (ten
-1.35 um fingers). The PMOS starving devices form one continuous row with the
+3.38 um fingers). The PMOS starving devices form one continuous row with the
 PMOS bias diode split into two halves at its ends, so that the diode's
 centroid sits on the array's centre, and with tied-off dummies beyond them.
 The NMOS row is drawn the same way with the NMOS bias diode. Each row has a
@@ -27,13 +29,13 @@ contacted, because IR drop in the starving rails moves the frequency with
 supply.
 
 The five taps run on metal3 tracks of equal length across the stage array,
-with a vss shield below and a vdd shield above, and each stage reaches its
+with a vss shield below and a vring shield above, and each stage reaches its
 input and output track through metal2 and via2. The tracks are in the order
 0, 2, 4, 1, 3. Neighbouring tracks then carry taps two stages apart, whose
 edges are only 72 degrees apart, so their coupling slows the ring far less
 than coupling between neighbouring stages would.
 
-The band legs are 23 unit pairs (base 8 units, legs of 1, 2, 4 and 8 units)
+The band legs are 19 unit pairs (base 4 units, legs of 1, 2, 4 and 8 units)
 in one symmetric interleaved row with the 1-unit leg in the middle and
 dummies at both ends, for the PMOS legs and for the NMOS legs. Their switches
 sit in rows of their own. ``vbp_ring`` and ``vbn_ring`` run up the left side
@@ -42,14 +44,31 @@ sits in its stage's column, and the logic inverters are in columns to the
 right. n-tap rings surround the PMOS groups and p-tap rings the NMOS groups,
 so the wells are tied inside the block.
 
+Supplies and wells
+------------------
+
+The ring has two supplies. The stage well holds the PMOS starving devices
+with the PMOS bias diode, the inverter PMOS devices and the two PMOS park
+devices, and its n-well and tap ring sit on ``vring``. The PMOS band legs,
+their switches and the PMOS devices of the logic inverters sit in a second
+n-well on ``vdd``, because the V-to-I references the legs' gates to VDD and
+the logic must swing the switch gates to VDD. That well is L-shaped. It runs
+across the top of the cell over the leg array and down the right side over
+the logic columns, and has its own tap ring. The two wells are 1.27 um apart
+(the kit's nwell.2a spacing), so their tap rings are 1.63 um apart, and the
+logic columns moved right by that gap and one more tap ring. The PMOS
+starving row's fingers stay at 22.5 um, because every point of the p-diffusion
+must lie within 15 um of an n-tap (LU.3) and the taps sit only above and
+below the row.
+
 Checks
 ------
 
 ``make drc`` and ``make lvs`` build the layout and run
 ``signoff run signoff/daplaneclock_ring.toml --only drc`` or ``--only lvs``.
 The drawing has no error in Magic's full rules or in the PDK's KLayout deck,
-and netgen matches it to ``circuits/ring.spice`` (69 devices in each
-netlist as netgen counts them after joining parallel fingers, 14 ports). The planted fault ``ring_leg_contact`` drops
+and netgen matches it to ``circuits/ring.spice`` (70 devices in each
+netlist as netgen counts them after joining parallel fingers, 15 ports). The planted fault ``ring_leg_contact`` drops
 the via that joins the band switches' common drains to the bias diodes, and
 LVS must fail on it.
 
@@ -59,7 +78,7 @@ Extraction
 Every bench of ``signoff/daplaneclock.toml`` simulates the extracted ring
 (capacitance only), and ``signoff/daplaneclock_ring.toml`` holds the row
 ``ring_range_high`` on it. Extraction puts these loads on the ring's nets
-(``signoff extract`` on the drawing with the widened tails):
+(``signoff extract`` on the drawing resized for the ring's rail):
 
 .. list-table::
    :header-rows: 1
@@ -67,13 +86,13 @@ Every bench of ``signoff/daplaneclock.toml`` simulates the extracted ring
    * - Net
      - Extracted wiring
    * - tap0 to tap4
-     - 12.2 to 12.5 fF each, within 3 % of each other
+     - 12.4 to 12.7 fF each, within 3 % of each other
    * - vbp_ring
-     - 95.9 fF
+     - 128.5 fF
    * - vbn_ring
-     - 57.6 fF
+     - 68.0 fF
 
-The whole cell carries 607 fF of wiring capacitance. The schematic had
+The whole cell carries 782 fF of wiring capacitance. The schematic had
 estimated 2 fF a tap and 10 fF on each bias line, and these estimates were
 removed from ``circuits/ring.spice`` when the ring was drawn.
 
@@ -105,14 +124,25 @@ then covered 434.6 to 1054.8 MHz at tt, 404.6 to 809.2 MHz at ss and 449.6 to
 1343.9 MHz at ff. The stage tails and their local diodes were then widened by
 half and the base leg cut from 12 to 8 units, which lowers the supply
 jitter at ss and lets band 0 reach lower at the hot crossings
-(``doc/failures/vco.rst``). The extracted ring now covers 320.4 to
-1039.3 MHz at tt, 311.3 to 824.3 MHz at ss and 317.9 to 1291.0 MHz at ff,
-with at least 67.5 % overlap between neighbouring bands.
+(``doc/failures/vco.rst``). That ring covered 320.4 to 1039.3 MHz at tt,
+311.3 to 824.3 MHz at ss and 317.9 to 1291.0 MHz at ff on VDD.
+
+The stages then moved to their own rail, ``vring``, which a regulator will
+hold about 0.26 V below VDD (1.45 V at ss). On that rail the top band fell
+to 714 MHz at ss, so the ring was resized (``doc/failures/vco.rst``): the
+PMOS starving devices and their diode grew from 81 to 135 um, the NMOS ones
+from 13.5 to 33.8 um, the inverter NMOS from 4 to 5 um, and the leg unit
+and its switches by half, with the base leg cut to 4 of the new units. The
+drawing grew by 16 um in height, most of it in the PMOS starving row and the
+gap between the two n-wells. With the rail on a bench source at VDD - 0.26 V
+the extracted ring covers 303.6 to 1135.6 MHz at tt, 304.9 to 856.9 MHz at
+ss and 280.2 to 1474.1 MHz at ff, with at least 38.1 % overlap between
+neighbouring bands.
 
 Simulation of the extracted netlist
 -----------------------------------
 
-Magic extracts every finger as a device of its own, 322 in all, which
+Magic extracts every finger as a device of its own (290 in the present drawing), which
 doubled the run time of every bench that carries the ring. The benches
 therefore join the drawn ring's parallel fingers before they simulate
 (``daplaneclock/fingers.py``). The schematic blocks are left exactly as

@@ -479,6 +479,197 @@ with at least 4 dB of rejection at 20 MHz (6 dB for margin) at every corner
 is needed. That is a new block and an architecture change, which needs its
 own review before design work.
 
+Resized for the ring's rail
+---------------------------
+
+A regulator will feed the five stages, their local PMOS diode (``XPD``) and
+the PMOS park devices from a rail ``vring``, at least 1.45 V when VDD is
+1.71 V (ss) and about VDD - 0.26 V elsewhere. The band legs, their switches
+and the band and standby inverters stay on VDD. ``ring.spice`` has the new
+port ``vring`` after ``vdd``, and the oscillator ties it to ``vdd`` until the
+regulator is in place.
+
+Top band short on the lower rail
+   With the rail on a bench source at 1.45 V, the extracted ring's top band
+   (band 15, vctrl at VDD - 0.45 V) fell from 812.5 MHz on 1.71 V to
+   714.3 MHz at ss, against at least 825 MHz (750 MHz with 10 % for the
+   regulator). The PMOS side is short of headroom: the PMOS diode's
+   source-gate voltage at the top band's current leaves the starving devices
+   close to triode on the lower rail, so extra PMOS current buys little. The
+   inverters were already about the right size, and larger ones only load
+   the taps. The fix is wider starving devices on both sides with their
+   local diodes, a leg unit half as large again and a stronger inverter
+   NMOS (attempt M1 below).
+
+Band 0 rose with the wider starving devices
+   Attempt k3 met the top band, but band 0 at vctrl 0.45 V rose from about
+   306 MHz to 384 MHz at ss, 398 MHz at tt and 383 MHz at ff, which would
+   have put band 0 near 510 MHz at ss_rc_low. The wider starving devices
+   cause it (attempts L0 to L3), not the rail. The base leg was therefore
+   cut from 8 to 6 of the old units (4 of the new ones), which brings band 0
+   back to about 305 MHz at ss.
+
+Each attempt below changed the sizes in ``layout/ring.py`` and
+``ring.spice``, was drawn into a scratch GDS, and ran on its extracted netlist
+with the ring bench, through a scratch configuration that differs from
+``signoff/daplaneclock_ring.toml`` only in the paths of the schematic and
+the GDS, and with an uncommitted edit of ``circuits/top/oscillator.spice``
+that puts the ring's ``vring`` on a source at VDD - 0.26 V::
+
+   nice -n 5 signoff sim build/work/NAME/ring.toml ring --corner ss -j 1 --out build/work/ring_ss_NAME
+
+f_b15 is band 15 at vctrl = VDD - 0.45 V. The landed ring had PMOS and NMOS
+starving devices (with their diodes) of 81 and 13.5 um, inverters of 8 and
+4 um, leg units (and their switches) of 3.13 and 1.41 um and a base leg of
+8 units. Unit factors are relative to the landed unit, and the base leg
+keeps its width unless the line says otherwise.
+
+======  ==============================================================  ==========  ==========
+Name    Change from the landed ring                                     f_b15 ss    other
+======  ==============================================================  ==========  ==========
+r0      none, on the rail                                               714.3
+inv12   inverters 12 and 6 um                                           667.2
+base6   units x 4/3, base 6 units                                       747.4
+        base6 with inverters 10 and 5 um                                739.8
+        base6 with inverters 6 and 3 um                                 719.1
+        base6 with PMOS starving devices of 108 um                      766.7
+pn_a    PMOS units x 4/3 only                                           752.3
+pn_b    NMOS units x 4/3 only                                           724.5
+tail    PMOS starving devices of 135 um only                            745.8
+c1      PMOS units x 2 only                                             791.7
+c2      PMOS units x 4/3, PMOS starving devices of 135 um               788.3
+c3      PMOS units x 4/3, inverter NMOS 5 um                            759.5
+d1      PMOS units x 2, PMOS starving devices of 135 um                 832.1
+d2      PMOS units x 2, NMOS starving devices of 20.25 um               818.1
+d3      PMOS units x 3                                                  820.4
+e1      units x 2, PMOS starving devices of 135 um                      856.1
+e2      PMOS units x 2, NMOS units x 4/3, PMOS starving 135 um          842.1
+e3      PMOS units x 2.5, starving devices of 135 and 20.25 um          878.3
+f1      e1 with inverters 10 and 5 um                                   875.3
+f2      e1 with inverter NMOS 5 um                                      871.7       ff 1648.3
+f3      e1 with inverter PMOS 10 um                                     854.5
+f4      e1 with inverter NMOS 6 um                                      872.9
+f5      f2 with NMOS starving devices of 20.25 um                       905.1
+j1      units x 2 (base 4 units), inverter NMOS 5 um                    809.6
+j2      j1 with starving devices of 162 and 27 um                       907.0
+h1      units x 1.64 (base 6 units), starving 135 and 20.25 um,         859.0       ff 1543.9
+        inverter NMOS 5 um
+i1      units x 4/3 (base 6 units), starving 135 and 20.25 um,          818.6
+        inverter NMOS 5 um
+i2      i1 with starving devices of 162 and 27 um                       851.0       tt 1125.5, ff 1459.4
+k1      i2 with PMOS starving devices of 135 um                         840.0
+k3      i2 with starving devices of 135 and 33.8 um                     855.7       tt 1131.9, ff 1469.2
+M2      k3 with units x 1.6 (base 4 units, 6.4 old units)               871.2       band 0 321.7
+M1      k3 with units x 1.5 (base 4 units, 6 old units), kept           857.5       band 0 305.0
+======  ==============================================================  ==========  ==========
+
+A trial with a base of 5 units was dropped, because the mirrored leg row can
+only hold an even number of base units and its drawing did not match its
+schematic. i2 failed Magic's LU.3 rule: a PMOS finger of 27 um leaves the
+middle of the row more than 15 um from the n-taps above and below it, so the
+PMOS starving fingers stop at 22.5 um.
+
+The band 0 figures come from the same scratch configurations with a bench
+that runs band 0 at vctrl 0.45 V with the oscillator bench's sweep (longer
+windows for a slow band), then band 15:
+
+======  =============================================  ==========  ==========
+Name    Change from k3                                 band 0 ss   f_b15 ss
+======  =============================================  ==========  ==========
+L0      none                                           384.1       855.7
+L1      starving devices back to 81 and 13.5 um        under 330   \-
+L2      NMOS starving devices back to 13.5 um          333.2       785.5
+L3      PMOS starving devices back to 81 um            345.9       818.2
+======  =============================================  ==========  ==========
+
+L1 ran too slowly for the ring bench's window, so it has no figure. The
+kept ring (M1) has PMOS and NMOS starving devices with their diodes of 135
+and 33.8 um, inverters of 8 and 5 um, leg units and switches of 4.7 and
+2.12 um (3.18 um for the NMOS switch unit) and a base leg of 4 units
+(18.8 and 8.48 um, against 25.04 and 11.28 um before). Band 15 carries
+89.3 um of PMOS leg against 72 um before.
+
+The kept ring gave these figures on the extracted netlist, with the rail on
+its bench source, from ``signoff sim signoff/daplaneclock.toml osc --corner C
+--samples 0 -j 1``, ``signoff sim signoff/daplaneclock_ring.toml ring --corner C
+-j 1``, ``signoff sim signoff/daplaneclock.toml phases --corner C --samples 0
+-j 1`` and, for the mismatch row, the same at tt with ``-j 3`` and its 20
+samples. The landed ring's figures on 1.71 to 1.89 V, from the last whole
+sign-off run, are in parentheses.
+
+=================================  ===================  ===================  ===================
+Figure                             tt                   ss                   ff
+=================================  ===================  ===================  ===================
+Rail (V)                           1.54                 1.45                 1.63
+ring_range_high, ring bench (MHz)  1135.5               857.5 (812.5)        1474.6
+f_min, band 0 at 0.45 V (MHz)      303.6 (314)          304.9 (305.7)        280.2 (311.1)
+f_max (MHz)                        1135.6 (1023)        856.9 (812.5)        1474.1 (1269)
+Top, band 15 at VDD (MHz)          1204.2               889.0                1601.9
+Overlap minimum (%)                53.6 (76.1)          38.1 (67.7)          66.0 (82.4)
+Divider errors, N = 20 to 30       0                    0                    0
+phase_spacing (deg)                0.674 (0.684)        0.641 (0.588)        0.748 (0.717)
+phase_spacing_mismatch (deg)       3.08 of 20 (3.67)    \-                   \-
+=================================  ===================  ===================  ===================
+
+At the hot crossings (``signoff sim --samples 0 -j 1 benches/crossings.toml
+osc --corner ss_rc_low`` and ``--corner ff_hot``, rail at 1.45 V) band 0
+reaches 390.8 MHz at ss_rc_low and 369.0 MHz at ff_hot, against 409.4 and
+401.8 MHz before. The top of the range is 908.0 and 1178.3 MHz, the overlap
+27.9 % and 34.0 %, and the divider counts every setting at 928.2 and
+1216.5 MHz. The mismatch run's worst sample is sample 14, and its 20 samples
+spread from 1.27 to 3.08 degrees. The overlap fell because each band step is
+now a quarter of the base leg's current rather than an eighth.
+
+The taps now swing to the rail, while the phase buffers and feed inverters
+stay on VDD. An operating point of one phase buffer and one feed inverter
+with its dummy, with the input at VDD - 0.26 V, gives these supply currents
+(the input at VDD in parentheses). The buffer's first stage is ratioed, so
+its current follows the input high level hardly at all, and the feed
+inverter's PMOS stays below its threshold. The phase spacing figures above
+show no loss of speed or balance.
+
+==========================  ==============  ==============  ==============
+Supply current (uA)         tt              ss              ff
+==========================  ==============  ==============  ==============
+Phase buffer, input high    130.9 (130.9)   111.5 (111.6)   164.8 (164.8)
+Feed inverter, input high   0.019 (0.0003)  0.112 (0.004)   0.006 (0.0001)
+==========================  ==============  ==============  ==============
+
+``vco_tb.sp`` has a bench source ``VRING`` on the rail at VDD - 0.26 V. It
+pushes the rail by 0.09 V either side with VDD held, and VDD by 0.09 V
+either side with the rail held, and it reports the rail's current (the
+stages and ``XPD``). The figures below come from ``vco_tb.sp`` run on the
+extracted ring (fingers joined) in place of ``circuits/ring.spice``, in a
+scratch folder at each corner. The regulator must carry the rail currents,
+which are taken at vctrl = VDD - 0.45 V unless the line says otherwise.
+Pushing is relative to the frequency, per volt, at vctrl = VDD / 2.
+
+==========================================  ==========  ==========  ==========
+Figure                                      tt          ss          ff
+==========================================  ==========  ==========  ==========
+Rail current, band 0 (uA)                   351         297         428
+Rail current, band 8 (uA)                   812         666         1021
+Rail current, band 15 (uA)                  1135        921         1436
+Rail current, band 15, vctrl VDD (uA)       1300        1038        1673
+Pushing against the rail, band 0 (/V)        -0.468      -0.156      -0.823
+Pushing against the rail, band 8 (/V)        +0.244      +0.467      -0.010
+Pushing against the rail, band 15 (/V)       +0.440      +0.726      +0.211
+Pushing against VDD, band 0 (/V)             +0.257      +0.312      +0.281
+Pushing against VDD, band 8 (/V)             +0.191      +0.213      +0.213
+Pushing against VDD, band 15 (/V)            +0.150      +0.142      +0.174
+Standby current on the rail (uA)             0.003       0.052       0.001
+==========================================  ==========  ==========  ==========
+
+Against its rail the ring pushes over a wider span than it did against VDD,
+from -0.82 /V (band 0, ff) to +0.73 /V (band 15, ss). With the rail held,
+VDD still pushes every band by +0.14 to +0.31 /V. A scratch copy of ``vco_tb.sp``
+that moved one supply at a time at ss in band 0 put +0.28 /V on the
+V-to-I, band legs and logic, +0.08 /V on the bias and -0.05 /V on the tap
+loads, so most of it is the legs' current rising with VDD through the V-to-I
+and the legs themselves. At 159 ps for each
+1 /V, that share alone is 22 to 50 ps at a 10 mV, 20 MHz ripple, which the
+regulator does not remove.
+
 Open
 ----
 
@@ -487,6 +678,12 @@ Supply jitter over its limit
    The spread of about 0.75 /V between ss at 750 MHz and ff at 500 MHz holds
    for every sizing tried, so the row needs a regulated or filtered ring
    supply with at least 4 dB of rejection at 20 MHz (see above).
+
+Pushing through VDD with the rail held
+   On its own rail the resized ring still moves with VDD by +0.14 to
+   +0.31 /V, through the V-to-I and the band legs, which stay on VDD. That
+   alone is 22 to 50 ps at the supply jitter row's ripple and is not
+   removed by the regulator (see "Resized for the ring's rail").
 
 Oscillator gain above the loop's starting values
    Kvco over the compliance range of the kept ring runs from 130 MHz/V
