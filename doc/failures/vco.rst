@@ -670,6 +670,15 @@ and the legs themselves. At 159 ps for each
 1 /V, that share alone is 22 to 50 ps at a 10 mV, 20 MHz ripple, which the
 regulator does not remove.
 
+Until the regulator is in place the oscillator ties ``vring`` to ``vdd``, and
+the ring then runs faster at the top and slower at the bottom than on its
+rail. ``signoff run signoff/daplaneclock_ring.toml`` ends SIGNOFF PASS with
+``ring_range_high`` at 1245.3, 996.1 and 1541.9 MHz at tt, ss and ff. The
+oscillator bench at ff (``signoff sim signoff/daplaneclock.toml osc --corner
+ff --samples 0 -j 1``) gives band 0 at 214.9 MHz, f_max 1541.9 MHz, 68.9 %
+overlap, no divider error at 1712.8 MHz and pushing of -0.65 /V in band 0.
+It took 1344 s of CPU, because band 0 at 1.89 V needs the long windows.
+
 Open
 ----
 
