@@ -33,6 +33,9 @@ SETTLE_PERIODS = 10
 STEADY_TOLERANCE = 0.1
 STEADY_FLOOR = 0.5e-12
 STEADY_TRIES = 6
+# The lock level is found a few ns after each setting, while the ring supply's
+# rail still takes up the new load, so the ring can settle a little faster.
+STEP_HEADROOM = 1.03
 
 
 def _check_edges(edges):
@@ -125,7 +128,7 @@ def steady_ripple(edges):
 def ripple_figures(transient, corner, setting, band, vctrl, frequency):
     """Settle the bias under the ripple, then the time interval error of every phase."""
     ripple_period = 1 / RIPPLE_HZ
-    step = 1 / (STEPS_PER_CYCLE * 1.01 * frequency)
+    step = 1 / (STEPS_PER_CYCLE * STEP_HEADROOM * frequency)
     transient.load(supply_deck(corner, band, vctrl, step))
     names = ["time", TAP, RAIL, SUPPLY] + [f"v(ph{phase})" for phase in range(PHASES)]
 
