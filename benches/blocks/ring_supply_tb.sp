@@ -190,19 +190,115 @@ meas tran settled avg v(vring) from=2.4u to=2.5u
 meas tran after avg v(vring) from=4.4u to=4.5u
 meas tran dip min v(vring) from=0.5u to=2.5u
 meas tran bump max v(vring) from=2.5u to=4.5u
+meas tran early_up find v(vring) at=0.702u
+meas tran early_down find v(vring) at=2.702u
 meas tran late_up find v(vring) at=0.822u
 meas tran late_down find v(vring) at=2.822u
 let dip_mv = (dip - before) * 1e3
 let bump_mv = (bump - settled) * 1e3
+let early_up_mv = (early_up - settled) * 1e3
+let early_down_mv = (early_down - after) * 1e3
 let error_up_mv = (late_up - settled) * 1e3
 let error_down_mv = (late_down - after) * 1e3
 let static_mv = (settled - before) * 1e3
 echo "step_up_excursion_mv = $&dip_mv"
+echo "step_up_error_200ns_mv = $&early_up_mv"
 echo "step_up_error_320ns_mv = $&error_up_mv"
 echo "step_down_excursion_mv = $&bump_mv"
+echo "step_down_error_200ns_mv = $&early_down_mv"
 echo "step_down_error_320ns_mv = $&error_down_mv"
 echo "step_static_mv = $&static_mv"
+if (abs(early_up_mv) > 2) | (abs(early_down_mv) > 2)
+  echo "fail: rail not within 2 mV 200 ns after a band step"
+  let count = $failed + 1
+  set failed = "$&count"
+end
 destroy all
+
+* band 15 to band 0 and back, as a load step from 1.03 to 0.32 mA
+* Each error is taken from the operating point at the new load, so the slow
+* return of vref after the tail's swing counts against the rail.
+echo "run: load step, 1.03 to 0.32 mA and back"
+let levels = vector(2)
+alter vload dc = 0.32
+op
+let levels[0] = v(vring)
+destroy all
+alter vload dc = 1.03
+op
+let levels[1] = v(vring)
+destroy all
+alter vload pwl = [ 0 1.03 0.5e-6 1.03 0.502e-6 0.32 1.5e-6 0.32 1.502e-6 1.03 2.5e-6 1.03 ]
+tran 0.5n 2.5u 0 0.5n
+meas tran down_peak max v(vring) from=0.5u to=1.5u
+meas tran down_200 find v(vring) at=0.702u
+meas tran down_low min v(vring) from=0.702u to=1.5u
+meas tran down_high max v(vring) from=0.702u to=1.5u
+meas tran up_peak min v(vring) from=1.5u to=2.5u
+meas tran up_200 find v(vring) at=1.702u
+meas tran up_low min v(vring) from=1.702u to=2.5u
+meas tran up_high max v(vring) from=1.702u to=2.5u
+let low_level = levels[0]
+let high_level = levels[1]
+let down_peak_mv = (down_peak - low_level) * 1e3
+let down_200_mv = (down_200 - low_level) * 1e3
+let down_worst_mv = (down_high - low_level) * 1e3
+if abs(down_low - low_level) > abs(down_high - low_level)
+  let down_worst_mv = (down_low - low_level) * 1e3
+end
+let up_peak_mv = (up_peak - high_level) * 1e3
+let up_200_mv = (up_200 - high_level) * 1e3
+let up_worst_mv = (up_high - high_level) * 1e3
+if abs(up_low - high_level) > abs(up_high - high_level)
+  let up_worst_mv = (up_low - high_level) * 1e3
+end
+echo "load_step_down_peak_mv = $&down_peak_mv"
+echo "load_step_down_error_200ns_mv = $&down_200_mv"
+echo "load_step_down_worst_after_200ns_mv = $&down_worst_mv"
+echo "load_step_up_peak_mv = $&up_peak_mv"
+echo "load_step_up_error_200ns_mv = $&up_200_mv"
+echo "load_step_up_worst_after_200ns_mv = $&up_worst_mv"
+if (abs(down_worst_mv) > 2) | (abs(up_worst_mv) > 2)
+  echo "fail: rail not within 2 mV 200 ns after the 15 to 0 load step"
+  let count = $failed + 1
+  set failed = "$&count"
+end
+destroy all
+
+* settle falling 20 ns into the run, from an operating point with settle high
+* The error is taken from the operating point with settle low at the same load.
+echo "run: settle fall at each load"
+alter vsettle pwl = [ 0 $&vd 20e-9 $&vd 20.1e-9 0 ]
+let k = 0
+while k < 5
+  let il = loads[k]
+  alter vload dc = il
+  alter vload pwl = [ 0 $&il 1 $&il ]
+  echo "load_ma = $&il"
+  tran 0.5n 0.6u 0 0.5n
+  meas tran before_fall find v(vring) at=19n
+  meas tran fall_100 find v(vring) at=120n
+  meas tran fall_low min v(vring) from=120n to=0.6u
+  meas tran fall_high max v(vring) from=120n to=0.6u
+  let level = rails[k]
+  let fall_op_mv = (before_fall - level) * 1e3
+  let fall_100_mv = (fall_100 - level) * 1e3
+  let fall_worst_mv = (fall_high - level) * 1e3
+  if abs(fall_low - level) > abs(fall_high - level)
+    let fall_worst_mv = (fall_low - level) * 1e3
+  end
+  echo "settle_fall_op_error_mv = $&fall_op_mv"
+  echo "settle_fall_error_100ns_mv = $&fall_100_mv"
+  echo "settle_fall_worst_after_100ns_mv = $&fall_worst_mv"
+  if abs(fall_worst_mv) > 1
+    echo "fail: rail not within 1 mV 100 ns after settle falls"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  destroy all
+  let k = k + 1
+end
+alter vsettle pwl = [ 0 0 1 0 ]
 
 * standby exit and entry, bleed to 0.8 mA and back
 echo "run: standby exit and entry at 0.8 mA"

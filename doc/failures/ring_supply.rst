@@ -3,25 +3,30 @@ Ring supply design failures
 
 The ring supply (``circuits/ring_supply.spice``) is a linear regulator that feeds the
 ring's stages and local diodes from the rail ``vring``. Its pass device is three
-``pfet_01v8_lvt`` of 1000/0.5 um, whose gate is a 33:1 mirror of the diode XPD. An
+``pfet_01v8_lvt`` of 1000/0.5 um, whose gate is a 16.7:1 mirror of the diode XPD. An
 NMOS pair compares the reference ``vref`` (XM1) with the rail (XNS, three times as wide)
 and steers its tail between XPD and a second diode XPS. This current-mode stage keeps
 the pass gate referenced to VDD, so ripple above the loop's bandwidth sees only the
 pass device's output conductance against the 228 pF of MOS gates on the rail.
 
-A servo sets the tail. Copies of the two pair currents are compared on the node
-``servo``, which holds the gate of the tail XMT on 45 pF of MOS gates, so the tail grows
-until a quarter of it reaches XPD. The pair then sits at the same point at every load
-and the tail follows the load, which gives the loop its DC gain. A resistor (XROF)
-sources a fixed 8 uA into the servo node. It keeps about 70 uA of tail at the bleed
-alone, so that the pass can take up a running ring at once when standby ends.
+A servo sets the tail. Copies of the two pair currents (half of XPD, a sixth of XPS)
+are compared on the node ``servo``, which holds the gate of the tail XMT on 30 pF of
+MOS gates, so the tail grows until a quarter of it reaches XPD. The pair then sits at
+the same point at every load and the tail follows the load, which gives the loop its
+DC gain. A resistor (XROF) sources a fixed 16 uA into the servo node. It keeps about
+75 uA of tail at the bleed alone, so that the pass can take up a running ring at once
+when standby ends. The servo settles within about 200 ns, so the rail is within 2 mV of its
+new level 200 ns after any band change, including a change from band 15 to band 0.
 
-The reference is 0.853 of VDD from a 100 kohm ``res_high_po`` divider, filtered by
+The reference is 0.863 of VDD from a 100 kohm ``res_high_po`` divider, filtered by
 300 kohm and 15 pF (corner near 35 kHz). While ``settle`` is high, XSB shorts the
-filter resistor and XSY ties the servo gate to XNP, a diode that a copy of the bias
-current (XPQ, 16 times ``isupply``) feeds only under settle, so the rail is at its level
-when settle falls. A 25 kohm resistor (XRB) bleeds about 60 uA, which keeps the loop
-closed in standby and stays above the pass device's leakage at ff and 110 C.
+filter resistor, so the reference is at its level when settle falls. Nothing else
+depends on settle. The servo has no preset, so an operating point taken with settle
+high already holds the servo at its balance for the load, and the rail moves by less
+than 0.4 mV when settle falls (the charge of XSB on the filter capacitor). At power-up
+the servo node charges through XROF, and the rail is within 0.1 % of its level when
+settle falls. A 25 kohm resistor (XRB) bleeds about 60 uA, which keeps the loop closed in
+standby and stays above the pass device's leakage at ff and 110 C.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -34,10 +39,10 @@ closed in standby and stays above the pass device's leakage at ff and 110 C.
      - the IP's supply
    * - ``isupply``
      - in
-     - about 6 uA that the constant-gm bias sinks through XPR (``bias`` output XM19, XM20)
+     - about 6 uA that the constant-gm bias sinks through the diode XPR (``bias`` output XM19, XM20). The regulator makes no use of it since the servo preset was removed
    * - ``settle``
      - in
-     - high after reset until about 1.5 us after the bias starts, never in lock
+     - high after reset until about 1.5 us after the bias starts, never in lock. It only bypasses the reference filter
    * - ``vring``
      - out
      - the ring's rail, about 0.86 of VDD. The sense gate is XNS, which the sign-off bench opens for the loop gain
@@ -56,12 +61,17 @@ The bench prints, at each load, the rail, the saturation margins (Vds - Vdsat) o
 pass device, the pair, the tail and the servo devices, the rejection from VDD at 5, 20
 and 50 MHz, the output noise at 100 kHz and 1 MHz with each device's share, and the
 block's own current and power (its supply current less the load). It then runs a band
-step (0.6 to 0.7 mA and back), a standby exit and entry (bleed to 0.8 mA and back), a
-DC sweep for the capacity, and a power-up at 0.8 mA (VDD ramped in 1 us, settle
-falling at 2.31 us). Last it copies the circuit with the gate of XNS renamed, breaks
-the loop there (1 GH to the rail, 1 F to the test source) and prints the loop gain at
-10 Hz, the crossover and the phase margin, or ``crossover_mhz = none``. Every failed
-check prints a ``fail:`` line, and ``failures`` counts them.
+step (0.6 to 0.7 mA and back), the step between band 15 and band 0 as a load step
+(1.03 to 0.32 mA and back), settle falling 20 ns into a run that starts from an
+operating point with settle high at each load, a standby exit and entry (bleed to
+0.8 mA and back), a DC sweep for the capacity, and a power-up at 0.8 mA (VDD ramped in
+1 us, settle falling at 2.31 us). The step and settle errors are taken from the
+operating point with settle low at the final load. Last it copies the circuit with the
+gate of XNS renamed, breaks the loop there (1 GH to the rail, 1 F to the test source)
+and prints the loop gain at 10 Hz, the crossover and the phase margin, or
+``crossover_mhz = none``. Every failed check prints a ``fail:`` line, and ``failures``
+counts them. The rail must be within 1 mV of its level from 100 ns after settle falls,
+and within 2 mV from 200 ns after each load step.
 
 Results
 -------
@@ -81,34 +91,34 @@ least 1.45 V at 1.71 V with the top load.
      - 1.3 mA
      - 2.5 mA
    * - tt
-     - 1.633
-     - 1.579
-     - 1.567
-     - 1.560
-     - 1.552
+     - 1.620
+     - 1.575
+     - 1.566
+     - 1.561
+     - 1.556
    * - ss
-     - 1.582
-     - 1.508
-     - 1.493
-     - 1.484
-     - 1.475
-   * - ff
-     - 1.693
-     - 1.652
-     - 1.641
-     - 1.635
-     - 1.629
-   * - ss, -40 C
-     - 1.536
+     - 1.561
+     - 1.500
      - 1.490
-     - 1.481
-     - 1.475
-     - 1.470
+     - 1.484
+     - 1.478
+   * - ff
+     - 1.686
+     - 1.651
+     - 1.643
+     - 1.639
+     - 1.634
+   * - ss, -40 C
+     - 1.528
+     - 1.490
+     - 1.483
+     - 1.480
+     - 1.476
    * - ff, 110 C, 1.71 V
-     - 1.601
-     - 1.518
-     - 1.501
-     - 1.491
+     - 1.580
+     - 1.507
+     - 1.494
+     - 1.487
      - 1.480
 
 .. list-table:: Worst figure of the running loads (0.4 to 2.5 mA), and the bleed alone
@@ -121,88 +131,88 @@ least 1.45 V at 1.71 V with the top load.
      - ss, -40 C
      - ff, 110 C, 1.71 V
    * - rejection at 5 MHz (dB)
-     - 20.2
-     - 17.6
+     - 20.8
+     - 19.3
      - 21.9
-     - 21.3
-     - 16.5
-   * - rejection at 20 MHz (dB)
+     - 21.6
      - 18.2
-     - 16.1
-     - 19.9
-     - 20.1
-     - 14.8
+   * - rejection at 20 MHz (dB)
+     - 20.2
+     - 18.4
+     - 21.3
+     - 21.2
+     - 17.0
    * - rejection at 50 MHz (dB)
-     - 23.8
-     - 23.5
-     - 23.5
-     - 23.0
-     - 22.9
+     - 24.5
+     - 23.6
+     - 24.8
+     - 24.8
+     - 22.8
    * - phase margin (degrees)
-     - 63.4
-     - 64.2
-     - 63.1
-     - 67.8
-     - 62.8
+     - 58.2
+     - 58.6
+     - 57.9
+     - 61.8
+     - 57.5
    * - phase margin at the bleed (degrees)
-     - 67.7
-     - 72.4
-     - 65.6
+     - 66.7
      - 70.4
-     - 88.5
+     - 64.2
+     - 68.6
+     - 86.8
    * - crossover, bleed to 2.5 mA (MHz)
-     - 0.98 to 17.4
-     - 0.65 to 14.3
-     - 1.40 to 20.7
-     - 1.08 to 21.0
-     - 0.53 to 13.7
+     - 1.23 to 21.0
+     - 0.82 to 17.3
+     - 1.74 to 25.0
+     - 1.31 to 24.9
+     - 0.63 to 16.8
    * - loop gain at 10 Hz, bleed to 2.5 mA (dB)
-     - 20.5 to 38.9
-     - 16.4 to 36.6
-     - 22.5 to 39.9
-     - 21.9 to 41.1
-     - 10.1 to 33.9
+     - 22.0 to 41.5
+     - 18.8 to 39.1
+     - 23.6 to 42.6
+     - 23.0 to 43.4
+     - 12.2 to 36.8
    * - pass margin, lowest running (V)
-     - 0.113
-     - 0.071
-     - 0.147
-     - 0.138
+     - 0.109
+     - 0.068
+     - 0.141
+     - 0.131
      - 0.051
    * - pair and tail margin, lowest (V)
-     - 0.387
-     - 0.366
-     - 0.428
-     - 0.237
-     - 0.436
+     - 0.433
+     - 0.326
+     - 0.467
+     - 0.277
+     - 0.374
    * - noise at 1 MHz (nV/sqrt(Hz))
-     - 16.3
-     - 20.2
-     - 13.4
-     - 13.3
-     - 20.5
+     - 14.2
+     - 18.3
+     - 12.0
+     - 12.2
+     - 18.3
    * - noise at 100 kHz (nV/sqrt(Hz))
-     - 34.9
-     - 40.6
-     - 31.4
-     - 31.1
-     - 40.8
+     - 34.0
+     - 37.5
+     - 31.9
+     - 30.8
+     - 38.9
    * - own power at 0.4 / 0.8 / 1.3 / 2.5 mA (mW)
-     - 0.46 / 0.59 / 0.74 / 1.09
-     - 0.38 / 0.49 / 0.63 / 0.95
-     - 0.57 / 0.70 / 0.87 / 1.25
-     - 0.43 / 0.57 / 0.72 / 1.08
-     - 0.42 / 0.53 / 0.66 / 0.98
+     - 0.67 / 0.94 / 1.26 / 2.02
+     - 0.55 / 0.79 / 1.09 / 1.78
+     - 0.81 / 1.11 / 1.47 / 2.29
+     - 0.65 / 0.93 / 1.27 / 2.04
+     - 0.58 / 0.81 / 1.09 / 1.77
    * - supply current at the bleed alone (uA)
-     - 183
-     - 154
-     - 219
-     - 168
-     - 185
+     - 209
+     - 173
+     - 253
+     - 193
+     - 206
 
-The largest noise share at 1 MHz is XM1's, mostly thermal (7 to 13 nV at the running
-loads), then XNC and XNCM (about 7 nV each at ss) and XPD (5 to 8 nV). The reference
-resistor XRF gives 24 nV at 100 kHz and 2.6 nV at 1 MHz at ss. The rail's noise at the
-bleed alone is 17 to 25 nV at 1 MHz, which does not matter while the ring is stopped.
+The largest noise share at 1 MHz is XM1's, mostly thermal (8 to 11 nV at 0.4 mA), then
+XNC and XNCM (about 7.5 nV each at ss) and XPD (about 5 nV). The reference resistor XRF
+gives 25 nV at 100 kHz and 2.7 nV at 1 MHz at ss. The rail's noise at the bleed alone
+is 16 to 24 nV at 1 MHz, which does not matter while the ring is stopped.
 
 .. list-table:: Transients and capacity
    :header-rows: 1
@@ -213,65 +223,195 @@ bleed alone is 17 to 25 nV at 1 MHz, which does not matter while the ring is sto
      - ff
      - ss, -40 C
      - ff, 110 C, 1.71 V
+   * - settle fall, worst error from 100 ns after it, over the loads (mV)
+     - +0.25
+     - +0.26
+     - +0.23
+     - +0.17
+     - +0.31
+   * - load step 1.03 to 0.32 mA, peak (mV)
+     - +33.2
+     - +41.2
+     - +26.9
+     - +28.8
+     - +39.7
+   * - load step 1.03 to 0.32 mA, error 200 ns later and worst after (mV)
+     - -1.11, -1.11
+     - +0.82, -1.24
+     - -0.20, +0.73
+     - -0.52, +0.68
+     - -0.09, -1.51
+   * - load step 0.32 to 1.03 mA, peak (mV)
+     - -42.5
+     - -54.1
+     - -34.1
+     - -37.0
+     - -52.6
+   * - load step 0.32 to 1.03 mA, error 200 ns later and worst after (mV)
+     - -0.09, -0.14
+     - +0.13, -0.14
+     - -0.15, -0.15
+     - -0.10, -0.12
+     - +0.07, -0.18
    * - band step excursion, up and down (mV)
-     - -8.9, +8.7
-     - -11.0, +10.8
-     - -7.3, +7.2
-     - -7.3, +7.2
-     - -11.4, +11.2
-   * - band step error 320 ns later (mV)
-     - -1.1, +1.1
-     - -1.9, +1.9
-     - -0.6, +0.6
-     - -0.9, +0.9
-     - -1.6, +1.6
+     - -7.1, +7.0
+     - -8.8, +8.6
+     - -5.9, +5.8
+     - -6.0, +5.8
+     - -9.2, +8.9
+   * - band step error 200 ns later (mV)
+     - +0.00, -0.05
+     - +0.07, -0.12
+     - -0.03, +0.01
+     - -0.01, -0.02
+     - +0.07, -0.15
    * - rail in standby over the running rail at 0.8 mA (mV)
-     - 69
-     - 92
-     - 53
-     - 57
-     - 103
+     - 54
+     - 72
+     - 43
+     - 45
+     - 87
    * - standby exit, lowest rail (mV from running)
-     - -82
+     - -80
      - -107
-     - -65
-     - -71
-     - -100
+     - -62
+     - -73
+     - -97
    * - standby exit, error after 100, 200, 500 ns (mV)
-     - -50, -27, -6
-     - -83, -43, -12
-     - -34, -17, -4
-     - -46, -25, -5
-     - -75, -37, -10
+     - -14, -0.1, -0.7
+     - -64, +3.0, -0.8
+     - 0, -0.8, -0.7
+     - -8, -0.4, -0.7
+     - -55, +2.2, -0.9
    * - standby entry, peak over the standby rail (mV)
-     - 46
-     - 51
-     - 39
-     - 39
-     - 41
+     - 34
+     - 40
+     - 29
+     - 30
+     - 30
    * - capacity, load with the rail 1 % under its 2.5 mA level (mA)
-     - 13.3
-     - 9.6
-     - 18.6
-     - 16.4
-     - 8.5
+     - 12.2
+     - 8.4
+     - 17.8
+     - 13.5
+     - 8.4
    * - power-up, rail error when settle falls (%)
-     - -3.4
-     - -3.8
-     - -3.0
-     - -4.0
-     - -2.0
-   * - power-up, worst error from 1 us after settle falls (%)
-     - -0.03
+     - -0.02
+     - -0.04
+     - -0.01
      - -0.08
      - -0.01
-     - -0.10
-     - -0.02
+   * - power-up, worst error from 1 us after settle falls (%)
+     - -0.006
+     - -0.021
+     - +0.002
+     - -0.046
+     - +0.004
 
-The bias starts 0.77 to 0.81 us into the ramp, so settle falls 1.50 to 1.54 us after it.
-The MOS gate capacitors take 27 200 um2 on the rail (228 pF at 8.4 fF/um2), 5360 um2 on
-the servo node and 1800 um2 on the reference. In simulation the rail's gates give
-about 0.92 of 8.4 fF/um2.
+The step errors after 200 ns include the slow return of ``vref`` (about 0.6 mV, see
+below). The bias starts 0.74 to 0.79 us into the ramp, so settle falls 1.52 to 1.57 us
+after it. The MOS gate capacitors take 27 200 um2 on the rail (228 pF at 8.4 fF/um2),
+3600 um2 on the servo node and 1800 um2 on the reference. In simulation the rail's
+gates give about 0.92 of 8.4 fF/um2.
+
+Whole oscillator
+----------------
+
+The replica loads are DC sinks, so the regulator was also run under the oscillator
+(bias, V-to-I, the extracted ring on ``vring``, phase buffers) with the project's
+``TuningRun`` through ngspice's shared library, the ring supply swapped into a copy of
+the joined cells of ``signoff sim signoff/daplaneclock.toml rail --corner c --samples 0``.
+Each run takes its operating point with settle high and drops settle 20 ns in. The
+rail is averaged over 10 ns windows, and its final level is the average from 380 to
+420 ns. A run of 420 ns takes about 45 s.
+
+.. list-table:: Whole oscillator, worst rail error from 100 ns after settle falls (mV)
+   :header-rows: 1
+
+   * - Band, vctrl
+     - tt
+     - ss
+     - ff
+   * - 0, 0.45 V
+     - +3.70
+     - +7.45
+     - +0.90
+   * - 0, 0.9 V
+     - +2.82
+     - +6.40
+     - -0.61
+   * - 0, VDD - 0.45 V
+     - +1.75
+     - +5.27
+     - -0.51
+   * - 8, 0.45 V
+     - +0.32
+     - +1.50
+     - -0.23
+   * - 8, 0.9 V
+     - +0.18
+     - +0.99
+     - -0.12
+   * - 8, VDD - 0.45 V
+     - +0.11
+     - +0.64
+     - -0.02
+   * - 15, 0.45 V
+     - +0.10
+     - +0.50
+     - -0.05
+   * - 15, 0.9 V
+     - +0.08
+     - +0.32
+     - +0.02
+   * - 15, VDD - 0.45 V
+     - +0.06
+     - +0.21
+     - +0.02
+
+The errors in band 0 do not come from settle. The ring draws more current at its DC
+operating point than when it runs, so its start at 0.2 ns is a load step down of its
+own, largest in band 0, where the regulator is slowest. The same runs with settle held
+high throughout give the same rail to within 0.40 mV at every time from 120 ns on (tt,
+ss and ff in band 0 at 0.45 V, and ss in band 8 at 0.45 V), and that 0.3 to 0.4 mV is
+the charge of XSB.
+
+.. list-table:: Whole oscillator, band steps at vctrl 0.9 V, error 200 ns after each step and worst after it (mV)
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss
+     - ff
+   * - 15 to 0
+     - -1.56, -1.60
+     - +1.77, -1.79
+     - -0.80, -0.67
+   * - 0 to 15
+     - +0.08, +0.07
+     - +0.38, +0.36
+     - +0.01, +0.01
+   * - 15 to 14
+     - 0.00, +0.01
+     - 0.00, 0.00
+     - +0.01, +0.01
+   * - 14 to 15
+     - +0.01, +0.01
+     - +0.01, +0.01
+     - +0.01, +0.01
+   * - 8 to 7
+     - -0.09, -0.08
+     - -0.18, -0.22
+     - +0.02, +0.02
+   * - 7 to 8
+     - +0.03, +0.02
+     - +0.05, +0.05
+     - +0.01, +0.01
+
+Here the final level is the average over the last 40 ns before the next step, 400 to
+500 ns after this one. In band 0 at 0.9 V the ring runs at 355.4, 345.2 and 346.0 MHz
+(tt, ss, ff) 200 ns after the step from band 15 and at 355.1, 345.3 and 345.8 MHz
+before the next step, so it moves by at most 0.1 % after 200 ns.
 
 Failures
 --------
@@ -348,6 +488,53 @@ The divider set the rail too high
    rail 20 to 50 mV over the tap and cut the pass margin at ff, 110 C and 1.71 V to
    31 mV at 2.5 mA. The tap is at 0.853 of VDD now, which keeps 20 mV over 1.45 V at
    ss, -40 C.
+
+The rail crept after settle fell
+   With settle high, XSY tied the servo gate to the preset diode XNP, whose level is not
+   the servo's balance at the load. On the replica at tt the operating point was 8 to
+   102 mV under the rail's level (bleed to 2.5 mA) and still 7 to 43 mV under 100 ns
+   after settle fell. On the whole oscillator in band 8 at tt the rail crept from 1.517
+   to about 1.56 V with a time constant of about 150 ns, and the ring from 843 to
+   852 MHz. The preset is gone, so the operating point finds the servo's own balance.
+   Switching in extra copies of XPC1, XNCM and XROF under settle, to speed the servo
+   while settle is high, was tried first. With drain switches and a copy of XROF twice
+   as wide, the operating point moved by 8 mV, because a resistor twice as wide is not
+   half the resistance and the switches take some of the copies' Vds, and the servo
+   rang when settle fell. Once the servo was made fast for the load steps (below), the
+   power-up needed no help and the switched copies were dropped.
+
+A large band step took microseconds to settle
+   After a step from 1.03 to 0.32 mA (band 15 to band 0 at tt) the rail was 18 mV high
+   200 ns later and 2.3 mV high after 900 ns, and 14 mV low 200 ns after the step back.
+   At a fixed tail the pair's share must fall by the ratio of the loads, which costs
+   about n Vt ln 3 (40 mV), and the servo took this out with a time constant of about
+   350 ns, because the offset holds the pair's share near a tenth at light loads. A
+   servo six times as fast (the same circuit with 7.5 pF) met the step but cut the phase
+   margin at 0.4 mA at tt to 45 degrees and raised the noise by 4 nV. Its zero nears the
+   crossover at light loads, and the crossover there cannot be raised by the mirror
+   ratio, because the stage's transconductance is the pass current over n Vt at any
+   ratio. The ratio of 16.7 raises the pass gate's pole instead (8 degrees more at
+   0.4 mA for a slow servo), the copies at a half (from a quarter) lower the servo's
+   noise by about 4 nV at ss, and a pair at W/L 200 in deeper weak inversion raises the
+   crossover by 15 to 20 %. The servo then settles in about 150 ns with 30 pF, and the
+   phase margin stays at 57 degrees or more.
+
+The reference followed the tail
+   With the faster servo, the rail still drifted 2.5 mV after the step to 0.32 mA and
+   took several microseconds to return. The tail node moves about 60 mV between the two
+   loads, because XM1 carries a quarter of the tail, and XM1's gate capacitance (about
+   1 pF at 100/2 um) carries that step onto the 15 pF filter capacitor, which recovers
+   through 300 kohm in 4.5 us. XM1 is now 100/0.5 um (50 um2 of gate), and the drift is
+   0.5 to 0.7 mV. A filter capacitor four times as large cut it as far, but the
+   divider then needed 0.8 us to charge it through XSB, and the rail was 3.4 % low 1 us
+   after settle fell at power-up. A pair at 25/0.5 um cut it to 0.2 mV but raised the
+   noise at 1 MHz by 4 nV with its flicker noise.
+
+A resistor in series with the servo capacitor made the loop unstable
+   A 2.5 kohm resistor in series with XCA, meant to damp the servo's ringing after a
+   large step, added a proportional path through the tail that grows with the pair's
+   share and with XMT's transconductance. The crossover at 2.5 mA rose to 27 to 34 MHz
+   and the phase margin there fell below zero.
 
 Bench pitfalls
    ngspice lowercases every control line, so the ``sed`` that renames the gate of XNS
@@ -443,22 +630,116 @@ rejection is the lowest at 5 MHz over the running loads, and power is at 0.8 mA.
 Attempt 10 lowered the block's power at 0.8 mA and tt from 0.67 to 0.59 mW, for about
 6 degrees of phase margin and 1.3 dB of rejection at 20 MHz at the top load.
 
+Rows 11 to 24 are the work on settling. They were run like the other bench rows, and
+their step and settle figures, until the bench printed them, with a scratch deck that
+has the bench's bias, loads and settle source (``ngspice -b`` in a scratch folder, the
+load stepped from 1.03 to 0.32 mA 100 ns into a run from an operating point with settle
+low). The step column is the error 200 ns after the step to 0.32 mA against the
+operating point at that load, and power is at 0.8 mA at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Phase margin, lowest running, tt / ss (deg)
+     - Noise at 0.4 mA, tt / ss (nV)
+     - Step to 0.32 mA, error at 200 ns, tt / ss (mV)
+     - Other
+   * - 11. 10 with the load step and settle fall measured
+     - 63.4 / 64.2
+     - 16.3 / 20.2
+     - +18.1 / +26.4
+     - settle fall -43 mV at tt, 0.59 mW
+   * - 12. 11 with a 7.5 pF servo capacitor
+     - 45.3 / not run
+     - 20.2 / not run
+     - -1.35 / not run
+     - rings after the step
+   * - 13. 11 with ratio 16.7 and 22.5 pF
+     - 64.8 / not run
+     - 18.2 / not run
+     - +7.3 / not run
+     - 0.82 mW
+   * - 14. 13 with 15 pF
+     - 57.4 / not run
+     - 18.6 / not run
+     - +0.4 / not run
+     - drifts 2.5 mV after 900 ns
+   * - 15. 14 with no preset and a 60 pF filter capacitor
+     - 56.7 / not run
+     - 18.3 / not run
+     - -2.1 / not run
+     - power-up 3.4 % low 1 us after settle
+   * - 16. 15 with copies switched in under settle, three times
+     - 54.3 / not run
+     - 18.7 / not run
+     - -8.0 / not run
+     - operating point 8 mV off
+   * - 17. 14 with no preset and XM1 at 50/1
+     - 57.7 / 58.4
+     - 20.1 / 25.9
+     - -1.7 / +3.1
+     - settle fall 0.25 mV
+   * - 18. 17 with XM1 at 25/0.5
+     - 57.9 / not run
+     - 24.2 / not run
+     - -2.2 / not run
+     - drift 0.2 mV
+   * - 19. 17 with half copies and 30 pF
+     - 56.6 / 57.3
+     - 16.8 / 21.4
+     - -2.3 / +1.9
+     - 0.93 mW
+   * - 20. 19 with XNC and XNCM at L 3
+     - 58.7 / 59.1
+     - 17.6 / 22.0
+     - -0.5 / +4.3
+     -
+   * - 21. 19 with 2.5 kohm in series with XCA
+     - -17 / -5
+     - 15.7 / 19.5
+     - +6.8 / +10.7
+     - crossover 34 MHz
+   * - 22. 19 with XM1 at 100/0.5
+     - 57.9 / 58.1
+     - 14.3 / 18.4
+     - -1.1 / +1.0
+     -
+   * - 23. 22 with ratio 22 and 22.5 pF
+     - 52.8 / 53.1
+     - 15.0 / 19.4
+     - -1.5 / -2.6
+     - 0.79 mW
+   * - 24. 22 with the tap at 0.863 (final)
+     - 58.2 / 58.6
+     - 14.2 / 18.3
+     - -1.1 / +0.8
+     - 0.94 mW
+
 Open items
 ----------
 
-Standby exit
-   The rail dips 65 to 107 mV when a 0.8 mA load starts from the bleed alone and is
-   still 4 to 12 mV low 500 ns later. This comes from the current-mode stage, whose
-   pair must swing several n Vt to take up the load, and then from the servo. The
-   relock bench will measure what it does to the loop.
+Ring start in band 0 on the whole oscillator
+   The ring draws more current at its DC operating point than when it runs, and in
+   band 0 its start is a load step that the rail takes 150 to 250 ns to follow. In the
+   oscillator runs the rail is 1.8 to 3.7 mV off at tt and 5.3 to 7.5 mV off at ss
+   100 ns after settle falls, against 1 mV. Settle itself moves the rail by at most
+   0.4 mV. A regulator several times faster at light loads would be needed, and the
+   phase margin at 0.4 mA is 58 degrees now.
 
-Power at the top load
-   The tail follows the load, so the block's own power at tt is 0.59 mW at 0.8 mA but
-   0.74 mW at 1.3 mA and 1.09 mW at 2.5 mA.
+Standby exit
+   The rail dips 62 to 107 mV when a 0.8 mA load starts from the bleed alone, and is
+   within 3 mV 200 ns later at every corner. The relock bench will measure what the dip
+   does to the loop.
+
+Power
+   The tail follows the load and the mirror ratio is 16.7, so the block's own power at
+   tt is 0.94 mW at 0.8 mA and 2.02 mW at 2.5 mA (0.59 and 1.09 mW before the servo was
+   made fast). A ratio of 22 saved 0.15 mW at 0.8 mA but missed the 15 to 0 step at ss.
 
 Rejection goal at the hot fast crossing
-   At ff, 110 C and 1.71 V the rejection at 5 MHz is 16.5 dB at 2.5 mA and at 20 MHz
-   14.8 dB, against a goal of 16 dB at 5 MHz and a limit of 12 dB.
+   At ff, 110 C and 1.71 V the rejection at 5 MHz is 18.2 dB and at 20 MHz 17.0 dB, over
+   the goal of 16 dB at 5 MHz and the limit of 12 dB.
 
 Resized ring
    The loads stand in for the ring. The figures at 2.5 mA cover the resized ring's
