@@ -15,8 +15,8 @@ MOS gates, so the tail grows until a quarter of it reaches XPD. The pair then si
 the same point at every load and the tail follows the load, which gives the loop its
 DC gain. A resistor (XROF) sources a fixed 16 uA into the servo node. It keeps about
 75 uA of tail at the bleed alone, so that the pass can take up a running ring at once
-when standby ends. The servo settles within about 200 ns, so the rail is within 2 mV of its
-new level 200 ns after any band change, including a change from band 15 to band 0.
+when standby ends. The servo settles within about 200 ns, so the rail is within 2 mV
+of its new level 200 ns after any band change, including one from band 15 to band 0.
 
 The reference is 0.863 of VDD from a 100 kohm ``res_high_po`` divider, filtered by
 300 kohm and 15 pF (corner near 35 kHz). While ``settle`` is high, XSB shorts the
@@ -25,8 +25,8 @@ depends on settle. The servo has no preset, so an operating point taken with set
 high already holds the servo at its balance for the load, and the rail moves by less
 than 0.4 mV when settle falls (the charge of XSB on the filter capacitor). At power-up
 the servo node charges through XROF, and the rail is within 0.1 % of its level when
-settle falls. A 25 kohm resistor (XRB) bleeds about 60 uA, which keeps the loop closed in
-standby and stays above the pass device's leakage at ff and 110 C.
+settle falls. A 25 kohm resistor (XRB) bleeds about 60 uA, which keeps the loop closed
+in standby and stays above the pass device's leakage at ff and 110 C.
 
 .. list-table:: Ports
    :header-rows: 1
