@@ -1,6 +1,6 @@
 * Constant-gm bias with start-up
 
-.subckt bias vdd vss ipump ivco isupply
+.subckt bias vdd vss ipump ivco
 
 * beta multiplier core
 XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit device
@@ -33,10 +33,6 @@ XM11 ipump ncas pumpmid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=
 * oscillator output
 XM12 vcomid nmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM9
 XM13 ivco ncas vcomid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM8
-
-* ring supply output
-XM19 supmid nmir vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of XM9, about 6 uA
-XM20 isupply ncas supmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of XM8
 
 * start-up latch
 * The caps preset start high and startb low at power-up. Once nbias rises, XM14 flips

@@ -1,6 +1,6 @@
 * Ring supply regulator
 
-.subckt ring_supply vdd vss isupply settle vring
+.subckt ring_supply vdd vss settle vring
 
 * invert settle
 XPI settle_b settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ logic inverter
@@ -13,14 +13,9 @@ XRF tap vref vss sky130_fd_pr__res_high_po w=0.35 l=301 $ about 300 kohm, so its
 XCF vss vref vss vss sky130_fd_pr__nfet_01v8 w=200 l=9 ad=58 as=58 pd=400.58 ps=400.58 $ gate capacitor, about 15 pF, 0.18 us with the divider
 XSB tap settle_b vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settle bypass, about 1 kohm
 
-* load the bias output
-* Nothing in the regulator uses isupply since the servo preset was removed. The diode
-* stays as the load that the bias block's output expects.
-XPR isupply isupply vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for about 6 uA, referenced to VDD
-
 * offset the servo
-* A resistor sources the offset rather than a copy of isupply, because the bias block's
-* flicker noise reached the rail through the copy (about 11 nV at 1 MHz).
+* A resistor sources the offset rather than a copy of a bias current, because the bias
+* block's flicker noise reached the rail through such a copy (about 11 nV at 1 MHz).
 XROF vdd servo vss sky130_fd_pr__res_high_po w=0.35 l=70 $ about 70 kohm, 16 uA, keeps about 75 uA of tail at the bleed
 
 * bleed

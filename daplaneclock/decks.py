@@ -83,11 +83,9 @@ def rail_on_source(text, level):
 
     For measurements of the ring against its rail only: the ring's pushing,
     and its noise without the ring supply's own, which the model adds apart.
-    A diode stands in for the ring supply on the bias's isupply output.
     """
-    return _replace_once(r"^Xsupply\s+vdd\s+vss\s+isupply\s+settle\s+vring\s+ring_supply\s*$",
-                         f"Vrail vring vss DC {level:.6g}\n" + diode_load("supplyload", "isupply"),
-                         text, "ring supply instance")
+    return _replace_once(r"^Xsupply\s+vdd\s+vss\s+settle\s+vring\s+ring_supply\s*$",
+                         f"Vrail vring vss DC {level:.6g}", text, "ring supply instance")
 
 
 def rail_sensed(text):
@@ -135,11 +133,11 @@ def settle_low():
 
 
 def bias_instance():
-    return "Xbias vdd 0 ipump ivco isupply bias"
+    return "Xbias vdd 0 ipump ivco bias"
 
 
 def oscillator_instance(stby="stby"):
-    return (f"Xoscillator vdd 0 vctrl ivco isupply settle {stby} band0 band1 band2 band3 "
+    return (f"Xoscillator vdd 0 vctrl ivco settle {stby} band0 band1 band2 band3 "
             "ph0 ph1 ph2 ph3 ph4 dclk oscillator")
 
 
@@ -381,7 +379,7 @@ def pflag_deck(corner, offset, cycles=8, save="pflag.dat"):
               f"Rrst rst_source div_rst {CODE_OHM}",
               "Vstby stby 0 0", "Vpreset preset 0 0"]
     lines += _code_sources("icp", 1, 2, vdd)
-    lines += [bias_instance(), diode_load("ivcoload", "ivco"), diode_load("isupplyload", "isupply"),
+    lines += [bias_instance(), diode_load("ivcoload", "ivco"),
               "Xpfd vdd 0 ref fdiv div_rst up upb dn dnb pflag pfd",
               "Xpump vdd 0 ipump up upb dn dnb icp0 icp1 stby pump_out pump",
               "Xfilter vdd 0 pump_out vctrl stby preset filter",

@@ -9,7 +9,7 @@ from daplaneclock.characterise import ring_supply
 from daplaneclock.measure import MeasurementError
 
 CELLS = """* cells
-.subckt ring_supply vdd vss isupply settle vring
+.subckt ring_supply vdd vss settle vring
 XNS tail vring drain vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XNR tail vref other vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XPP vring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
@@ -23,7 +23,7 @@ XNS a vring b vss sky130_fd_pr__nfet_01v8 w=1 l=1
 def test_broken_loop_moves_only_the_sense_gate_and_adds_the_port():
     print("# loop break at the ring supply's sense gate")
     text = ring_supply.broken_loop(CELLS)
-    assert ".subckt ring_supply vdd vss isupply settle vring loop_break\n" in text
+    assert ".subckt ring_supply vdd vss settle vring loop_break\n" in text
     assert "XNS tail loop_break drain vss" in text
     # the pass device and the other subcircuit keep their rail
     assert "XPP vring gate vdd vdd" in text

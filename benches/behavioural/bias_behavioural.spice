@@ -1,6 +1,5 @@
 * Behavioural bias for loop bring-up
-.subckt bias_behavioural vdd vss ipump ivco isupply
+.subckt bias_behavioural vdd vss ipump ivco
 Ipump ipump vss 25u
 Ivco ivco vss 25u
-Isupply isupply vss 25u
 .ends bias_behavioural

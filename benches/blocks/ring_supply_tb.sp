@@ -10,17 +10,12 @@ ring_supply_tb: ring supply with the constant-gm bias and a replica load
 VDD vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1 {vdd})
 VSENSE vdd vddreg 0
 
-* bias on the same supply, its other outputs into PMOS diodes
-XBIAS vdd 0 ipump ivco isupply bias
-XPUMP ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVCO ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
 * settle through 100 ohm, low as in lock except in the power-up run
 VSETTLE settle_src 0 dc 0 pwl(0 0 1 0)
 RSETTLE settle_src settle 100
 
 * place the regulator
-XREG vddreg 0 isupply settle vring ring_supply
+XREG vddreg 0 settle vring ring_supply
 
 * replica load in mA, set by VLOAD
 * The sink fades out below 0.5 V so that the power-up run starts from a dead rail.
@@ -60,12 +55,10 @@ while k < 5
   let idiode = @m.xreg.xpd.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
   let ratio = ipass * 1e3 / idiode
   let itail = @m.xreg.xmt.msky130_fd_pr__nfet_01v8[id] * 1e6
-  let isup = @m.xreg.xpr.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
   echo "rail_v = $&rail"
   echo "pass_ma = $&ipass"
   echo "pass_to_diode_ratio = $&ratio"
   echo "tail_ua = $&itail"
-  echo "isupply_ua = $&isup"
   echo "supply_ma = $&idd"
   echo "own_ma = $&iown"
   echo "own_mw = $&pown"
@@ -389,15 +382,11 @@ shell cp circuits/ring_supply.spice ring_supply_open.spice
 shell sed -i -e /^xns[[:space:]]/Is/vring/vring_open/ ring_supply_open.spice
 circbyline ring_supply_tb open loop
 circbyline .include header.spice
-circbyline .include circuits/bias.spice
 circbyline .include ring_supply_open.spice
 circbyline .option method=trap
 circbyline VDD vdd 0 {vdd}
-circbyline XBIAS vdd 0 ipump ivco isupply bias
-circbyline XPUMP ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-circbyline XVCO ivco ivco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 circbyline VSETTLE settle 0 0
-circbyline XREG vdd 0 isupply settle vring ring_supply
+circbyline XREG vdd 0 settle vring ring_supply
 circbyline VLOAD loadset 0 0
 circbyline BLOAD vring 0 i = 1e-3 * v(loadset) * min(1, max(v(vring), 0) / 0.5)
 circbyline LBREAK vring xreg.vring_open 1g

@@ -30,9 +30,8 @@ VLOAD vddl 0 {vdd}
 * sink the floor from the constant-gm bias on its own supply
 * The bias follows the core supply in the pushing runs, as it does in the chip.
 VBIAS vddb 0 {vdd}
-XBIAS vddb 0 ipump ifloor isupply bias
+XBIAS vddb 0 ipump ifloor bias
 XPUMP ipump ipump vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSUPPLY isupply isupply vddb vddb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drive vctrl through the filter's output impedance
 VCTL vctl_src 0 0.9

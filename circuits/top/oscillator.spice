@@ -1,9 +1,9 @@
 * Oscillator with phase buffers and divider feed
-.subckt oscillator vdd vss vctrl ivco isupply settle stby band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 dclk
+.subckt oscillator vdd vss vctrl ivco settle stby band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 dclk
 Xvtoi vdd vss vctrl ivco stby vbp vbn vtoi
 
 * ring on its own regulated rail
-Xsupply vdd vss isupply settle vring ring_supply
+Xsupply vdd vss settle vring ring_supply
 Xring vdd vring vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring
 
 * phase buffers in time order

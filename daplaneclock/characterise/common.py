@@ -42,9 +42,8 @@ def _static(name, node, level, ac=False):
 
 
 def _pump_bias():
-    """The bias block with diodes standing in for the V-to-I and the ring supply."""
-    return [decks.bias_instance(), decks.diode_load("ivcoload", "ivco"),
-            decks.diode_load("isupplyload", "isupply")]
+    """The bias block with a copy of the V-to-I floor diode on its oscillator output."""
+    return [decks.bias_instance(), decks.diode_load("ivcoload", "ivco")]
 
 
 def _pump_lines(corner, pump_code, up, down, noise_input=False, standby=False):

@@ -43,7 +43,7 @@ BREAK_PORT = "loop_break"
 
 def broken_loop(text):
     """The cells with the ring supply's sense gate brought out as the port BREAK_PORT."""
-    header = re.compile(r"(?im)^(\.subckt\s+ring_supply\s+vdd\s+vss\s+isupply\s+settle\s+vring)\s*$")
+    header = re.compile(r"(?im)^(\.subckt\s+ring_supply\s+vdd\s+vss\s+settle\s+vring)\s*$")
     if re.search(rf"(?i)\b{BREAK_PORT}\b", text):
         raise MeasurementError(f"the cells already use the net name {BREAK_PORT}")
     text, count = header.subn(rf"\1 {BREAK_PORT}", text)
@@ -60,16 +60,14 @@ def broken_loop(text):
 
 
 def _replica(corner, load_a, broken):
-    """Bias and ring supply on their own supply sources, with a DC sink on the rail."""
+    """The ring supply on its own sensed supply, with a DC sink on the rail."""
     vdd = corner.vdd
     cells = corner.netlist.read_text()
     if broken:
         cells = broken_loop(cells)
     text = quiet_netlist(corner).replace(f".include {corner.netlist}", cells, 1)
-    ports = "vdd_supply 0 isupply settle vring ring_supply"
-    lines = [text, f"Vdd vdd 0 DC {vdd:g}", "Vsupplysense vdd vdd_supply 0",
-             decks.bias_instance(), decks.diode_load("pumpload", "ipump"),
-             decks.diode_load("vcoload", "ivco")]
+    ports = "vdd_supply 0 settle vring ring_supply"
+    lines = [text, f"Vdd vdd 0 DC {vdd:g}", "Vsupplysense vdd vdd_supply 0"]
     lines += decks.settle_low()
     if broken:
         lines += [f"Xsupply {ports.replace('ring_supply', 'loop_break ring_supply')}",
@@ -111,11 +109,10 @@ def power_up_deck(corner, load_ohm, save="power_up.dat"):
     fall = RAMP + SETTLE_AFTER_RAMP
     stop = fall + SETTLE_CHECK + POWER_UP_TAIL
     lines = [f"* daplaneclock ring supply power-up, load {load_ohm:.0f} ohm", quiet_netlist(corner),
-             f"Vdd vdd 0 PWL(0 0 {RAMP:g} {vdd:g})", decks.bias_instance(),
-             decks.diode_load("pumpload", "ipump"), decks.diode_load("vcoload", "ivco"),
+             f"Vdd vdd 0 PWL(0 0 {RAMP:g} {vdd:g})",
              f"Vsettle settle_source 0 PWL(0 0 {RAMP:g} {vdd:g} {fall:g} {vdd:g} "
              f"{fall + decks.EDGE_SECONDS:g} 0)", f"Rsettle settle_source settle {decks.CODE_OHM}",
-             "Xsupply vdd 0 isupply settle vring ring_supply", f"Rload vring 0 {load_ohm:.6g}"]
+             "Xsupply vdd 0 settle vring ring_supply", f"Rload vring 0 {load_ohm:.6g}"]
     lines += decks._transient(POWER_UP_STEP, stop, save, "v(vring) v(vdd)",
                               max_step=10 * POWER_UP_STEP)
     return "\n".join(lines) + "\n"

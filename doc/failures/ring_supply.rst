@@ -37,9 +37,6 @@ in standby and stays above the pass device's leakage at ff and 110 C.
    * - ``vdd``, ``vss``
      - supply
      - the IP's supply
-   * - ``isupply``
-     - in
-     - about 6 uA that the constant-gm bias sinks through the diode XPR (``bias`` output XM19, XM20). The regulator makes no use of it since the servo preset was removed
    * - ``settle``
      - in
      - high after reset until about 1.5 us after the bias starts, never in lock. It only bypasses the reference filter
@@ -50,7 +47,7 @@ in standby and stays above the pass device's leakage at ff and 110 C.
 Running the bench
 -----------------
 
-``benches/blocks/ring_supply_tb.sp`` runs the real bias block and the regulator with a
+``benches/blocks/ring_supply_tb.sp`` runs the regulator with a
 DC current sink on the rail at the bleed alone, 0.4, 0.8, 1.3 and 2.5 mA. Run it with
 ``make block BENCH=ring_supply CORNER=ss`` (tt, ss and ff come from
 ``tools/header.py``). For ss at -40 C and for ff at 110 C and 1.71 V, write the header
@@ -745,3 +742,10 @@ Resized ring
    The loads stand in for the ring. The figures at 2.5 mA cover the resized ring's
    largest expected current, and the bench should be rerun with its real currents when
    they are known.
+
+The bias output went unused
+   Once the servo preset was removed, nothing in the regulator took the bias block's
+   third output, which only fed a diode. The output (XM19, XM20 in ``bias.spice``), the
+   diode XPR and the ``isupply`` port were removed. The regulator biases itself through
+   the servo and its offset resistor XROF, and its design bench no longer carries the
+   bias block.
