@@ -265,3 +265,47 @@ def test_rail_source_and_sense_replace_the_ring_supply_and_tap_the_rail(tmp_path
     assert lines[lines.index(".ends oscillator") - 1] == "Vrailsense vring vring_sensed 0"
     with pytest.raises(ValueError):
         decks.rail_on_source("Xring vdd vring vss ring\n.ends oscillator\n", 1.5)
+
+
+class ClockTransient:
+    """A stand-in for the shared transient: a 500 MHz ph0 up to the time run to."""
+
+    def __init__(self):
+        self.commands = []
+        self.stop = 0.0
+
+    def run_to(self, time):
+        self.stop = time
+
+    def command(self, text):
+        self.commands.append(text)
+
+    def table(self, names):
+        time, value = square(500e6, 0.3e-9, self.stop, points_per_period=100)
+        return {"time": time, "v(ph0)": value}
+
+
+def tuning_run():
+    from daplaneclock.benches import tuning
+    run = object.__new__(tuning.TuningRun)
+    run.corner, run.vdd, run.step = None, 1.8, 1e-12
+    run.vectors = ["time", "v(ph0)"]
+    run.transient = ClockTransient()
+    run.now, run.band, run.vctrl = 0.0, tuning.START_BAND, 0.9
+    run.found, run.windows = {}, {}
+    return run
+
+
+def test_a_large_band_step_waits_for_the_rail_and_a_small_one_does_not():
+    from daplaneclock.benches import tuning
+    run = tuning_run()
+    assert run.frequency(9, 0.9) == pytest.approx(500e6, rel=1e-3)
+    assert run.windows[(9, 0.9)][0] == pytest.approx(tuning.BAND_SETTLE)
+    # eight bands down: the window opens only once the rail has taken up the step
+    start = run.now
+    run.frequency(1, 0.9)
+    assert run.windows[(1, 0.9)][0] - start == pytest.approx(tuning.LARGE_STEP_SETTLE)
+    start = run.now
+    run.frequency(5, 0.9)
+    assert run.windows[(5, 0.9)][0] - start == pytest.approx(tuning.BAND_SETTLE)
+    assert "alter vband3 dc=0" in run.transient.commands

@@ -14,6 +14,11 @@ EXACT_OPTIONS = ".option bypass=0"
 
 START_BAND = 8
 BAND_SETTLE = 3e-9
+# A step of more than four bands moves the ring's load on its rail enough that
+# the ring supply takes about 200 ns to settle; smaller steps settle within a
+# few cycles to 0.2 % of the final frequency.
+SMALL_STEP = 4
+LARGE_STEP_SETTLE = 200e-9
 WINDOW_STRETCH = 5e-9
 WINDOW_EDGES = 8
 WINDOW_STRETCHES = 8
@@ -151,6 +156,8 @@ class TuningRun:
         """
         key = (band, vctrl)
         if key not in self.found:
+            if abs(band - self.band) > SMALL_STEP:
+                settle = max(settle, LARGE_STEP_SETTLE)
             self.set(band, vctrl)
             self.advance(settle)
             begin = self.now
