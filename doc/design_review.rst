@@ -295,3 +295,48 @@ Three blocks had departed from the plan's wording: the phase buffer's ratioed fi
      - none
      - None.
      - Relock bench row ``relock``, and the model bench's standby leakage.
+
+Fourth review: the quiet ring
+-----------------------------
+
+The first complete loop missed only the two jitter rows, and both come from the ring. The plan was changed to feed the ring from a regulated rail and, in a later step, to quiet its bias, and reviewers who had no part in the change worked concrete cases through it. U2 and U3 belong to the quiet bias and to the pump code that the controller will choose, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The top band reached 812.5 MHz at ss on 1.71 V. On a 1.45 V rail its pushing gives about 751 MHz and an alpha-power estimate 718 MHz, against 825 MHz (10 % over the 750 MHz row), and n-wells left on VDD add about 60 mV of threshold.
+     - blocking
+     - The ring was resized for the lower rail first, with the rail on a bench source at 1.45 V, and its stage well sits on the rail. The stage tails grew to 135 and 33.8 um, the inverter NMOS to 5 um and the leg units by half, and the base leg was cut to four units so that band 0 stays low (``doc/failures/vco.rst``).
+     - The ring configuration's own row ``ring_range_high_margin`` at ss on the extracted ring behind the ring supply (883 MHz in a design run), the osc bench rows at every corner, ``make crossings`` (``doc/crossings.rst``) and ``phase_spacing_mismatch``.
+   * - U2
+     - The random-jitter record leaves 9.4 ps of ring noise that NMOS area does not touch, so the 10 ps budget could not close, and the stage tails were missing from the area list.
+     - serious
+     - Stage tails join the area list, the bias mirrors are degenerated and the ss bandwidth moves to about 1.8 MHz.
+     - *not built yet* (the quiet bias; ``random_jitter`` in ``signoff/pending``).
+   * - U3
+     - A Kvco measured by counts needs about 40 counts of difference, two windows do not fit in the search, and a secant over the search's range reads about 11 % high at ss.
+     - serious
+     - Measure in the final band at two levels straddling the lock level and round toward the higher current.
+     - *not built yet* (the pump code that the controller chooses; ``filter_resize`` in ``signoff/pending``).
+   * - U4
+     - The half-started operating point depends on a high-value resistor in the bias path, not on the start-up latch, and the rail's reference filter alone would take 5 to 7 us to settle after power-up.
+     - serious
+     - Every deck takes its operating point with settle high and drops it by a PWL 20 ns into the transient, the reference resistor sits under the settle bypass, and the rail is within 1 % of its level 1 us after settle falls.
+     - ``tests/test_benches.py`` (every transient deck that carries the ring supply), the rail bench's own row ``rail_settle`` (a power-up run at every corner, and at ss at -40 C in ``make crossings``), and the logic bench case ``settle_after_reset``.
+   * - U5
+     - The plan's CPU lines summed to more than its own cap, two benches already broke them, and the ring supply and the noise check had no line.
+     - serious
+     - The cap is what ``.ci/run`` prints, 240 CPU minutes; the ring supply's rejection and loop margin run on a replica load in the short rail bench.
+     - The per-bench CPU times that ``.ci/run`` prints, and each bench's minutes at three times its time.
+   * - U6
+     - The relock bench left out the ring supply, so the rail's step at standby exit was never measured against the 4 us row.
+     - minor
+     - The ring supply sits inside the oscillator, so every bench with the ring carries it, and the relock bench prints the rail in standby, its lowest point after exit and its recovery.
+     - Relock bench row ``relock`` at every corner at 110 C.
