@@ -340,3 +340,53 @@ The first complete loop missed only the two jitter rows, and both come from the 
      - minor
      - The ring supply sits inside the oscillator, so every bench with the ring carries it, and the relock bench prints the rail in standby, its lowest point after exit and its recovery.
      - Relock bench row ``relock`` at every corner at 110 C.
+
+Review of the ring supply's plan
+--------------------------------
+
+Before the ring supply was designed, its concrete plan (a divider and RC reference, an NMOS pair whose reference side runs into a PMOS diode that the pass device mirrors about 30:1, a 200 uA tail, a 100 uA bleed and about 225 pF of decoupling) was given to a reviewer who had no part in it, with the specification and the plan. The reviewer built a sketch of it on the kit's models (operating points, AC, noise and short transients with ideal bias currents and a DC current sink as the ring) and worked the cases below. The figures come from that sketch and from the schematic ring on a 0.86 x VDD source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With a standard-threshold diode and pass device, the reference-side pair device leaves saturation at ss and -40 C (margin -0.08 V), its output conductance reaches the pass gate and rejection at 5 MHz falls to 1 to 9 dB, with the rail at 1.365 V.
+     - blocking
+     - Diode and pass device are low-threshold (``pfet_01v8_lvt``, L 0.5 um).
+     - The design bench (``benches/blocks/ring_supply_tb.sp``) prints every saturation margin at tt, ss, ff, ss at -40 C and ff at 110 C and 1.71 V; the rail bench rows ``rail_rejection_5mhz``, ``rail_rejection_20mhz`` and ``rail_rejection_50mhz``.
+   * - S2
+     - The pair balances only at 3 mA, far above the ring's running currents, so the rail moves 0.18 V across the running bands, the pass device is in triode at 1.71 V hot and the loop has only 0.3 to 11 dB of DC gain.
+     - blocking
+     - A servo sets the tail so that the pair stays balanced at every load, which gives the loop its DC gain; the rail moves by tens of mV from the lowest running band to the top one (``doc/failures/ring_supply.rst``).
+     - The rail bench at the ring's lowest and top currents (rail level at each, row ``rail_level`` at ss), and the design bench's pass margin at every load.
+   * - S3
+     - At a low drop the pass-to-diode ratio is far below its drawn value, so the capacity was about 2.2 mA at ff and -40 C.
+     - serious
+     - The tail follows the load, and the capacity is measured at the lowest drop.
+     - The design bench's capacity figure at each corner (8.4 mA or more).
+   * - S4
+     - The settle bypass shorted the filter resistor but not the divider's own 120 kOhm, so a power-up at ss left the rail 12 % low 1 us after settle fell.
+     - serious
+     - A 100 kOhm divider, so its Thevenin resistance with the filter capacitor is about 0.2 us.
+     - Rail bench row ``rail_settle`` at every corner.
+   * - S5
+     - The rail's noise was 33 nV/sqrt(Hz) at 1 MHz at ss, from the tail's reference and mirror, the pair and the diode.
+     - serious
+     - The tail is no longer a mirrored bias current, and the servo's copies are long and wide; the worst running load gives 18 nV/sqrt(Hz) at 1 MHz at ss.
+     - The rail bench's noise figures, and the model bench's ring supply source (``rj_ring_supply_ps``).
+   * - S6
+     - With the bleed alone at ss and ff hot the loop had no crossover, so its margin at the bleed could not be measured.
+     - serious
+     - The servo keeps the loop's gain at the bleed; a loop that never reaches 0 dB prints a margin of 0, which fails the row.
+     - Rail bench row ``rail_phase_margin``, which includes the bleed alone.
+   * - S7
+     - The buffers' delay pushing gives about 4 ps rather than 2 ps; the ring's pushing against its rail (up to 0.71 /V) needs the rail's noise under 27 nV/sqrt(Hz); the block's own power is nearer 0.7 mW than 0.5 mW.
+     - minor
+     - The supply bench measures at the phase outputs; the noise target is 27 nV/sqrt(Hz); the power is measured.
+     - Supply bench row ``supply_jitter`` and the loop bench's power by block in the datasheet.
