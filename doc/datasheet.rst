@@ -1,7 +1,7 @@
 daplaneclock datasheet
 ======================
 
-daplaneclock is a receive clock for four lanes of a 5x blind-oversampling receiver at 625 Mb/s per lane, on SKY130. It is an integer-N charge-pump PLL that multiplies a 25 MHz reference by N = 4P + S (20 to 30) and delivers five phases of the result, 72 degrees apart, so that at 625 MHz the phases step 320 ps through each bit. The oscillator is a five-stage current-starved ring with 16 bands, and the divider is a pulse-swallow divider of TSPC cells. A tri-state PFD, a source-switched charge pump, a second-order passive filter with hold and preset switches, a constant-gm bias and five phase buffers complete the analog part. A small SystemVerilog controller, clocked by the reference, picks the band, watches lock and handles standby.
+daplaneclock is a receive clock for four lanes of a 5x blind-oversampling receiver at 625 Mb/s per lane, on SKY130. It is an integer-N charge-pump PLL that multiplies a 25 MHz reference by N = 4P + S (20 to 30) and delivers five phases of the result, 72 degrees apart, so that at 625 MHz the phases step 320 ps through each bit. The oscillator is a five-stage current-starved ring with 16 bands, fed from its own regulated rail, and the divider is a pulse-swallow divider of TSPC cells. A tri-state PFD, a source-switched charge pump, a second-order passive filter with hold and preset switches, a constant-gm bias, the ring supply (a linear regulator that feeds the ring's stages from the rail vring) and five phase buffers complete the analog part. A small SystemVerilog controller, clocked by the reference, picks the band, watches lock and handles standby.
 
 The analog part is transistor-level SPICE (``circuits/``, top cell ``daplaneclock``), and the ring is the one drawn block (``doc/layout.rst``). The controller is ``rtl/controller.sv`` and is described in full in ``doc/controller.rst``.
 
@@ -85,7 +85,10 @@ The subcircuit ``daplaneclock`` in ``circuits/top/daplaneclock.spice`` has these
      - pump current code
    * - stby
      - in
-     - standby: stops ring, buffers, divider and pump, opens the hold switch and keeps the bias running
+     - standby: stops ring, buffers, divider and pump, opens the hold switch and keeps the bias and the ring supply running
+   * - settle
+     - in
+     - closes the bypass across the ring supply's reference filter, so that the rail is at its level at once; high after reset until the bias has started, never in lock
    * - preset
      - in
      - opens the hold switch and ties vctrl to the preset level (band search)
@@ -132,7 +135,7 @@ The module ``controller`` in ``rtl/controller.sv`` has these ports. The referenc
    * - band[3:0], p[2:0], s[1:0], icp[1:0]
      - out
      - band, divider setting and pump code, to the analog part
-   * - stby, preset, div_rst
+   * - stby, preset, div_rst, settle
      - out
      - loop controls, each straight from a flop
 
@@ -179,7 +182,7 @@ The state field reads 0 (idle), 1 (band search or release), 2 (waiting for lock)
 Operation
 ---------
 
-After reset the controller is idle with preset and div_rst asserted. Write the divider register if you need an N other than 25, then write control with start and auto band set. The controller holds preset for 8 reference cycles, searches the 16 bands by counting fdiv edges in 32-cycle windows, releases the loop in the band picked and asserts lock after 32 clean cycles. A cold start at N = 25 locks in about 10 us. A loss of lock sets lost, and with auto band set the controller searches again from the band it held.
+After reset the controller is idle with preset, div_rst and settle asserted. settle falls 66 reference edges after reset is released, and a search waits for it. Write the divider register if you need an N other than 25, then write control with start and auto band set. The controller holds preset for 8 reference cycles, searches the 16 bands by counting fdiv edges in 32-cycle windows, releases the loop in the band picked and asserts lock after 32 clean cycles. A cold start at N = 25 locks in about 10 us. A loss of lock sets lost, and with auto band set the controller searches again from the band it held.
 
 To save power, set the standby bit. The ring and divider stop, the pump's switches stay open, and the filter holds vctrl while a follower drives the pump side of its hold switch to the vctrl level. The bias, the pump's reference branches and the follower stay on, so that the loop needs no start-up at exit, and the first stages of the two phase buffers whose taps park high draw a static current (``signoff/pending``). When you clear the bit, the loop restarts from the held band and vctrl and relocks within the relock row's figure below. If no band can reach the target, the controller parks with cal_fail and preset and div_rst asserted.
 
@@ -193,6 +196,15 @@ A dash marks a corner at which the row is not judged, and "worst of 20" is the w
 .. include:: datasheet/results.rst
 
 Rows that are not met stand in ``signoff/pending`` with their cause, and the open-rows table repeats that reason.
+
+Ring supply
+-----------
+
+The ring's five stages, their local bias diodes and their n-well run from the rail vring, which the ring supply (``circuits/ring_supply.spice``) regulates to about 0.86 of VDD, so that a ripple on VDD above the loop bandwidth reaches the ring attenuated. The V-to-I, the band legs, the buffers, the divider, the detector and the pump stay on VDD. The reference is a filtered fraction of VDD, so slow supply changes pass to the rail and the loop and the held band take them up. An NMOS pair compares the rail with the reference and steers its tail into a PMOS diode that the pass device mirrors, so the pass gate follows VDD at high frequency and the pass device acts as a current source towards a ripple. A slow servo sets the tail so that the pair stays balanced at every load, and about 230 pF of MOS gates decouple the rail. The regulator stays on in standby with its bleed, and settle bypasses the reference filter while the bias starts.
+
+The rail bench runs the ring supply alone on a DC replica of the ring's current, from its bleed alone to the ring's top band, and the supply bench measures the ripple that reaches the rail inside the whole oscillator.
+
+.. include:: datasheet/ring_supply.rst
 
 Power
 -----
