@@ -84,7 +84,7 @@ def rail_on_source(text, level):
     For measurements of the ring against its rail only: the ring's pushing,
     and its noise without the ring supply's own, which the model adds apart.
     """
-    return _replace_once(r"^Xsupply\s+vdd\s+vss\s+settle\s+vring\s+ring_supply\s*$",
+    return _replace_once(r"^Xsupply\s+vdd\s+vss\s+settle\s+stby\s+vring\s+ring_supply\s*$",
                          f"Vrail vring vss DC {level:.6g}", text, "ring supply instance")
 
 

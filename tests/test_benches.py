@@ -255,7 +255,7 @@ def test_a_deck_with_no_transient_holds_settle_low(tmp_path):
 def test_rail_source_and_sense_replace_the_ring_supply_and_tap_the_rail(tmp_path):
     corner = fake_corner(tmp_path)
     plain = decks.netlist(corner)
-    assert "Xsupply vdd vss settle vring ring_supply" in plain.splitlines()
+    assert "Xsupply vdd vss settle stby vring ring_supply" in plain.splitlines()
     on_source = decks.netlist(corner, rail=1.525)
     assert "Xsupply " not in on_source and "Vrail vring vss DC 1.525" in on_source.splitlines()
     sensed = decks.netlist(corner, sense_rail=True)

@@ -7,9 +7,10 @@ import pytest
 
 from daplaneclock.characterise import ring_supply
 from daplaneclock.measure import MeasurementError
+from daplaneclock.ngspice import Corner
 
 CELLS = """* cells
-.subckt ring_supply vdd vss settle vring
+.subckt ring_supply vdd vss settle stby vring
 XNS tail vring drain vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XNR tail vref other vss sky130_fd_pr__nfet_01v8 w=1 l=1
 XPP vring gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
@@ -23,7 +24,7 @@ XNS a vring b vss sky130_fd_pr__nfet_01v8 w=1 l=1
 def test_broken_loop_moves_only_the_sense_gate_and_adds_the_port():
     print("# loop break at the ring supply's sense gate")
     text = ring_supply.broken_loop(CELLS)
-    assert ".subckt ring_supply vdd vss settle vring loop_break\n" in text
+    assert ".subckt ring_supply vdd vss settle stby vring loop_break\n" in text
     assert "XNS tail loop_break drain vss" in text
     # the pass device and the other subcircuit keep their rail
     assert "XPP vring gate vdd vdd" in text
@@ -39,6 +40,32 @@ def test_broken_loop_moves_only_the_sense_gate_and_adds_the_port():
 def test_broken_loop_refuses_cells_without_one_sense_gate(cells):
     with pytest.raises(MeasurementError):
         ring_supply.broken_loop(cells)
+
+
+def replica_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return Corner("tt", 1.8, 25.0, header, netlist, tmp_path, "1")
+
+
+@pytest.mark.parametrize("deck", ["rejection", "loop", "noise", "power-up"])
+def test_replica_decks_hold_stby_low(tmp_path, deck):
+    print(f"# stby in the ring supply's {deck} deck")
+    corner = replica_corner(tmp_path)
+    text = {"rejection": lambda: ring_supply.ac_deck(corner, 0.5e-3),
+            "loop": lambda: ring_supply.ac_deck(corner, 0.5e-3, broken=True),
+            "noise": lambda: ring_supply.noise_deck(corner, 0.5e-3),
+            "power-up": lambda: ring_supply.power_up_deck(corner, 3000)}[deck]()
+    lines = text.splitlines()
+    # the replica's own instance, on the bench ground (the oscillator level holds another)
+    supply = [line.split() for line in lines if line.startswith("Xsupply ") and line.split()[2] == "0"]
+    assert len(supply) == 1
+    # the port order of the subcircuit: vdd vss settle stby vring
+    assert supply[0][3:6] == ["settle", "stby", "vring"]
+    assert "Vstby stby_source 0 0" in lines
+    assert f"Rstby stby_source stby {ring_supply.decks.CODE_OHM}" in lines
 
 
 def write_ac(path, frequency, columns):

@@ -1,7 +1,6 @@
-ring_supply_tb: ring supply with the constant-gm bias and a replica load
+ring_supply_tb: ring supply with a replica load
 
 .include header.spice
-.include circuits/bias.spice
 .include circuits/ring_supply.spice
 .csparam supply = {vdd}
 .option method=trap
@@ -14,8 +13,12 @@ VSENSE vdd vddreg 0
 VSETTLE settle_src 0 dc 0 pwl(0 0 1 0)
 RSETTLE settle_src settle 100
 
+* stby through 100 ohm, low except in the standby runs
+VSTBY stby_src 0 dc 0 pwl(0 0 1 0)
+RSTBY stby_src stby 100
+
 * place the regulator
-XREG vddreg 0 settle vring ring_supply
+XREG vddreg 0 settle stby vring ring_supply
 
 * replica load in mA, set by VLOAD
 * The sink fades out below 0.5 V so that the power-up run starts from a dead rail.
@@ -63,13 +66,8 @@ while k < 5
   echo "own_ma = $&iown"
   echo "own_mw = $&pown"
   if il = 0
-    let standby = idd * 1e3
-    echo "standby_supply_ua = $&standby"
-  end
-  if (isup < 3) | (isup > 12)
-    echo "fail: bias not started"
-    let count = $failed + 1
-    set failed = "$&count"
+    let bleed_supply = idd * 1e3
+    echo "bleed_supply_ua = $&bleed_supply"
   end
 
   * check saturation margins, Vds - Vdsat
@@ -293,32 +291,69 @@ while k < 5
 end
 alter vsettle pwl = [ 0 0 1 0 ]
 
-* standby exit and entry, bleed to 0.8 mA and back
-echo "run: standby exit and entry at 0.8 mA"
-alter vload dc = 0
-alter vload pwl = [ 0 0 1e-6 0 1.002e-6 0.8 5e-6 0.8 5.002e-6 0 ]
-tran 0.5n 9u 0 0.5n
-meas tran standby avg v(vring) from=0.9u to=1u
-meas tran running avg v(vring) from=4.9u to=5u
-meas tran standby_again avg v(vring) from=8.9u to=9u
-meas tran low min v(vring) from=1u to=5u
-meas tran high max v(vring) from=5u to=9u
-meas tran at100 find v(vring) at=1.102u
-meas tran at200 find v(vring) at=1.202u
-meas tran at500 find v(vring) at=1.502u
-let shift_mv = (standby - running) * 1e3
-let exit_dip_mv = (low - running) * 1e3
-let exit_100ns_mv = (at100 - running) * 1e3
-let exit_200ns_mv = (at200 - running) * 1e3
-let exit_500ns_mv = (at500 - running) * 1e3
-let entry_peak_mv = (high - standby_again) * 1e3
-echo "standby_minus_running_mv = $&shift_mv"
-echo "exit_dip_mv = $&exit_dip_mv"
-echo "exit_error_100ns_mv = $&exit_100ns_mv"
-echo "exit_error_200ns_mv = $&exit_200ns_mv"
-echo "exit_error_500ns_mv = $&exit_500ns_mv"
-echo "entry_peak_mv = $&entry_peak_mv"
-destroy all
+* standby entry and exit at each running load
+* stby and the load move together, as when the controller stops and restarts the ring, and
+* each error is taken from the rail just before entry. The step is limited to 5 ns only,
+* which moves the exit figures by under 0.03 mV against a 0.5 ns limit.
+echo "run: standby entry and exit at each running load"
+let exit_dips = vector(4)
+let k = 1
+while k < 5
+  let il = loads[k]
+  alter vload dc = il
+  alter vload pwl = [ 0 $&il 1e-6 $&il 1.0001e-6 0 101e-6 0 101.0001e-6 $&il 102e-6 $&il ]
+  alter vstby pwl = [ 0 0 1e-6 0 1.0001e-6 $&vd 101e-6 $&vd 101.0001e-6 0 ]
+  echo "load_ma = $&il"
+  tran 0.5n 102u 0 5n
+  meas tran running avg v(vring) from=0.9u to=1u
+  meas tran held avg v(vring) from=100.9u to=101u
+  meas tran entry_high max v(vring) from=1u to=101u
+  meas tran exit_low min v(vring) from=101u to=102u
+  meas tran exit_high max v(vring) from=101u to=102u
+  meas tran at50 find v(vring) at=101.05u
+  meas tran at100 find v(vring) at=101.1u
+  meas tran late_low min v(vring) from=101.05u to=102u
+  meas tran late_high max v(vring) from=101.05u to=102u
+  meas tran servo_entry find v(xreg.servo) at=1u
+  meas tran servo_exit find v(xreg.servo) at=101u
+  meas tran supply_running avg i(vsense) from=0.9u to=1u
+  meas tran supply_held avg i(vsense) from=100.9u to=101u
+  let held_mv = (held - running) * 1e3
+  let entry_mv = (entry_high - running) * 1e3
+  let dip_mv = (exit_low - running) * 1e3
+  if abs(exit_high - running) > abs(exit_low - running)
+    let dip_mv = (exit_high - running) * 1e3
+  end
+  let exit_50_mv = (at50 - running) * 1e3
+  let exit_100_mv = (at100 - running) * 1e3
+  let late_mv = (late_high - running) * 1e3
+  if abs(late_low - running) > abs(late_high - running)
+    let late_mv = (late_low - running) * 1e3
+  end
+  let droop_mv = (servo_exit - servo_entry) * 1e3
+  let running_ma = supply_running * 1e3
+  let held_ma = supply_held * 1e3
+  let exit_dips[k - 1] = abs(dip_mv)
+  echo "standby_minus_running_mv = $&held_mv"
+  echo "standby_entry_peak_mv = $&entry_mv"
+  echo "standby_exit_dip_mv = $&dip_mv"
+  echo "standby_exit_error_50ns_mv = $&exit_50_mv"
+  echo "standby_exit_error_100ns_mv = $&exit_100_mv"
+  echo "standby_exit_worst_after_50ns_mv = $&late_mv"
+  echo "standby_servo_droop_mv = $&droop_mv"
+  echo "standby_supply_ma = $&held_ma against $&running_ma running"
+  if (abs(dip_mv) > 5) | (abs(late_mv) > 2)
+    echo "fail: rail moved over 5 mV at standby exit, or over 2 mV from 50 ns after it"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  destroy all
+  let k = k + 1
+end
+let worst_dip = vecmax(exit_dips)
+echo "standby_exit_worst_dip_mv = $&worst_dip"
+alter vstby pwl = [ 0 0 1 0 ]
+alter vload pwl = [ 0 0 1 0 ]
 
 * capacity, the load at which the rail falls 1 % under its 2.5 mA level
 echo "run: capacity"
@@ -335,34 +370,24 @@ else
 end
 destroy all
 
-* power-up, settle high until 1.5 us after the bias starts
+* power-up, settle falling 1.3 us after the supply ramp
 echo "run: power-up at 0.8 mA"
 alter vload dc = 0.8
 alter vload pwl = [ 0 0.8 1 0.8 ]
 alter vdd pwl = [ 0 0 1e-6 $&vd ]
 alter vsettle pwl = [ 0 0 0.2e-6 0 1e-6 $&vd 2.3e-6 $&vd 2.31e-6 0 ]
-save all @m.xreg.xpr.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 1n 7u 0 1n
-let ibias = @m.xreg.xpr.msky130_fd_pr__pfet_01v8_lvt[id]
-meas tran bias_final avg ibias from=6u to=7u
-let bias90 = 0.9 * bias_final
-let bias_start = sentinel
-meas tran bias_start when ibias=bias90 rise=1
 meas tran rail_final avg v(vring) from=6.5u to=7u
 meas tran rail_at_fall find v(vring) at=2.31u
 meas tran rail_late_min min v(vring) from=3.31u to=7u
 meas tran rail_late_max max v(vring) from=3.31u to=7u
 meas tran rail_peak max v(vring) from=0 to=7u
-let start_us = bias_start * 1e6
-let margin_us = 2.31 - start_us
 let error_fall_pct = 100 * (rail_at_fall - rail_final) / rail_final
 let error_late_pct = 100 * (rail_late_min - rail_final) / rail_final
 if abs(100 * (rail_late_max - rail_final) / rail_final) > abs(error_late_pct)
   let error_late_pct = 100 * (rail_late_max - rail_final) / rail_final
 end
 let overshoot_pct = 100 * (rail_peak - rail_final) / rail_final
-echo "bias_start_us = $&start_us"
-echo "settle_after_bias_us = $&margin_us"
 echo "powerup_rail_v = $&rail_final"
 echo "powerup_error_at_settle_fall_pct = $&error_fall_pct"
 echo "powerup_error_after_1us_pct = $&error_late_pct"
@@ -386,12 +411,15 @@ circbyline .include ring_supply_open.spice
 circbyline .option method=trap
 circbyline VDD vdd 0 {vdd}
 circbyline VSETTLE settle 0 0
-circbyline XREG vdd 0 settle vring ring_supply
+circbyline VSTBY stby 0 0
+circbyline XREG vdd 0 settle stby vring ring_supply
 circbyline VLOAD loadset 0 0
 circbyline BLOAD vring 0 i = 1e-3 * v(loadset) * min(1, max(v(vring), 0) / 0.5)
 circbyline LBREAK vring xreg.vring_open 1g
 circbyline CBREAK xreg.vring_open test 1
 circbyline VTEST test 0 dc 0 ac 1
+circbyline VHOLD hold 0 0
+circbyline RHOLD hold xreg.servo 1e12
 circbyline .end
 let k = 0
 while k < 5
@@ -421,6 +449,57 @@ while k < 5
   else
     echo "crossover_mhz = none"
     echo "fail: no crossover"
+    let count = $failed + 1
+    set failed = "$&count"
+  end
+  destroy all
+  let k = k + 1
+end
+
+* close the loop again in standby at each running load
+* A bench source holds the servo at its running level, as the servo capacitor does, and the
+* load falls to the bleed while the shunt takes up the running current.
+echo "run: standby loop gain at the sense gate"
+let k = 1
+while k < 5
+  let il = loads[k]
+  alter vload dc = il
+  alter vstby dc = 0
+  alter rhold resistance = 1e12
+  op
+  let level = v(xreg.servo)
+  set servo_level = "$&level"
+  destroy all
+  alter vhold dc = $servo_level
+  alter rhold resistance = 1
+  alter vstby dc = vd
+  alter vload dc = 0
+  echo "load_ma = $&il"
+  op
+  let gate = v(xreg.shunt)
+  echo "standby_shunt_gate_v = $&gate"
+  destroy all
+  ac dec 50 10 1g
+  let loop = -v(vring) / v(xreg.vring_open)
+  let gain_db = db(loop)
+  let phase_deg = 180 * cph(loop) / pi
+  let fc = sentinel
+  let pc = sentinel
+  meas ac fc when gain_db=0 fall=last
+  meas ac pc find phase_deg at=fc
+  if fc > 0
+    let fc_mhz = fc / 1e6
+    let pm = 180 + pc
+    echo "standby_crossover_mhz = $&fc_mhz"
+    echo "standby_phase_margin_deg = $&pm"
+    if pm < 45
+      echo "fail: standby phase margin under 45 degrees"
+      let count = $failed + 1
+      set failed = "$&count"
+    end
+  else
+    echo "standby_crossover_mhz = none"
+    echo "fail: no crossover in standby"
     let count = $failed + 1
     set failed = "$&count"
   end

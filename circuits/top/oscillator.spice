@@ -3,7 +3,7 @@
 Xvtoi vdd vss vctrl ivco stby vbp vbn vtoi
 
 * ring on its own regulated rail
-Xsupply vdd vss settle vring ring_supply
+Xsupply vdd vss settle stby vring ring_supply
 Xring vdd vring vss vbp vbn band0 band1 band2 band3 stby tap0 tap1 tap2 tap3 tap4 ring
 
 * phase buffers in time order

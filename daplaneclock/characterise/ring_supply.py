@@ -43,7 +43,7 @@ BREAK_PORT = "loop_break"
 
 def broken_loop(text):
     """The cells with the ring supply's sense gate brought out as the port BREAK_PORT."""
-    header = re.compile(r"(?im)^(\.subckt\s+ring_supply\s+vdd\s+vss\s+settle\s+vring)\s*$")
+    header = re.compile(r"(?im)^(\.subckt\s+ring_supply\s+vdd\s+vss\s+settle\s+stby\s+vring)\s*$")
     if re.search(rf"(?i)\b{BREAK_PORT}\b", text):
         raise MeasurementError(f"the cells already use the net name {BREAK_PORT}")
     text, count = header.subn(rf"\1 {BREAK_PORT}", text)
@@ -59,6 +59,11 @@ def broken_loop(text):
     return text[:start] + body + text[end:]
 
 
+def standby_low():
+    """stby held low, so the ring supply runs as in lock."""
+    return ["Vstby stby_source 0 0", f"Rstby stby_source stby {decks.CODE_OHM}"]
+
+
 def _replica(corner, load_a, broken):
     """The ring supply on its own sensed supply, with a DC sink on the rail."""
     vdd = corner.vdd
@@ -66,9 +71,9 @@ def _replica(corner, load_a, broken):
     if broken:
         cells = broken_loop(cells)
     text = quiet_netlist(corner).replace(f".include {corner.netlist}", cells, 1)
-    ports = "vdd_supply 0 settle vring ring_supply"
+    ports = "vdd_supply 0 settle stby vring ring_supply"
     lines = [text, f"Vdd vdd 0 DC {vdd:g}", "Vsupplysense vdd vdd_supply 0"]
-    lines += decks.settle_low()
+    lines += decks.settle_low() + standby_low()
     if broken:
         lines += [f"Xsupply {ports.replace('ring_supply', 'loop_break ring_supply')}",
                   f"Lbreak vring loop_break {BREAK_HENRY:g}", "Vinject inject 0 DC 0 AC 1",
@@ -111,8 +116,9 @@ def power_up_deck(corner, load_ohm, save="power_up.dat"):
     lines = [f"* daplaneclock ring supply power-up, load {load_ohm:.0f} ohm", quiet_netlist(corner),
              f"Vdd vdd 0 PWL(0 0 {RAMP:g} {vdd:g})",
              f"Vsettle settle_source 0 PWL(0 0 {RAMP:g} {vdd:g} {fall:g} {vdd:g} "
-             f"{fall + decks.EDGE_SECONDS:g} 0)", f"Rsettle settle_source settle {decks.CODE_OHM}",
-             "Xsupply vdd 0 settle vring ring_supply", f"Rload vring 0 {load_ohm:.6g}"]
+             f"{fall + decks.EDGE_SECONDS:g} 0)", f"Rsettle settle_source settle {decks.CODE_OHM}"]
+    lines += standby_low()
+    lines += ["Xsupply vdd 0 settle stby vring ring_supply", f"Rload vring 0 {load_ohm:.6g}"]
     lines += decks._transient(POWER_UP_STEP, stop, save, "v(vring) v(vdd)",
                               max_step=10 * POWER_UP_STEP)
     return "\n".join(lines) + "\n"
