@@ -585,7 +585,7 @@ RING_SUPPLY_FIGURES = (
     ("ring_top_ma", "ring's rail current, band 15 at the top of vctrl (mA)"),
     ("rail_top_v", "rail at the top current (V)"),
     ("dropout_v", "dropout, VDD less the rail at the top current (V)"),
-    ("standby_ua", "supply current in standby, bleed alone (uA)"),
+    ("bleed_alone_ua", "own supply current with the bleed alone, stby low (uA)"),
     ("own_current_ua", "own supply current at the top current (uA)"),
     ("noise_100khz_nv", "output noise at 100 kHz, middle load (nV/sqrt(Hz))"),
     ("noise_1mhz_nv", "output noise at 1 MHz, middle load (nV/sqrt(Hz))"),

@@ -84,7 +84,7 @@ def run(corner):
     top_point = points[-1]
     report("rail_top_v", top_point.rail_v)
     report("dropout_v", corner.vdd - top_point.rail_v)
-    report("standby_ua", points[0].supply_a * 1e6)
+    report("bleed_alone_ua", points[0].supply_a * 1e6)
     report("own_current_ua", (top_point.supply_a - top) * 1e6)
 
     # output noise at the middle load

@@ -27,7 +27,10 @@ MODULUS = 25
 PUMP_CODE = 1
 # the controller moves stby and div_rst this long after a reference edge
 CLOCK_TO_OUT = 1e-9
-ENTRY = 2e-9
+# The ring runs this long before standby, so the ring supply enters standby
+# holding the ring's running current, as it does when standby follows lock;
+# its servo settles in about 200 ns.
+ENTRY = 300e-9
 # steps stay fine from this long before exit; the reference's two edges
 # before it fall in the long steps of standby
 FINE_BEFORE_EXIT = 2e-9
@@ -138,9 +141,10 @@ def restart_deck(corner, band, vctrl, timeline, step):
     """The whole PLL from lock into standby and out of it, for a run in stretches.
 
     The run starts from the operating point with both filter nodes at the
-    lock level and div_rst asserted, enters standby at ENTRY and leaves it as
-    the controller does. The ring has not run before entry, so the standby
-    starts from the held level rather than from a locked loop's ripple. The reference is quiet
+    lock level and div_rst asserted, lets the ring run until ENTRY, enters
+    standby and leaves it as the controller does. The pump stays off before
+    entry, so the standby starts from the held level rather than from a
+    locked loop's ripple. The reference is quiet
     through standby and starts one period before exit, because div_rst holds
     the detector through standby, and a reference edge every 40 ns would
     hold the standby to short steps. The transient has no maximum step: the

@@ -19,6 +19,9 @@ BAND_SETTLE = 3e-9
 # few cycles to 0.2 % of the final frequency.
 SMALL_STEP = 4
 LARGE_STEP_SETTLE = 200e-9
+# a vctrl step of more than this moves the ring's load as much, as the lock
+# level's secant steps do
+SMALL_VCTRL_STEP = 50e-3
 WINDOW_STRETCH = 5e-9
 WINDOW_EDGES = 8
 WINDOW_STRETCHES = 8
@@ -156,7 +159,7 @@ class TuningRun:
         """
         key = (band, vctrl)
         if key not in self.found:
-            if abs(band - self.band) > SMALL_STEP:
+            if abs(band - self.band) > SMALL_STEP or abs(vctrl - self.vctrl) > SMALL_VCTRL_STEP:
                 settle = max(settle, LARGE_STEP_SETTLE)
             self.set(band, vctrl)
             self.advance(settle)
