@@ -184,7 +184,7 @@ Operation
 
 After reset the controller is idle with preset, div_rst and settle asserted. settle falls 66 reference edges after reset is released, and a search waits for it. Write the divider register if you need an N other than 25, then write control with start and auto band set. The controller holds preset for 8 reference cycles, searches the 16 bands by counting fdiv edges in 32-cycle windows, releases the loop in the band picked and asserts lock after 32 clean cycles. A cold start at N = 25 locks in about 10 us. A loss of lock sets lost, and with auto band set the controller searches again from the band it held.
 
-To save power, set the standby bit. The ring and divider stop, the pump's switches stay open, and the filter holds vctrl while a follower drives the pump side of its hold switch to the vctrl level. The bias, the pump's reference branches and the follower stay on, so that the loop needs no start-up at exit, and the first stages of the two phase buffers whose taps park high draw a static current (``signoff/pending``). When you clear the bit, the loop restarts from the held band and vctrl and relocks within the relock row's figure below. If no band can reach the target, the controller parks with cal_fail and preset and div_rst asserted.
+Set the standby bit to stop the loop while keeping its state. The ring and divider stop, the pump's switches stay open, and the filter holds vctrl while a follower drives the pump side of its hold switch to the vctrl level. The bias, the pump's reference branches and the follower stay on, so that the loop needs no start-up at exit. The ring supply holds its running state: its servo is held, and a shunt on the rail draws the current that the ring drew before standby, so the rail does not move at exit. Standby therefore saves the buffers' and the divider's power but not the ring's current, and the first stages of the two phase buffers whose taps park high draw a static current (``signoff/pending``). When you clear the bit, the loop restarts from the held band and vctrl and relocks within the relock row's figure below. If no band can reach the target, the controller parks with cal_fail and preset and div_rst asserted.
 
 Performance
 -----------
@@ -200,7 +200,7 @@ Rows that are not met stand in ``signoff/pending`` with their cause, and the ope
 Ring supply
 -----------
 
-The ring's five stages, their local bias diodes and their n-well run from the rail vring, which the ring supply (``circuits/ring_supply.spice``) regulates to about 0.86 of VDD, so that a ripple on VDD above the loop bandwidth reaches the ring attenuated. The V-to-I, the band legs, the buffers, the divider, the detector and the pump stay on VDD. The reference is a filtered fraction of VDD, so slow supply changes pass to the rail and the loop and the held band take them up. An NMOS pair compares the rail with the reference and steers its tail into a PMOS diode that the pass device mirrors, so the pass gate follows VDD at high frequency and the pass device acts as a current source towards a ripple. A slow servo sets the tail so that the pair stays balanced at every load, and about 230 pF of MOS gates decouple the rail. The regulator stays on in standby with its bleed, and settle bypasses the reference filter while the bias starts.
+The ring's five stages, their local bias diodes and their n-well run from the rail vring, which the ring supply (``circuits/ring_supply.spice``) regulates to about 0.86 of VDD, so that a ripple on VDD above the loop bandwidth reaches the ring attenuated. The V-to-I, the band legs, the buffers, the divider, the detector and the pump stay on VDD. The reference is a filtered fraction of VDD, so slow supply changes pass to the rail and the loop and the held band take them up. An NMOS pair compares the rail with the reference and steers its tail into a PMOS diode that the pass device mirrors, so the pass gate follows VDD at high frequency and the pass device acts as a current source towards a ripple. A slow servo sets the tail so that the pair stays balanced at every load, and about 230 pF of MOS gates decouple the rail. In standby the servo is held and a shunt on the rail takes the ring's place as the load, so the rail stays at its running level and the ring restarts on it. settle bypasses the reference filter while the bias starts.
 
 The rail bench runs the ring supply alone on a DC replica of the ring's current, from its bleed alone to the ring's top band, and the supply bench measures the ripple that reaches the rail inside the whole oscillator.
 
