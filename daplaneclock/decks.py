@@ -3,17 +3,15 @@
 import re
 from dataclasses import dataclass
 
-from .ngspice import ROOT
+from .ngspice import BYPASS_OPTIONS, ROOT
 
 LEVELS = ["circuits/top/oscillator.spice", "circuits/top/divider.spice",
           "circuits/top/daplaneclock.spice"]
 BEHAVIOURAL = ("bias", "vtoi", "ring", "phase_buffer", "feed_inverter", "feed_dummy",
                "divider", "pfd", "pump", "filter")
 
-# KLU factors the matrix faster, and bypass skips re-evaluating a device whose
-# terminals have not moved; together they run the whole loop 1.5 times faster,
-# and move a ring's frequency by less than its time step does (0.1 %)
-SPICE_OPTIONS = ".option klu bypass=1"
+# see ngspice.BYPASS_OPTIONS for why, and for the operating point it needs
+SPICE_OPTIONS = BYPASS_OPTIONS
 
 # 40 fC into a ring tap, about a third of its swing charge
 KICK_AMPS = 200e-6
@@ -288,8 +286,17 @@ def loop_deck(corner, vdd, stop, step, band=8, reference_delay=20e-9, modulus=25
     section and no release of its own.
     """
     program, swallow = divider_setting(modulus)
+    # xmu below 0.5 damps the trapezoidal rule's ringing on the divider's and the
+    # pump's high-impedance nodes, which at ff and -40 C cut the time step to 12 ps
+    # and made each point cost three times as much once the divider ran (65 s
+    # against 20 s for 50 ns); it raises the ring's frequency by about 1 %, which
+    # the loop takes up, so only this deck sets it
+    text = netlist(corner, vdd, behavioural)
+    if text.count(SPICE_OPTIONS + "\n") != 1:
+        raise ValueError("the netlist does not carry its option line exactly once")
+    text = text.replace(SPICE_OPTIONS + "\n", SPICE_OPTIONS + " xmu=0.4\n", 1)
     lines = [f"* daplaneclock closed loop, N {modulus}, band search from {band}",
-             f".param div_modulus={modulus}", netlist(corner, vdd, behavioural)]
+             f".param div_modulus={modulus}", text]
     lines += ["Vdd vdd 0 {vdd}"] + _clock_source("ref", "ref", reference_delay, vdd)
     for index, bit in enumerate(bits(band, 4)):
         lines += _held_source(f"band{index}", f"band{index}", vdd if bit else 0.0)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ngspice import ERROR_PATTERNS, SimulationError
+from .ngspice import ERROR_PATTERNS, SimulationError, with_operating_point
 
 LIBRARY_PLACES = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0")
 
@@ -68,6 +68,7 @@ class Transient:
 
     def _source(self, deck):
         deck_path = self.log_path.with_suffix(".sp")
+        deck = with_operating_point(deck, self.folder, self.log_path.stem)
         deck_path.write_text(deck)
         self._started = False
         self.command(f"source {deck_path.resolve()}")

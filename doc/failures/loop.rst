@@ -152,3 +152,16 @@ Model's charge run read C1's recharge at ff
 
 Cold start without lock read as met
    On a run that never locked the model bench printed the run's length as ``cold_start_us``. cal_fail stops the run early, so a failed calibration could print under 30 us and meet the stretch row. The bench now prints ``cal_fail`` and, without lock, the whole limit of 4000 reference cycles (160 us) as a lower bound with a comment line saying that no lock was reached (``tests/test_model.py``).
+
+Whole PLL started from a false operating point behind the ring supply
+   With the ring supply in place, the loop bench at ff ran 6 us after release without settling (1938 s of CPU). Its deck's operating point, which ngspice reached by true gmin stepping after dynamic gmin stepping failed, with device bypass on, was not a solution: every logic inverter whose input sat at a rail stood near mid-rail (the ring supply's stby_b at 0.97 V with stby at 0 V), the ring supply's divider tap stood at 1.869 V and its reference at 1.885 V against 1.630 V, and the ring drew 30 mA from its rail against 1.2 mA. The reference then came back through the filter's 4.5 us while the loop ran. The same deck gave a false point at tt too (tap 1.783 V against 1.553 V) and a true one at ss. Op-only copies of the deck (``/tmp`` work runs, not kept) showed:
+
+   - without bypass and without KLU, dynamic or true gmin stepping reached the true point at tt, ss and ff in about 7 s;
+   - KLU without bypass needed source stepping at ff (100 s);
+   - gminfactor 2 or 3, rshunt, more direct iterations, or taking out the start-up device, the settle bypass, the standby hold or the decoupling each left dynamic gmin stepping failing in the whole PLL; the ring supply alone needs dynamic gmin stepping, and converges directly without its start-up device or its settle bypass;
+   - ``.nodeset`` or ``.ic`` on a node that a top-level source sets stops ngspice with 'out of memory' under KLU, and ``option bypass=1`` given after a 2 ps stretch run without bypass stopped the transient with 'Too many iterations'.
+
+   Every transient deck with bypass now takes its operating point from a run of the same deck without bypass and KLU, written as ``.ic`` on every node that no top-level source sets (``ngspice.with_operating_point``, ``tests/test_operating_point.py``); the transient then converges on it directly. It costs about 7 s of CPU for the whole PLL. This is the fault that the charge run above met, now handled for every deck.
+
+Loop run at ff slowed three times once the divider ran
+   From the true operating point, 50 ns of the loop after release took 60 to 80 s of CPU at ff against 14 to 20 s with the divider held in reset, with 4100 time points against 2200 (``/tmp`` work runs of the loop deck, not kept). The divider's and the pump's high-impedance nodes rang on the trapezoidal rule, changing direction at almost every point. Gear integration cut it to 29 s and trapezoidal with ``xmu=0.4`` to 20 s, against 26 to 30 s at tt without it, so every deck now sets ``xmu=0.4`` beside KLU and bypass. From the false start the same stretch took 17 to 23 s with 2500 points; why the false start rang less was not looked into.
