@@ -161,7 +161,7 @@ Whole PLL started from a false operating point behind the ring supply
    - gminfactor 2 or 3, rshunt, more direct iterations, or taking out the start-up device, the settle bypass, the standby hold or the decoupling each left dynamic gmin stepping failing in the whole PLL; the ring supply alone needs dynamic gmin stepping, and converges directly without its start-up device or its settle bypass;
    - ``.nodeset`` or ``.ic`` on a node that a top-level source sets stops ngspice with 'out of memory' under KLU, and ``option bypass=1`` given after a 2 ps stretch run without bypass stopped the transient with 'Too many iterations'.
 
-   Every transient deck with bypass now takes its operating point from a run of the same deck without bypass and KLU, written as ``.ic`` on every node that no top-level source sets (``ngspice.with_operating_point``, ``tests/test_operating_point.py``); the transient then converges on it directly. It costs about 7 s of CPU for the whole PLL. This is the fault that the charge run above met, now handled for every deck.
+   Every transient deck with bypass now takes its operating point from the first point of a run of the same deck without bypass and KLU, with the deck's own ``.ic`` kept, written as ``.ic`` on every node that no top-level source or own ``.ic`` sets (``ngspice.with_operating_point``, ``tests/test_operating_point.py``); the transient then converges on it directly. It costs about 7 s of CPU for the whole PLL. This is the fault that the charge run above met, now handled for every deck.
 
 Loop run at ff slowed three times once the divider ran
-   From the true operating point, 50 ns of the loop after release took 60 to 80 s of CPU at ff against 14 to 20 s with the divider held in reset, with 4100 time points against 2200 (``/tmp`` work runs of the loop deck, not kept). The divider's and the pump's high-impedance nodes rang on the trapezoidal rule, changing direction at almost every point. Gear integration cut it to 29 s and trapezoidal with ``xmu=0.4`` to 20 s, against 26 to 30 s at tt without it, so every deck now sets ``xmu=0.4`` beside KLU and bypass. From the false start the same stretch took 17 to 23 s with 2500 points; why the false start rang less was not looked into.
+   From the true operating point, 50 ns of the loop after release took 60 to 80 s of CPU at ff against 14 to 20 s with the divider held in reset, with 4100 time points against 2200 (``/tmp`` work runs of the loop deck, not kept). The divider's and the pump's high-impedance nodes rang on the trapezoidal rule, changing direction at almost every point. Gear integration cut it to 29 s and trapezoidal with ``xmu=0.4`` to 20 s, against 26 to 30 s at tt without it. ``xmu=0.4`` also raised the ring's frequency by about 1 % (band 3 at 667.8 against 661.2 MHz in the loop bench's search at ff), which the loop takes up but a tuning figure would not, so only the loop deck sets it. From the false start the same stretch took 17 to 23 s with 2500 points; why the false start rang less was not looked into.
