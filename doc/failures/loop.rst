@@ -164,4 +164,13 @@ Whole PLL started from a false operating point behind the ring supply
    Every transient deck with bypass now takes its operating point from the first point of a run of the same deck without bypass and KLU, with the deck's own ``.ic`` kept, written as ``.ic`` on every node that no top-level source or own ``.ic`` sets (``ngspice.with_operating_point``, ``tests/test_operating_point.py``); the transient then converges on it directly. It costs about 7 s of CPU for the whole PLL. This is the fault that the charge run above met, now handled for every deck.
 
 Loop run at ff slowed three times once the divider ran
-   From the true operating point, 50 ns of the loop after release took 60 to 80 s of CPU at ff against 14 to 20 s with the divider held in reset, with 4100 time points against 2200 (``/tmp`` work runs of the loop deck, not kept). The divider's and the pump's high-impedance nodes rang on the trapezoidal rule, changing direction at almost every point. Gear integration cut it to 29 s and trapezoidal with ``xmu=0.4`` to 20 s, against 26 to 30 s at tt without it. ``xmu=0.4`` also raised the ring's frequency by about 1 % (band 3 at 667.8 against 661.2 MHz in the loop bench's search at ff), which the loop takes up but a tuning figure would not, so only the loop deck sets it. From the false start the same stretch took 17 to 23 s with 2500 points; why the false start rang less was not looked into.
+   From the true operating point, 50 ns of the loop after release took 60 to 80 s of CPU at ff against 14 to 20 s with the divider held in reset, with 4100 time points against 2200 (``/tmp`` work runs of the loop deck, not kept). The divider's and the pump's high-impedance nodes were read as ringing on the trapezoidal rule, and the loop deck was given ``xmu=0.4`` from one 50 ns stretch that took 20 s with it. ``xmu=0.4`` also raised the ring's frequency by about 1 % (band 3 at 667.8 against 661.2 MHz in the loop bench's search at ff), which the loop takes up but a tuning figure would not, so only the loop deck sets it.
+
+   Open. The fix did not hold, and the loop at ff behind the ring supply has not finished since:
+
+   - ``signoff sim signoff/daplaneclock.toml loop --corner ff`` with ``xmu=0.4`` (2026-12-23) released at 825 ns on its second try (409 s of CPU), reached 2.00 us after release at 3548 s and 2.32 us at 4137 s, not settled, and was stopped by the bench's 70 minute limit, so ``power``, ``lock_typical``, ``lock_every_corner`` and ``model_agreement`` had no ff figure.
+   - Batch runs of the same ff deck with ``rusage`` (``/tmp`` work runs, not kept), 100 or 300 ns after a release: ``xmu=0.4`` took 540 s for 300 ns against 430 s without it, so it does not speed the run. About 20 Newton iterations a time point after release against 4.3 before it. The divider running is the trigger: with the detector's inputs tied low and the divider on an ideal clock and reset it stays at 20, with the divider held and the detector released it is 4.3, and the divider alone with the same ``.ic`` takes 3.9. From ngspice's own operating point, where the ring supply's reference sits at VDD and the rail at 1.86 V, it is 4.5. The rail's MOS capacitors replaced by linear ones, ``itl4=30``, ``gmin=1e-10``, ``rshunt`` of 1e12 or 1e9 ohm, ``abstol`` of 1e-11 or 1e-10 alone, bypass off and Gear integration all left it at 110 to 580 s for 300 ns. ``chgtol=1e-16`` gave 80 s for 100 ns at 5.2 iterations a point, but doubled the time before release.
+   - ``vntol=1e-5`` with ``abstol=1e-10`` gave 40 s for 100 ns at 5.3 iterations a point, and the sign-off bench at ff then reached 2.00 us after release at 801 s. It was rejected: the loop still did not settle (phase error wandering between -10 and -590 ps and vctrl falling 8 mV a microsecond, 3.4 us after release), and a run at a fixed vctrl showed the ring supply's filtered reference, a 300 kohm and 15 pF node, wandering by 6 mV, which the looser tolerances let through.
+   - The ring's frequency at a fixed vctrl (preset held, divider held, band 3 at ff, 1.6 us after the band search of the loop bench) wanders by 0.3 %, 662.6 to 664.4 MHz over 40 ns windows, with default tolerances and device bypass on: the rail moves by 2.25 mV rms from one ring cycle to the next, irregularly, with a correlation of 0.88 between the rail and the ring's period. The same run with bypass off gives 0.069 mV rms on the rail and 0.26 ps rms on the period against 1.27 ps. This is ngspice's device bypass on the ring supply's large devices (the pass device is 3000/0.5 um), not the circuit, and it is enough to keep the loop's phase error outside 250 ps at ff. With bypass off (and ``xmu=0.4``) the run after release is slower still, 1190 s for 300 ns at ff.
+
+   What is left: a loop deck that runs with bypass off on the ring supply's devices at least, at a CPU cost that fits the bench's minutes, and the cause of the 20 Newton iterations a point once the divider runs. Until then the loop bench has no ff figure behind the ring supply, and the ring supply does not land. Whether the same bypass wander sits in the tt and ss loop runs, and in the supply and osc benches, has not been run.
