@@ -286,15 +286,12 @@ def loop_deck(corner, vdd, stop, step, band=8, reference_delay=20e-9, modulus=25
     section and no release of its own.
     """
     program, swallow = divider_setting(modulus)
-    # xmu below 0.5 damps the trapezoidal rule's ringing on the divider's and the
-    # pump's high-impedance nodes, which at ff and -40 C cut the time step to 12 ps
-    # and made each point cost three times as much once the divider ran (65 s
-    # against 20 s for 50 ns); it raises the ring's frequency by about 1 %, which
-    # the loop takes up, so only this deck sets it
+    # Sparse, not KLU: with KLU each time point took about 20 Newton iterations at ff once
+    # the divider ran, against 4.3 with Sparse on the same deck (doc/failures/loop.rst)
     text = netlist(corner, vdd, behavioural)
     if text.count(SPICE_OPTIONS + "\n") != 1:
         raise ValueError("the netlist does not carry its option line exactly once")
-    text = text.replace(SPICE_OPTIONS + "\n", SPICE_OPTIONS + " xmu=0.4\n", 1)
+    text = text.replace(SPICE_OPTIONS + "\n", SPICE_OPTIONS + "\n.option sparse\n", 1)
     lines = [f"* daplaneclock closed loop, N {modulus}, band search from {band}",
              f".param div_modulus={modulus}", text]
     lines += ["Vdd vdd 0 {vdd}"] + _clock_source("ref", "ref", reference_delay, vdd)

@@ -171,6 +171,8 @@ Loop run at ff slowed three times once the divider ran
    - ``signoff sim signoff/daplaneclock.toml loop --corner ff`` with ``xmu=0.4`` (2026-12-23) released at 825 ns on its second try (409 s of CPU), reached 2.00 us after release at 3548 s and 2.32 us at 4137 s, not settled, and was stopped by the bench's 70 minute limit, so ``power``, ``lock_typical``, ``lock_every_corner`` and ``model_agreement`` had no ff figure.
    - Batch runs of the same ff deck with ``rusage`` (``/tmp`` work runs, not kept), 100 or 300 ns after a release: ``xmu=0.4`` took 540 s for 300 ns against 430 s without it, so it does not speed the run. About 20 Newton iterations a time point after release against 4.3 before it. The divider running is the trigger: with the detector's inputs tied low and the divider on an ideal clock and reset it stays at 20, with the divider held and the detector released it is 4.3, and the divider alone with the same ``.ic`` takes 3.9. From ngspice's own operating point, where the ring supply's reference sits at VDD and the rail at 1.86 V, it is 4.5. The rail's MOS capacitors replaced by linear ones, ``itl4=30``, ``gmin=1e-10``, ``rshunt`` of 1e12 or 1e9 ohm, ``abstol`` of 1e-11 or 1e-10 alone, bypass off and Gear integration all left it at 110 to 580 s for 300 ns. ``chgtol=1e-16`` gave 80 s for 100 ns at 5.2 iterations a point, but doubled the time before release.
    - ``vntol=1e-5`` with ``abstol=1e-10`` gave 40 s for 100 ns at 5.3 iterations a point, and the sign-off bench at ff then reached 2.00 us after release at 801 s. It was rejected: the loop still did not settle (phase error wandering between -10 and -590 ps and vctrl falling 8 mV a microsecond, 3.4 us after release), and a run at a fixed vctrl showed the ring supply's filtered reference, a 300 kohm and 15 pF node, wandering by 6 mV, which the looser tolerances let through.
-   - The ring's frequency at a fixed vctrl (preset held, divider held, band 3 at ff, 1.6 us after the band search of the loop bench) wanders by 0.3 %, 662.6 to 664.4 MHz over 40 ns windows, with default tolerances and device bypass on: the rail moves by 2.25 mV rms from one ring cycle to the next, irregularly, with a correlation of 0.88 between the rail and the ring's period. The same run with bypass off gives 0.069 mV rms on the rail and 0.26 ps rms on the period against 1.27 ps. This is ngspice's device bypass on the ring supply's large devices (the pass device is 3000/0.5 um), not the circuit, and it is enough to keep the loop's phase error outside 250 ps at ff. With bypass off (and ``xmu=0.4``) the run after release is slower still, 1190 s for 300 ns at ff.
+   - The ring's frequency at a fixed vctrl (preset held, divider held, band 3 at ff, 1.6 us after the band search of the loop bench) wanders by 0.3 %, 662.6 to 664.4 MHz over 40 ns windows, with default tolerances and device bypass on: the rail moves by 2.25 mV rms from one ring cycle to the next, irregularly, with a correlation of 0.88 between the rail and the ring's period. The same run with bypass off gives 0.069 mV rms on the rail and 0.26 ps rms on the period against 1.27 ps. This comes from ngspice's device bypass on the ring supply's large devices (the pass device is 3000/0.5 um), and partly from KLU (below), not from the circuit, and it is enough to keep the loop's phase error outside 250 ps at ff. With bypass off (and ``xmu=0.4``) the run after release is slower still, 1190 s for 300 ns at ff.
+   - The Newton iterations come from KLU. The same 100 ns with ngspice's Sparse solver (``.option sparse`` after the deck's option line) took 40.5 s at 4.3 iterations a point, against 149 s at 20.7 with KLU, with the ring supply in place and from the same ``.ic``; before release Sparse is slower (45 against 24 s for 100 ns). With the ring supply replaced by an ideal source at its rail level, Sparse gave the same 4.3. Sparse with bypass off took 70.5 s for the 100 ns after release, also at 4.3 iterations a point, and 57 s for the 100 ns before it.
+   - The rail's wander at a fixed vctrl is 2.25 mV rms with KLU and bypass on, 1.17 mV with Sparse and bypass on, and 0.069 mV with KLU and bypass off (1 us runs of the same deck).
 
-   What is left: a loop deck that runs with bypass off on the ring supply's devices at least, at a CPU cost that fits the bench's minutes, and the cause of the 20 Newton iterations a point once the divider runs. Until then the loop bench has no ff figure behind the ring supply, and the ring supply does not land. Whether the same bypass wander sits in the tt and ss loop runs, and in the supply and osc benches, has not been run.
+   Second fix, not yet signed off: the loop deck uses Sparse and no longer sets ``xmu``. ``signoff sim signoff/daplaneclock.toml loop --corner ff`` with it (2026-12-23) released at 824 ns on its second try (370 s of CPU) and reached 2.00 us after release at 1087 s against 3548 s with KLU; the phase error came within 100 ps about 1.95 us after release and its cycle-to-cycle spread fell to about 30 ps against 100 to 170 ps with KLU. What is left: the rail's wander under bypass (bypass off on the loop deck costs about 1.5 times the CPU), the loop bench's minutes against its new time, and the tt and ss loop runs and the whole sign-off on the new deck. Whether the same bypass wander sits in the supply and osc benches has not been run.
