@@ -2,7 +2,7 @@
 
 daplaneclock is a 625 MHz five-phase receive-clock PLL on SKY130, shared by four lanes of a 5x blind-oversampling receiver at 625 Mb/s per lane. It is an integer-N charge-pump PLL with a 25 MHz reference and N = 4P + S from 20 to 30, so it covers 500 to 750 MHz. The five phases are 72 degrees apart, which steps 320 ps through each bit at 625 MHz. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 110 C.
 
-The oscillator is a five-stage current-starved single-ended ring. Its starving devices are split into a base leg and switched legs of 1, 2, 4 and 8 units, which select one of 16 bands, and the PMOS starving mirror is referenced to VDD so that the PMOS current rejects supply ripple. The divider is a pulse-swallow divider of TSPC cells: a divide-by-4/5 prescaler followed by program and swallow down-counters. The other blocks are a tri-state PFD with a reset delay and a pflag window detector, a source-switched charge pump with long-channel sources, a second-order passive filter with hold and preset switches, a constant-gm bias with start-up, and five phase buffers that each drive a 200 fF lane spine.
+The oscillator is a five-stage current-starved single-ended ring. Its starving devices are split into a base leg and switched legs of 1, 2, 4 and 8 units, which select one of 16 bands, and the PMOS starving mirror is referenced to VDD so that the PMOS current rejects supply ripple. The ring's stages run from their own rail, which the ring supply regulates at about 0.86 of VDD from a filtered divider of VDD, so that supply ripple reaches the stages attenuated; the band legs, the V-to-I, the buffers, the divider, the detector and the pump stay on VDD. The controller's settle output shorts the ring supply's reference filter after reset, until the bias has started. The divider is a pulse-swallow divider of TSPC cells: a divide-by-4/5 prescaler followed by program and swallow down-counters. The other blocks are a tri-state PFD with a reset delay and a pflag window detector, a source-switched charge pump with long-channel sources, a second-order passive filter with hold and preset switches, a constant-gm bias with start-up, and five phase buffers that each drive a 200 fF lane spine.
 
 ```
             +------+  up/dn  +------+ icp  +--------+ vctrl +----------------------+ taps +---------+ ph0..ph4
@@ -15,6 +15,7 @@ The oscillator is a five-stage current-starved single-ended ring. Its starving d
                          | counters  |->| prescaler (MC) |
                          +-----------+  +----------------+
    bias (constant-gm, start-up) feeds the pump and the V-to-I floor
+   ring supply (pass device, error pair, servoed tail, 228 pF of decoupling) regulates the ring's rail
 ```
 
 The phases in time order are taps 0, 2, 4, 1 and 3 of the ring, brought out as ph0 to ph4.
@@ -110,7 +111,7 @@ python3 -m pip install numpy scipy matplotlib pytest cocotb klayout
 make test
 ```
 
-Then run the whole PLL on transistors at the typical corner, which draws the ring first and takes about 20 minutes of one core:
+Then run the whole PLL on transistors at the typical corner, which draws the ring first and takes about 30 minutes of one core:
 
 ```
 make loop CORNER=tt
@@ -123,6 +124,7 @@ make loop CORNER=tt
 | `make drift CORNER=tt` | a band picked at one temperature and supply extreme, held at the other |
 | `make pump CORNER=tt` | static phase error, net charge, turn-on times, Kvco and reference spur |
 | `make supply CORNER=tt` | jitter from a 10 mV, 20 MHz supply ripple at N = 20, 25 and 30 |
+| `make rail CORNER=ss` | the ring supply on a replica load: rejection, loop margin, load and band steps, settle, standby and power-up |
 | `make phases CORNER=tt` | spacing of the five phases on their 200 fF loads |
 | `make pflag CORNER=tt` | the detector's pflag with the divided clock late, early and in phase |
 | `make model CORNER=ss` | block characterisation, then loop gain, phase margin, bandwidth, cold start and random jitter from the model |
