@@ -177,4 +177,4 @@ Loop run at ff slowed three times once the divider ran
 
    Second fix, not yet signed off: the loop deck uses Sparse and no longer sets ``xmu``. ``signoff sim signoff/daplaneclock.toml loop --corner ff`` with it (2026-12-23) released at 824 ns on its second try (370 s of CPU) and reached 2.00 us after release at 1087 s against 3548 s with KLU; the phase error came within 100 ps about 1.95 us after release and its cycle-to-cycle spread fell to about 30 ps against 100 to 170 ps with KLU. What is left: the rail's wander under bypass (bypass off on the loop deck costs about 1.5 times the CPU), the loop bench's minutes against its new time, and the tt and ss loop runs and the whole sign-off on the new deck. Whether the same bypass wander sits in the supply and osc benches has not been run.
 
-   The whole ``.ci/run`` on a clean clone of the branch with this deck (2026-12-23, 68022bb) then ran the loop bench at every corner within its minutes: locked at tt, ss and ff, settled 1.96, 1.72 and 1.84 us after release (runs of 3.28, 3.60 and 2.96 us), static error 4.4, 15.6 and 8.4 ps, 7.73, 7.13 and 8.64 mW, in 1236, 1210 and 1441 s of CPU. But ``model_agreement`` broke: the model's phase-error response from the run's own state at release differs by 4.9 % at tt, 19.6 % at ss and 25.1 % at ff of the 2 ns step, against at most 20 % (2.2, 7.0 and 5.8 % before the ring supply, and 11.8 and 14.6 % at tt and ss in the KLU design runs with the ring supply). At ff the loop starts 6.4 % fast (665.2 MHz at 1.094 V against 625 MHz) and vctrl falls by 0.11 V to lock, so the ring's current, which follows its frequency, falls by about 6 %; the rail's response to that load step and the rail's wander under bypass are neither in the model, which is the likely cause, not yet checked. The benches' total CPU in that run reached 12717 s before the planted faults, against the 14400 s that ``.ci/run`` may print. The same run stopped the rail and model benches at ff, where band 15 ran at 1473 and 1287 MHz, faster than 50 steps a cycle of the tuning run's fixed step, so their ff rows had no value. The ring supply does not land until ``model_agreement`` holds at every corner again and those benches run at ff.
+   The whole ``.ci/run`` on a clean clone of the branch with this deck (2026-12-23, 68022bb) then ran the loop bench at every corner within its minutes: locked at tt, ss and ff, settled 1.96, 1.72 and 1.84 us after release (runs of 3.28, 3.60 and 2.96 us), static error 4.4, 15.6 and 8.4 ps, 7.73, 7.13 and 8.64 mW, in 1236, 1210 and 1441 s of CPU. But ``model_agreement`` broke: the model's phase-error response from the run's own state at release differs by 4.9 % at tt, 19.6 % at ss and 25.1 % at ff of the 2 ns step, against at most 20 % (2.2, 7.0 and 5.8 % before the ring supply, and 11.8 and 14.6 % at tt and ss in the KLU design runs with the ring supply). At ff the loop starts 6.4 % fast (665.2 MHz at 1.094 V against 625 MHz) and vctrl falls by 0.11 V to lock, so the ring's current, which follows its frequency, falls by about 6 %; the rail's response to that load step and the rail's wander under bypass are neither in the model, which is the likely cause, not yet checked. ``.ci/run`` printed 13443 s of CPU over 70 finished bench runs (2 unfinished, rail and model at ff) against the 14400 s it may print, in 36 minutes of wall time; the ring configuration ended SIGNOFF PASS, the main one SIGNOFF FAIL, with the rail bench's planted fault not judged because its row fails without it, and ``make datasheet`` stopped on the missing ff verdict of ``phase_margin``. The same run stopped the rail and model benches at ff, where band 15 ran at 1473 and 1287 MHz, faster than 50 steps a cycle of the tuning run's fixed step, so their ff rows had no value. The ring supply does not land until ``model_agreement`` holds at every corner again and those benches run at ff.
