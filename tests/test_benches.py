@@ -309,3 +309,37 @@ def test_a_large_band_step_waits_for_the_rail_and_a_small_one_does_not():
     run.frequency(5, 0.9)
     assert run.windows[(5, 0.9)][0] - start == pytest.approx(tuning.BAND_SETTLE)
     assert "alter vband3 dc=0" in run.transient.commands
+
+
+def test_a_run_that_the_ring_outruns_starts_again_at_a_finer_step():
+    from daplaneclock.benches import tuning
+    run = tuning_run()
+    run.step = 50e-12
+    decks_loaded = []
+    run._start = 0.9
+    run._deck = lambda step: f"deck at {step:g}"
+    run.transient.load = decks_loaded.append
+    # the 500 MHz clock outruns 50 steps of 50 ps; the run starts again at a
+    # fiftieth of its cycle, less a tenth, with every reading dropped
+    assert tuning.at_fine_step(run, lambda again: again.frequency(9, 0.9)) == pytest.approx(
+        500e6, rel=1e-3)
+    finer = 1 / (tuning.FINER_MARGIN * tuning.MINIMUM_STEPS_PER_CYCLE * 500e6)
+    assert run.step == pytest.approx(finer, rel=1e-3)
+    assert decks_loaded == [f"deck at {run.step:g}"]
+    assert list(run.found) == [(9, 0.9)]
+
+
+def test_a_ring_that_outruns_every_finer_step_is_an_error():
+    from daplaneclock.benches import tuning
+    run = tuning_run()
+    run._start, run._deck = 0.9, lambda step: ""
+    run.transient.load = lambda deck: None
+    restarts = []
+
+    def procedure(again):
+        restarts.append(again.step)
+        raise tuning.FastRing(2e9)
+
+    with pytest.raises(tuning.FastRing):
+        tuning.at_fine_step(run, procedure)
+    assert len(restarts) == tuning.FINER_TRIES + 1

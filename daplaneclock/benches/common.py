@@ -64,8 +64,10 @@ def step_guess(band, vctrl, vdd):
 
     The guess, 650 MHz plus 40 MHz a band at the top of the compliance range,
     a quarter less at its bottom and half as much again for each compliance
-    span above its top, lies above the tuning curves at every corner; a sweep
-    that still runs faster is run again at a finer step.
+    span above its top, lies above the tuning curves at tt and ss. At ff the
+    top bands outrun it (band 15 at 1473 MHz at the top of the range against
+    1250 MHz), and a sweep or tuning run that runs faster than its step
+    allows is run again at a finer one.
     """
     span = max((vctrl - COMPLIANCE_MARGIN) / (vdd - 2 * COMPLIANCE_MARGIN), 0.0)
     guess = (650e6 + 40e6 * band) * (0.75 + 0.25 * min(span, 1.0) + 0.5 * max(span - 1.0, 0.0))

@@ -10,7 +10,7 @@ from ..measure import MeasurementError
 from ..ngspice import SimulationError
 from .common import (COMPLIANCE_MARGIN, STEPS_PER_CYCLE, cpu_seconds, finish, preset_level,
                      progress, report, search_band, step_guess)
-from .tuning import TuningRun
+from .tuning import TuningRun, at_fine_step
 
 DRIFT_EXTREMES = {"cold": (-40.0, 1.89), "hot": (110.0, 1.71)}
 COUNT_WINDOW = 32
@@ -82,11 +82,15 @@ def in_own_process(function, *args):
 def pick(corner, vmid, vdd, temp, folder, target=decks.TARGET_HZ):
     """Frequencies at vmid of the bands that the search reads, and of the pick's neighbours."""
     run = TuningRun(corner, vmid, step_guess(15, vmid, vdd), folder, vdd=vdd, temp=temp)
-    run.settle_bias()
-    band, found = search_band(lambda code: run.frequency(code, vmid), target)
-    for neighbour in range(max(band - NEIGHBOURS, 0), min(band + NEIGHBOURS, 15) + 1):
-        found[neighbour] = run.frequency(neighbour, vmid)
-    return band, found
+
+    def read(run):
+        run.settle_bias()
+        band, found = search_band(lambda code: run.frequency(code, vmid), target)
+        for neighbour in range(max(band - NEIGHBOURS, 0), min(band + NEIGHBOURS, 15) + 1):
+            found[neighbour] = run.frequency(neighbour, vmid)
+        return band, found
+
+    return at_fine_step(run, read)
 
 
 def hold(corner, bands, ceiling, vdd, temp, folder):

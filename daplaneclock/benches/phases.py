@@ -7,7 +7,7 @@ import numpy as np
 from .. import decks, measure
 from ..measure import MeasurementError
 from .common import finish, preset_level, progress, report
-from .tuning import BAND_SETTLE, TuningRun
+from .tuning import BAND_SETTLE, TuningRun, at_fine_step
 
 PHASES = 5
 IDEAL_DEGREES = 360.0 / PHASES
@@ -115,9 +115,13 @@ def run(corner):
     tuning = TuningRun(corner, vmid, 1 / (STEPS_PER_CYCLE * target), corner.folder / "phases",
                        vectors=outputs + taps + feeds, prescaler=True)
     progress("phases: bias, band search and lock level")
-    tuning.settle_bias()
-    band = tuning.search(target, vmid)
-    level, found = tuning.lock_level(band, target, vmid)
+
+    def search(tuning):
+        tuning.settle_bias()
+        band = tuning.search(target, vmid)
+        return (band,) + tuning.lock_level(band, target, vmid)
+
+    band, level, found = at_fine_step(tuning, search)
     report("band", band)
     report("vctrl_v", level)
 

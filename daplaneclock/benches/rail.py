@@ -8,7 +8,7 @@ from .. import decks
 from ..characterise import ring_supply
 from ..measure import MeasurementError
 from .common import COMPLIANCE_MARGIN, finish, progress, report, step_guess
-from .tuning import TuningRun
+from .tuning import TuningRun, at_fine_step
 
 RAIL = "v(xoscillator.vring)"
 TOP_BAND = 15
@@ -27,15 +27,19 @@ def ring_currents(corner):
     oscillator = TuningRun(corner, high, step_guess(TOP_BAND, high, corner.vdd),
                            corner.folder / "tuning", vectors=("v(ph0)", decks.RAIL_CURRENT, RAIL),
                            sense_rail=True)
-    oscillator.settle_bias()
-    figures = {}
-    for name, band, vctrl in (("top", TOP_BAND, high), ("low", 0, low)):
-        frequency = oscillator.frequency(band, vctrl, settle=BAND_WAIT)
-        current = oscillator.mean(decks.RAIL_CURRENT, band, vctrl)
-        if not current > 0:
-            raise MeasurementError(f"the ring drew {current:g} A from its rail in band {band}")
-        figures[name] = (frequency, current, oscillator.mean(RAIL, band, vctrl))
-    return figures
+
+    def read(oscillator):
+        oscillator.settle_bias()
+        figures = {}
+        for name, band, vctrl in (("top", TOP_BAND, high), ("low", 0, low)):
+            frequency = oscillator.frequency(band, vctrl, settle=BAND_WAIT)
+            current = oscillator.mean(decks.RAIL_CURRENT, band, vctrl)
+            if not current > 0:
+                raise MeasurementError(f"the ring drew {current:g} A from its rail in band {band}")
+            figures[name] = (frequency, current, oscillator.mean(RAIL, band, vctrl))
+        return figures
+
+    return at_fine_step(oscillator, read)
 
 
 def run(corner):

@@ -407,10 +407,14 @@ def lock_point(corner, folder, target):
     vmid = preset_level(corner)
     step = step_guess(15, vmid, corner.vdd)
     oscillator = tuning.TuningRun(corner, vmid, step, folder)
-    oscillator.settle_bias()
-    band, _ = search_band(lambda band: oscillator.frequency(band, vmid), target)
-    level, _ = oscillator.lock_level(band, target, vmid)
-    lock, kvco, _, _ = characterise_ring.local_gain(oscillator, band, level, target)
+
+    def read(oscillator):
+        oscillator.settle_bias()
+        band, _ = search_band(lambda band: oscillator.frequency(band, vmid), target)
+        level, _ = oscillator.lock_level(band, target, vmid)
+        return (band, level) + characterise_ring.local_gain(oscillator, band, level, target)[:2]
+
+    band, _, lock, kvco = tuning.at_fine_step(oscillator, read)
     return vmid, band, lock, kvco, oscillator
 
 

@@ -7,7 +7,7 @@ import numpy as np
 from .. import decks, measure
 from ..measure import MeasurementError
 from .common import finish, preset_level, progress, report, step_guess
-from .tuning import EXACT_OPTIONS, LONGEST, TuningRun, oscillator_lines
+from .tuning import EXACT_OPTIONS, LONGEST, TuningRun, at_fine_step, oscillator_lines
 
 RIPPLE_VOLT = 10e-3
 RIPPLE_HZ = 20e6
@@ -195,15 +195,20 @@ def run(corner):
     vmid = preset_level(corner)
     report("preset_v", vmid)
     tuning = TuningRun(corner, vmid, step_guess(15, vmid, corner.vdd), corner.folder / "tuning")
-    tuning.settle_bias()
-    settings = []
-    for modulus in MODULI:
-        target = modulus * decks.REFERENCE_HZ
-        band = tuning.search(target, vmid)
-        level, found = tuning.lock_level(band, target, vmid)
-        progress(f"supply: N = {modulus} in band {band}, {found / 1e6:.1f} MHz at "
-                 f"vctrl {level:.4f} V")
-        settings.append((modulus, band, level, found))
+
+    def search(tuning):
+        tuning.settle_bias()
+        settings = []
+        for modulus in MODULI:
+            target = modulus * decks.REFERENCE_HZ
+            band = tuning.search(target, vmid)
+            level, found = tuning.lock_level(band, target, vmid)
+            progress(f"supply: N = {modulus} in band {band}, {found / 1e6:.1f} MHz at "
+                     f"vctrl {level:.4f} V")
+            settings.append((modulus, band, level, found))
+        return settings
+
+    settings = at_fine_step(tuning, search)
 
     worst, worst_line, rejection = 0.0, 0.0, np.inf
     for modulus, band, level, found in settings:

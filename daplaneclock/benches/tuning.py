@@ -36,6 +36,19 @@ LEVEL_STEP_LIMIT = 0.2
 COMPLIANCE_MARGIN = 0.45
 MINIMUM_STEPS_PER_CYCLE = 50
 LONGEST = 3e-6
+# a run that the ring outran starts again at a fiftieth of the cycle it ran,
+# less this share, and at most this many times
+FINER_MARGIN = 1.1
+FINER_TRIES = 3
+
+
+class FastRing(MeasurementError):
+    """The ring ran faster than the run's step allows; frequency is what it ran at."""
+
+    def __init__(self, frequency):
+        super().__init__(f"the ring ran at {frequency / 1e6:.0f} MHz, faster than "
+                         f"{MINIMUM_STEPS_PER_CYCLE} steps a cycle of the tuning run")
+        self.frequency = frequency
 
 
 def oscillator_lines(vdd, prescaler=False):
@@ -90,16 +103,26 @@ class TuningRun:
             raise ValueError("a tuning run must keep v(ph0)")
         self.corner = corner
         self.vdd = corner.vdd if vdd is None else vdd
-        self.step = step
         self.vectors = ["time"] + list(vectors)
-        self.transient = shared.Transient(tuning_deck(corner, vctrl, step, vectors, prescaler,
-                                                      self.vdd, temp, rail, sense_rail),
-                                          folder, "tuning")
+        self._deck = lambda fine: tuning_deck(corner, vctrl, fine, vectors, prescaler, self.vdd,
+                                              temp, rail, sense_rail)
+        self._start = vctrl
+        self.step = step
+        self.transient = shared.Transient(self._deck(step), folder, "tuning")
+        self._clear()
+
+    def _clear(self):
         self.now = 0.0
         self.band = START_BAND
-        self.vctrl = vctrl
+        self.vctrl = self._start
         self.found = {}
         self.windows = {}
+
+    def restart(self, step):
+        """The same deck from its operating point again, at another step; all readings are dropped."""
+        self.step = step
+        self.transient.load(self._deck(step))
+        self._clear()
 
     def table(self):
         return self.transient.table(self.vectors)
@@ -117,8 +140,7 @@ class TuningRun:
 
     def _check_step(self, frequency):
         if frequency * self.step * MINIMUM_STEPS_PER_CYCLE > 1:
-            raise MeasurementError(f"the ring ran at {frequency / 1e6:.0f} MHz, faster than "
-                                   f"{MINIMUM_STEPS_PER_CYCLE} steps a cycle of the tuning run")
+            raise FastRing(frequency)
         return frequency
 
     def settle_bias(self):
@@ -213,3 +235,21 @@ class TuningRun:
             return level, found
         raise MeasurementError(f"band {band} reached {found / 1e6:.1f} MHz at vctrl "
                                f"{level:.3f} V, not {target / 1e6:.1f} MHz")
+
+
+def at_fine_step(run, procedure):
+    """procedure(run), begun again on a finer step each time the ring outruns the run's step.
+
+    The step's guess comes before the ring has run; at a fast corner the top
+    bands can outrun it, and every figure must come from at least
+    MINIMUM_STEPS_PER_CYCLE steps a cycle, so the run starts again from its
+    operating point at a fiftieth of the cycle it reached, less a tenth.
+    """
+    for _ in range(FINER_TRIES):
+        try:
+            return procedure(run)
+        except FastRing as error:
+            step = 1 / (FINER_MARGIN * MINIMUM_STEPS_PER_CYCLE * error.frequency)
+            print(f"# {error}; again at a {step * 1e12:.2f} ps step", flush=True)
+            run.restart(step)
+    return procedure(run)

@@ -17,7 +17,9 @@ from .common import (RING_FIT, RING_FLICKER_FIT, _noise_command, _static, bench_
 COMPLIANCE_MARGIN = 0.45
 KVCO_STEP = 25e-3
 # the tuning run's step is a fiftieth of a cycle of this multiple of the target,
-# which covers the fastest band at the preset level at every corner
+# which covers the fastest band at the preset level at tt and ss; at ff band 15
+# runs at about 2.06 times the target there, and the run starts again on a
+# finer step (tuning.at_fine_step)
 TUNING_HEADROOM = 2.0
 
 # Bypass skips a device whose terminals moved little, and in a free-running ring
@@ -94,14 +96,19 @@ def lock_point(corner, vmid, target=decks.TARGET_HZ, tag="tuning"):
     step = 1 / (STEPS_PER_CYCLE * TUNING_HEADROOM * target)
     oscillator = tuning.TuningRun(corner, vmid, step, corner.folder / tag,
                                   vectors=("v(ph0)", RAIL, decks.RAIL_CURRENT), sense_rail=True)
-    oscillator.settle_bias()
-    preset_hz = np.array([oscillator.frequency(band, vmid) for band in range(16)])
-    band, _ = search_band(lambda code: preset_hz[code], target)
-    level, _ = oscillator.lock_level(band, target, vmid)
-    lock, kvco, points, found = local_gain(oscillator, band, level, target)
-    rail_v = oscillator.mean(RAIL, band, level)
-    rail_a = oscillator.mean(decks.RAIL_CURRENT, band, level)
-    return LockPoint(float(vmid), int(band), lock, kvco, preset_hz, points, found, rail_v, rail_a)
+
+    def read(oscillator):
+        oscillator.settle_bias()
+        preset_hz = np.array([oscillator.frequency(band, vmid) for band in range(16)])
+        band, _ = search_band(lambda code: preset_hz[code], target)
+        level, _ = oscillator.lock_level(band, target, vmid)
+        lock, kvco, points, found = local_gain(oscillator, band, level, target)
+        rail_v = oscillator.mean(RAIL, band, level)
+        rail_a = oscillator.mean(decks.RAIL_CURRENT, band, level)
+        return LockPoint(float(vmid), int(band), lock, kvco, preset_hz, points, found, rail_v,
+                         rail_a)
+
+    return tuning.at_fine_step(oscillator, read)
 
 
 def local_gain(oscillator, band, level, target):

@@ -8,7 +8,7 @@ import numpy as np
 from model import noise as model_noise
 
 from .. import decks
-from ..benches.tuning import TuningRun
+from ..benches.tuning import TuningRun, at_fine_step
 from ..benches.common import STEPS_PER_CYCLE
 from ..measure import MeasurementError
 from ..ngspice import measured, read_table, run
@@ -308,6 +308,13 @@ def rail_pushing(corner, band, vctrl, rail_v, frequency_hz, tag="rail_pushing"):
     found = []
     for name, level in (("low", rail_v - RAIL_STEP), ("high", rail_v + RAIL_STEP)):
         oscillator = TuningRun(corner, vctrl, step, corner.folder / tag / name, rail=level)
-        oscillator.settle_bias()
-        found.append(oscillator.frequency(band, vctrl))
+
+        def read(oscillator):
+            # the bias settles in the band measured: at this vctrl the start
+            # band may run far faster than the step allows
+            oscillator.set(band=band)
+            oscillator.settle_bias()
+            return oscillator.frequency(band, vctrl)
+
+        found.append(at_fine_step(oscillator, read))
     return (found[1] - found[0]) / (2 * RAIL_STEP)
