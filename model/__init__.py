@@ -2,7 +2,7 @@
 
 from .acquisition import Controls, Cycle, Loop
 from .compare import largest_gap_pct
-from .parameters import BandTable, LoopParameters, ModelError
+from .parameters import BandTable, LoopParameters, ModelError, TuningCurve
 
 __all__ = ["BandTable", "Controls", "Cycle", "Loop", "LoopParameters", "ModelError",
-           "largest_gap_pct"]
+           "TuningCurve", "largest_gap_pct"]

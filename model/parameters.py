@@ -239,3 +239,50 @@ class BandTable:
     def scaled(self, factor):
         """The same table with every frequency multiplied by factor (a drift)."""
         return BandTable(self.vctrl_v, self.frequencies_hz * _positive("factor", factor))
+
+
+class TuningCurve:
+    """One band's frequency against vctrl over the span that a large step crosses.
+
+    Between its ends the curve is the parabola f(v) = f0 + k (v - v0) + q (v - v0)^2,
+    and outside them it goes on straight with the gain at the nearer end.
+    The gain must be positive at both ends, and so across the span.
+    """
+
+    def __init__(self, v0, f0, k, q, span):
+        self.v0 = _number("v0", v0)
+        self.f0 = _positive("f0", f0)
+        self.k = _number("k", k)
+        self.q = _number("q", q)
+        try:
+            low, high = (_number("span", end) for end in span)
+        except (TypeError, ValueError):
+            raise ModelError(f"span = {span!r} is not two vctrl levels") from None
+        if not low < high:
+            raise ModelError(f"span from {low:g} to {high:g} V is empty")
+        self.span = (low, high)
+        if not (self.gain(low) > 0 and self.gain(high) > 0):
+            raise ModelError(f"the tuning curve's gain is not positive from {low:.3f} to "
+                             f"{high:.3f} V")
+
+    @classmethod
+    def anchored(cls, lock_v, lock_hz, gain, other_v, other_hz):
+        """The parabola with gain at lock_v that passes through lock_hz there and other_hz at other_v."""
+        lock_v, other_v = _number("lock_v", lock_v), _number("other_v", other_v)
+        if lock_v == other_v:
+            raise ModelError("a tuning curve needs two vctrl levels")
+        lock_hz, other_hz = _positive("lock_hz", lock_hz), _positive("other_hz", other_hz)
+        gain = _positive("gain", gain)
+        offset = other_v - lock_v
+        q = (other_hz - lock_hz - gain * offset) / offset ** 2
+        return cls(lock_v, lock_hz, gain, q, sorted((lock_v, other_v)))
+
+    def gain(self, vctrl):
+        """df/dv in Hz/V, held at its end values outside the span."""
+        vctrl = min(max(vctrl, self.span[0]), self.span[1])
+        return self.k + 2 * self.q * (vctrl - self.v0)
+
+    def frequency(self, vctrl):
+        inside = min(max(vctrl, self.span[0]), self.span[1])
+        offset = inside - self.v0
+        return self.f0 + self.k * offset + self.q * offset ** 2 + self.gain(inside) * (vctrl - inside)

@@ -178,3 +178,41 @@ Loop run at ff slowed three times once the divider ran
    Second fix, not yet signed off: the loop deck uses Sparse and no longer sets ``xmu``. ``signoff sim signoff/daplaneclock.toml loop --corner ff`` with it (2026-12-23) released at 824 ns on its second try (370 s of CPU) and reached 2.00 us after release at 1087 s against 3548 s with KLU; the phase error came within 100 ps about 1.95 us after release and its cycle-to-cycle spread fell to about 30 ps against 100 to 170 ps with KLU. What is left: the rail's wander under bypass (bypass off on the loop deck costs about 1.5 times the CPU), the loop bench's minutes against its new time, and the tt and ss loop runs and the whole sign-off on the new deck. Whether the same bypass wander sits in the supply and osc benches has not been run.
 
    The whole ``.ci/run`` on a clean clone of the branch with this deck (2026-12-23, 68022bb) then ran the loop bench at every corner within its minutes: locked at tt, ss and ff, settled 1.96, 1.72 and 1.84 us after release (runs of 3.28, 3.60 and 2.96 us), static error 4.4, 15.6 and 8.4 ps, 7.73, 7.13 and 8.64 mW, in 1236, 1210 and 1441 s of CPU. But ``model_agreement`` broke: the model's phase-error response from the run's own state at release differs by 4.9 % at tt, 19.6 % at ss and 25.1 % at ff of the 2 ns step, against at most 20 % (2.2, 7.0 and 5.8 % before the ring supply, and 11.8 and 14.6 % at tt and ss in the KLU design runs with the ring supply). At ff the loop starts 6.4 % fast (665.2 MHz at 1.094 V against 625 MHz) and vctrl falls by 0.11 V to lock, so the ring's current, which follows its frequency, falls by about 6 %; the rail's response to that load step and the rail's wander under bypass are neither in the model, which is the likely cause, not yet checked. ``.ci/run`` printed 13443 s of CPU over 70 finished bench runs (2 unfinished, rail and model at ff) against the 14400 s it may print, in 36 minutes of wall time; the ring configuration ended SIGNOFF PASS, the main one SIGNOFF FAIL, with the rail bench's planted fault not judged because its row fails without it, and ``make datasheet`` stopped on the missing ff verdict of ``phase_margin``. The same run stopped the rail and model benches at ff, where band 15 ran at 1473 and 1287 MHz, faster than 50 steps a cycle of the tuning run's fixed step, so their ff rows had no value. The ring supply does not land until ``model_agreement`` holds at every corner again and those benches run at ff.
+
+Model agreement broke at ff with the ring supply
+   Cause: the loop run starts off frequency, and the model's ring was the straight line of the local Kvco through the release state. At ff the ring starts 6.4 % fast (665.2 MHz at 1.094 V) and locks at 0.981 V, where the oscillator bench's local gain is 338 MHz/V against a chord of 354 MHz/V over the span. The frequency error over the first cycles sets most of the response (the phase error reaches -5.8 ns from a 2 ns start), so a 5 % error in the gain over the span moves the largest gap by 15 % of the step. At ss the run starts 1.4 % slow and 48 mV below lock, and the gain over that span in the run is about 190 MHz/V against a local 154 MHz/V.
+
+   Offline checks on the design runs' waves (``signoff sim signoff/daplaneclock.toml loop --corner CORNER`` of 2026-12-23 at tt and ss, and the ff run of the Sparse deck above), with the model fed the same measured parameters:
+
+   .. list-table:: Largest gap, % of the 2 ns step
+      :header-rows: 1
+
+      * - Model ring
+        - tt
+        - ss
+        - ff
+      * - straight line of the local Kvco (the bench as it was)
+        - 4.9
+        - 19.6
+        - 25.1
+      * - parabola through three oscillator-bench points (lock level +-25 mV and the release level)
+        - 2.6
+        - 21.6
+        - 10.6
+      * - chord through release and lock
+        - 4.1
+        - 13.1
+        - 9.8
+      * - parabola through the run's release and lock, local Kvco at lock
+        - 3.3
+        - 9.9
+        - 12.0
+
+   The oscillator bench's parabola did not help at ss, because the oscillator bench's ring and the loop's ring differ by a few tenths of a percent at the same vctrl: at ss, band 5 at 1.033 V ran at 615.5 MHz in the loop run during preset, 616.6 MHz in a tuning run without device bypass once settled, and about 617.0 MHz in the oscillator bench's sweep (interpolated from 618.7 MHz at 1.036 V). Over the first cycles such an offset is as large as the whole gap allowed. The same tuning run also showed the ring at ss still settling 120 ns after settle falls, 616.9 MHz at 140 ns against 616.6 MHz from 200 ns on, which the sweeps' 120 ns wait does not cover (``/tmp`` work runs, not kept).
+
+   Fix: the loop bench's model now follows the parabola through the run's own release state and its lock, N times the reference at the run's mean vctrl over its last 16 cycles, with the oscillator bench's local Kvco at lock (``TuningCurve.anchored``, ``loop.run_curve``); within 25 mV of lock it keeps the straight line. The pump, filter and Kvco still come from the block runs at the lock level. The loop bench prints the model ring's gain at the release level as ``kvco_release_mhz_per_v``.
+
+Tuning runs stopped at ff on a guessed step
+   Cause: a tuning run's time step is fixed before the ring runs, from ``step_guess`` or a multiple of the target, and the rail and model benches at ff found band 15 at 1473 and 1287 MHz, above the guesses' 1250 MHz, so they stopped. Once past that, the model bench at ff stopped again in the rail pushing run, which settled its bias in the start band, band 8 at 953 MHz, before stepping to band 3.
+
+   Fix: a tuning run that the ring outruns starts again from its operating point at a fiftieth of the cycle that it reached, less a tenth, up to three times (``tuning.at_fine_step``), in every bench that guesses its step; the rail pushing run settles in the band that it measures. ``signoff sim`` of the rail bench at ff then ran (195 s of CPU, every rail row met), and the model bench at ff ran to its end (429 s).
