@@ -3,14 +3,14 @@
 .subckt bias vdd vss ipump ivco
 
 * beta multiplier core
-XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit device
-XM2a pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit
-XM2b pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit
-XM2c pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit
-XM2d pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4x unit
+XM1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit device; 16 um2 at W/L 4 halves its flicker, the ring's largest jitter source at 4 um2
+XM2a pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x unit
+XM2b pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x unit
+XM2c pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x unit
+XM2d pbias nbias degen vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x unit
 XM3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for headroom at 1.71 V
 XM4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM3
-XR1 degen vss vss sky130_fd_pr__res_high_po w=1.41 l=16.3 $ sets 25 uA at tt
+XR1 degen vss vss sky130_fd_pr__res_high_po w=1.41 l=15.45 $ sets 25 uA at tt
 
 * hold pbias to vdd
 XC1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 450 fF

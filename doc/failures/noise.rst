@@ -111,6 +111,13 @@ Attempt 5 (run ``model_ss_a5``)
 
    It replaces ``xnf``, ``xpfu`` and the old floor devices. In standby it draws about 150 uA that the old floor switch had cut.
 
+The ring supply raised it, and the bias block's unit device took it back
+   Cause: with the ring on the ring supply's lower rail (about 1.50 V at ss), the model bench at ss on the extracted ring gave 79.4 ps (``signoff sim signoff/daplaneclock.toml model --corner ss``, 2026-12-23, run ``model_ss``), 8.1 ps above the 71.3 ps of the last sign-off run before it, against the 3 ps that the ring supply may add. The ring supply's own output noise gives 1.35 ps of it. The rest is the ring's: at the lower swing a unit of bias current moves the ring's frequency more, and the same bias devices lead, ``xbias.xm1`` at 43 ps alone, the V-to-I's floor diode ``xvtoi.xnfd`` at 28.8 ps, ``xvtoi.xnd`` at 23.9 ps, the ring's ``xnd`` at 22.8 ps and ``xbias.xm12`` at 18.6 ps.
+
+   Fix: the bias block's beta-multiplier devices, ``XM1`` and the four ``XM2`` units, went from W/L = 4/1 to 8/2 um, four times their gate area at the same W/L, and the degeneration resistor from 16.3 to 15.45 um long to keep 25 uA at tt (the longer devices had lowered it to 23.0 uA). The bias bench (``make block BENCH=bias CORNER=...``) gives 24.97, 24.87 and 26.10 uA at tt, ss and ff against 25.06, 24.35 and 26.16 uA before. The model bench at ss (run ``model_ss2``, with the resistor at 15.4 um, 0.5 % more current) then gave 69.6 ps, with ``xbias.xm1`` at 27.3 ps alone, Kvco 156.9 MHz/V, 1.35 MHz of bandwidth and 64.2 degrees of phase margin. The row still needs the quiet bias of the next step.
+
+   At 15.4 um the whole loop deck's operating point at ff did not converge: dynamic gmin, true gmin and source stepping each failed, and ngspice's transient operating point had not finished after 10 minutes. The old sizes and the resistor at 15.0, 15.3, 15.45, 15.5 and 15.8 um each converged in 8 to 16 s (``/tmp`` work runs of the loop bench's operating-point deck, not kept). So whether the whole PLL's operating point is found turns on the Newton path, and a small change of size can lose it by chance; at 15.45 um the loop decks at tt, ss and ff converge (by dynamic gmin stepping at tt and ss, by source stepping at ff) with the bias started. This stays open under ``bias_operating_point``.
+
 Why the row is out of reach here
 --------------------------------
 
