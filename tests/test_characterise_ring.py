@@ -1,5 +1,7 @@
 """Ring measurement tests"""
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -21,6 +23,53 @@ def test_kvco_local_is_the_slope_of_the_two_points(monkeypatch):
     assert characterise_ring.kvco_local(None, 6, 0.85) == pytest.approx(-240e6)
     with pytest.raises(MeasurementError):
         characterise_ring.kvco_local(None, 6, 0.85, delta=0)
+
+
+class CreepingRing:
+    """A tuning run whose ring runs at 600 MHz + 400 MHz/V once settled.
+
+    From the start it creeps up by 5 MHz with a 50 ns time constant, and
+    after a vctrl step it lags by 2 MHz with a 20 ns one.
+    """
+
+    def __init__(self, corner, vctrl, step, folder):
+        self.now, self.band, self.vctrl, self.since = 0.0, 8, vctrl, -1.0
+        self.reads = []
+
+    def set(self, band=None, vctrl=None):
+        if band is not None:
+            self.band = band
+        if vctrl is not None and vctrl != self.vctrl:
+            self.vctrl, self.since = vctrl, self.now
+
+    def advance(self, duration):
+        self.now += duration
+
+    def frequency(self, band, vctrl, settle=3e-9):
+        self.set(band, vctrl)
+        self.advance(settle)
+        self.reads.append((band, vctrl, self.now - self.since))
+        return (600e6 + 400e6 * (vctrl - 1.0) - 5e6 * np.exp(-self.now / 50e-9)
+                - 2e6 * np.exp(-(self.now - self.since) / 20e-9))
+
+
+def test_settled_gain_reads_the_ring_after_it_has_settled(monkeypatch, tmp_path):
+    runs = []
+
+    def start(*arguments):
+        runs.append(CreepingRing(*arguments))
+        return runs[-1]
+
+    monkeypatch.setattr(characterise_ring.tuning, "TuningRun", start)
+    corner = SimpleNamespace(folder=tmp_path)
+    gain = characterise_ring.kvco_settled(corner, 3, 1.0)
+    print(f"settled gain {gain / 1e6:.2f} MHz/V, reads {runs[0].reads}")
+    assert gain == pytest.approx(400e6, rel=0.01)
+    (band_low, low, _), (band_high, high, since) = runs[0].reads
+    assert (band_low, band_high) == (3, 3) and low < 1.0 < high
+    assert since >= characterise_ring.SETTLED_STEP
+    with pytest.raises(MeasurementError):
+        characterise_ring.kvco_settled(corner, 3, 1.0, delta=0)
 
 
 def test_band_table_follows_the_band_in_use():

@@ -307,7 +307,7 @@ def test_measured_parameters_take_the_short_runs_at_the_lock_level(monkeypatch, 
         return characterise_filter.FilterValues(r_ohm=16.45e3, c1_f=44.2e-12, c2_f=2.36e-12,
                                                 worst_fit=0.001)
 
-    monkeypatch.setattr(characterise_ring, "kvco_local", kvco)
+    monkeypatch.setattr(characterise_ring, "kvco_settled", kvco)
     monkeypatch.setattr(loop, "pulsed_currents", pump)
     monkeypatch.setattr(characterise_filter, "filter_values", filter_values)
     parameters = loop.measured_parameters(fake_corner(tmp_path), 2, 1.03, 25, 1, 1.068)

@@ -391,8 +391,12 @@ def pulsed_currents(corner, vctrl, pump_code, width):
 
 
 def measured_parameters(corner, band, vctrl, modulus, pump_code, preset, width=2e-9):
-    """Loop parameters from short runs at the corner: Kvco of the band, pulsed pump, filter."""
-    kvco = characterise_ring.kvco_local(corner, band, vctrl, tag="model_kvco")
+    """Loop parameters from short runs at the corner: Kvco of the band, pulsed pump, filter.
+
+    Kvco is read from the settled ring, because the response's frequency error
+    turns on it.
+    """
+    kvco = characterise_ring.kvco_settled(corner, band, vctrl, tag="model_kvco")
     up, down = pulsed_currents(corner, vctrl, pump_code, width)
     values = characterise_filter.filter_values(corner, vctrl, tag="model_filter")
     return LoopParameters(modulus=modulus, kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down,

@@ -57,6 +57,38 @@ def kvco_local(corner, band, vctrl, delta=KVCO_STEP, tag=None):
     return (high - low) / (2 * delta)
 
 
+# After settle falls the ring creeps by about 0.8 % over 150 ns at ff while the
+# ring supply's rail and the bias settle, and after a 50 mV vctrl step it
+# overshoots by 0.04 % and settles within 80 ns (band 3 at ff). The settled gain
+# reads the first level this long after the start and the second this long
+# after its step.
+SETTLED_START = 250e-9
+SETTLED_STEP = 100e-9
+
+
+def kvco_settled(corner, band, vctrl, delta=KVCO_STEP, tag="kvco_settled"):
+    """Local gain of one band in Hz/V, read in one tuning run once the ring has settled.
+
+    Two sweeps that each start from the operating point read the ring 120 ns
+    after it, before the ring supply's rail and the bias have settled: at ff
+    band 3 they gave 314 MHz/V where the settled ring gives 357 MHz/V.
+    """
+    if not delta > 0:
+        raise MeasurementError("the gain needs a positive vctrl step")
+    low, high = vctrl - delta, vctrl + delta
+    step = 1 / (STEPS_PER_CYCLE * TUNING_HEADROOM * decks.TARGET_HZ)
+    oscillator = tuning.TuningRun(corner, low, step, corner.folder / tag)
+
+    def read(oscillator):
+        oscillator.set(band=band)
+        oscillator.advance(SETTLED_START)
+        below = oscillator.frequency(band, low)
+        above = oscillator.frequency(band, high, settle=SETTLED_STEP)
+        return (above - below) / (high - low)
+
+    return tuning.at_fine_step(oscillator, read)
+
+
 def tuning_pair(corner, band, vctrl, delta=KVCO_STEP, tag=None):
     """Frequencies of one band in Hz at vctrl - delta and vctrl + delta, each from its own sweep."""
     if not delta > 0:
