@@ -13,18 +13,6 @@ from model.parameters import BandTable
 
 # oscillator gain
 
-def test_kvco_local_is_the_slope_of_the_two_points(monkeypatch):
-    print("local gain from two stubbed sweeps")
-    found = {0.825: 620e6, 0.875: 632e6}
-    monkeypatch.setattr(characterise_ring, "band_frequencies",
-                        lambda corner, bands, vctrl, tag: np.array([found[round(vctrl, 3)]]))
-    assert characterise_ring.kvco_local(None, 6, 0.85) == pytest.approx(240e6)
-    found = {0.825: 632e6, 0.875: 620e6}
-    assert characterise_ring.kvco_local(None, 6, 0.85) == pytest.approx(-240e6)
-    with pytest.raises(MeasurementError):
-        characterise_ring.kvco_local(None, 6, 0.85, delta=0)
-
-
 class CreepingRing:
     """A tuning run whose ring runs at 600 MHz + 400 MHz/V once settled.
 

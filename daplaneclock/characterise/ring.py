@@ -8,7 +8,7 @@ from model import noise as model_noise
 
 from .. import decks, measure
 from ..benches import tuning
-from ..benches.common import BIAS_SETTLE, STEPS_PER_CYCLE, band_frequencies, search_band
+from ..benches.common import BIAS_SETTLE, STEPS_PER_CYCLE, search_band
 from ..measure import MeasurementError
 from ..ngspice import measured, read_table, run
 from .common import (RING_FIT, RING_FLICKER_FIT, _noise_command, _static, bench_netlist,
@@ -51,12 +51,6 @@ def _oscillator_lines(settle):
 
 # oscillator gain
 
-def kvco_local(corner, band, vctrl, delta=KVCO_STEP, tag=None):
-    """Local gain of one band in Hz/V, from its frequencies delta either side of vctrl."""
-    low, high = tuning_pair(corner, band, vctrl, delta, tag)
-    return (high - low) / (2 * delta)
-
-
 # After settle falls the ring creeps by about 0.8 % over 150 ns at ff while the
 # ring supply's rail and the bias settle, and after a 50 mV vctrl step it
 # overshoots by 0.04 % and settles within 80 ns (band 3 at ff). The settled gain
@@ -87,16 +81,6 @@ def kvco_settled(corner, band, vctrl, delta=KVCO_STEP, tag="kvco_settled"):
         return (above - below) / (high - low)
 
     return tuning.at_fine_step(oscillator, read)
-
-
-def tuning_pair(corner, band, vctrl, delta=KVCO_STEP, tag=None):
-    """Frequencies of one band in Hz at vctrl - delta and vctrl + delta, each from its own sweep."""
-    if not delta > 0:
-        raise MeasurementError("the gain needs a positive vctrl step")
-    tag = tag or f"kvco_b{band:02d}_{vctrl * 1e3:.0f}mv"
-    low = band_frequencies(corner, [band], vctrl - delta, f"{tag}_low")[0]
-    high = band_frequencies(corner, [band], vctrl + delta, f"{tag}_high")[0]
-    return low, high
 
 
 @dataclass(frozen=True)

@@ -210,7 +210,9 @@ Model agreement broke at ff with the ring supply
 
    The oscillator bench's parabola did not help at ss, because the oscillator bench's ring and the loop's ring differ by a few tenths of a percent at the same vctrl: at ss, band 5 at 1.033 V ran at 615.5 MHz in the loop run during preset, 616.6 MHz in a tuning run without device bypass once settled, and about 617.0 MHz in the oscillator bench's sweep (interpolated from 618.7 MHz at 1.036 V). Over the first cycles such an offset is as large as the whole gap allowed. The same tuning run also showed the ring at ss still settling 120 ns after settle falls, 616.9 MHz at 140 ns against 616.6 MHz from 200 ns on, which the sweeps' 120 ns wait does not cover (``/tmp`` work runs, not kept).
 
-   Fix: the loop bench's model now follows the parabola through the run's own release state and its lock, N times the reference at the run's mean vctrl over its last 16 cycles, with the oscillator bench's local Kvco at lock (``TuningCurve.anchored``, ``loop.run_curve``); within 25 mV of lock it keeps the straight line. The pump, filter and Kvco still come from the block runs at the lock level. The loop bench prints the model ring's gain at the release level as ``kvco_release_mhz_per_v``.
+   Fix: the loop bench's model now follows the parabola through the run's own release state and its lock, N times the reference at the run's mean vctrl over its last 16 cycles, with the local Kvco at lock (``TuningCurve.anchored``, ``loop.run_curve``); within 25 mV of lock it keeps the straight line. The pump, filter and Kvco still come from the block runs at the lock level. The loop bench prints the model ring's gain at the release level as ``kvco_release_mhz_per_v``.
+
+   A design run at ff with this and the bias block's new sizes (``signoff sim ... loop --corner ff``, run ``loop_ff6``) then gave 17.3 %, with a local Kvco of 314 MHz/V where the run before had 338 MHz/V. The Kvco came from two oscillator-bench sweeps, each from the operating point and read 120 ns after it. A tuning run of band 3 at ff held for 240 ns at each level showed why: once settle falls the ring creeps up by about 0.8 % over 150 ns while the ring supply's rail and the bias settle (609.5 to 614.2 MHz at 0.955 V), and after a 50 mV step of vctrl it overshoots by 0.04 % and settles within about 80 ns. Settled, the band gives 614.18 and 632.02 MHz at 0.955 and 1.005 V, 357 MHz/V, against the sweeps' 614.74 and 630.45 MHz. The loop bench now reads Kvco in one tuning run, the lower level 250 ns after the start and the upper 100 ns or more after its step (``characterise_ring.kvco_settled``). With it, the offline comparison on the same waves gives 3.3 % at tt (the tt wave predates the bias change), 8.5 % at ss (run ``loop_ss5``) and 11.4 % at ff (run ``loop_ff6``), with Kvco 236, 159 and 358 MHz/V. The oscillator bench's sweeps and the model bench's tuning run still read the ring before it has settled (``signoff/pending``, ``tuning_reading_settle``).
 
 Tuning runs stopped at ff on a guessed step
    Cause: a tuning run's time step is fixed before the ring runs, from ``step_guess`` or a multiple of the target, and the rail and model benches at ff found band 15 at 1473 and 1287 MHz, above the guesses' 1250 MHz, so they stopped. Once past that, the model bench at ff stopped again in the rail pushing run, which settled its bias in the start band, band 8 at 953 MHz, before stepping to band 3.
