@@ -128,8 +128,8 @@ The third review read the controller's revised rules and the benches still to be
    * - T3
      - The loop run starts 0.2 to 1.6 % off 625 MHz, so a model started from a pure phase step disagrees by up to 27 % at ss while its Kvco is 16 % low.
      - serious
-     - The model starts from the run's measured state at release (first phase error, frequency error, vctrl) with the local Kvco of the band in use. Where the release lies 25 mV or more from lock, the model's ring follows the parabola through the run's release and lock with that Kvco at lock, because the gain changes over the span (at ff the run starts 6.4 % fast; doc/failures/loop.rst).
-     - Loop bench figure ``model_error_pct`` (row ``model_agreement``) at every corner, and the pytest cases of the comparison in ``tests/test_loop.py`` (a known answer, a wrong release frequency that fails, and a run on a curved band that a straight-line model misses).
+     - The model starts from the run's measured state at release (first phase error, frequency error, vctrl) with the local Kvco of the band in use, read from the settled ring (doc/failures/loop.rst).
+     - Loop bench figure ``model_error_pct`` (row ``model_agreement``) at every corner, and the pytest cases of the comparison in ``tests/test_loop.py`` (a known answer, and a wrong release frequency that fails).
    * - T4
      - The budget lines left out pflag, the faults and the ring's configuration, and the loop bench repeated the model bench, for 195 to 225 CPU minutes in all.
      - serious

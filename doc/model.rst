@@ -108,16 +108,15 @@ Event-driven loop
 
 The detector is tri-state. A reference edge raises UP and a divided edge raises DN, and once both are high they fall together ``reset_delay_s`` later, with ``net_charge_c`` added to vctrl. In lock the loop therefore settles at a static phase error of -((Iup - Idn) x reset delay + net charge) / I. When div_rst is released, the detector misses the reference edge of that period, and the first divided edge falls N ring edges later. vctrl and the zero node are held within the supply rails, which stands in for the pump's compliance. You can replace ``loop.parameters`` or ``loop.bands`` between periods, for example to let the bands drift with temperature or to kill the pump.
 
-``Loop.from_state(parameters, phase_error_s, frequency_hz, vctrl_v, zero_v=None, curve=None)`` starts a loop at the release of div_rst, with its first divided edge exactly ``phase_error_s`` from the next reference edge and the ring on the straight line of slope Kvco through ``frequency_hz`` at ``vctrl_v``, or, given a ``TuningCurve``, on that curve moved to pass through the same point. A ``TuningCurve`` is a parabola, f(v) = f0 + k (v - v0) + q (v - v0)^2, over a span of vctrl, straight on with the end's gain outside it; its gain must be positive across the span. ``TuningCurve.anchored(lock_v, lock_hz, gain, other_v, other_hz)`` gives the one with the gain at lock_v that passes through both points. The loop bench anchors it on the run's own release state and on its lock (N times the reference at the lock level), with the oscillator bench's local Kvco, because the two decks' rings differ by up to 0.4 % in absolute frequency at the same vctrl, which over the run's first cycles is as large as the whole gap allowed. ``run(cycles)`` then returns the phase error at every divided edge. The loop bench uses it from the transistor run's measured state at release, so the model sees the same phase and frequency step. ``compare.largest_gap_pct`` gives the largest cycle-by-cycle gap between the two responses as a share of the starting error.
+``Loop.from_state(parameters, phase_error_s, frequency_hz, vctrl_v, zero_v=None)`` starts a loop at the release of div_rst, with its first divided edge exactly ``phase_error_s`` from the next reference edge and the ring on the straight line of slope Kvco through ``frequency_hz`` at ``vctrl_v``. ``run(cycles)`` then returns the phase error at every divided edge. The loop bench uses it from the transistor run's measured state at release, so the model sees the same phase and frequency step. ``compare.largest_gap_pct`` gives the largest cycle-by-cycle gap between the two responses as a share of the starting error.
 
 .. code-block:: python
 
-   from model import Loop, LoopParameters, TuningCurve, largest_gap_pct
+   from model import Loop, LoopParameters, largest_gap_pct
 
    parameters = LoopParameters(modulus=25, kvco_hz_per_v=kvco, icp_up_a=up, icp_down_a=down,
                                r_ohm=r, c1_f=c1, c2_f=c2)
-   curve = TuningCurve.anchored(lock_v, 25 * 25e6, kvco, release_vctrl, release_hz)
-   loop = Loop.from_state(parameters, first_error, release_hz, release_vctrl, curve=curve)
+   loop = Loop.from_state(parameters, first_error, release_hz, release_vctrl)
    model_errors = loop.run(len(transistor_errors))
    gap = largest_gap_pct(transistor_errors, model_errors, first_error)
 

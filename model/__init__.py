@@ -2,7 +2,7 @@
 
 from .acquisition import Controls, Cycle, Loop
 from .compare import largest_gap_pct
-from .parameters import BandTable, LoopParameters, ModelError, TuningCurve
+from .parameters import BandTable, LoopParameters, ModelError
 
 __all__ = ["BandTable", "Controls", "Cycle", "Loop", "LoopParameters", "ModelError",
-           "TuningCurve", "largest_gap_pct"]
+           "largest_gap_pct"]

@@ -96,8 +96,7 @@ class Loop:
     """Detector, pump, filter, oscillator and divider, stepped a reference period at a time.
 
     The oscillator follows the band table, or, with bands = None, a straight
-    line of slope kvco_hz_per_v through frequency_hz at the starting vctrl,
-    or a measured tuning curve moved to pass through that point.
+    line of slope kvco_hz_per_v through frequency_hz at the starting vctrl.
     vctrl and the filter's zero node are held within the supply rails, which
     stands in for the pump's compliance. parameters and bands may be replaced
     between periods.
@@ -115,7 +114,6 @@ class Loop:
         if not (math.isfinite(frequency_hz) and frequency_hz > 0):
             raise ModelError(f"frequency_hz = {frequency_hz} is not a positive frequency")
         self._line = (vctrl, frequency_hz)
-        self.curve = None
         self.time_s = 0.0
         self._ring_phase = 0.0
         self._remaining = None
@@ -127,15 +125,11 @@ class Loop:
         self._detector_held = True
 
     @classmethod
-    def from_state(cls, parameters, phase_error_s, frequency_hz, vctrl_v, zero_v=None,
-                   curve=None):
+    def from_state(cls, parameters, phase_error_s, frequency_hz, vctrl_v, zero_v=None):
         """A loop just released, whose first divided edge lands phase_error_s from a reference edge.
 
         frequency_hz is the ring's frequency at vctrl_v, and the oscillator is
-        the straight line of slope kvco_hz_per_v through it, or, given a
-        TuningCurve, that curve moved up or down to pass through it; a loop
-        that starts far from its lock level crosses a span over which the
-        band's gain changes. zero_v is the
+        the straight line of slope kvco_hz_per_v through it. zero_v is the
         filter's zero node (C1), vctrl_v unless given. The first
         period returned by reference_cycle starts at the released reference
         edge, which the detector does not see, so the first divided edge is
@@ -145,7 +139,6 @@ class Loop:
         if not -period / 2 < phase_error_s < period / 2:
             raise ModelError(f"phase_error_s = {phase_error_s:g} is not within half a period")
         loop = cls(parameters, None, vctrl_v, frequency_hz)
-        loop.curve = curve
         if zero_v is not None:
             if not 0 <= zero_v <= parameters.vdd:
                 raise ModelError(f"zero_v = {zero_v:g} is outside the supply")
@@ -186,9 +179,6 @@ class Loop:
         if self.bands is not None:
             return self.bands.frequency(band, vctrl)
         origin, frequency = self._line
-        if self.curve is not None:
-            moved = frequency + self.curve.frequency(vctrl) - self.curve.frequency(origin)
-            return max(moved, 0.05 * frequency)
         return max(frequency + self.parameters.kvco_hz_per_v * (vctrl - origin), 0.05 * frequency)
 
     # filter

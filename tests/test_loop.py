@@ -11,7 +11,6 @@ from daplaneclock.characterise import ring as characterise_ring
 from daplaneclock.measure import MeasurementError
 from daplaneclock.ngspice import Corner
 
-from model import TuningCurve
 from model.plan import plan_parameters
 from test_measure import square
 
@@ -254,29 +253,6 @@ def test_model_with_the_wrong_release_frequency_fails_the_row():
         print(f"release frequency x {factor}: {gap:.1f} %")
         assert gap > 20
     assert loop.model_error_pct(parameters, release_at(636.5e6 * 1.0002), errors) < 20
-
-
-def test_the_model_follows_the_run_curve_from_its_release():
-    # a band whose gain is 400 MHz/V at lock (1.0 V) and 350 MHz/V at 1.1 V:
-    # a run whose ring followed it agrees with the curve's model, not with
-    # the straight line of the local gain
-    parameters = plan_parameters(preset_v=1.0).with_changes(kvco_hz_per_v=400e6)
-    release_hz = 625e6 + 400e6 * 0.1 - 250e6 * 0.1 ** 2
-    state = release_at(release_hz, vctrl_v=1.1)
-    curve = loop.run_curve(parameters, state, 1.0)
-    assert curve.gain(1.1) == pytest.approx(350e6)
-    assert curve.frequency(1.0) == pytest.approx(625e6)
-    on_curve = loop.model_errors(parameters, state, 80, curve)
-    assert loop.model_error_pct(parameters, state, on_curve, curve) == pytest.approx(0, abs=1e-6)
-    gap = loop.model_error_pct(parameters, state, on_curve)
-    print(f"line against curve: {gap:.1f} %")
-    assert gap > 5
-
-
-def test_a_release_near_lock_keeps_the_straight_line():
-    parameters = plan_parameters(preset_v=1.0)
-    assert loop.run_curve(parameters, release_at(626e6, vctrl_v=1.01), 1.0) is None
-    assert loop.run_curve(parameters, release_at(610e6, vctrl_v=0.97), 1.0) is not None
 
 
 def test_release_state_reads_the_ring_before_the_pump_acts():

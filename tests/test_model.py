@@ -5,8 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from model import (BandTable, Controls, Loop, LoopParameters, ModelError, TuningCurve,
-                   largest_gap_pct)
+from model import BandTable, Controls, Loop, LoopParameters, ModelError, largest_gap_pct
 from model import linear
 from model.plan import plan_bands, plan_parameters
 
@@ -116,35 +115,6 @@ def test_band_table_interpolates_and_clips_at_the_ends():
 def test_garbled_band_tables_are_refused(points, rows):
     with pytest.raises(ModelError):
         BandTable(points, rows)
-
-
-def test_tuning_curve_anchored_either_side_of_lock():
-    def known(vctrl):
-        return 600e6 + 300e6 * (vctrl - 1.0) - 150e6 * (vctrl - 1.0) ** 2
-
-    for other in (1.2, 0.85):
-        curve = TuningCurve.anchored(1.0, 600e6, 300e6, other, known(other))
-        middle = (1.0 + other) / 2
-        assert curve.frequency(middle) == pytest.approx(known(middle))
-        assert curve.frequency(other) == pytest.approx(known(other))
-        assert curve.gain(1.0) == pytest.approx(300e6)
-        assert curve.gain(other) == pytest.approx(300e6 - 300e6 * (other - 1.0))
-    # straight on with the end's gain outside the span
-    curve = TuningCurve.anchored(1.0, 600e6, 300e6, 1.2, known(1.2))
-    assert curve.frequency(1.3) == pytest.approx(known(1.2) + 0.1 * 240e6)
-    assert curve.frequency(0.9) == pytest.approx(600e6 - 0.1 * 300e6)
-    assert curve.gain(0.5) == pytest.approx(300e6)
-
-
-@pytest.mark.parametrize("arguments", [
-    (1.0, 600e6, 300e6, 1.0, 620e6), (1.0, 600e6, 300e6, np.nan, 620e6),
-    (1.0, 0.0, 300e6, 1.1, 620e6), (1.0, 600e6, -300e6, 1.1, 620e6),
-    (1.0, 600e6, 300e6, "a", 620e6),
-    # a curve that turns over within its span has no positive gain there
-    (1.0, 600e6, 300e6, 1.2, 600e6)])
-def test_garbled_tuning_curves_are_refused(arguments):
-    with pytest.raises(ModelError):
-        TuningCurve.anchored(*arguments)
 
 
 @pytest.mark.parametrize("changes", [

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import Loop, LoopParameters, TuningCurve, largest_gap_pct
+from model import Loop, LoopParameters, largest_gap_pct
 
 from .. import decks, measure, ngspice, shared
 from ..characterise import filter as characterise_filter
@@ -42,14 +42,6 @@ FIT_SPREAD = 5e-12
 # vctrl at lock is its mean over this many reference periods at the run's end
 LOCK_CYCLES = 16
 PULSE_CYCLES = 6
-# A run released away from its lock level crosses a span over which the
-# band's gain changes, and the frequency error that this sets dominates the
-# response: at ff, 6.4 % fast and 0.11 V above lock, the local gain is 338
-# MHz/V and the chord 354. So the model's ring follows a parabola through the
-# run's own release and lock, with the band's local gain at lock. Nearer than
-# this, a frequency reading's error would swamp the curvature, and the ring is
-# the straight line of the local gain.
-CURVE_SPAN = characterise_ring.KVCO_STEP
 
 
 class LoopRun:
@@ -393,8 +385,9 @@ def pulsed_currents(corner, vctrl, pump_code, width):
 def measured_parameters(corner, band, vctrl, modulus, pump_code, preset, width=2e-9):
     """Loop parameters from short runs at the corner: Kvco of the band, pulsed pump, filter.
 
-    Kvco is read from the settled ring, because the response's frequency error
-    turns on it.
+    Kvco is read from the settled ring: the run starts off frequency (6.4 %
+    fast at ff), and the frequency error that Kvco sets over the first
+    cycles dominates the response.
     """
     kvco = characterise_ring.kvco_settled(corner, band, vctrl, tag="model_kvco")
     up, down = pulsed_currents(corner, vctrl, pump_code, width)
@@ -404,33 +397,20 @@ def measured_parameters(corner, band, vctrl, modulus, pump_code, preset, width=2
                           pump_code=pump_code, preset_v=preset, vdd=corner.vdd)
 
 
-def run_curve(parameters, state, lock_v):
-    """The ring's tuning from release to lock as the run saw it, or None when the two are near.
-
-    The parabola passes through the run's frequency at its release level and
-    through N times the reference at its lock level, with the band's local
-    gain there.
-    """
-    if abs(state.vctrl_v - lock_v) < CURVE_SPAN:
-        return None
-    return TuningCurve.anchored(lock_v, parameters.target_hz, parameters.kvco_hz_per_v,
-                                state.vctrl_v, state.frequency_hz)
-
-
-def model_errors(parameters, state, count, curve=None):
+def model_errors(parameters, state, count):
     """The model's phase error at its first count divided edges, started from a release state."""
     model = Loop.from_state(parameters, state.phase_error_s, state.frequency_hz, state.vctrl_v,
-                            state.zero_v, curve)
+                            state.zero_v)
     errors = model.run(count + 4)
     if errors.size < count:
         raise MeasurementError(f"the model gave {errors.size} divided edges, {count} needed")
     return errors[:count]
 
 
-def model_error_pct(parameters, state, transistor_errors, curve=None):
+def model_error_pct(parameters, state, transistor_errors):
     """Largest gap between model and transistors over the run, in % of the first error."""
     errors = np.asarray(transistor_errors, dtype=float)
-    return largest_gap_pct(errors, model_errors(parameters, state, errors.size, curve),
+    return largest_gap_pct(errors, model_errors(parameters, state, errors.size),
                            state.phase_error_s)
 
 
@@ -463,7 +443,6 @@ def compare_with_model(corner, wave, release, band, modulus, pump_code, preset):
              f"parameters at {locked_at:.4f} V ({cpu_seconds():.0f} s CPU)")
     static = characterise_pump.pump_currents(corner, locked_at, pump_code, tag="model_pump")
     parameters = measured_parameters(corner, band, locked_at, modulus, pump_code, preset)
-    curve = run_curve(parameters, state, locked_at)
     figures = {
         "release_mhz": state.frequency_hz / 1e6,
         "release_vctrl_v": state.vctrl_v,
@@ -477,11 +456,8 @@ def compare_with_model(corner, wave, release, band, modulus, pump_code, preset):
         "c2_pf": parameters.c2_f * 1e12,
         "pump_charge_ratio": charge_ratio(wave, corner.vdd, release, parameters),
         "model_cycles": errors.size,
-        "model_error_pct": model_error_pct(parameters, state, errors, curve),
+        "model_error_pct": model_error_pct(parameters, state, errors),
     }
-    # the gain that the model's ring has at the release level
-    release_gain = parameters.kvco_hz_per_v if curve is None else curve.gain(state.vctrl_v)
-    figures["kvco_release_mhz_per_v"] = release_gain / 1e6
     return figures, parameters, state
 
 

@@ -180,39 +180,41 @@ Loop run at ff slowed three times once the divider ran
    The whole ``.ci/run`` on a clean clone of the branch with this deck (2026-12-23, 68022bb) then ran the loop bench at every corner within its minutes: locked at tt, ss and ff, settled 1.96, 1.72 and 1.84 us after release (runs of 3.28, 3.60 and 2.96 us), static error 4.4, 15.6 and 8.4 ps, 7.73, 7.13 and 8.64 mW, in 1236, 1210 and 1441 s of CPU. But ``model_agreement`` broke: the model's phase-error response from the run's own state at release differs by 4.9 % at tt, 19.6 % at ss and 25.1 % at ff of the 2 ns step, against at most 20 % (2.2, 7.0 and 5.8 % before the ring supply, and 11.8 and 14.6 % at tt and ss in the KLU design runs with the ring supply). At ff the loop starts 6.4 % fast (665.2 MHz at 1.094 V against 625 MHz) and vctrl falls by 0.11 V to lock, so the ring's current, which follows its frequency, falls by about 6 %; the rail's response to that load step and the rail's wander under bypass are neither in the model, which is the likely cause, not yet checked. ``.ci/run`` printed 13443 s of CPU over 70 finished bench runs (2 unfinished, rail and model at ff) against the 14400 s it may print, in 36 minutes of wall time; the ring configuration ended SIGNOFF PASS, the main one SIGNOFF FAIL, with the rail bench's planted fault not judged because its row fails without it, and ``make datasheet`` stopped on the missing ff verdict of ``phase_margin``. The same run stopped the rail and model benches at ff, where band 15 ran at 1473 and 1287 MHz, faster than 50 steps a cycle of the tuning run's fixed step, so their ff rows had no value. The ring supply does not land until ``model_agreement`` holds at every corner again and those benches run at ff.
 
 Model agreement broke at ff with the ring supply
-   Cause: the loop run starts off frequency, and the model's ring was the straight line of the local Kvco through the release state. At ff the ring starts 6.4 % fast (665.2 MHz at 1.094 V) and locks at 0.981 V, where the oscillator bench's local gain is 338 MHz/V against a chord of 354 MHz/V over the span. The frequency error over the first cycles sets most of the response (the phase error reaches -5.8 ns from a 2 ns start), so a 5 % error in the gain over the span moves the largest gap by 15 % of the step. At ss the run starts 1.4 % slow and 48 mV below lock, and the gain over that span in the run is about 190 MHz/V against a local 154 MHz/V.
+   Cause: the model's Kvco. The loop run starts off frequency (at ff 6.4 % fast, 665 MHz at 1.094 V, locking at 0.98 V), so the frequency error that Kvco sets over the first cycles dominates the response: the phase error reaches about -5.8 ns from its 2 ns start, and a few percent of error in Kvco moves the largest gap by ten or more percent of the step. The loop bench took Kvco from two oscillator-bench sweeps, each started from the operating point and read 120 ns after it. Behind the ring supply that is too early. A tuning run of band 3 at ff held for 240 ns at each level showed the ring creeping up by about 0.8 % over 150 ns once settle falls (609.5 to 614.2 MHz at 0.955 V) while the rail and the bias settle, and, after a 50 mV step of vctrl, overshooting by 0.04 % and settling within about 80 ns. Settled, the band gives 614.18 and 632.02 MHz at 0.955 and 1.005 V, 357 MHz/V, where the sweeps read 614.74 and 630.45 MHz, 314 MHz/V (338 MHz/V before the bias block's resize).
 
-   Offline checks on the design runs' waves (``signoff sim signoff/daplaneclock.toml loop --corner CORNER`` of 2026-12-23 at tt and ss, and the ff run of the Sparse deck above), with the model fed the same measured parameters:
+   Fix: the loop bench reads Kvco in one tuning run, the lower level 250 ns after the start and the upper 100 ns or more after its step (``characterise_ring.kvco_settled``, with a known-answer test on a ring that creeps and lags). The whole ``.ci/run`` of 35e0a85 gave 4.1, 14.0 and 11.4 % at tt, ss and ff with it, but that commit also bent the model's ring, as below.
 
-   .. list-table:: Largest gap, % of the 2 ns step
+   Tried and withdrawn: a curved tuning law in the model. Before the Kvco's error was found, the model's ring was given a parabola, first through three oscillator-bench points (the Kvco pair and one at the release level) and then through the run's own release and lock with the local Kvco at lock, where the two lay 25 mV or more apart. Offline, on the same waves and measured parameters, the largest gap was:
+
+   .. list-table:: Largest gap, % of the 2 ns step (offline, on the waves of the runs named)
       :header-rows: 1
 
-      * - Model ring
+      * - Model ring, Kvco
         - tt
         - ss
         - ff
-      * - straight line of the local Kvco (the bench as it was)
+      * - straight line, Kvco from the two sweeps (the bench as it was; design runs ``loop_tt``, ``loop_ss``, ``loop_ff4``)
         - 4.9
         - 19.6
         - 25.1
-      * - parabola through three oscillator-bench points (lock level +-25 mV and the release level)
+      * - parabola through three oscillator-bench points, same waves
         - 2.6
         - 21.6
         - 10.6
-      * - chord through release and lock
-        - 4.1
-        - 13.1
-        - 9.8
-      * - parabola through the run's release and lock, local Kvco at lock
+      * - parabola through the run's release and lock, same waves
         - 3.3
         - 9.9
         - 12.0
+      * - parabola through the run's release and lock, settled Kvco (``.ci/run`` of 35e0a85)
+        - 4.1
+        - 14.0
+        - 11.4
+      * - straight line, settled Kvco (``.ci/run`` of 35e0a85)
+        - 3.7
+        - 10.6
+        - 6.8
 
-   The oscillator bench's parabola did not help at ss, because the oscillator bench's ring and the loop's ring differ by a few tenths of a percent at the same vctrl: at ss, band 5 at 1.033 V ran at 615.5 MHz in the loop run during preset, 616.6 MHz in a tuning run without device bypass once settled, and about 617.0 MHz in the oscillator bench's sweep (interpolated from 618.7 MHz at 1.036 V). Over the first cycles such an offset is as large as the whole gap allowed. The same tuning run also showed the ring at ss still settling 120 ns after settle falls, 616.9 MHz at 140 ns against 616.6 MHz from 200 ns on, which the sweeps' 120 ns wait does not cover (``/tmp`` work runs, not kept).
-
-   Fix: the loop bench's model now follows the parabola through the run's own release state and its lock, N times the reference at the run's mean vctrl over its last 16 cycles, with the local Kvco at lock (``TuningCurve.anchored``, ``loop.run_curve``); within 25 mV of lock it keeps the straight line. The pump, filter and Kvco still come from the block runs at the lock level. The loop bench prints the model ring's gain at the release level as ``kvco_release_mhz_per_v``.
-
-   A design run at ff with this and the bias block's new sizes (``signoff sim ... loop --corner ff``, run ``loop_ff6``) then gave 17.3 %, with a local Kvco of 314 MHz/V where the run before had 338 MHz/V. The Kvco came from two oscillator-bench sweeps, each from the operating point and read 120 ns after it. A tuning run of band 3 at ff held for 240 ns at each level showed why: once settle falls the ring creeps up by about 0.8 % over 150 ns while the ring supply's rail and the bias settle (609.5 to 614.2 MHz at 0.955 V), and after a 50 mV step of vctrl it overshoots by 0.04 % and settles within about 80 ns. Settled, the band gives 614.18 and 632.02 MHz at 0.955 and 1.005 V, 357 MHz/V, against the sweeps' 614.74 and 630.45 MHz. The loop bench now reads Kvco in one tuning run, the lower level 250 ns after the start and the upper 100 ns or more after its step (``characterise_ring.kvco_settled``). With it, the offline comparison on the same waves gives 3.3 % at tt (the tt wave predates the bias change), 8.5 % at ss (run ``loop_ss5``) and 11.4 % at ff (run ``loop_ff6``), with Kvco 236, 159 and 358 MHz/V. The oscillator bench's sweeps and the model bench's tuning run still read the ring before it has settled (``signoff/pending``, ``tuning_reading_settle``).
+   With the settled Kvco the straight line agrees better at every corner, so the parabola, which also leaned on the run's own lock level, was taken out. The oscillator-bench parabola had not helped at ss because the oscillator bench's ring and the loop's ring differ by a few tenths of a percent at the same vctrl (band 5 at 1.033 V at ss: 615.5 MHz in the loop run during preset, 616.6 MHz in a tuning run without device bypass once settled, about 617.0 MHz in the sweep), an offset that over the first cycles is as large as the whole gap allowed. The oscillator bench's sweeps and the other benches' tuning runs still read the ring before it has settled (``signoff/pending``, ``tuning_reading_settle``).
 
 Tuning runs stopped at ff on a guessed step
    Cause: a tuning run's time step is fixed before the ring runs, from ``step_guess`` or a multiple of the target, and the rail and model benches at ff found band 15 at 1473 and 1287 MHz, above the guesses' 1250 MHz, so they stopped. Once past that, the model bench at ff stopped again in the rail pushing run, which settled its bias in the start band, band 8 at 953 MHz, before stepping to band 3.

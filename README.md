@@ -82,7 +82,7 @@ The same run gave these figures, which no row bounds. They come from the extract
 | supply jitter at the ring's tap, worst of N = 20, 25 and 30 (supply, ps pp) | 28.4 | 63.1 | 58.1 |
 | random jitter by source: ring, pump, resistor (model estimate, ps rms) | 74.7, 2.3, 1.2 | 71.2, 2.3, 1.1 | 72.2, 2.2, 1.2 |
 
-The loop run searches its band inside its own transient, releases the loop with a 2 ns phase error, and stops once the phase error has settled and the static error is known to within 5 ps. The model is then started from the run's own state at release (first phase error, frequency error from the first divided periods, vctrl) with the local Kvco, the pulsed pump currents, R, C1 and C2 measured at the same corner, and `model_agreement` is the largest gap between the two phase-error responses as a share of the 2 ns step. The run starts off frequency (at ff 6 % fast, with vctrl falling 0.11 V to lock), the band's gain changes over that span, and the frequency error that it sets dominates the response; so where the release lies 25 mV or more from the lock level, the model's ring follows the parabola through the run's own release and lock (N times the reference at the run's mean vctrl over its last 16 cycles) with the local Kvco at lock, and otherwise the straight line of the local Kvco.
+The loop run searches its band inside its own transient, releases the loop with a 2 ns phase error, and stops once the phase error has settled and the static error is known to within 5 ps. The model is then started from the run's own state at release (first phase error, frequency error from the first divided periods, vctrl) with the local Kvco (read from the settled ring, 25 mV either side of the lock level), the pulsed pump currents, R, C1 and C2 measured at the same corner, and `model_agreement` is the largest gap between the two phase-error responses as a share of the 2 ns step.
 
 The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. On the resized drawn ring, band 0 reaches 409 MHz at ss with low resistors and capacitors and 402 MHz at ff at 110 C and 1.71 V, where it missed 500 MHz before.
 
