@@ -13,7 +13,7 @@ XM4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 XR1 degen vss vss sky130_fd_pr__res_high_po w=1.41 l=15.45 $ sets 25 uA at tt
 
 * hold pbias to vdd
-XC1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 450 fF
+XC1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF; holds pbias to vdd so the mirrors ride out supply ripple against the core's 16 um2 NMOS gates (2.6 to 4.1 nA of ivco a mV at 5 to 20 MHz)
 
 * cascode gate
 XM5 ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half copy

@@ -118,6 +118,8 @@ The ring supply raised it, and the bias block's unit device took it back
 
    At 15.4 um the whole loop deck's operating point at ff did not converge: dynamic gmin, true gmin and source stepping each failed, and ngspice's transient operating point had not finished after 10 minutes. The old sizes and the resistor at 15.0, 15.3, 15.45, 15.5 and 15.8 um each converged in 8 to 16 s (``/tmp`` work runs of the loop bench's operating-point deck, not kept). So whether the whole PLL's operating point is found turns on the Newton path, and a small change of size can lose it by chance; at 15.45 um the loop decks at tt, ss and ff converge (by dynamic gmin stepping at tt and ss, by source stepping at ff) with the bias started. This stays open under ``bias_operating_point``.
 
+   The same resize raised supply jitter. The whole ``.ci/run`` of 35e0a85 gave 34.5, 41.0 and 41.8 ps at tt, ss and ff against 31.8, 37.9 and 37.9 ps before it, failing the row at ss and ff. An AC run of the bias block alone (VDD with a unit AC source, ``ivco`` and ``ipump`` held at 0.9 V) showed why: the core's larger NMOS gates, 80 um2 on ``nbias`` against 20, raised the coupling from VDD to ``ivco`` at 7 to 27 MHz from 4.4 to 4.7 nA a mV to 5.0 to 5.8 at ff. ``XC1``, which holds ``pbias`` to VDD, went from 15 x 15 to 30 x 30 um (about 1.8 pF), which brings it to 3.5 to 4.1 nA a mV at ff, 3.0 to 3.5 at tt and 2.6 to 3.0 at ss, below the old block at every corner; start-up in the bias bench is unchanged at 7.14 to 7.27 us. The supply bench (``signoff sim signoff/daplaneclock.toml supply --corner ss`` and ``--corner ff``) then gave 37.9 ps at ss and 34.9 ps at ff.
+
 Why the row is out of reach here
 --------------------------------
 
