@@ -251,7 +251,7 @@ vctrl moves the stages exactly as a bias line does, so the bench checks that pat
 
 The divider, detector and buffers are left out of the noise, and the reference is taken as noiseless. ``rj_rms_ps`` is therefore a model estimate from simulated sensitivities and device noise, and the bench says so in a comment line before it. It is never a jitter measured in a transient, because a transient without noise sources has no random jitter. The bench also prints the ring jitter of the five largest devices alone, the loop's crossover, phase margin, bandwidth and peaking at N = 25, and the cold start of the model's controller on a band table built from the measured bands.
 
-.. list-table:: Model bench on the schematic at N = 25
+.. list-table:: Model bench at N = 25, extracted ring and the schematic of every other block
    :header-rows: 1
 
    * - Figure
@@ -259,39 +259,39 @@ The divider, detector and buffers are left out of the noise, and the reference i
      - ss
      - ff
    * - band, Kvco (MHz/V)
-     - 2, 306
-     - 4, 221
-     - 1, 398
+     - 3, 234
+     - 5, 158
+     - 3, 357
    * - Kvco through the ISF (MHz/V)
-     - 323 (+5.4 %)
-     - 247 (+11.4 %)
-     - 413 (+3.7 %)
+     - 307 (+31.0 %)
+     - 228 (+44.4 %)
+     - 431 (+20.7 %)
    * - phase margin (degrees)
-     - 62.9
-     - 62.0
-     - 64.0
+     - 64.4
+     - 64.2
+     - 64.4
    * - bandwidth (MHz)
+     - 1.70
+     - 1.35
      - 2.27
-     - 1.89
-     - 2.56
    * - cold start (us), band
-     - 10.44, 2
-     - 10.08, 6
-     - 12.20, 0
+     - 13.56, 3
+     - 13.24, 5
+     - 13.08, 3
    * - ring flicker corner (MHz)
-     - 2.36
-     - 1.60
-     - 3.67
+     - 1.82
+     - 1.25
+     - 2.60
    * - rj_rms_ps (estimate)
-     - 72.1
-     - 70.7
-     - 69.7
+     - 69.9
+     - 67.5
+     - 71.5
 
-The cold start row comes from the model bench on the extracted ring and the schematic of every other block, with the controller rules of the RTL (``signoff sim signoff/daplaneclock.toml model --corner CORNER``), and the other rows from an earlier schematic run. None of the three cold starts ended in cal_fail. The net charge that those runs measured at the lock level (-0.60 fC at tt, +0.28 fC at ss and +0.22 fC at ff) lies between the pump bench's figures at the two compliance ends at each corner.
+Every row comes from the model bench of the whole ``.ci/run`` of 793570c (2026-12-24), on the extracted ring behind the ring supply and the schematic of every other block, with the controller rules of the RTL. None of the three cold starts ended in cal_fail. The gap between the Kvco through the ISF and the measured Kvco is 21 to 44 %, far more than the 4 to 11 % of the schematic ring before the ring supply, so the ring's noise estimate is not to be trusted to better than that until the noise check against transistors is made; the measured Kvco is read before the ring has settled (``signoff/pending``, ``tuning_reading_settle``), which accounts for a part of it, not yet quantified.
 
 The charge run holds vctrl with a bench source and reads the charge through it, so anything that moves C1 during the run is read as pump charge. With device bypass on, ngspice's operating point at ff (reached through true gmin stepping) stopped on a false solution with the detector's and filter's inverters near mid-rail, so the preset switches and the preset divider were half on and C1's node sat at 0.94 V against 1.15 V on vctrl. C1 then recharged through R for the whole run, and the bench read -424.8 fC a cycle, which parked the model's controller with cal_fail. The charge run now turns bypass off, which gives the true operating point with C1 at vctrl, and it fails when its three measured cycles differ by more than 0.1 fC. doc/failures/loop.rst gives the figures.
 
-The ring gives almost all of the jitter at every corner, and the pump and the filter resistor give under 2.5 ps each. Split by device from the ss run's noise tables, the ring's 71 ps is about 62 ps from the path of the fixed floor current alone (the bias block and the V-to-I's floor mirror) and about 35 ps from every other device, of which the stages' own devices give under 13 ps. Flicker dominates below 2 MHz and the bias lines' white noise above it. The largest single devices are the bias block's unit device (``xbias.xm1``), the ring's NMOS bias diode (``xring.xnd``) and the V-to-I's floor diode (``xvtoi.xnfd``). The ring's noise power must fall by about 14 dB to meet 15 ps.
+The ring gives almost all of the jitter at every corner, and the pump, the filter resistor and the ring supply give under 2.5 ps each. The largest single devices at ss are the V-to-I's floor diode (``xvtoi.xnfd``, 28.5 ps alone), the bias block's unit device (``xbias.xm1``, 25.0 ps, down from 43 ps before its resize), the V-to-I's NMOS diode (``xvtoi.xnd``, 23.7 ps), the ring's NMOS bias diode (``xring.xnd``, 22.5 ps) and the bias block's oscillator mirror (``xbias.xm12``, 18.4 ps). Flicker dominates below about 1.2 MHz at ss. The ring's noise power must fall by about 13 dB to meet 15 ps.
 
 Tests
 -----

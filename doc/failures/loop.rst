@@ -214,9 +214,9 @@ Model agreement broke at ff with the ring supply
         - 10.6
         - 6.8
 
-   With the settled Kvco the straight line agrees better at every corner, so the parabola, which also leaned on the run's own lock level, was taken out. The oscillator-bench parabola had not helped at ss because the oscillator bench's ring and the loop's ring differ by a few tenths of a percent at the same vctrl (band 5 at 1.033 V at ss: 615.5 MHz in the loop run during preset, 616.6 MHz in a tuning run without device bypass once settled, about 617.0 MHz in the sweep), an offset that over the first cycles is as large as the whole gap allowed. The oscillator bench's sweeps and the other benches' tuning runs still read the ring before it has settled (``signoff/pending``, ``tuning_reading_settle``).
+   With the settled Kvco the straight line agrees better at every corner, so the parabola, which also leaned on the run's own lock level, was taken out. The whole ``.ci/run`` of 793570c (2026-12-24), with the straight line, the settled Kvco and the bias block's pbias capacitor at 1.8 pF, gave 5.0, 10.4 and 8.7 % at tt, ss and ff, with Kvco 237, 158 and 358 MHz/V, and the loop locked at every corner (settled 2.00, 1.72 and 1.67 us after release, 1205 to 1253 s of CPU). The oscillator-bench parabola had not helped at ss because the oscillator bench's ring and the loop's ring differ by a few tenths of a percent at the same vctrl (band 5 at 1.033 V at ss: 615.5 MHz in the loop run during preset, 616.6 MHz in a tuning run without device bypass once settled, about 617.0 MHz in the sweep), an offset that over the first cycles is as large as the whole gap allowed. The oscillator bench's sweeps and the other benches' tuning runs still read the ring before it has settled (``signoff/pending``, ``tuning_reading_settle``).
 
 Tuning runs stopped at ff on a guessed step
    Cause: a tuning run's time step is fixed before the ring runs, from ``step_guess`` or a multiple of the target, and the rail and model benches at ff found band 15 at 1473 and 1287 MHz, above the guesses' 1250 MHz, so they stopped. Once past that, the model bench at ff stopped again in the rail pushing run, which settled its bias in the start band, band 8 at 953 MHz, before stepping to band 3.
 
-   Fix: a tuning run that the ring outruns starts again from its operating point at a fiftieth of the cycle that it reached, less a tenth, up to three times (``tuning.at_fine_step``), in every bench that guesses its step; the rail pushing run settles in the band that it measures. ``signoff sim`` of the rail bench at ff then ran (195 s of CPU, every rail row met), and the model bench at ff ran to its end (429 s).
+   Fix: a tuning run that the ring outruns starts again from its operating point at a fiftieth of the cycle that it reached, less a tenth, up to three times (``tuning.at_fine_step``), in every bench that guesses its step; the rail pushing run settles in the band that it measures. ``signoff sim`` of the rail bench at ff then ran (195 s of CPU, every rail row met), and the model bench at ff ran to its end (429 s). In the whole ``.ci/run`` of 793570c both ran at every corner, with every rail row met.
