@@ -113,7 +113,7 @@ The ring was then resized for supply rejection (tails 1.5 times wider and an 8-u
 Rerun on the ring behind the ring supply
 ----------------------------------------
 
-``make crossings`` was run again on 2026-12-23 on the circuits of the ring supply's landing: the resized ring (extracted) on the ring supply's rail, with the rail bench added to the crossing benches. These runs took their operating points with device bypass on, before ``ngspice.with_operating_point`` existed (``doc/failures/loop.rst``), and whether each deck started from a true operating point was not checked. Figures are from the schematic of every block but the ring (output in ``build/crossings/``, not kept).
+``make crossings`` was run again on 2026-12-24 on the circuits of commit 793570c: the resized ring (extracted) on the ring supply's rail, the bias block with its beta-multiplier devices at four times their gate area and its 1.8 pF ``pbias`` capacitor, and the rail bench among the crossing benches (ss_cold from ``make crossings``, the other three from the same ``signoff sim`` command run one crossing each, at the same time). Every deck took its operating point from a run without device bypass (``ngspice.with_operating_point``). Figures are from the schematic of every block but the ring (output in ``build/crossings/``, not kept). Every bench gave its figures at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -125,63 +125,59 @@ Rerun on the ring behind the ring supply
      - ss_rc_low
      - ff_rc_high
    * - osc: range_low (at most 500 MHz)
-     - 240.7
-     - 344.6
-     - 388.5
-     - 182.5
+     - 238.8
+     - 354.3
+     - 392.4
+     - 179.8
    * - osc: range_high (at least 750 MHz)
-     - 841.8
-     - 1208
-     - 934.7
-     - 1267
+     - 835.9
+     - 1214
+     - 936.7
+     - 1262
    * - osc: band_overlap (at least 20 %)
-     - 59.2
-     - 34.8
-     - 28.2
-     - 71.0
+     - 59.6
+     - 32.5
+     - 27.6
+     - 71.5
    * - osc: divider_top (errors)
      - 0
      - 0
      - 0
      - 0
    * - phases: phase_spacing (at most 4 degrees)
-     - 0.84
+     - 0.83
      - 0.79
      - 0.63
-     - 0.78
+     - 0.79
    * - pflag: late, early, in phase
      - 1, 1, 0
      - 1, 1, 0
      - 1, 1, 0
      - 1, 1, 0
    * - pump: static phase error (ps)
-     - 50.1, then the bench failed
+     - 49.4
      - 9.5
-     - 2.5
-     - bench failed
+     - 1.8
+     - 28.3
    * - pump: reference_spur (at most -35 dBc)
-     - **not measured**
-     - -56.0
+     - -58.2
+     - -56.8
      - -60.0
-     - **not measured**
+     - -56.7
    * - rail: rejection at 5, 20, 50 MHz (at least 12 dB)
      - 21.1, 27.0, 32.5
-     - 17.9, 19.7, 27.2
-     - 19.2, 22.6, 29.6
-     - **not measured**
+     - 17.9, 19.6, 27.1
+     - 19.2, 22.6, 29.5
+     - 21.5, 24.2, 30.3
    * - rail: phase margin (at least 45 degrees)
      - 59.0
      - 56.8
      - 58.1
-     - **not measured**
-   * - rail: level at ss supply (at least 1.45 V), settle (at most 1 %)
+     - 54.8
+   * - rail: level at the top current (at least 1.45 V at the lowest supply), settle (at most 1 %)
      - 1.474, 0.002
      - 1.497, 0.005
      - 1.493, 0.004
-     - **not measured**
+     - 1.632, 0.003
 
-Three bench runs gave no figure, and each stands as a finding (``signoff/pending``, ``crossing_bench_failures``):
-
-- pump at ss_cold: the net charge at vctrl 0.45 V still moved by 0.40 fC a cycle after 8 cycles, so the bench stopped; the static phase error before it was 50.1 ps, the largest of any corner or crossing.
-- pump at ff_rc_high: the charge or ripple at -127.4 ps of offset still moved after 8 cycles.
-- rail at ff_rc_high: band 15 ran at 1269 MHz, faster than the 50 time steps a cycle that the tuning run's step allows, so the bench refused it.
+The three benches that gave no figure in the run of 2026-12-23 ran through this time. The pump at ss_cold and at ff_rc_high settled within its cycles; this run's decks took their operating points without bypass where the earlier run's did not, and which of the changes since then made the difference was not run apart. At ss_cold its static phase error, 49.4 ps, is still the largest of any corner or crossing. The rail bench at ff_rc_high, where band 15 runs at 1265 MHz, restarted its tuning run on a finer step (``tuning.at_fine_step``). The osc runs took 783 to 1510 s of CPU a crossing.

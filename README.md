@@ -94,7 +94,7 @@ Most of the static pushing is the rail's deliberate tracking of 0.86 of VDD, whi
 
 The loop run searches its band inside its own transient, releases the loop with a 2 ns phase error, and stops once the phase error has settled and the static error is known to within 5 ps. The model is then started from the run's own state at release (first phase error, frequency error from the first divided periods, vctrl) with the local Kvco (read from the settled ring, 25 mV either side of the lock level), the pulsed pump currents, R, C1 and C2 measured at the same corner, and `model_agreement` is the largest gap between the two phase-error responses as a share of the 2 ns step.
 
-The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. On the resized drawn ring, band 0 reaches 409 MHz at ss with low resistors and capacitors and 402 MHz at ff at 110 C and 1.71 V, where it missed 500 MHz before.
+The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. On the drawn ring behind the ring supply (run of 2026-12-24), band 0 reaches 392 MHz at ss with low resistors and capacitors and 354 MHz at ff at 110 C and 1.71 V, where it once missed 500 MHz, and every crossing bench gave its figures, every row met.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
