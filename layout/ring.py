@@ -11,11 +11,11 @@ import klayout.db as db
 # below that row and every point of its diffusion must lie within 15 um of one (LU.3).
 SIZES = {
     "stage_pmos": (22500, 6, 700),     # XPT0..4, XPD
-    "stage_nmos": (3380, 10, 300),     # XNT0..4, XND
+    "stage_nmos": (5640, 6, 700),      # XNT0..4, XND
     "inverter_pmos": (4000, 2, 350),   # XPI0..4
     "inverter_nmos": (2500, 2, 150),   # XNI0..4
     "leg_pmos": (2350, 2, 700),        # one unit of XPLB, XPL0..3
-    "leg_nmos": (1060, 2, 300),        # one unit of XNLB, XNL0..3
+    "leg_nmos": (1060, 2, 1200),       # one unit of XNLB, XNL0..3
     "switch_pmos": (2350, 2, 150),     # one unit of XPW0..3
     "switch_nmos": (1060, 3, 150),     # one unit of XNW0..3
     "logic_pmos": (840, 1, 150),

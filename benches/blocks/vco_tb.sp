@@ -51,11 +51,14 @@ RB2 b2_src b2 100
 RB3 b3_src b3 100
 VSTBY stby_src 0 0
 RSTBY stby_src stby 100
+* hold the floor filter's bypass for the operating point
+VSETTLE settle_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+RSETTLE settle_src settle 100
 VPARK park_src 0 pulse(1.8 0 0.3n 80p 80p 1 2)
 RPARK park_src park 100
 
 * place the blocks under test
-XVTOI vdd 0 vctrl ifloor stby vbp vbn vtoi
+XVTOI vdd 0 vctrl ifloor settle stby vbp vbn vtoi
 XRING vdd vring 0 vbp vbn b0 b1 b2 b3 park tap0 tap1 tap2 tap3 tap4 ring
 XL0 vddl 0 tap0 vco_tb_load
 XL1 vddl 0 tap1 vco_tb_load

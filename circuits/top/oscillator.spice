@@ -1,6 +1,6 @@
 * Oscillator with phase buffers and divider feed
 .subckt oscillator vdd vss vctrl ivco settle stby band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 dclk
-Xvtoi vdd vss vctrl ivco stby vbp vbn vtoi
+Xvtoi vdd vss vctrl ivco settle stby vbp vbn vtoi
 
 * ring on its own regulated rail
 Xsupply vdd vss settle stby vring ring_supply

@@ -29,7 +29,7 @@ def filter_deck(corner, vctrl, sweep=FILTER_SWEEP, points_per_decade=10):
     """The filter between its pump (off) and the V-to-I, driven at vctrl by an AC source."""
     lines = [f"* daplaneclock filter admittance, vctrl {vctrl:.3f} V", quiet_netlist(corner)]
     lines += _pump_lines(corner, 1, 0, 0)
-    lines += ["Xvtoi vdd 0 vctrl ivco stby vbp vbn vtoi",
+    lines += ["Xvtoi vdd 0 vctrl ivco 0 stby vbp vbn vtoi",
               f"Vtest vctrl 0 DC {vctrl:g} AC 1",
               f".ac dec {points_per_decade} {sweep[0]:g} {sweep[1]:g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",

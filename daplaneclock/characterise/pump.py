@@ -90,7 +90,7 @@ def standby_leakage_deck(corner, vctrl, pump_code, temp=None):
     lines = [f"* daplaneclock standby leakage, vctrl {vctrl:.3f} V, code {pump_code}",
              quiet_netlist(corner, temp=temp)]
     lines += _pump_lines(corner, pump_code, 0, 0, standby=True)
-    lines += ["Xvtoi vdd 0 vctrl ivco stby vbp vbn vtoi", f"Vsense vctrl 0 {vctrl:g}",
+    lines += ["Xvtoi vdd 0 vctrl ivco 0 stby vbp vbn vtoi", f"Vsense vctrl 0 {vctrl:g}",
               ".control", "op", "let standby_a = i(vsense)", "print standby_a",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
