@@ -1,6 +1,8 @@
 """Phase noise by source"""
 
+import fnmatch
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -51,6 +53,11 @@ class Spectrum:
     def density(self, frequency_hz):
         return self.white + self.flicker / np.asarray(frequency_hz, dtype=float)
 
+    def __add__(self, other):
+        if not isinstance(other, Spectrum):
+            return NotImplemented
+        return Spectrum(self.white + other.white, self.flicker + other.flicker)
+
 
 @dataclass(frozen=True)
 class TableSpectrum:
@@ -85,6 +92,32 @@ def resistor_spectrum(r_ohm, temperature_c):
     if not (r_ohm > 0 and kelvin > 0):
         raise ModelError("a resistor needs a positive value and temperature")
     return Spectrum(4 * BOLTZMANN * kelvin * r_ohm)
+
+
+def switching_timing(current, current_a, slope_v_per_s, swing_v, rate_hz):
+    """Timing noise (s^2/Hz) of a node's edges from the current noise of the devices on it.
+
+    The node crosses swing / 2 at slope, carried by current_a, so its charge
+    has built up over tau = swing / (2 slope). A noise current moves the
+    charge by q and the crossing by q / I. White current noise S_w gives
+    each edge var(q) = S_w tau / 2, independent from edge to edge, so the
+    edges at rate_hz spread it as 2 var(q) / (I^2 rate) over 0 to rate / 2.
+    Flicker k / f is slow against an edge, so q = i tau and the timing
+    density is k tau^2 / (I^2 f). In voltage terms both are the node's
+    noise voltage q / C over its slope I / C.
+    """
+    if not isinstance(current, Spectrum):
+        raise ModelError("the node's current noise must be a Spectrum in A^2/Hz")
+    for name, value in (("current_a", current_a), ("slope_v_per_s", slope_v_per_s),
+                        ("swing_v", swing_v), ("rate_hz", rate_hz)):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                or not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{name} = {value!r} is not a positive number")
+    tau = swing_v / (2 * slope_v_per_s)
+    charge_white = current.white * tau / 2
+    white = 2 * charge_white / (current_a ** 2 * rate_hz)
+    flicker = current.flicker * tau ** 2 / current_a ** 2
+    return Spectrum(float(white), float(flicker))
 
 
 def _periodic(phases, values, grid):
@@ -170,6 +203,14 @@ class RingNoise:
         offsets = np.asarray(offsets_hz, dtype=float)
         white_part, flicker_part = self.coefficients()
         return self.nodes * (white_part + flicker_part / offsets) / (2 * np.pi * offsets) ** 2
+
+    def select(self, rows):
+        """The same ring with only the given source rows."""
+        rows = list(rows)
+        if not rows:
+            raise ModelError("a ring needs at least one source row")
+        return RingNoise(self.frequency_hz, self.isf_phase, self.isf_s_per_c, self.bias_phase,
+                         self.white_a2_per_hz[rows], self.flicker_a2[rows], self.nodes)
 
     def flicker_corner_hz(self):
         """Offset below which up-converted flicker dominates the ring (the 1/f^3 corner)."""
@@ -281,18 +322,73 @@ def phase_noise(parameters, ring=None, pump=None, pump_duty=None, resistor=None,
         to_phase = (2 * np.pi * pushing / omega) ** 2
         result.sources["ring_supply"] = rail.density(offsets) * to_phase * high_pass
 
-    # timing noise at the detector and at the output
+    # timing noise at the detector, as the reference's: N^2 (2 pi fref)^2 S_t |G / (1 + G)|^2
+    modulus, reference = parameters.modulus, parameters.reference_hz
     for name, jitter in (("divider", divider), ("detector", detector),
                          ("reference_buffer", reference_buffer)):
-        density = _timing_density(jitter, parameters.reference_hz, offsets)
-        if np.any(density > 0):
-            result.sources[name] = (2 * np.pi * carrier) ** 2 * density * low_pass
-    density = _timing_density(phase_buffer, carrier, offsets)
-    if np.any(density > 0):
-        result.sources["phase_buffer"] = (2 * np.pi * carrier) ** 2 * density
+        timing = _timing_density(jitter, reference, offsets)
+        if np.any(timing > 0):
+            result.sources[name] = modulus ** 2 * (2 * np.pi * reference) ** 2 * timing * low_pass
+
+    # timing noise at the output, outside the loop: (2 pi f0)^2 S_t
+    timing = _timing_density(phase_buffer, carrier, offsets)
+    if np.any(timing > 0):
+        result.sources["phase_buffer"] = (2 * np.pi * carrier) ** 2 * timing
 
     if not result.sources:
         raise ModelError("no noise source was given")
+    return result
+
+
+# groups of sources
+
+@dataclass(frozen=True)
+class Group:
+    """Noise rows that are reported together, matched by name with shell-style patterns."""
+
+    name: str
+    label: str
+    patterns: tuple
+
+
+def group_of(name, groups):
+    """The name of the one group whose patterns match a row's name."""
+    found = [group.name for group in groups
+             if any(fnmatch.fnmatchcase(name.lower(), pattern) for pattern in group.patterns)]
+    if len(found) != 1:
+        where = "no group" if not found else "the groups " + ", ".join(found)
+        raise ModelError(f"noise row {name} matches {where}; every row needs exactly one")
+    return found[0]
+
+
+def by_group(parameters, phase, groups, ring=None, names=()):
+    """The output phase noise of each group, as a PhaseNoise whose sources are the groups.
+
+    phase is the loop's noise by source. ring holds the ring's rows, named
+    by names, and each group takes the ring noise of its own rows alone,
+    through the same loop. Every other source of phase is a row of its own,
+    named as the source. The groups must add up to phase's total.
+    """
+    names = list(names)
+    offsets = phase.frequency_hz
+    result = PhaseNoise(offsets, phase.carrier_hz,
+                        {group.name: np.zeros(offsets.size) for group in groups})
+    if ring is not None:
+        if "ring" not in phase.sources or len(names) != ring.white_a2_per_hz.shape[0]:
+            raise ModelError("the ring's rows need one name each and a ring source in the noise")
+        rows = {}
+        for index, name in enumerate(names):
+            rows.setdefault(group_of(name, groups), []).append(index)
+        for group, indices in rows.items():
+            part = phase_noise(parameters, ring=ring.select(indices), offsets_hz=offsets)
+            result.sources[group] += part.sources["ring"]
+    elif names or "ring" in phase.sources:
+        raise ModelError("the ring's noise needs its rows and their names")
+    for name, density in phase.sources.items():
+        if name != "ring":
+            result.sources[group_of(name, groups)] += density
+    if not np.allclose(result.total, phase.total, rtol=1e-9, atol=0):
+        raise ModelError("the groups do not add up to the total noise")
     return result
 
 
@@ -345,31 +441,45 @@ def rms_jitter_s(frequency_hz, dbc_per_hz, carrier_hz, start=BAND_HZ[0], stop=BA
 
 @dataclass
 class NoiseTable:
-    """A phase-noise table read back: L(f) in dBc/Hz of each source and the total."""
+    """A phase-noise table read back: L(f) in dBc/Hz of each source or group and the total."""
 
     frequency_hz: np.ndarray
     dbc: dict
     corner: str
     carrier_hz: float
+    kind: str = "source"
+    labels: dict = field(default_factory=dict)
 
     def jitter_s(self, name="total", start=BAND_HZ[0], stop=BAND_HZ[1]):
         return rms_jitter_s(self.frequency_hz, self.dbc[name], self.carrier_hz, start, stop)
 
+    def label(self, name):
+        return self.labels.get(name, name.replace("_", " "))
 
-def write_table(folder, noise, corner):
-    """Write the phase-noise table into a run folder, and return its path."""
+
+def write_table(folder, noise, corner, kind="source", labels=None):
+    """Write the phase-noise table into a run folder, and return its path.
+
+    kind names what the columns are (source or group), and labels gives a
+    readable name for some of them. A column that carries no noise at all
+    is left out.
+    """
     if not isinstance(noise, PhaseNoise):
         raise ModelError("write_table needs a PhaseNoise")
+    if not re.fullmatch(r"\w+", kind):
+        raise ModelError(f"kind {kind!r} is not one word")
     path = Path(folder) / TABLE_NAME
-    names = list(noise.sources) + ["total"]
+    names = [name for name, density in noise.sources.items() if np.any(density > 0)] + ["total"]
     columns = [noise.frequency_hz] + [noise.dbc(name) for name in names]
-    lines = [f"# phase noise by source in dBc/Hz, {LABEL}",
+    lines = [f"# phase noise by {kind} in dBc/Hz, {LABEL}",
              f"# corner = {corner}",
              f"# carrier_hz = {noise.carrier_hz:.9g}",
              f"# rms_jitter_ps = {noise.jitter_s() * 1e12:.6g} "
              f"from {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz",
-             "# the reference is noiseless",
-             " ".join(["frequency_hz"] + names)]
+             "# the reference is noiseless"]
+    lines += [f"# label {name} = {text}" for name, text in (labels or {}).items()
+              if name in names]
+    lines.append(" ".join(["frequency_hz"] + names))
     for row in np.column_stack(columns):
         lines.append(" ".join(f"{value:.9e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -385,15 +495,19 @@ def read_table(path):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise ModelError(f"cannot read the phase-noise table: {error}") from None
-    settings = {}
+    settings, labels = {}, {}
     body = []
     for line in lines:
         if line.startswith("#"):
             if " = " in line:
                 key, value = line[1:].split(" = ", 1)
-                settings[key.strip()] = value.split()[0]
+                if key.strip().startswith("label "):
+                    labels[key.strip()[len("label "):]] = value.strip()
+                else:
+                    settings[key.strip()] = value.split()[0] if value.split() else ""
         elif line.strip():
             body.append(line.split())
+    kind = re.match(r"# phase noise by (\w+)", lines[0]) if lines else None
     if not body or body[0][0] != "frequency_hz" or "total" not in body[0][1:]:
         raise ModelError(f"{path}: no header with frequency_hz and total")
     if "corner" not in settings or "carrier_hz" not in settings:
@@ -415,4 +529,5 @@ def read_table(path):
     parts = [10 ** (values / 10) for name, values in dbc.items() if name != "total"]
     if parts and np.max(np.abs(10 * np.log10(np.sum(parts, axis=0)) - dbc["total"])) > 0.01:
         raise ModelError(f"{path}: the total is not the sum of the sources")
-    return NoiseTable(frequency, dbc, settings["corner"], carrier)
+    return NoiseTable(frequency, dbc, settings["corner"], carrier,
+                      kind.group(1) if kind else "source", labels)

@@ -248,3 +248,170 @@ def test_plot_tool_draws_a_written_table_and_refuses_a_missing_one(tmp_path, cap
     with pytest.raises(ModelError):
         tool.main(empty, empty / "noise.png")
     assert not (empty / "noise.png").exists()
+
+
+# timing noise of switching nodes
+
+def second_order_loop(modulus=25):
+    """The plan's loop with C2 so small that G = K (1 + s R C1) / s^2, a second-order loop."""
+    parameters = plan_parameters(modulus=modulus)
+    return parameters.with_changes(c2_f=parameters.c1_f * 1e-9)
+
+
+def closed_loop_noise_band_hz(parameters, start=1e4, stop=1e8):
+    """Integral of abs(G / (1 + G))^2 from start to stop, from its closed form.
+
+    With K = Icp Kvco / (N C1), wn^2 = K and 2 zeta wn = K R C1 the whole
+    integral is wn (zeta + 1 / (4 zeta)) / 2 in Hz; the part below start is
+    start (the loop passes it whole) and above stop (2 zeta fn)^2 / stop.
+    """
+    gain = parameters.icp_a * parameters.kvco_hz_per_v / (parameters.modulus * parameters.c1_f)
+    omega = math.sqrt(gain)
+    zeta = gain * parameters.r_ohm * parameters.c1_f / (2 * omega)
+    whole = omega * (zeta + 1 / (4 * zeta)) / 2
+    return whole - start - (2 * zeta * omega / (2 * math.pi)) ** 2 / stop
+
+
+def test_white_timing_noise_at_the_detector_integrates_over_the_loop_bandwidth():
+    parameters = second_order_loop()
+    timing = 1e-32
+    band = closed_loop_noise_band_hz(parameters)
+    result = noise.phase_noise(parameters, divider=noise.Spectrum(timing))
+    expected = math.sqrt(timing * band)
+    print(f"noise band {band / 1e6:.4f} MHz, divider jitter {result.jitter_s() * 1e15:.2f} fs")
+    assert result.jitter_s() == pytest.approx(expected, rel=2e-3)
+
+    # N moves the loop and so the band, but a time error at the detector stays a time error
+    twenty = second_order_loop(modulus=20)
+    result = noise.phase_noise(twenty, detector=noise.Spectrum(timing))
+    assert closed_loop_noise_band_hz(twenty) > 1.15 * band
+    assert result.jitter_s() == pytest.approx(math.sqrt(timing * closed_loop_noise_band_hz(twenty)),
+                                              rel=2e-3)
+
+
+def test_detector_timing_noise_is_shaped_like_the_reference_in_band():
+    parameters = plan_parameters()
+    offsets = np.array([1e3, 1e4])
+    result = noise.phase_noise(parameters, reference_buffer=noise.Spectrum(1e-32),
+                               offsets_hz=offsets)
+    in_band = 25 ** 2 * (2 * math.pi * 25e6) ** 2 * 1e-32
+    assert result.sources["reference_buffer"][0] == pytest.approx(in_band, rel=1e-3)
+
+
+def test_switching_timing_of_a_known_node():
+    current = noise.Spectrum(1e-23, 1e-17)
+    timing = noise.switching_timing(current, 100e-6, 1e10, 1.8, 25e6)
+
+    # 90 ps of charging: 0.212 ps an edge from white noise, spread over 0 to 12.5 MHz
+    tau = 0.9 / 1e10
+    sigma = math.sqrt(1e-23 * tau / 2) / 100e-6
+    assert sigma == pytest.approx(0.2121e-12, rel=1e-3)
+    assert timing.white == pytest.approx(2 * sigma ** 2 / 25e6, rel=1e-12)
+    assert timing.flicker == pytest.approx(1e-17 * tau ** 2 / 100e-6 ** 2, rel=1e-12)
+
+    # twice the slope halves the white part and quarters the flicker; twice the current quarters both
+    steep = noise.switching_timing(current, 100e-6, 2e10, 1.8, 25e6)
+    assert steep.white == pytest.approx(timing.white / 2, rel=1e-12)
+    assert steep.flicker == pytest.approx(timing.flicker / 4, rel=1e-12)
+    strong = noise.switching_timing(current, 200e-6, 1e10, 1.8, 25e6)
+    assert strong.white == pytest.approx(timing.white / 4, rel=1e-12)
+    assert strong.flicker == pytest.approx(timing.flicker / 4, rel=1e-12)
+
+
+def test_switching_timing_through_the_loop_follows_the_slope():
+    parameters = second_order_loop()
+    current = noise.Spectrum(1e-23)
+    slow = noise.phase_noise(parameters, detector=noise.switching_timing(current, 100e-6, 1e10,
+                                                                         1.8, 25e6))
+    fast = noise.phase_noise(parameters, detector=noise.switching_timing(current, 100e-6, 2e10,
+                                                                         1.8, 25e6))
+    sigma = math.sqrt(1e-23 * 0.9e-10 / 2) / 100e-6
+    expected = math.sqrt(2 * sigma ** 2 / 25e6 * closed_loop_noise_band_hz(parameters))
+    assert slow.jitter_s() == pytest.approx(expected, rel=2e-3)
+    assert fast.jitter_s() == pytest.approx(expected / math.sqrt(2), rel=2e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    (1e-23, 100e-6, 1e10, 1.8, 25e6), (noise.Spectrum(1e-23), 0.0, 1e10, 1.8, 25e6),
+    (noise.Spectrum(1e-23), 100e-6, -1e10, 1.8, 25e6),
+    (noise.Spectrum(1e-23), 100e-6, 1e10, float("nan"), 25e6),
+    (noise.Spectrum(1e-23), 100e-6, 1e10, 1.8, True)])
+def test_switching_timing_refuses_garbled_inputs(arguments):
+    with pytest.raises(ModelError):
+        noise.switching_timing(*arguments)
+
+
+def test_spectra_add_part_by_part():
+    total = noise.Spectrum(1.0, 2.0) + noise.Spectrum(3.0, 5.0)
+    assert (total.white, total.flicker) == (4.0, 7.0)
+    with pytest.raises(TypeError):
+        noise.Spectrum(1.0) + 1.0
+
+
+# groups
+
+GROUPS = (noise.Group("tails", "stage tails", ("ring.xnt*",)),
+          noise.Group("legs", "legs", ("ring.xpl*", "ring.xpd")),
+          noise.Group("rest", "pump and resistor", ("pump", "resistor")))
+
+
+def three_row_ring():
+    return noise.RingNoise(CARRIER, KICKS, np.full(20, 1e-4), np.array([0.0, 0.5]),
+                           [[1e-22, 1e-22], [4e-22, 4e-22], [2e-22, 0.0]],
+                           [[1e-17, 1e-17], [0.0, 0.0], [0.0, 3e-17]])
+
+
+def test_groups_take_their_own_rows_and_add_up_to_the_whole():
+    parameters = plan_parameters()
+    ring = three_row_ring()
+    names = ["ring.xnt0", "ring.xpd", "ring.xnt1"]
+    phase = noise.phase_noise(parameters, ring=ring, pump=noise.Spectrum(1e-24),
+                              resistor=noise.Spectrum(1e-17))
+    grouped = noise.by_group(parameters, phase, GROUPS, ring, names)
+    assert list(grouped.sources) == ["tails", "legs", "rest"]
+
+    # a group's ring noise is that of a ring with its rows alone
+    tails = noise.phase_noise(parameters, ring=ring.select([0, 2]))
+    assert grouped.jitter_s("tails") == pytest.approx(tails.jitter_s("ring"), rel=1e-9)
+    legs = noise.phase_noise(parameters, ring=ring.select([1]))
+    assert grouped.jitter_s("legs") == pytest.approx(legs.jitter_s("ring"), rel=1e-9)
+    rest = math.hypot(phase.jitter_s("pump"), phase.jitter_s("resistor"))
+    assert grouped.jitter_s("rest") == pytest.approx(rest, rel=1e-6)
+
+    # powers add up
+    assert grouped.total == pytest.approx(phase.total, rel=1e-9)
+    summed = sum(grouped.jitter_s(name) ** 2 for name in grouped.sources)
+    assert summed == pytest.approx(phase.jitter_s() ** 2, rel=1e-4)
+
+
+@pytest.mark.parametrize("names, message", [
+    (["ring.xnt0", "ring.xpd", "ring.xnew"], "no group"),
+    (["ring.xnt0", "ring.xpd"], "one name each")])
+def test_a_row_outside_every_group_or_without_a_name_fails(names, message):
+    parameters = plan_parameters()
+    ring = three_row_ring()
+    phase = noise.phase_noise(parameters, ring=ring)
+    with pytest.raises(ModelError, match=message):
+        noise.by_group(parameters, phase, GROUPS, ring, names)
+
+
+def test_a_row_in_two_groups_or_a_source_outside_them_fails():
+    overlapping = GROUPS + (noise.Group("both", "both", ("ring.xp*",)),)
+    with pytest.raises(ModelError, match="legs, both"):
+        noise.group_of("ring.xpd", overlapping)
+    phase = noise.phase_noise(plan_parameters(), phase_buffer=1e-12)
+    with pytest.raises(ModelError, match="phase_buffer matches no group"):
+        noise.by_group(plan_parameters(), phase, GROUPS)
+
+
+def test_grouped_table_keeps_its_labels_and_drops_silent_groups(tmp_path):
+    parameters = plan_parameters()
+    phase = noise.phase_noise(parameters, pump=noise.Spectrum(1e-24))
+    grouped = noise.by_group(parameters, phase, GROUPS)
+    noise.write_table(tmp_path, grouped, "ss", kind="group",
+                      labels={group.name: group.label for group in GROUPS})
+    table = noise.read_table(tmp_path)
+    assert table.kind == "group"
+    assert list(table.dbc) == ["rest", "total"]
+    assert table.label("rest") == "pump and resistor"
+    assert table.jitter_s("rest") == pytest.approx(phase.jitter_s(), rel=1e-6)

@@ -5,23 +5,64 @@ import time
 import numpy as np
 
 from model import linear, noise, runs
+from model.noise import Group
 from model.parameters import BandTable, LoopParameters, ModelError
 
-from .. import decks
+from .. import decks, measure
 from ..characterise import filter as characterise_filter
 from ..characterise import pump as characterise_pump
 from ..characterise import ring as characterise_ring
 from ..characterise import ring_supply as characterise_supply
+from ..characterise import switching
 from ..measure import MeasurementError
-from .common import cpu_seconds, finish, preset_level, progress, report
-from .loop import pulsed_currents
+from .common import (BIAS_SETTLE, STEPS_PER_CYCLE, cpu_seconds, finish, preset_level, progress,
+                     report)
+from .loop import LoopRun, power_breakdown, pulsed_currents
 
 MODULUS = 25
 PUMP_CODE = 1
 COLD_START_LIMIT = 4000
 ESTIMATE = "model estimate from simulated sensitivities and device noise"
-LEADING_DEVICES = 5
 PULSE_WIDTH = 2e-9
+
+# Every noise row, each of the ring's devices by its instance and each of the
+# model's other sources by name, must match exactly one group.
+RING = "xoscillator.xring."
+VTOI = "xoscillator.xvtoi."
+NOISE_GROUPS = (
+    Group("nmos_chain", "stage tails and common NMOS chain",
+          (RING + "xnt*", VTOI + "xnd", RING + "xnd", RING + "xnl*", RING + "xnw*")),
+    Group("pmos_legs", "PMOS legs and diodes",
+          (VTOI + "xpd", VTOI + "xpm", RING + "xpd", RING + "xpt*", RING + "xpl*",
+           RING + "xpw*")),
+    Group("floor_path", "floor path",
+          ("xbias.*",) + tuple(VTOI + name for name in (
+              "xpfd", "xpfm", "xnfd", "xnfo", "xnf", "xpfu", "xrf", "xcf", "xnfb", "xpfs",
+              "xpfb"))),
+    Group("inverters_input", "stage inverters and V-to-I input",
+          (RING + "xpi*", RING + "xni*") + tuple(VTOI + name for name in (
+              "xnv", "xrv", "xnvs", "xrs", "xnrs", "xps", "xns", "xpu", "xnp"))
+          + tuple(RING + name for name in ("xpb*", "xnb*", "xps", "xns", "xpp*", "xnp*"))),
+    Group("ring_supply", "ring supply", ("ring_supply", "xoscillator.xsupply.*")),
+    Group("pump", "charge pump", ("pump",)),
+    Group("resistor", "filter resistor", ("resistor",)),
+    Group("divider_buffers", "divider, detector and buffers",
+          ("divider", "detector", "reference_buffer", "phase_buffer", "xoscillator.xbuffer*",
+           "xoscillator.xfeed*", "xoscillator.xdummy*")),
+    Group("bench_loads", "testbench loads",
+          ("xpumpdiode", "xdclkload*", "rband*", "rstby", "rsettle")),
+    # Extraction leaves the outer finger of each starving row with every terminal but
+    # its bulk on the bias line, so it carries no current; the bench checks each one.
+    Group("dummies", "dummy fingers of the drawn ring", (RING + "x[0-9]*",)),
+)
+DUMMIES = "dummies"
+# Each group's spectrum is integrated on its own power-law steps, so the powers
+# add up to the total's within this share and not exactly.
+GROUP_SUM_TOLERANCE = 1e-4
+POWER_CYCLES = 2
+# the first divided edge after the power run's release lands this late, which
+# leaves the release clear of the reference edge for a ring up to 6 % slow
+POWER_ERROR = 3e-9
 
 
 def loop_parameters(point, pump, values, charge, vdd, leakage=0.0):
@@ -33,16 +74,60 @@ def loop_parameters(point, pump, values, charge, vdd, leakage=0.0):
         vdd=vdd)
 
 
-def device_jitter(parameters, sensitivity, ring, names):
-    """Each device's share of the ring's jitter in the loop, largest first."""
-    shares = []
-    for name in sorted(set(names)):
-        rows = [index for index, row in enumerate(names) if row == name]
-        single = noise.RingNoise(ring.frequency_hz, ring.isf_phase, ring.isf_s_per_c,
-                                 ring.bias_phase, ring.white_a2_per_hz[rows],
-                                 ring.flicker_a2[rows], ring.nodes)
-        shares.append((noise.phase_noise(parameters, ring=single).jitter_s("ring"), name))
-    return sorted(shares, reverse=True)
+def shorted_devices(netlist):
+    """Devices of the ring whose drain, gate and source share one net, by instance."""
+    cells = switching.subcircuits([netlist])
+    if "ring" not in cells:
+        raise MeasurementError("the netlist holds no ring")
+    return {RING + name for name, nets, cell in cells["ring"][1]
+            if cell and "fet" in cell and nets[0] == nets[1] == nets[2]}
+
+
+def group_jitter(parameters, phase, ring, names, shorted):
+    """Each group's share of the loop's jitter, with the check that they add up to the whole."""
+    for name in names:
+        if noise.group_of(name, NOISE_GROUPS) == DUMMIES and name not in shorted:
+            raise MeasurementError(f"{name} is named like an extraction dummy but carries "
+                                   "current; give it a group of its own")
+    grouped = noise.by_group(parameters, phase, NOISE_GROUPS, ring, names)
+    return grouped, {group: grouped.jitter_s(group) if np.any(density > 0) else 0.0
+                     for group, density in grouped.sources.items()}
+
+
+def pll_power(corner, point):
+    """Supply power of the whole PLL just after release in the lock band, and each block's.
+
+    The loop is released from the preset level as the loop bench releases
+    it, and the power is the mean over the POWER_CYCLES reference periods
+    that follow the first divided edge, with the blocks read through their
+    supply sense sources. The first edge must come after BIAS_SETTLE.
+    """
+    period = 1 / decks.REFERENCE_HZ
+    step = 1 / (STEPS_PER_CYCLE * decks.TARGET_HZ)
+    deck = decks.loop_deck(corner, corner.vdd, 1e-6, step, band=point.band, modulus=MODULUS,
+                           pump_code=PUMP_CODE)
+    loop = LoopRun(deck, corner.folder / "power", corner.vdd, point.band, 20e-9)
+
+    # release a cycle early; the power is read after the bias has settled
+    loop.run_to(BIAS_SETTLE - 2 * period)
+    ring = point.preset_hz[point.band]
+    _, first, error, _ = loop.release(MODULUS / ring, 1 / ring, POWER_ERROR)
+    if first < BIAS_SETTLE:
+        raise MeasurementError(f"the first divided edge came at {first * 1e9:.1f} ns, before "
+                               "the bias had settled")
+    loop.run_to(first + POWER_CYCLES * period)
+    wave = loop.wave
+    stop = float(wave["time"][-1])
+    total = measure.average_power(wave["time"], -wave["i(vdd)"], corner.vdd,
+                                  stop - POWER_CYCLES * period, stop) * 1e3
+    return total, power_breakdown(wave, corner.vdd, total, POWER_CYCLES), error
+
+
+def figure_of_merit_db(jitter_s, power_w):
+    """10 log10((jitter / 1 s)^2 x power / 1 mW)."""
+    if not (jitter_s > 0 and power_w > 0):
+        raise MeasurementError("the figure of merit needs a positive jitter and power")
+    return 10 * np.log10(jitter_s ** 2 * power_w / 1e-3)
 
 
 def run(corner, behavioural=()):
@@ -137,16 +222,29 @@ def run(corner, behavioural=()):
     report("rail_pushing_per_v", pushing / target)
     ring_supply = (characterise_supply.rail_spectrum(rail_noise), pushing)
 
-    # phase noise by source
-    progress(f"model: phase noise by source, a {ESTIMATE}; the divider, detector and "
-             "buffers are left out")
+    # divider, detector and buffers at their switching points
+    progress(f"model: .noise of the divider, detector and a phase buffer at each switching "
+             f"node's crossing ({cpu_seconds():.0f} s CPU)")
+    grid = np.arange(switching.TAP_POINTS) / switching.TAP_POINTS
+    edges, timing = switching.switching_noise(corner, ring_run.levels(grid)[:, 0],
+                                              sensitivity.frequency_hz, MODULUS)
+    for source, spectrum in timing.items():
+        count = sum(1 for edge in edges if edge.edge.source == source)
+        progress(f"model: {source}, {count} switching nodes, white {spectrum.white:.3g} s^2/Hz "
+                 f"and flicker {spectrum.flicker:.3g} s^2 / f of timing noise")
+
+    # phase noise by source and by group
+    progress(f"model: phase noise by source, a {ESTIMATE}")
     try:
         phase = noise.phase_noise(parameters, ring=ring, pump=pump_noise, resistor=resistor,
-                                  ring_supply=ring_supply)
+                                  ring_supply=ring_supply, **timing)
+        grouped, shares = group_jitter(parameters, phase, ring, names,
+                                       shorted_devices(corner.netlist.read_text()))
     except ModelError as error:
         raise MeasurementError(f"the model refused the measured noise: {error}") from None
-    table = noise.write_table(corner.folder, phase, corner.name)
-    progress(f"model: phase-noise table (an estimate) in {table}")
+    table = noise.write_table(corner.folder, grouped, corner.name, kind="group",
+                              labels={group.name: group.label for group in NOISE_GROUPS})
+    progress(f"model: phase-noise table by group (an estimate) in {table}")
     report("ring_flicker_corner_khz", ring.flicker_corner_hz() / 1e3)
     for offset in (1e5, 1e6, 1e7):
         index = int(np.argmin(np.abs(phase.frequency_hz - offset)))
@@ -155,11 +253,28 @@ def run(corner, behavioural=()):
         report(f"total_dbc_at_{offset / 1e6:g}mhz", float(phase.dbc()[index]))
     for source in phase.sources:
         report(f"rj_{source}_ps", phase.jitter_s(source) * 1e12)
-    shares = device_jitter(parameters, sensitivity, ring, names)
-    for jitter, name in shares[:LEADING_DEVICES]:
-        progress(f"model: ring jitter from {name} alone {jitter * 1e12:.3g} ps (estimate)")
+    for group, jitter in shares.items():
+        report(f"rj_group_{group}_ps", jitter * 1e12)
+    total = phase.jitter_s()
+    summed = sum(jitter ** 2 for jitter in shares.values())
+    gap = summed / total ** 2 - 1
+    progress(f"model: the groups' powers add up to {summed * 1e24:.6g} ps^2 against "
+             f"{total ** 2 * 1e24:.6g} ps^2 for rj_rms_ps, {gap * 100:+.4f} %")
+    if abs(gap) > GROUP_SUM_TOLERANCE:
+        raise MeasurementError("the groups' jitter does not add up to the total")
     progress(f"model: rj_rms_ps is a {ESTIMATE}, not a transient jitter")
-    report("rj_rms_ps", phase.jitter_s() * 1e12)
+    report("rj_rms_ps", total * 1e12)
+
+    # figure of merit with the whole PLL's own power
+    if corner.name == "ss":
+        progress(f"model: power of the whole PLL over {POWER_CYCLES} reference cycles after "
+                 f"its release in band {point.band} ({cpu_seconds():.0f} s CPU)")
+        power_mw, blocks, first_error = pll_power(corner, point)
+        progress("model: power by block " + ", ".join(
+            f"{name[len('power_'):-len('_mw')]} {value:.3f}" for name, value in blocks.items())
+            + f" mW, first divided edge {first_error * 1e9:.2f} ns late")
+        report("power_mw", power_mw)
+        report("fom_db", figure_of_merit_db(total, power_mw * 1e-3))
 
     # cold start with the controller's rules
     progress(f"model: cold start at N = {MODULUS} ({cpu_seconds():.0f} s CPU)")
