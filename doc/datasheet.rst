@@ -239,7 +239,11 @@ Plots
 
 .. figure:: ../plots/noise_ss.png
 
-   Phase noise by source at ss. This is an estimate from simulated sensitivities and device noise (the model bench of the sign-off run), not a measured or simulated noisy spectrum.
+   Phase noise by group of sources at ss. This is an estimate from simulated sensitivities and device noise (the model bench), not a measured or simulated noisy spectrum.
+
+The table below gives each group's random jitter at ss from the model bench that printed it. A group's figure is the loop's jitter from that group's noise sources alone, so the squares of the figures add up to the square of the total. The ring's devices are grouped by the part of the ring or its bias that holds them, and the divider, detector and buffers are estimated from ``.noise`` at each switching node's crossing of mid-supply.
+
+.. include:: datasheet/noise.rst
 
 .. figure:: ../plots/ring_layout.png
 
@@ -250,4 +254,4 @@ The tuning curves come from design runs of ``tools/plot_tuning.py`` (``make plot
 Regenerating
 ------------
 
-``make datasheet`` runs ``tools/datasheet.py`` on ``build/signoff/daplaneclock``, the folder that a whole sign-off run leaves, and rewrites the tables in ``doc/datasheet/``. It fails, and writes nothing in place of a figure, when the run is missing, when a row has no figure or verdict, or when a value can't be read. A sign-off run made before the loop bench measured each block's power has no power by block. For such a run, ``--power-run FOLDER`` takes the power from the tt loop run of a ``signoff sim`` folder, and the power table names that run.
+``make datasheet`` runs ``tools/datasheet.py`` on ``build/signoff/daplaneclock``, the folder that a whole sign-off run leaves, and rewrites the tables in ``doc/datasheet/``. It fails, and writes nothing in place of a figure, when the run is missing, when a row has no figure or verdict, or when a value can't be read. A sign-off run made before the loop bench measured each block's power has no power by block. For such a run, ``--power-run FOLDER`` takes the power from the tt loop run of a ``signoff sim`` folder, and the power table names that run. In the same way, ``--noise-run FOLDER`` takes the random jitter by group from the ss model run of a ``signoff sim`` folder when the sign-off run predates the groups.

@@ -196,18 +196,22 @@ This is the time average of the cyclostationary noise with single-sided densitie
      - ``Spectrum`` in V^2/Hz (``resistor_spectrum`` gives 4kTR)
      - C1 / ((C1 + C2)(1 + s R C1 C2 / (C1 + C2))) x 2 pi Kvco / s x 1 / (1 + G)
    * - divider, detector, reference buffer
-     - rms seconds a reference edge (white, 2 sigma^2 / fref) or a ``Spectrum`` in s^2/Hz
-     - abs(G / (1 + G))^2, in time
+     - timing noise S_t at the detector's input, as rms seconds a reference edge (white, 2 sigma^2 / fref) or a ``Spectrum`` in s^2/Hz
+     - N^2 (2 pi fref)^2 x abs(G / (1 + G))^2, as the reference would
    * - phase buffer
-     - rms seconds an output edge (white, 2 sigma^2 / f) or a ``Spectrum`` in s^2/Hz
-     - not shaped
+     - timing noise S_t at the output, as rms seconds an output edge (white, 2 sigma^2 / f) or a ``Spectrum`` in s^2/Hz
+     - (2 pi f0)^2, not shaped
    * - reference
      - none, taken as noiseless
      -
 
+``noise.switching_timing`` gives the timing noise of a logic node's edges from the current noise of the devices on it. The node crosses mid-supply at a slope dV/dt, carried by a current I, so its charge has built up over tau = VDD / (2 dV/dt). White current noise S_w moves each edge's charge independently with a variance of S_w tau / 2, and the edge by that charge over I, so the edges at their rate spread sigma^2 = S_w tau / (2 I^2) as 2 sigma^2 / rate over 0 to rate / 2. Flicker k / f is slow against an edge and gives k tau^2 / (I^2 f). Seen from the node's voltage, both are the node's noise voltage over its slope at the threshold. A node's timing noise adds to every later edge of its chain, so the nodes of a chain add as ``Spectrum`` sums.
+
+``noise.by_group`` splits the output noise into groups. Each ``Group`` names its rows with shell-style patterns, and every row (a ring device by its instance, every other source by its name) must match exactly one group, or the split fails. A group's ring noise is that of a ring with its rows alone, through the same loop, so the groups add up to the total in power. Each group's integral runs on its own power-law steps, so the jitter powers add up to the total's within about 0.001 %.
+
 The ISF needs at least 8 kicks, and 20 to 50 resolve the edges of a five-stage ring. Between kicks and between bias points the model interpolates on straight lines around the cycle, so a kick that misses an edge's peak lowers the estimate.
 
-``noise.write_table(folder, result, corner)`` leaves ``phase_noise.dat`` in a run folder, and ``noise.read_table`` reads it back. Its comment lines give the label, ``corner``, ``carrier_hz`` and ``rms_jitter_ps``, and its columns are ``frequency_hz``, one column a source in dBc/Hz and ``total``. The reader refuses a table whose total is not the sum of its sources. ``tools/plot_noise.py RUN_FOLDER OUTPUT.png`` draws each source and the total from such a table, labelled as a model estimate with its corner, and ``make jitter`` runs it on the slow corner's model bench.
+``noise.write_table(folder, result, corner, kind, labels)`` leaves ``phase_noise.dat`` in a run folder, and ``noise.read_table`` reads it back. Its comment lines give the label, ``corner``, ``carrier_hz``, ``rms_jitter_ps`` and a readable label for each column, and its columns are ``frequency_hz``, one column a source or group (the kind) in dBc/Hz and ``total``. A column that carries no noise is left out. The reader refuses a table whose total is not the sum of its columns. The model bench writes its table by group. ``tools/plot_noise.py RUN_FOLDER OUTPUT.png`` draws each column and the total from such a table, labelled as a model estimate with its corner and the run it came from, and ``make jitter`` runs it on the slow corner's model bench.
 
 Model bench
 -----------
@@ -244,12 +248,46 @@ The model bench measures the blocks on transistors at one corner with the module
    * - pump and resistor noise
      - ``.noise`` of the pump's output current with up and dn both asserted, and of the current through the filter resistor with both its ends held
      - ``rj_pump_ps``, ``rj_resistor_ps``
+   * - divider, detector and buffer noise
+     - A transient of the divider feed, a phase buffer with its spine, the divider and the detector on the pump, clocked by a replay of tap0's measured cycle, finds each switching node's crossing of mid-supply on three chains: tap0 to dn through the divider, ref to up, and tap0 to ph0. At each crossing every port and gate of these blocks is held at its level then, and ``.noise`` of the current that the node draws from its holding source gives the node's current noise. Nodes inside a stack stay free, so that the lower device's noise reaches the node above it.
+     - ``rj_divider_ps``, ``rj_detector_ps``, ``rj_reference_buffer_ps``, ``rj_phase_buffer_ps``
+   * - power (ss only)
+     - The whole PLL in the lock band with a sense source in each block's supply branch, released from the preset level as the loop bench releases it, over the two reference cycles after the first divided edge
+     - ``power_mw``, ``fom_db``
 
-Each device's noise is fitted as white + k / f. The ring's white level is the mean over 0.5 to 10 MHz, and its flicker is fitted over 0.1 to 3 MHz, because the up-converted flicker gives most of the ring's jitter there. The kit's flicker falls as 1/f^0.84 to 1/f^0.93, so the fit reads a little high far from its span. The pump and the resistor are fitted over 10 kHz to 2 MHz. A device of the stage that drives tap0 is taken as each node's own source. Every other device sits in the bias lines, which move all stages at once, so its noise is summed coherently over the five nodes and over the PMOS and NMOS halves.
+Each device's noise is fitted as white + k / f. The ring's white level is the mean over 0.5 to 10 MHz, and its flicker is fitted over 0.1 to 3 MHz, because the up-converted flicker gives most of the ring's jitter there. The kit's flicker falls as 1/f^0.84 to 1/f^0.93, so the fit reads a little high far from its span. The pump and the resistor are fitted over 10 kHz to 2 MHz. A switching node's current noise is fitted as w + c / f^alpha from 10 kHz to 1 GHz, and k is c f^(1 - alpha) at the middle of 10 kHz to 1 MHz on a log scale for the divider and detector, which the loop passes up to its bandwidth, and of 10 kHz to 100 MHz for the phase buffer. A device of the stage that drives tap0 is taken as each node's own source. Every other device sits in the bias lines, which move all stages at once, so its noise is summed coherently over the five nodes and over the PMOS and NMOS halves.
 
 vctrl moves the stages exactly as a bias line does, so the bench checks that path. It predicts Kvco from the ISF and from the change of tap0's current per volt on vctrl at each bias point, and prints the prediction as ``kvco_isf_mhz_per_v`` beside its gap to the measured Kvco (``kvco_isf_gap_pct``). A large gap means that the ring's noise estimate cannot be trusted.
 
-The divider, detector and buffers are left out of the noise, and the reference is taken as noiseless. ``rj_rms_ps`` is therefore a model estimate from simulated sensitivities and device noise, and the bench says so in a comment line before it. It is never a jitter measured in a transient, because a transient without noise sources has no random jitter. The bench also prints the ring jitter of the five largest devices alone, the loop's crossover, phase margin, bandwidth and peaking at N = 25, and the cold start of the model's controller on a band table built from the measured bands.
+The reference is taken as noiseless. ``rj_rms_ps`` is a model estimate from simulated sensitivities and device noise, and the bench says so in a comment line before it. It is never a jitter measured in a transient, because a transient without noise sources has no random jitter. The bench also prints the loop's crossover, phase margin, bandwidth and peaking at N = 25, and the cold start of the model's controller on a band table built from the measured bands.
+
+The bench splits ``rj_rms_ps`` into the groups below, prints each as ``rj_group_NAME_ps`` and prints a check line that compares the groups' summed power with the total. It fails when they differ by more than 0.01 %, and when a noise row matches no group or two, so a device that a redesign adds must be placed before the bench runs again. Extraction leaves the outer finger of each starving row of the drawn ring with every terminal but its bulk on the bias line. Such a finger carries no current, and it keeps its extracted name (for example ``xring.x63``). The ``dummies`` group takes the ring's numbered devices, and the bench fails when one of them is not shorted in this way in the run's netlist.
+
+.. list-table:: Noise groups
+   :header-rows: 1
+
+   * - Group
+     - Rows
+   * - ``nmos_chain``
+     - the stage tails (``xring.xnt*``), the V-to-I's and the ring's NMOS diodes, the NMOS band legs and their switches
+   * - ``pmos_legs``
+     - the V-to-I's PMOS diode and mirror, the ring's local PMOS diode, the stage tails on the rail (``xring.xpt*``), the PMOS band legs and their switches
+   * - ``floor_path``
+     - the bias block, and the V-to-I's floor mirror, sink, switch, pull-up and filter devices
+   * - ``inverters_input``
+     - the stage inverters, the V-to-I's input device, its degeneration and supply-share resistors and their switches, and the small logic of the ring and V-to-I (band and standby inverters, park devices, clamps)
+   * - ``ring_supply``
+     - the model's ring supply source
+   * - ``pump``, ``resistor``
+     - the pump and the filter resistor
+   * - ``divider_buffers``
+     - the divider, detector, reference buffer and phase buffer sources, and the noise that the phase buffers, divider feed and its dummies put on the ring's taps
+   * - ``bench_loads``
+     - the testbench's diode load on the pump bias, load inverter on dclk and code source resistors
+   * - ``dummies``
+     - the shorted dummy fingers of the drawn ring
+
+At ss the bench also measures the whole PLL's supply power in the same run and prints it as ``power_mw``, with ``fom_db`` = 10 log10((rj_rms_ps / 1 s)^2 x power / 1 mW).
 
 .. list-table:: Model bench at N = 25, extracted ring and the schematic of every other block
    :header-rows: 1
@@ -296,4 +334,4 @@ The ring gives almost all of the jitter at every corner, and the pump, the filte
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.
+``tests/test_model.py``, ``tests/test_model_noise.py``, ``tests/test_model_control.py`` and ``tests/test_model_bench.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, white timing noise at the detector through a second-order loop against its noise bandwidth (which catches a factor of 2 in N), a switching node's timing noise and its factor of 2 in slope or current, the split by group and its failure on a row in no group or two, every row of a recorded ss run in exactly one group, the figure of merit, the switching chains found backwards from synthetic edges, the held and free nodes of a netlist, the fit of w + c / f^alpha, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 from daplaneclock.decks import SUPPLY_VECTORS  # noqa: E402
 from daplaneclock.benches.loop import POWER_SUM_TOLERANCE, RAIL_CARRIERS  # noqa: E402
+from daplaneclock.benches.model import NOISE_GROUPS  # noqa: E402
 from results_table import limit_text, rows_of  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "daplaneclock.toml"
@@ -618,6 +619,49 @@ def ring_supply_lines(run, source):
     return lines
 
 
+# random jitter by group
+
+NOISE_CORNER = "ss"
+# the groups' figures are rounded to six digits and integrated apart, so their
+# root sum of squares may stray from rj_rms_ps by this share
+NOISE_SUM_TOLERANCE = 1e-4
+
+
+def noise_groups(figures, where):
+    """Each group's share of the random jitter from a model run's figures, checked against the
+    total, and the figure of merit with its power where the run gives them."""
+    names = ["rj_rms_ps"] + [f"rj_group_{group.name}_ps" for group in NOISE_GROUPS]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{where} has no " + ", ".join(missing))
+    groups = {group.label: figures[f"rj_group_{group.name}_ps"] for group in NOISE_GROUPS}
+    total = figures["rj_rms_ps"]
+    summed = math.sqrt(sum(value ** 2 for value in groups.values()))
+    if not abs(summed - total) <= NOISE_SUM_TOLERANCE * total:
+        raise DatasheetError(f"{where}: the groups add up to {summed:.4f} ps rms, "
+                             f"rj_rms_ps is {total:.4f} ps")
+    merit = {name: figures[name] for name in ("fom_db", "power_mw") if name in figures}
+    return groups, total, merit
+
+
+def noise_lines(groups, total, merit, source, run_text):
+    def shown(value):
+        return f"{value:.2f}" if value >= 0.005 else "< 0.01"
+
+    table = [[label, shown(value), f"{100 * value ** 2 / total ** 2:.1f}"]
+             for label, value in sorted(groups.items(), key=lambda item: -item[1])]
+    table.append(["**total, rj_rms_ps**", f"**{total:.2f}**", "100"])
+    lines = [generated_line(source), "",
+             f"From {run_text}, a model estimate integrated from 10 kHz to 100 MHz.", ""]
+    lines += list_table(["Group", "Random jitter (ps rms)", "Share of the power (%)"], table,
+                        [50, 25, 25])
+    if len(merit) == 2:
+        lines += ["", f"The same run gives a figure of merit of {merit['fom_db']:.1f} dB, "
+                  "10 log10((rj / 1 s)^2 x power / 1 mW), with the whole PLL's own power of "
+                  f"{merit['power_mw']:.3f} mW measured in that bench."]
+    return lines
+
+
 # output
 
 def generated_line(source):
@@ -646,6 +690,8 @@ def main(argv=None):
     parser.add_argument("--gds", default=str(DEFAULT_GDS), help="the drawn ring")
     parser.add_argument("--power-run", help="a signoff sim folder whose tt loop run gives the "
                         "power by block, when the sign-off run predates it")
+    parser.add_argument("--noise-run", help="a signoff sim folder whose ss model run gives the "
+                        "random jitter by group, when the sign-off run predates it")
     parser.add_argument("--out", default=str(OUTPUT))
     args = parser.parse_args(argv)
     try:
@@ -670,6 +716,15 @@ def main(argv=None):
             run_text = "the loop bench at tt of the sign-off run"
         blocks, total = power_breakdown(bench_log(log), display(log))
         write(out, "power.rst", power_lines(blocks, total, display(log), run_text))
+
+        if args.noise_run:
+            log = Path(args.noise_run) / "spec" / "model" / NOISE_CORNER / "command.log"
+            run_text = f"the model bench at {NOISE_CORNER}, design run in {display(args.noise_run)}"
+        else:
+            log = run.folder / "spec" / "model" / NOISE_CORNER / "command.log"
+            run_text = f"the model bench at {NOISE_CORNER} of the sign-off run"
+        groups, total, merit = noise_groups(bench_log(log), display(log))
+        write(out, "noise.rst", noise_lines(groups, total, merit, display(log), run_text))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
