@@ -329,7 +329,37 @@ Every row comes from the model bench of the whole ``.ci/run`` of 793570c (2026-1
 
 The charge run holds vctrl with a bench source and reads the charge through it, so anything that moves C1 during the run is read as pump charge. With device bypass on, ngspice's operating point at ff (reached through true gmin stepping) stopped on a false solution with the detector's and filter's inverters near mid-rail, so the preset switches and the preset divider were half on and C1's node sat at 0.94 V against 1.15 V on vctrl. C1 then recharged through R for the whole run, and the bench read -424.8 fC a cycle, which parked the model's controller with cal_fail. The charge run now turns bypass off, which gives the true operating point with C1 at vctrl, and it fails when its three measured cycles differ by more than 0.1 fC. doc/failures/loop.rst gives the figures.
 
-The ring gives almost all of the jitter at every corner, and the pump, the filter resistor and the ring supply give under 2.5 ps each. The largest single devices at ss are the V-to-I's floor diode (``xvtoi.xnfd``, 28.5 ps alone), the bias block's unit device (``xbias.xm1``, 25.0 ps, down from 43 ps before its resize), the V-to-I's NMOS diode (``xvtoi.xnd``, 23.7 ps), the ring's NMOS bias diode (``xring.xnd``, 22.5 ps) and the bias block's oscillator mirror (``xbias.xm12``, 18.4 ps). Flicker dominates below about 1.2 MHz at ss. The ring's noise power must fall by about 13 dB to meet 15 ps.
+In the sign-off run of 793570c the ring gives almost all of the jitter at every corner, and the pump, the filter resistor and the ring supply give under 2.5 ps each. That run's bench still printed the largest single devices, which at ss were the V-to-I's floor diode (``xvtoi.xnfd``, 28.5 ps alone), the bias block's unit device (``xbias.xm1``, 25.0 ps), the V-to-I's NMOS diode (``xvtoi.xnd``, 23.7 ps), the ring's NMOS bias diode (``xring.xnd``, 22.5 ps) and the bias block's oscillator mirror (``xbias.xm12``, 18.4 ps). Flicker dominates below about 1.2 MHz at ss, and the ring's noise power must fall by about 13 dB to meet 15 ps.
+
+.. list-table:: Random jitter by group at ss, design run of the model bench on the circuits of 793570c
+   :header-rows: 1
+
+   * - Group
+     - ps rms
+   * - floor path
+     - 55.93
+   * - stage tails and common NMOS chain
+     - 36.71
+   * - PMOS legs and diodes
+     - 8.00
+   * - stage inverters and V-to-I input
+     - 3.03
+   * - charge pump
+     - 2.20
+   * - ring supply
+     - 1.33
+   * - filter resistor
+     - 1.05
+   * - divider, detector and buffers (divider 0.14, detector 0.18, reference buffer 0.02, phase buffer 0.12)
+     - 0.26
+   * - testbench loads
+     - 0.02
+   * - dummy fingers of the drawn ring
+     - 0.0004
+   * - total, ``rj_rms_ps``
+     - 67.50
+
+The groups' powers add up to the total within 0.001 %. The same run measured 7.14 mW for the whole PLL (``power_mw``, 4.07 mW of it in the phase buffers), which gives ``fom_db`` = -194.9 dB. The bench took 414 s of CPU at ss, of which the switching noise took about 28 s and the power run about 67 s.
 
 Tests
 -----

@@ -471,7 +471,7 @@ def write_table(folder, noise, corner, kind="source", labels=None):
     path = Path(folder) / TABLE_NAME
     names = [name for name, density in noise.sources.items() if np.any(density > 0)] + ["total"]
     columns = [noise.frequency_hz] + [noise.dbc(name) for name in names]
-    lines = [f"# phase noise by {kind} in dBc/Hz, {LABEL}",
+    lines = [f"# phase noise by {kind} in dBc/Hz, {LABEL}, written by model.noise.write_table",
              f"# corner = {corner}",
              f"# carrier_hz = {noise.carrier_hz:.9g}",
              f"# rms_jitter_ps = {noise.jitter_s() * 1e12:.6g} "

@@ -51,9 +51,11 @@ def test_every_recorded_row_lands_in_exactly_one_group():
     ("xoscillator.xvtoi.xrv", "inverters_input"), ("xoscillator.xring.xpp3", "inverters_input"),
     ("xoscillator.xvtoi.xpu", "inverters_input"), ("ring_supply", "ring_supply"),
     ("pump", "pump"), ("resistor", "resistor"), ("detector", "divider_buffers"),
-    ("xoscillator.xbuffer2.xp4c", "divider_buffers"), ("xoscillator.xfeed0.xmn", "divider_buffers"),
+    ("xoscillator.xbuffer2.xp4c", "divider_buffers"),
+    ("xoscillator.xfeed0.xmn", "divider_buffers"),
     ("xoscillator.xdummy3.xmp", "divider_buffers"), ("xpumpdiode", "bench_loads"),
-    ("rband2", "bench_loads"), ("xdclkloadn", "bench_loads"), ("xoscillator.xring.x63", "dummies")])
+    ("rband2", "bench_loads"), ("xdclkloadn", "bench_loads"),
+    ("xoscillator.xring.x63", "dummies")])
 def test_rows_land_in_their_groups(name, expected):
     assert group(name) == expected
 
