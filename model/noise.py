@@ -272,9 +272,10 @@ def phase_noise(parameters, ring=None, pump=None, pump_duty=None, resistor=None,
     against its rail (Hz/V), which reaches the output through
     2 pi pushing / s and 1 / (1 + G). divider, detector and reference_buffer are timing noise at
     the detector (rms seconds a reference edge, or a Spectrum in s^2/Hz),
-    shaped by |G / (1 + G)|^2, and phase_buffer the buffers' own timing
-    noise at the output (rms seconds an output edge, or a Spectrum), which
-    the loop does not shape. The reference is noiseless.
+    which reaches the output as the reference's would, through
+    N^2 (2 pi fref)^2 |G / (1 + G)|^2. phase_buffer is the buffers' own
+    timing noise at the output (rms seconds an output edge, or a Spectrum),
+    which the loop does not shape. The reference is noiseless.
     """
     offsets = offset_grid() if offsets_hz is None else _array("offsets_hz", offsets_hz)
     if np.any(offsets <= 0) or np.any(np.diff(offsets) <= 0):
