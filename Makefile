@@ -9,20 +9,24 @@ WORKERS ?= 4
 
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
-.PHONY: test loop osc pump supply phases drift pflag model rail jitter relock logic flow crossings signoff plots block \
-	layout drc lvs ring datasheet
+.PHONY: test loop osc pump supply phases drift pflag model rail inject jitter relock logic flow crossings \
+	signoff plots block layout drc lvs ring datasheet
 
 test:
 	$(PYTHON) -m pytest -q
 
 # every bench simulates the extracted ring, so draw it first
-loop osc pump supply phases drift pflag model rail jitter relock plots bringup signoff: layout
+loop osc pump supply phases drift pflag model rail inject jitter relock plots bringup signoff: layout
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 osc pump supply phases drift pflag model rail:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# bias-line injection against the model's ring noise path, held to the slow corner
+inject:
+	signoff sim $(CONFIG) inject --corner ss
 
 # phase noise by source and its integral at the slow corner, with its plot
 jitter:

@@ -13,7 +13,7 @@ from daplaneclock.measure import MeasurementError  # noqa: E402
 from model import ModelError  # noqa: E402
 
 BENCHES = ("osc", "loop", "pflag", "drift", "pump", "supply", "phases", "model", "relock", "rail",
-           "logic", "ring", "flow")
+           "inject", "logic", "ring", "flow")
 
 
 def main(argv):

@@ -11,8 +11,8 @@ from ..benches import tuning
 from ..benches.common import BIAS_SETTLE, STEPS_PER_CYCLE, search_band
 from ..measure import MeasurementError
 from ..ngspice import measured, read_table, run
-from .common import (RING_FIT, RING_FLICKER_FIT, _noise_command, _static, bench_netlist,
-                     device_noise, noise_table, quiet_netlist, white_and_flicker)
+from .common import (NOISE_SWEEP, RING_FIT, RING_FLICKER_FIT, _noise_command, _static,
+                     bench_netlist, device_noise, noise_table, quiet_netlist, white_and_flicker)
 
 COMPLIANCE_MARGIN = 0.45
 KVCO_STEP = 25e-3
@@ -138,6 +138,46 @@ def local_gain(oscillator, band, level, target):
     if abs(lock - level) > KVCO_STEP:
         raise MeasurementError(f"the lock level {lock:.4f} V lies outside the points read")
     return float(lock), float(kvco), points, found
+
+
+@dataclass(frozen=True)
+class SearchPoint:
+    """The band that the search picks, its lock level and gain, and the ring's rail there."""
+    band: int
+    lock_v: float
+    kvco_hz_per_v: float
+    rail_v: float
+
+
+def search_point(corner, vmid, target=decks.TARGET_HZ, tag="tuning"):
+    """The search's band, and its lock level and settled gain at the target, in one transient.
+
+    Only the bands that the binary search visits are read at the preset
+    level. The gain and the lock level come from two points KVCO_STEP either
+    side of the level found, each read SETTLED_STEP after its step, as
+    kvco_settled reads them.
+    """
+    step = 1 / (STEPS_PER_CYCLE * TUNING_HEADROOM * target)
+    oscillator = tuning.TuningRun(corner, vmid, step, corner.folder / tag,
+                                  vectors=("v(ph0)", RAIL))
+
+    def read(oscillator):
+        oscillator.settle_bias()
+        band = oscillator.search(target, vmid)
+        level, _ = oscillator.lock_level(band, target, vmid)
+        low, high = level - KVCO_STEP, level + KVCO_STEP
+        below = oscillator.frequency(band, low, settle=SETTLED_STEP)
+        above = oscillator.frequency(band, high, settle=SETTLED_STEP)
+        kvco = (above - below) / (high - low)
+        if not kvco > 0:
+            raise MeasurementError(f"band {band} does not rise with vctrl near {level:.3f} V")
+        lock = low + (target - below) / kvco
+        if abs(lock - level) > KVCO_STEP:
+            raise MeasurementError(f"the lock level {lock:.4f} V lies outside the points read")
+        rail = (oscillator.mean(RAIL, band, low) + oscillator.mean(RAIL, band, high)) / 2
+        return SearchPoint(int(band), float(lock), float(kvco), rail)
+
+    return tuning.at_fine_step(oscillator, read)
 
 
 def band_table_points(point, vdd):
@@ -517,3 +557,138 @@ def ring_rows(sensitivity, devices, nodes=TAPS):
                                  sensitivity.s_per_c, phases, np.array(white_rows),
                                  np.array(flicker_rows), nodes)
     return ring, names
+
+
+# bias-line injection
+
+def ring_injection_deck(corner, band, vctrl, node, amplitude, frequency_hz, step, stop,
+                        rail=None, save="inject.dat"):
+    """Bias and free-running oscillator with the tuning run's loads, and a sine current into node.
+
+    The current flows into node from ground and starts at zero at time 0.
+    With rail given the ring sits on a bench source at that level.
+    """
+    vdd = corner.vdd
+    lines = [f"* daplaneclock bias-line injection, band {band}, vctrl {vctrl:.4f} V, "
+             f"{amplitude * 1e9:.4g} nA at {frequency_hz / 1e6:g} MHz into {node}",
+             bench_netlist(corner, ISF_OPTIONS, rail=rail), "Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl_source 0 {vctrl:g}", f"Rctrl vctrl_source vctrl {decks.SOURCE_OHM}"]
+    lines += decks._code_sources("band", band, 4, vdd) + _static("stby", "stby", 0)
+    lines += [f"Iinject 0 {node} SIN(0 {amplitude:.6e} {frequency_hz:g} 0 0)"]
+    lines += tuning.oscillator_lines(vdd)
+    lines += decks._transient(step, stop, save, " ".join(TAP_VECTORS))
+    return "\n".join(lines) + "\n"
+
+
+# lowest offset of the ring noise deck's sweep, where its vctrl gain is read
+VCTRL_GAIN_HZ = NOISE_SWEEP[0]
+
+
+def ring_gain_deck(corner, band, vctrl, points, node, frequency_hz, rail=None):
+    """The oscillator with its taps held at each bias point, and .ac of tap0's current.
+
+    At each bias point one .ac at VCTRL_GAIN_HZ reads tap0's current per
+    volt on vctrl, and one at frequency_hz per ampere into node from ground,
+    both as the real and imaginary parts of the current into tap0's source.
+    """
+    vdd = corner.vdd
+    lines = [f"* daplaneclock ring gains, band {band}, vctrl {vctrl:.4f} V, "
+             f"{len(points)} bias points, {node} at {frequency_hz / 1e6:g} MHz",
+             quiet_netlist(corner, rail=rail), "Vdd vdd 0 {vdd}",
+             f"Vctrl vctrl 0 DC {vctrl:g} AC 1", f"Iinject 0 {node} DC 0 AC 0"]
+    lines += decks._code_sources("band", band, 4, vdd) + _static("stby", "stby", 0)
+    lines += _oscillator_lines(decks.settle_low()) + decks._load_inverter("dclkload", "dclk")
+    for tap, level in enumerate(points[0]):
+        lines.append(f"Vtap{tap} xoscillator.tap{tap} 0 DC {level:g}")
+    lines.append("Hsense sense 0 Vtap0 1")
+
+    lines += [".control"]
+    for index, levels in enumerate(points):
+        lines += [f"alter vtap{tap} dc = {level:g}" for tap, level in enumerate(levels)]
+        lines += ["op", f"let p_{index}_a = {P_STARVING}", f"let n_{index}_a = {N_STARVING}",
+                  f"print p_{index}_a n_{index}_a"]
+        for name, source, other, frequency in (("vctrl", "vctrl", "iinject", VCTRL_GAIN_HZ),
+                                               ("inject", "iinject", "vctrl", frequency_hz)):
+            lines += [f"alter @{source}[acmag] = 1", f"alter @{other}[acmag] = 0",
+                      f"ac lin 1 {frequency:g} {frequency:g}",
+                      f"let {name}_{index}_re = real(v(sense))",
+                      f"let {name}_{index}_im = imag(v(sense))",
+                      f"print {name}_{index}_re {name}_{index}_im"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class RingGains:
+    """tap0's current per unit of vctrl and of the injected current at each bias point.
+
+    Both gains are complex, the current into tap0's source per volt on
+    vctrl (A/V) and per ampere into the injection node (A/A). p_side is as
+    in RingDeviceNoise.
+    """
+    bias_phase: np.ndarray
+    p_side: np.ndarray
+    vctrl: np.ndarray
+    injection: np.ndarray
+    frequency_hz: float
+
+
+def ring_gains(corner, band, vctrl, ring, node, frequency_hz, rail=None, tag="ring_gains"):
+    """.ac gains of tap0's current at the bias points that ring_device_noise takes."""
+    grid = np.arange(400) / 400
+    phases = bias_phases(ring.levels(grid)[:, 0], corner.vdd)
+    folder = corner.folder / tag
+    log = run(ring_gain_deck(corner, band, vctrl, ring.levels(phases), node, frequency_hz, rail),
+              folder, "ring_gains")
+    return gains_from_log(log, phases, frequency_hz)
+
+
+def gains_from_log(log, phases, frequency_hz):
+    """RingGains from the printed currents and gains of ring_gain_deck."""
+    count = np.asarray(phases).size
+
+    def values(name, part):
+        found = np.array([measured(log, f"{name}_{index}_{part}") for index in range(count)])
+        if not np.all(np.isfinite(found)):
+            raise MeasurementError(f"the ring gain run printed a {name} that is not finite")
+        return found
+
+    gains = {name: values(name, "re") + 1j * values(name, "im") for name in ("vctrl", "inject")}
+    if np.all(gains["inject"] == 0) or np.all(gains["vctrl"] == 0):
+        raise MeasurementError("tap0's current does not move with vctrl or the injection")
+    p_side = np.abs(values("p", "a")) >= np.abs(values("n", "a"))
+    return RingGains(np.asarray(phases, dtype=float), p_side, gains["vctrl"], gains["inject"],
+                     float(frequency_hz))
+
+
+def gain_through_isf(sensitivity, phases, p_side, gain, nodes=TAPS):
+    """Frequency change per unit of a bias-line input, the model's way (kvco_through_isf).
+
+    gain holds tap0's current per unit of the input at each bias point; its
+    size alone counts, and the halves add coherently.
+    """
+    devices = RingDeviceNoise(np.asarray(phases, dtype=float), np.asarray(p_side, dtype=bool),
+                              {}, {}, np.abs(np.asarray(gain)))
+    return kvco_through_isf(sensitivity, devices, nodes)
+
+
+def signed_gain_through_isf(sensitivity, phases, gain, nodes=TAPS,
+                            points=model_noise.GRID_POINTS):
+    """Frequency change per unit of a bias-line input, as a phasor, from the complex gain.
+
+    A current i into tap0 at cycle fraction x delays the later edges by
+    s(x) i per second, so the ring's frequency moves by -f0 x mean(s i) a
+    node. Phases and signs of the gain are kept, where the model keeps sizes.
+    """
+    grid = (np.arange(points) + 0.5) / points
+    sensitivity_grid = _periodic(sensitivity.phase, sensitivity.s_per_c, grid)
+    gain = np.asarray(gain)
+    gain_grid = (_periodic(phases, gain.real, grid)
+                 + 1j * _periodic(phases, gain.imag, grid))
+    return complex(-nodes * sensitivity.frequency_hz * np.mean(sensitivity_grid * gain_grid))
+
+
+def _periodic(phases, values, grid):
+    phases = np.asarray(phases, dtype=float)
+    order = np.argsort(phases)
+    return np.interp(grid, phases[order], np.asarray(values, dtype=float)[order], period=1.0)
