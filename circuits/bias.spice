@@ -38,7 +38,7 @@ XM13 ivco ncas vcomid vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32
 * The caps preset start high and startb low at power-up. Once nbias rises, XM14 flips
 * the latch and XM15 turns off, so the start-up path carries no static current.
 XM14 start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sense, overpowers XM15
-XM15 start startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XM15 start startb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper; at l=2 it held a half start against XM14 at ff, -40 C
 XM16 startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small inverter
 XM17 startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small inverter
 XC3 vdd start sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF

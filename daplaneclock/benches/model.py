@@ -37,11 +37,10 @@ NOISE_GROUPS = (
            RING + "xpw*")),
     Group("floor_path", "floor path",
           ("xbias.*",) + tuple(VTOI + name for name in (
-              "xpfd", "xpfm", "xnfd", "xnfo", "xnf", "xpfu", "xrf", "xcf", "xnfb", "xpfs",
-              "xpfb"))),
+              "xpfd", "xpfm", "xnfd", "xnfo", "xrf", "xcf", "xnfb", "xpfb", "xnfs", "xpfp"))),
     Group("inverters_input", "stage inverters and V-to-I input",
           (RING + "xpi*", RING + "xni*") + tuple(VTOI + name for name in (
-              "xnv", "xrv", "xnvs", "xrs", "xnrs", "xps", "xns", "xpu", "xnp"))
+              "xnv", "xrv", "xnvs", "xrs", "xnrs", "xps", "xns", "xpsb", "xnsb", "xpu", "xnp"))
           + tuple(RING + name for name in ("xpb*", "xnb*", "xps", "xns", "xpp*", "xnp*"))),
     Group("ring_supply", "ring supply", ("ring_supply", "xoscillator.xsupply.*")),
     Group("pump", "charge pump", ("pump",)),

@@ -516,7 +516,26 @@ def _coefficients(sensitivity, phases, white, flicker):
     return ring.coefficients()
 
 
-def ring_rows(sensitivity, devices, nodes=TAPS):
+# The held-tap bias points overstate the gain from a bias line to the stages by
+# 2.6 dB at ss: in the running ring the inner node between starving device and
+# inverter is still near its rail as an edge starts, so the starving device sits
+# in triode and hardly follows its gate where the ISF peaks. vctrl moves the
+# stages through the same gates, so the measured Kvco corrects that path.
+PATH_GAIN_RANGE = (0.25, 4.0)
+
+
+def bias_path_gain(kvco_hz_per_v, predicted_hz_per_v):
+    """Power factor that brings the bias lines' path through the ISF onto the measured Kvco."""
+    if not (kvco_hz_per_v > 0 and predicted_hz_per_v > 0):
+        raise MeasurementError("no Kvco to correct the bias lines' path with")
+    gain = (kvco_hz_per_v / predicted_hz_per_v) ** 2
+    if not PATH_GAIN_RANGE[0] <= gain <= PATH_GAIN_RANGE[1]:
+        raise MeasurementError(f"the bias lines' path through the ISF is {10 * np.log10(1 / gain):+.1f} dB "
+                               "off the measured Kvco, beyond a correction")
+    return gain
+
+
+def ring_rows(sensitivity, devices, nodes=TAPS, path_gain=1.0):
     """Rows of the model's ring noise, a name for each, from the devices' noise at tap0.
 
     A device of the stage that drives tap0 is a node's own source, and each
@@ -528,6 +547,9 @@ def ring_rows(sensitivity, devices, nodes=TAPS):
     nodes and halves: at DC of the ISF for its flicker, and for its white
     part too, because the bias lines filter it off before the ring's
     harmonics.
+    
+    path_gain scales the bias lines' rows, both parts, onto the measured
+    Kvco (bias_path_gain); the stage's own devices keep the ISF's figures.
     """
     phases = devices.bias_phase
     white_rows, flicker_rows, names = [], [], []
@@ -549,6 +571,8 @@ def ring_rows(sensitivity, devices, nodes=TAPS):
         flicker_power = flicker_dc[0] ** 2 + flicker_dc[1] ** 2
         flicker_scale = nodes * sum(flicker_dc) ** 2 / flicker_power if flicker_power > 0 else 0
         white_scale = nodes * sum(white_dc) ** 2 / white_all if white_all > 0 else 0
+        flicker_scale *= path_gain
+        white_scale *= path_gain
         for part_white, part_flicker in halves:
             white_rows.append(part_white * white_scale)
             flicker_rows.append(part_flicker * flicker_scale)
