@@ -184,6 +184,13 @@ def run(corner):
     report("bias_points", gains.bias_phase.size)
     report("kvco_isf_mhz_per_v", kvco_isf / 1e6)
     report("kvco_isf_gap_pct", (kvco_isf / point.kvco_hz_per_v - 1) * 100)
+    report("isf_mhz_per_ua", per_amp / 1e12)
+
+    # the model's path, corrected onto the measured Kvco
+    path_gain = characterise_ring.bias_path_gain(point.kvco_hz_per_v, kvco_isf)
+    report("bias_path_correction_db", 10 * np.log10(path_gain))
+    raw = per_amp
+    per_amp = raw * np.sqrt(path_gain)
     report("predicted_mhz_per_ua", per_amp / 1e12)
     report("signed_mhz_per_ua", abs(signed) / 1e12)
     report("signed_phase_deg", np.degrees(np.angle(signed)))
@@ -207,6 +214,8 @@ def run(corner):
     report("beta_mrad", found.beta * 1e3)
     report("measured_sideband_dbc", found.sideband_dbc)
     gap = found.sideband_dbc - predicted
+    report("isf_sideband_dbc", sideband_dbc(amplitude * raw / MODULATION_HZ))
+    report("isf_gap_db", found.sideband_dbc - sideband_dbc(amplitude * raw / MODULATION_HZ))
     report("gap_db", gap)
     report("gap_size_db", abs(gap))
     finish("inject", started)

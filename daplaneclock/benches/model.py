@@ -194,12 +194,14 @@ def run(corner, behavioural=()):
     devices = characterise_ring.ring_device_noise(corner, point.band, point.lock_v, ring_run,
                                                   rail=point.rail_v)
     report("noise_bias_points", devices.bias_phase.size)
-    ring, names = characterise_ring.ring_rows(sensitivity, devices)
 
-    # check the bias lines' path against the measured gain
+    # bring the bias lines' path onto the measured gain
     predicted = characterise_ring.kvco_through_isf(sensitivity, devices)
     report("kvco_isf_mhz_per_v", predicted / 1e6)
     report("kvco_isf_gap_pct", (predicted / point.kvco_hz_per_v - 1) * 100)
+    path_gain = characterise_ring.bias_path_gain(point.kvco_hz_per_v, predicted)
+    report("bias_path_correction_db", 10 * np.log10(path_gain))
+    ring, names = characterise_ring.ring_rows(sensitivity, devices, path_gain=path_gain)
 
     # pump and resistor noise
     progress("model: .noise of the pump and the filter resistor")
