@@ -86,6 +86,240 @@ OPTION_LINE = re.compile(r"(?m)^" + re.escape(BYPASS_OPTIONS) + r"(?: .*)?$")
 NO_CONVERGENCE = re.compile(r"(?im)^.*source stepping failed.*$")
 
 
+# The bias block has started once its start-up latch has flipped, which turns
+# the injector off, and its core and the V-to-I's floor diode lie inside these
+# windows. Started, every corner and crossing gives nbias 0.74 to 0.85 V,
+# vdd - pbias 0.74 to 0.92 V and a running floor diode 0.94 to 1.30 V. Each
+# window leaves about 0.1 V beyond those, and the nbias and floor windows reject
+# a tenth of the started current at every corner. The latch decides a half
+# start: at -40 C a latch that holds start near 0.8 V with the injector on is a
+# stable DC solution too, and its core and floor lie inside the windows.
+LATCH_MARGIN = 0.1
+NBIAS_RANGE = (0.65, 0.95)
+PBIAS_DROP_RANGE = (0.65, 1.05)
+FLOOR_RANGE = (0.85, 1.40)
+FLOOR_AGREEMENT = 0.01
+BIAS_CELL = "bias"
+CORE_NODES = ("start", "startb", "nbias", "pbias")
+FLOOR_CELL = "vtoi"
+# the floor's diode node, then the filtered node that a filtered floor adds
+FLOOR_NODES = ("fm", "fmf")
+GROUND = ("0", "gnd")
+
+
+@dataclass(frozen=True)
+class BiasCore:
+    """One bias block: its instance path and the net on its supply port."""
+    path: str
+    supply: str
+
+    def node(self, name):
+        return f"{self.path}.{name}"
+
+
+@dataclass(frozen=True)
+class FloorMirror:
+    """One V-to-I: its floor nodes that exist, its supply and its standby input."""
+    path: str
+    supply: str
+    standby: str | None
+    nodes: tuple
+
+
+@dataclass(frozen=True)
+class StartCheck:
+    """The bias blocks of a deck and the V-to-I floor mirrors beside them."""
+    cores: tuple
+    floors: tuple = ()
+
+    def nodes(self):
+        names = []
+        for core in self.cores:
+            names += [core.supply] + [core.node(name) for name in CORE_NODES]
+        for floor in self.floors:
+            names += [floor.supply] + ([floor.standby] if floor.standby else []) + list(floor.nodes)
+        return [name for name in dict.fromkeys(names) if name not in GROUND]
+
+    def where(self):
+        return ", ".join(core.path for core in self.cores)
+
+
+def start_faults(check, voltages):
+    """What keeps the bias blocks of check from counting as started, one line each.
+
+    voltages maps node names to volts; a node missing from it is a fault.
+    """
+    faults = []
+
+    def level(node):
+        if node in GROUND:
+            return 0.0
+        if node not in voltages:
+            faults.append(f"{node} absent")
+            return None
+        return voltages[node]
+
+    def outside(node, value, window, label=None):
+        if value is not None and not window[0] <= value <= window[1]:
+            faults.append(f"{label or node} {value:.3f} V, outside {window[0]:g} to "
+                          f"{window[1]:g} V")
+
+    for core in check.cores:
+        supply = level(core.supply)
+        start, startb, nbias, pbias = (level(core.node(name)) for name in CORE_NODES)
+        if start is not None and start > LATCH_MARGIN:
+            faults.append(f"{core.node('start')} {start:.3f} V, above {LATCH_MARGIN:g} V")
+        if startb is not None and supply is not None and startb < supply - LATCH_MARGIN:
+            faults.append(f"{core.node('startb')} {startb:.3f} V, more than {LATCH_MARGIN:g} V "
+                          f"below {core.supply} at {supply:.3f} V")
+        outside(core.node("nbias"), nbias, NBIAS_RANGE)
+        if pbias is not None and supply is not None:
+            outside(core.node("pbias"), supply - pbias, PBIAS_DROP_RANGE,
+                    f"{core.supply} - {core.node('pbias')}")
+
+    for floor in check.floors:
+        if not floor.nodes:
+            faults.append(f"{floor.path} holds none of the floor nodes {', '.join(FLOOR_NODES)}")
+            continue
+        supply = level(floor.supply)
+        if floor.standby is not None:
+            standby = level(floor.standby)
+            if standby is None or supply is None or standby > supply / 2:
+                continue
+        values = [level(node) for node in floor.nodes]
+        for node, value in zip(floor.nodes, values):
+            outside(node, value, FLOOR_RANGE)
+        if len(values) > 1 and None not in values and max(values) - min(values) > FLOOR_AGREEMENT:
+            levels = " and ".join(f"{value:.3f}" for value in values)
+            faults.append(f"{' and '.join(floor.nodes)} {levels} V, more than "
+                          f"{FLOOR_AGREEMENT * 1e3:g} mV apart")
+    return faults
+
+
+def _cards(text):
+    """The lines of a netlist text, continuations joined and comments dropped."""
+    cards = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    return cards
+
+
+def _instance(fields):
+    """Nodes and subcircuit of an X line."""
+    names = [item for item in fields[1:] if "=" not in item and item.lower() != "params:"]
+    return [name.lower() for name in names[:-1]], names[-1].lower() if names else ""
+
+
+def _nets(fields):
+    if fields[0][0] in "xX":
+        return _instance(fields)[0]
+    return [name.lower() for name in fields[1:3]]
+
+
+def _included(deck, folder):
+    """Texts of the files the deck includes, but not the kit's own."""
+    kit = os.environ.get("PDK_ROOT")
+    texts = []
+    for card in _cards(deck):
+        match = re.match(r"(?i)^\.inc(?:lude)?\s+(\S+)", card)
+        if not match:
+            continue
+        path = Path(match.group(1).strip("'\""))
+        if not path.is_absolute():
+            path = Path(folder or ".") / path
+        if kit and Path(kit).resolve() in path.resolve().parents:
+            continue
+        if path.is_file():
+            texts.append(path.read_text(errors="replace"))
+    return texts
+
+
+def _subcircuits(texts):
+    """Ports, element lines and nets of every subcircuit that the texts define."""
+    found = {}
+    for text in texts:
+        current = None
+        for card in _cards(text):
+            fields = card.split()
+            head = fields[0].lower()
+            if head == ".subckt" and len(fields) > 1:
+                ports = [name.lower() for name in fields[2:] if "=" not in name
+                         and name.lower() != "params:"]
+                current = {"ports": ports, "elements": [], "nets": set()}
+                found[fields[1].lower()] = current
+            elif head == ".ends":
+                current = None
+            elif current is not None and head[0].isalpha():
+                current["elements"].append(fields)
+                current["nets"].update(_nets(fields))
+    return found
+
+
+def start_check(deck, folder=None):
+    """The bias blocks and floor mirrors of a deck, or None when it holds no bias block.
+
+    A bias block whose subcircuit or start-up nodes can't be found fails, as
+    does a V-to-I without a floor node, so that no deck passes unchecked.
+    """
+    netlist = re.sub(r"(?ims)^\.control\s*$.*?^\.endc\s*$", "", deck)
+    subcircuits = _subcircuits([netlist] + _included(netlist, folder))
+    cores, floors = [], []
+
+    def walk(elements, prefix, ports):
+        def net(node):
+            return node if node in GROUND else ports.get(node, prefix + node)
+
+        for fields in elements:
+            if fields[0][0] not in "xX":
+                continue
+            nodes, cell = _instance(fields)
+            name = prefix + fields[0].lower()
+            if cell == BIAS_CELL and cell not in subcircuits:
+                raise SimulationError(f"bias block {name} has no subcircuit in the deck "
+                                      "or its netlists")
+            if cell not in subcircuits:
+                continue
+            definition = subcircuits[cell]
+            inner = dict(zip(definition["ports"], (net(node) for node in nodes)))
+            supply = inner.get(definition["ports"][0], "0") if definition["ports"] else "0"
+            if cell == BIAS_CELL:
+                missing = [node for node in CORE_NODES if node not in definition["nets"]]
+                if missing:
+                    raise SimulationError(f"bias block {name} has no node {', '.join(missing)}")
+                cores.append(BiasCore(name, supply))
+            elif cell == FLOOR_CELL:
+                present = tuple(f"{name}.{node}" for node in FLOOR_NODES
+                                if node in definition["nets"] and node not in definition["ports"])
+                floors.append(FloorMirror(name, supply, inner.get("stby"), present))
+            walk(definition["elements"], name + ".", inner)
+
+    depth, outside = 0, []
+    for card in _cards(netlist):
+        fields = card.split()
+        head = fields[0].lower()
+        depth += (head == ".subckt") - (head == ".ends")
+        if depth == 0 and head != ".ends":
+            outside.append(fields)
+    walk(outside, "", {})
+    if not cores:
+        return None
+    return StartCheck(tuple(cores), tuple(floors))
+
+
+def check_started(check, voltages, where):
+    """Raise a SimulationError naming where, and each fault, unless every bias block has started."""
+    faults = start_faults(check, voltages)
+    if faults:
+        raise SimulationError(f"{where}: bias block {check.where()} not fully started at the "
+                              f"operating point: {'; '.join(faults)}")
+
+
 def _top_level(deck):
     """The deck's lines outside subcircuits, continuations joined."""
     lines, depth = [], 0
@@ -143,20 +377,28 @@ def _first_point(path):
     return voltages
 
 
-def with_operating_point(deck, folder, name):
-    """deck with its operating point set by .ic, from a run without bypass.
+def takes_operating_point(deck):
+    """Whether with_operating_point gives deck an operating point from a run without bypass.
 
-    A deck without the bypass option line or without exactly one .tran, or
-    whose control section runs an analysis of its own, is returned as it is.
+    It does for a deck with the bypass option line and exactly one .tran,
+    unless its control section runs an analysis of its own or it has .nodeset.
     """
-    option = OPTION_LINE.search(deck)
-    if not option or len(re.findall(r"(?im)^\.tran\s", deck)) != 1:
-        return deck
+    if not OPTION_LINE.search(deck) or len(re.findall(r"(?im)^\.tran\s", deck)) != 1:
+        return False
     control = re.search(r"(?ims)^\.control\s*$.*?^\.endc\s*$", deck)
     if control and re.search(r"(?im)^\s*(tran|op|ac|dc|noise|alter)\b", control.group(0)):
-        return deck
-    if re.search(r"(?im)^\.nodeset\s", deck):
-        return deck
+        return False
+    return not re.search(r"(?im)^\.nodeset\s", deck)
+
+
+def _operating_point(deck, folder, name, check):
+    """deck with its operating point set by .ic from a run without bypass, and whether it took one.
+
+    The bias blocks of check must have started at that operating point.
+    """
+    if not takes_operating_point(deck):
+        return deck, False
+    option = OPTION_LINE.search(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / f"{name}.op.raw"
@@ -173,27 +415,105 @@ def with_operating_point(deck, folder, name):
     if failed:
         raise SimulationError(f"operating point of {name}: '{failed.group(0).strip()}'; "
                               f"see {folder / (name + '.op.log')}")
+    voltages = _first_point(raw)
+    if check is not None:
+        check_started(check, voltages, f"operating point of {name} ({raw})")
     held = _held_nodes(deck)
-    settings = [f".ic v({node})={value:.9g}" for node, value in _first_point(raw).items()
+    settings = [f".ic v({node})={value:.9g}" for node, value in voltages.items()
                 if "#" not in node and node not in held]
     if not settings:
         raise SimulationError(f"{raw} holds no node voltage")
-    return deck[:option.end()] + "\n" + "\n".join(settings) + deck[option.end():]
+    return deck[:option.end()] + "\n" + "\n".join(settings) + deck[option.end():], True
+
+
+def with_operating_point(deck, folder, name):
+    """deck with its operating point set by .ic, from a run without bypass.
+
+    A deck without the bypass option line or without exactly one .tran, or
+    whose control section runs an analysis of its own, is returned as it is.
+    A deck that holds the bias block must take the operating point, because
+    its start is checked there.
+    """
+    check = start_check(deck, folder)
+    deck, taken = _operating_point(deck, folder, name, check)
+    if check is not None and not taken:
+        raise SimulationError(f"{name} holds the bias block {check.where()} but takes no "
+                              "operating point from a run without bypass, where its start "
+                              "is checked")
+    return deck
+
+
+def _printing(deck, check):
+    """deck printing the check's nodes after each op and at the first point of each transient.
+
+    None where its control section runs neither, as a deck of .ac or .noise
+    alone does: their own operating point is never printed.
+    """
+    control = re.search(r"(?ims)^\.control\s*$.*?^\.endc\s*$", deck)
+    if not control:
+        return None
+    analyses = {card.lower() for card in re.findall(r"(?im)^\.(tran|op|ac|dc|noise|tf|pz|sens)\b",
+                                                     deck)}
+    nodes = check.nodes()
+    at_point = "print " + " ".join(f"v({node})" for node in nodes)
+    at_start = "print " + " ".join(f"v({node})[0]" for node in nodes)
+    lines, printed, transient = [], False, False
+    for line in control.group(0).splitlines():
+        lines.append(line)
+        words = line.lower().split()
+        if words == ["op"] or (words == ["run"] and analyses == {"op"}):
+            lines.append(at_point)
+            printed = True
+        elif words[:1] == ["tran"] or (words == ["run"] and analyses == {"tran"}):
+            lines.append(at_start)
+            printed = transient = True
+    if not printed:
+        return None
+    saves = ""
+    if transient and re.search(r"(?im)^\.save\s", deck):
+        saves = ".save " + " ".join(f"v({node})" for node in nodes) + "\n"
+    return deck[:control.start()] + saves + "\n".join(lines) + deck[control.end():]
+
+
+def _printed_points(log, nodes, where):
+    """The node voltages of each operating point that a deck from _printing printed."""
+    found = {node: [float(value) for value in re.findall(
+        rf"(?im)^v\({re.escape(node)}\)(?:\[0\])?\s*=\s*([-+0-9.eE]+)\s*$", log)]
+        for node in nodes}
+    counts = {len(values) for values in found.values()}
+    if len(counts) != 1 or 0 in counts:
+        raise SimulationError(f"{where}: the bias block's nodes were not printed at each "
+                              "operating point")
+    return [{node: values[index] for node, values in found.items()}
+            for index in range(counts.pop())]
 
 
 def run(deck, folder, name, timeout_steps=None, operating_point=True):
     """Write deck into folder as NAME.sp, run ngspice on it, return the log text.
 
     A transient deck with bypass takes its operating point from a run without
-    it first (with_operating_point).
+    it first (with_operating_point). A deck that holds the bias block must
+    show it started at every operating point: in that run, or else through
+    the node voltages that it is made to print after each op and at the
+    first point of each transient.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if operating_point:
-        deck = with_operating_point(deck, folder, name)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
+    check = None
+    if operating_point:
+        check = start_check(deck, folder)
+        deck, taken = _operating_point(deck, folder, name, check)
+        if check is not None and not taken:
+            printing = _printing(deck, check)
+            if printing is None:
+                raise SimulationError(f"{deck_path} holds the bias block {check.where()} but runs "
+                                      "no op or transient whose operating point can be printed")
+            deck = printing
+        elif taken:
+            check = None
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     deck_path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -203,6 +523,11 @@ def run(deck, folder, name, timeout_steps=None, operating_point=True):
     bad = ERROR_PATTERNS.search(result.stdout)
     if bad:
         raise SimulationError(f"{deck_path}: '{bad.group(0).strip()}'; see {log_path}")
+    if check is not None:
+        points = _printed_points(result.stdout, check.nodes(), deck_path)
+        for index, voltages in enumerate(points, 1):
+            check_started(check, voltages, f"{deck_path}, operating point {index} of "
+                                           f"{len(points)} (see {log_path})")
     return result.stdout
 
 

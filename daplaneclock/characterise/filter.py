@@ -26,13 +26,17 @@ class FilterValues:
 
 
 def filter_deck(corner, vctrl, sweep=FILTER_SWEEP, points_per_decade=10):
-    """The filter between its pump (off) and the V-to-I, driven at vctrl by an AC source."""
+    """The filter between its pump (off) and the V-to-I, driven at vctrl by an AC source.
+
+    The AC sweep's own operating point is never printed, so an op ahead of it
+    shows that the bias has started.
+    """
     lines = [f"* daplaneclock filter admittance, vctrl {vctrl:.3f} V", quiet_netlist(corner)]
     lines += _pump_lines(corner, 1, 0, 0)
     lines += ["Xvtoi vdd 0 vctrl ivco stby vbp vbn vtoi",
               f"Vtest vctrl 0 DC {vctrl:g} AC 1",
               f".ac dec {points_per_decade} {sweep[0]:g} {sweep[1]:g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "op", "set wr_singlescale", "set wr_vecnames", "run",
               "let yre = -real(i(vtest))", "let yim = -imag(i(vtest))",
               "let hz = real(frequency)",
               "wrdata filter.dat hz yre yim", "quit", ".endc", ".end"]
