@@ -10,13 +10,13 @@ WORKERS ?= 4
 osc loop plots bringup: export DAPLANECLOCK_WORKERS = $(WORKERS)
 
 .PHONY: test loop osc pump supply phases drift pflag model rail jitter relock logic flow crossings signoff plots block \
-	layout drc lvs ring datasheet
+	layout drc lvs ring datasheet noisecheck
 
 test:
 	$(PYTHON) -m pytest -q
 
 # every bench simulates the extracted ring, so draw it first
-loop osc pump supply phases drift pflag model rail jitter relock plots bringup signoff: layout
+loop osc pump supply phases drift pflag model rail jitter relock plots bringup signoff noisecheck: layout
 
 loop:
 	signoff sim $(CONFIG) loop --corner $(CORNER)
@@ -53,6 +53,10 @@ crossings:
 
 signoff:
 	signoff run $(CONFIG)
+
+# the ring's noise in a transient against the model at ss, outside sign-off
+noisecheck:
+	signoff sim benches/noisecheck.toml noisecheck --corner ss --out build/noisecheck
 
 # drawn ring, its checks and its own bench
 RING_CONFIG := signoff/daplaneclock_ring.toml

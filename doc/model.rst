@@ -293,7 +293,102 @@ The charge run holds vctrl with a bench source and reads the charge through it, 
 
 The ring gives almost all of the jitter at every corner, and the pump, the filter resistor and the ring supply give under 2.5 ps each. The largest single devices at ss are the V-to-I's floor diode (``xvtoi.xnfd``, 28.5 ps alone), the bias block's unit device (``xbias.xm1``, 25.0 ps, down from 43 ps before its resize), the V-to-I's NMOS diode (``xvtoi.xnd``, 23.7 ps), the ring's NMOS bias diode (``xring.xnd``, 22.5 ps) and the bias block's oscillator mirror (``xbias.xm12``, 18.4 ps). Flicker dominates below about 1.2 MHz at ss. The ring's noise power must fall by about 13 dB to meet 15 ps.
 
+Noise check in a transient
+--------------------------
+
+The noise check runs the free-running ring in a transient with seeded white noise currents across the devices that the model's ring noise comes from, and compares the white phase noise that the transient shows with the model's white level for the same devices. It is a design run outside sign-off. You start it with ``make noisecheck``, which runs ``tools/noise_transient.py`` at ss through ``signoff sim benches/noisecheck.toml noisecheck --corner ss --out build/noisecheck`` and leaves its figures in ``build/noisecheck/spec/noisecheck/ss/command.log``. The code is ``daplaneclock/noisecheck.py``. A run takes about 18 CPU minutes on one ngspice thread.
+
+The check takes the lock point, the ISF and the ring's device noise exactly as the model bench does (``lock_point``, ``ring_sensitivity``, ``ring_device_noise`` and ``ring_rows`` of ``characterise.ring``), so the model's figure is the bench's own ``RingNoise`` white part. It names no device. It takes devices from those tables, largest first within each group, until they carry 99 % of the group's white level. A device listed in ``characterise.ring.STAGE_DEVICES`` is a stage device, and its copies in the other four stages are found by the stage number in its name and must have their taps moved on by one stage for each stage between. Every other device is a bias-line device, common to all stages.
+
+The tables give each device's noise as it reaches tap0, not the device's own. A probe run repeats the model's ring noise deck at the same 39 bias points with a 1 TOhm resistor across each chosen device's channel (drain to source, or the two ends of a resistor). The resistor's own 4kT/R at tap0 gives the transfer from the channel to tap0, and the device's own density is its thermal noise at tap0 over that transfer, both averaged over the model's white fit band of 0.5 to 10 MHz.
+
+.. list-table:: Device noise over the cycle and its source in the transient
+   :header-rows: 1
+
+   * - Devices
+     - Own density over the 39 bias points (ss)
+     - Source in the transient
+   * - bias lines (bias block, V-to-I, band legs, local diodes)
+     - the same at every point within 0.3 %, for example 9.5e-24 A^2/Hz for ``xbias.xm1``
+     - stationary, at that density
+   * - stage tails (``xnt``, ``xpt``)
+     - follows the drain, 4.3e-23 to 1.07e-22 A^2/Hz for ``xnt4``
+     - level from a table of the drain-source voltage
+   * - stage inverters (``xni``, ``xpi``)
+     - follows the gate drive, 1.7e-28 to 7.2e-23 A^2/Hz for ``xni4``
+     - level from a table of the gate drive
+
+The model sees every device's noise at tap0 change over the cycle. For a bias-line device that change comes from the transfer alone, which switches with the stage's halves, and the transient gives the same transfer by itself, so a stationary source at the device's own density is exact. A stage device's own density changes too, and its source follows the device's own terminals through a table built from the bias points, clamped at the table's ends. The cycle average would not do. An inverter that is off has no noise of its own, but a source across it reaches tap0 in full (its transfer is near 1), just when the other half drives the edge, so an average source would put noise where the device has none. A table of the device's own terminal voltage also needs no cycle phase, which a free-running ring loses as it drifts.
+
+Each source is a behavioural current n(t) sqrt(W), where n(t) is unit white noise (1 /Hz single-sided) and W the device's density. The unit noises are seeded samples (seed 20250611) every fiftieth of a cycle, joined by straight lines and read by XSPICE's filesource from files of 16 columns each, because filesource reads lines of at most 511 characters. Straight lines between samples roll the noise off as sinc^4, which keeps 98.5 % of ``xnt4``'s white phase noise through the ISF's harmonics (95.5 % of ``xni4``'s). ngspice's trrandom and trnoise set a breakpoint at every sample, and with a sample every step the restarts after them tripled a trial run. An XSPICE device makes ngspice cut trtol from 7 to 1 for the whole run, which takes 45 % more steps, so the deck sets ``xtrtol`` back to 7. The step is at most a hundredth of a cycle (16 ps), with KLU and bypass off, as in the ISF run.
+
+The transient is the oscillator level as the benches build it, with the ring supply in, vctrl held at the lock level through the bench's 100 Ohm source and the divider feed on its dummy load. After settle falls it settles for 250 ns, and four segments follow in the same run:
+
+.. list-table:: Segments of the noise transient
+   :header-rows: 1
+
+   * - Segment
+     - Sources on
+     - Cycles measured
+     - Cycles left out first
+   * - off
+     - none
+     - 400
+     - 0
+   * - stage
+     - stage devices, in all five stages
+     - 1200
+     - 20
+   * - bias
+     - bias-line devices
+     - 1200
+     - 100, while the pbias line fills with noise (about 50 ns)
+   * - all
+     - both
+     - 1200
+     - 20
+
+Each of the ten edge classes (five taps, rising and falling) gives its time error from a straight line through the segment's edges, and a spacing more than half a period from the median fails the run. The mean square of the error's change over delays of 10 to 100 cycles (about 1 to 10 MHz) is averaged over the classes and fitted with a line through the origin, weighted by 1/delay^3 because its scatter grows as delay^1.5. Its slope c gives L(f) = f0^2 c / f^2, and the model's level is its white coefficient summed over the nodes, over 2 (2 pi f)^2. A white error on each edge would add a constant and lift a line through the origin, and the segment without sources bounds what the simulator adds. The sources run at their own density. ``NOISE_SCALE`` can raise every density and the tool then scales the result back, which holds only while the ring stays linear in the noise. The slope of a random walk of 1200 cycles scatters by 13.7 % (0.6 dB), from 200 seeded walks.
+
+.. list-table:: Noise check at ss, extracted ring behind the ring supply, band 5 at 1.0581 V
+   :header-rows: 1
+
+   * - Figure (L at 1 MHz in dBc/Hz)
+     - stage
+     - bias
+     - all
+   * - noise sources
+     - 20 (4 devices in 5 stages)
+     - 20
+     - 40
+   * - model's white level, same devices
+     - -96.89
+     - -82.83
+     - -82.67
+   * - transient, delays 10 to 100 cycles
+     - -96.36
+     - -85.06
+     - -85.19
+   * - gap (dB)
+     - +0.53
+     - -2.23
+     - -2.52
+   * - transient, delays 10 to 29 and 34 to 100 cycles
+     - -96.13, -97.25
+     - -85.45, -83.97
+     - -85.68, -83.83
+   * - segment without sources below it (dB)
+     - 27.5
+     - 38.8
+     - 38.7
+
+Every figure comes from one run of ``make noisecheck`` on the circuits of 41b2231, 1092 s of CPU time. The ring ran at 625.0 MHz in the transient. The 20 bias-line devices carry 99.05 % of their group's white level and the four stage devices all of theirs, and the model's white level over every device is -82.63 dBc/Hz. The segment without sources gives -123.9 dBc/Hz. The stage and bias segments add to -84.75 dBc/Hz, 0.4 dB above the segment with both, which is within the scatter, so the two groups add in power as the model takes them. The two half-window rows were read from the same run's ``taps.dat`` with the tool's own functions, which print them from now on.
+
+The total lies 2.5 dB under the model, within the 3 dB goal, and the bias lines give nearly all of the gap. The stage devices agree within the slope's scatter, so the ISF at tap0 and the sum of each node's own sources in power hold for them. The model's coherent path for the bias lines reads high by 2.2 dB. Its Kvco through the ISF is 44 % above the measured Kvco at ss (228 against 158 MHz/V), which would make that path 3.2 dB high if the bias lines' noise moved the ring as vctrl does. The bias segment's slope also grows with the delay, because the bias block's pbias line (``xm1``, ``xm3``, ``xm4`` and ``xr1``, about 40 % of the model's white level) falls off above about 3 MHz, inside the model's fit band. No flat white level fits both halves of the window, and the model's level is a band average. The model's white ring noise at ss is therefore about 2.5 dB high from 1 to 10 MHz on these circuits. Flicker is not checked here.
+
+Note that the model's tables hold the ring on a bench source at its rail level, while the transient has the ring supply in, and that the segment without sources follows the settling time directly, so any drift left from settling counts against the floor. When the circuits change, you rerun ``make noisecheck``. A device that the model's ``STAGE_DEVICES`` does not list counts as a bias-line device for the model and the check alike, and the check then puts its source into one stage only, so a grown NMOS chain must be listed there first.
+
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.
+``tests/test_model.py``, ``tests/test_model_noise.py`` and ``tests/test_model_control.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage. ``tests/test_noisecheck.py`` holds the noise check's own: the slope of a known random walk within 10 %, a factor of two in it, garbled edges (a missing, doubled or undefined edge, a short, reversed or flat run), the unit density of the written noise and its segments, the source lines, the density rules, a device's own density from a probe table, the nodes of nested devices, the stage copies and the choice of devices.
