@@ -390,3 +390,63 @@ Before the ring supply was designed, its concrete plan (a divider and RC referen
      - minor
      - The supply bench measures at the phase outputs; the noise target is 27 nV/sqrt(Hz); the power is measured.
      - Supply bench row ``supply_jitter`` and the loop bench's power by block in the datasheet.
+
+Review of the quiet bias
+------------------------
+
+Before the quiet bias was designed, its concrete plan was given to a reviewer who had no part in it, with the specification and the plan: the floor sink's gate behind an RC low-pass (about 0.6 Mohm and 5 pF) with an NMOS bypass on ``settle`` and a PMOS that steers the sink into ``vbp``, the floor diode and sink at a quarter of their W/L, the V-to-I's NMOS diode and the NMOS band legs at L 1.2 um, and the ring's NMOS diode and stage tails at 135.2/1.2 um. The reviewer ran the oscillator bench's own operating-point deck from the last sign-off run with the changed cells (operating points, AC runs and 200 ns transients, one thread each) and worked the cases below. The plan was fixed before any design run, and the fixes were then checked with the same decks and in the benches named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - At ss, 110 C, 1.71 V, vctrl 1.26 V and band 15, a floor diode of W/L 1/4 needs 1.48 V on its gate, which puts the floor mirror ``xpfm`` in triode (0.23 V of Vds against 0.53 V of Vdsat). The floor falls from 104.9 to 67.1 uA, and the ring's NMOS diode carries 411 uA against 522 uA.
+     - blocking
+     - The floor diode and sink are lengthened at the same W/L (``xnfd`` 4/4, ``xnfo`` 16/4), which gives the same flicker as the plan's sizes and keeps 0.66 V on ``xpfm`` against 0.53 V.
+     - The osc bench's ``range_high`` at ss, which runs band 15 at the top of the compliance range. No bench prints the saturation margins of the V-to-I.
+   * - Q2
+     - With the stage tails and the ring's NMOS diode at 135.2/1.2 um, the ring started in a three-edge mode at ff, -40 C, band 0 (1326 MHz against 273 MHz), and in its fundamental mode it ran 17 % faster at ss and reached 2009 MHz at ff, beyond the prescaler.
+     - blocking
+     - The tails and the ring's NMOS diode keep their width and go to L 0.7 um (33.84/0.7, six fingers, so the starving row keeps its pitch). In the same deck 33.8/1.2 and 101.4/0.9 um also started in the three-edge mode, and 33.8/0.9 and 33.84/0.7 um in the fundamental one (302 MHz at ff band 0, 889 MHz at ss band 15, 1570 MHz at ff band 15 for 0.7 um). The band legs and the V-to-I's NMOS diode keep L 1.2 um.
+     - The osc bench at every corner: a higher mode in band 0 would fail ``range_low``, and ``divider_top`` runs the prescaler at the top band's frequency. No bench checks the mode itself.
+   * - Q3
+     - An NMOS bypass across the filter resistor cannot conduct at the floor gate's level (Vgs 0.23 V at ss with the plan's sizes, 1.06 Mohm with Q1's), so after reset the gate would charge through the resistor alone, about 22 us to 0.1 %. No operating point shows it, because at DC no current flows in the resistor.
+     - serious
+     - A transmission gate, the NMOS on ``settle`` and the PMOS on its inverse.
+     - Not covered by a bench. The operating-point check holds ``fmf`` within 10 mV of ``fm`` in every deck, which any bypass passes at DC.
+   * - Q4
+     - A PMOS that steers the sink into ``vbp`` with its gate at 0 V drops 0.71 V at ss, -40 C, 1.71 V, vctrl 1.26 V, band 15 (``vbp`` at 0.81 V), which puts the sink in triode. The floor falls to 40.6 uA against 76.5 uA, and the ring's NMOS diode current by 24 %.
+     - serious
+     - The sink runs into ``vbp`` through a wide NMOS switch with its gate on the inverse of ``stby``, and into VDD through a PMOS in standby.
+     - ``make crossings`` at ss_cold (osc bench), outside CI.
+   * - Q5
+     - The plan's own scaling gave 16.4 ps at ss, over the 15 ps row, and counted on the 44 % gap between the Kvco through the ISF and the measured Kvco being a model error.
+     - serious
+     - The injection row was built first. It showed the gap to be the model's: the held-tap bias points overstate the gain from a bias line to the stages by 2.6 dB, because in the running ring a starving device is in triode where the ISF peaks. The model now corrects its bias-line rows onto the measured Kvco, and both ring bias diodes carry two stages' current.
+     - The injection bench's row ``inject_sideband`` at ss and the model bench's ``random_jitter`` at ss.
+   * - Q6
+     - The tails' gates put about 6 pF on ``vbn_ring``, a pole at 25 to 34 MHz at ss in band 0, about 2 degrees at a 1 MHz crossover.
+     - none
+     - None.
+     - The model bench's phase margin, from the settled Kvco.
+   * - Q7
+     - Coupling from VDD into ``vbn_ring`` at 27.5 MHz falls from 53.5 to 25.7 uV/mV at ss with the longer devices, and into ``vbp`` it does not change.
+     - none
+     - None.
+     - The supply bench's ``supply_jitter`` at every corner.
+   * - Q8
+     - The three-edge mode of Q2 made the ff transient 40 % slower.
+     - minor
+     - Follows Q2.
+     - The CPU times that ``.ci/run`` prints.
+   * - Q9
+     - With the 0.6 Mohm filter and settle high, every operating point had the bias started, ``xbias.start`` at 1.4e-7 V or less at ff, ss and the crossings, against 0.70 V in the half-started point of attempt 5.
+     - none
+     - None. A later check found a second solution of the bias block alone at ff and -40 C with the latch unflipped, reached only from a forced start; the start-up keeper went from L 2 to 4 um, after which it flips.
+     - The operating-point check in every deck (``start`` under 0.1 V), ``tests/test_operating_point.py``.
