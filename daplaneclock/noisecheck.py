@@ -649,9 +649,11 @@ def run_check(corner):
     ring_run = characterise_ring.ring_sensitivity(corner, point.band, point.lock_v, target)
     devices = characterise_ring.ring_device_noise(corner, point.band, point.lock_v, ring_run,
                                                   rail=point.rail_v)
-    ring, names = characterise_ring.ring_rows(ring_run.sensitivity, devices)
     predicted = characterise_ring.kvco_through_isf(ring_run.sensitivity, devices)
     report("kvco_isf_gap_pct", (predicted / point.kvco_hz_per_v - 1) * 100)
+    path_gain = characterise_ring.bias_path_gain(point.kvco_hz_per_v, predicted)
+    report("bias_path_correction_db", 10 * math.log10(path_gain))
+    ring, names = characterise_ring.ring_rows(ring_run.sensitivity, devices, path_gain=path_gain)
     white = device_white(ring, names)
     report("model_white_dbc_1mhz", white_dbc(sum(white.values())))
 

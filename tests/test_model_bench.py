@@ -15,7 +15,7 @@ from model.plan import plan_parameters
 CASES = Path(__file__).resolve().parent / "cases"
 SOURCES = ("pump", "resistor", "ring_supply", "divider", "detector", "reference_buffer",
            "phase_buffer")
-FILTERED_FLOOR = ("xrf", "xcf", "xnfb", "xpfs", "xpfb")
+FILTERED_FLOOR = ("xrf", "xcf", "xnfb", "xpfb", "xnfs", "xpfp")
 
 
 def recorded_names():
@@ -37,7 +37,8 @@ def test_every_recorded_row_lands_in_exactly_one_group():
         found.setdefault(group(name), []).append(name)
     for name, members in found.items():
         print(f"{name}: {len(members)} rows")
-    assert set(found) == {item.name for item in bench.NOISE_GROUPS}
+    # the drawn ring of this record ties its outer fingers as dummies, so extraction keeps none
+    assert set(found) | {bench.DUMMIES} == {item.name for item in bench.NOISE_GROUPS}
 
 
 @pytest.mark.parametrize("name, expected", [
@@ -47,7 +48,7 @@ def test_every_recorded_row_lands_in_exactly_one_group():
     ("xoscillator.xvtoi.xpm", "pmos_legs"), ("xoscillator.xring.xplb", "pmos_legs"),
     ("xoscillator.xring.xpw0", "pmos_legs"), ("xbias.xm12", "floor_path"),
     ("xbias.xr1", "floor_path"), ("xoscillator.xvtoi.xnfd", "floor_path"),
-    ("xoscillator.xvtoi.xpfs", "floor_path"), ("xoscillator.xring.xni4", "inverters_input"),
+    ("xoscillator.xvtoi.xnfs", "floor_path"), ("xoscillator.xring.xni4", "inverters_input"),
     ("xoscillator.xvtoi.xrv", "inverters_input"), ("xoscillator.xring.xpp3", "inverters_input"),
     ("xoscillator.xvtoi.xpu", "inverters_input"), ("ring_supply", "ring_supply"),
     ("pump", "pump"), ("resistor", "resistor"), ("detector", "divider_buffers"),

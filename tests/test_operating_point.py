@@ -85,6 +85,10 @@ CELLS = ["bias", "vtoi", "ring_supply", "ring", "phase_buffer", "feed_inverter",
          "prescaler", "count_cell", "program_logic", "swallow_logic", "pfd", "pump", "filter"]
 FLOOR = FloorMirror("xoscillator.xvtoi", "vdd", "stby", ("xoscillator.xvtoi.fm",))
 OSCILLATOR = StartCheck((BiasCore("xbias", "vdd"),), (FLOOR,))
+# the oscillator level as drawn, whose V-to-I filters its floor
+FILTERED_OSCILLATOR = StartCheck((BiasCore("xbias", "vdd"),),
+                                 (FloorMirror("xoscillator.xvtoi", "vdd", "stby",
+                                              ("xoscillator.xvtoi.fm", "xoscillator.xvtoi.fmf")),))
 # started operating points of the oscillator bench's deck: vdd, nbias, vdd - pbias, floor diode
 STARTED = {"tt": (1.80, 0.771, 0.818, 1.062), "ss": (1.71, 0.765, 0.784, 1.116),
            "ff": (1.89, 0.779, 0.831, 1.022), "ss_cold": (1.71, 0.771, 0.917, 0.992),
@@ -164,11 +168,12 @@ def test_the_bias_block_is_found_at_the_top_and_in_the_pll(tmp_path):
     corner = cells_corner(tmp_path)
     segments, _ = sweep_plan([3])
     check = start_check(decks.oscillator_deck(corner, segments, 0.9, 1.8, 20e-12), tmp_path)
-    assert check == OSCILLATOR
+    assert check == FILTERED_OSCILLATOR
     check = start_check(decks.loop_deck(corner, 1.8, 8e-6, 32e-12), tmp_path)
     assert check.cores == (BiasCore("xpll.xbias", "xpll.vdd_bias"),)
     assert check.floors == (FloorMirror("xpll.xoscillator.xvtoi", "xpll.xoscillator.vdd_vtoi",
-                                        "stby", ("xpll.xoscillator.xvtoi.fm",)),)
+                                        "stby", ("xpll.xoscillator.xvtoi.fm",
+                                                 "xpll.xoscillator.xvtoi.fmf")),)
     assert start_check(decks.preset_deck(corner, 1.8), tmp_path) is None
 
 
@@ -261,9 +266,10 @@ BIAS_DECK = f"""* bias block and its loads
 Vdd vdd 0 {{vdd}}
 Vctrl vctrl 0 0.9
 Vstby stby 0 0
+Vsettle settle 0 0
 Xbias vdd 0 ipump ivco bias
 Xpumpdiode ipump ipump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xvtoi vdd 0 vctrl ivco stby vbp vbn vtoi
+Xvtoi vdd 0 vctrl ivco settle stby vbp vbn vtoi
 .save v(ivco)
 .tran 1n 10n
 .control

@@ -1,7 +1,7 @@
 Random jitter design failures
 =============================
 
-The random-jitter row allows 15 ps rms from 10 kHz to 100 MHz at ss. Its figure, ``rj_rms_ps``, is a model estimate from simulated sensitivities and device noise on the extracted ring (see the Phase noise section of ``doc/model.rst``). No transient with noise sources has checked it. The ring gives almost all of it, and its noise comes from devices whose current noise moves every stage at once: the bias block, the V-to-I and the ring's own band legs and bias diodes.
+The random-jitter row allows 15 ps rms from 10 kHz to 100 MHz at ss. Its figure, ``rj_rms_ps``, is a model estimate from simulated sensitivities and device noise on the extracted ring (see the Phase noise section of ``doc/model.rst``). Two checks against transistors, a noisy transient and a 5 MHz injection, are described in ``doc/model.rst``. The ring gives almost all of it, and its noise comes from devices whose current noise moves every stage at once: the bias block, the V-to-I and the ring's own band legs and bias diodes.
 
 Every figure below comes from the model bench at ss on the extracted ring, run as
 
@@ -82,6 +82,18 @@ Attempts
      - 30.0
      - 5.9
      - reverted, unreliable operating point
+   * - 6, quiet bias
+     - 24.3
+     - 7.7
+     - kept, built on by 7
+   * - 7, V-to-I's NMOS diode at four times the legs' share
+     - 22.0
+     - 7.7
+     - kept, built on by 8
+   * - 8, ring bias diodes two stages wide, model path corrected
+     - 14.1
+     - 4.6
+     - kept, the row is met
 
 Attempt 1 (run ``model_ss_a1``)
    The floor mirror devices were given sixteen times their gate area at the same W/L (``xnfd`` 4/4, ``xnfo`` 16/4) and the PMOS pair four times (8/2.8), because flicker falls with W x L. The V-to-I part fell from 28.3 to 14.3 ps. The bias block, which the mirror only copies, stayed the largest source at 54.7 ps, so the total fell only to 63.6 ps. Phase margin was 63.6 degrees and the closed-loop bandwidth 1.53 MHz. The oscillator bench (``signoff sim ... osc --corner CORNER --samples 0``) gave 397.0 to 805.0 MHz with 78.2 % overlap at ss and 447.5 to 1342.9 MHz with 87.7 % at ff. The longer devices cut the floor's channel-length modulation, which had made the floor grow with VDD. Pushing in band 0 at ff went to -0.221 /V against -0.184 /V in ``signoff/pending``, where the supply row already fails, while band 15 at ss improved to +0.330 /V against +0.386 /V. For 2.5 ps of jitter this was not worth the worse supply row at ff, and the change was reverted. tt was not run.
@@ -120,9 +132,27 @@ The ring supply raised it, and the bias block's unit device took it back
 
    The same resize raised supply jitter. The whole ``.ci/run`` of 35e0a85 gave 34.5, 41.0 and 41.8 ps at tt, ss and ff against 31.8, 37.9 and 37.9 ps before it, failing the row at ss and ff. An AC run of the bias block alone (VDD with a unit AC source, ``ivco`` and ``ipump`` held at 0.9 V) showed why: the core's larger NMOS gates, 80 um2 on ``nbias`` against 20, raised the coupling from VDD to ``ivco`` at 7 to 27 MHz from 4.4 to 4.7 nA a mV to 5.0 to 5.8 at ff. ``XC1``, which holds ``pbias`` to VDD, went from 15 x 15 to 30 x 30 um (about 1.8 pF), which brings it to 3.5 to 4.1 nA a mV at ff, 3.0 to 3.5 at tt and 2.6 to 3.0 at ss, below the old block at every corner; start-up in the bias bench is unchanged at 7.14 to 7.27 us. The supply bench (``signoff sim signoff/daplaneclock.toml supply --corner ss`` and ``--corner ff``) then gave 37.9 ps at ss and 34.9 ps at ff.
 
-Why the row is out of reach here
---------------------------------
+The quiet bias
+--------------
 
-The filtered floor of attempt 5 shows what the floor path can give. With it at 5.9 ps, the other bias lines alone give 27.8 ps, almost all of it flicker of the NMOS bias chain: ``xvtoi.xnd`` (W = 3.9, L = 0.3), the ring's ``xnd`` and its stage and band legs (L = 0.3). Scaling their flicker in that run's tables shows what they need. At a quarter of their flicker power the ring gives 17.8 ps, and at a sixteenth (about four times the length at the same W/L) 13.1 ps, or about 13.4 ps with pump and resistor. The row therefore needs about 12 dB less flicker in that chain, and a floor path that is both quiet and settles at once from the operating point that the benches find. Neither is reached by the floor mirror alone.
+Attempts 6 to 8 were made after a review of the quiet-bias plan (``doc/design_review.rst``, Q1 to Q9), on the extracted ring behind the ring supply. Each is a model bench run at ss,
 
-The circuits are therefore unchanged, and ``plots/noise_ss.png`` shows the run ``model_ss_base`` (66.1 ps).
+.. code-block:: sh
+
+   DAPLANECLOCK_WORKERS=1 signoff sim signoff/daplaneclock.toml model --corner ss --out build/runs/RUN
+
+and attempts 6 and 7 are given before the model's bias-line correction below, attempt 8 after it. The floor path column counts the floor sink ``xnfo`` with the bias block.
+
+Attempt 6 (run ``q1_model_ss``)
+   The floor sink's gate sits behind a low-pass (``xrf``, 110 um of res_xhigh_po, about 0.6 Mohm, and ``xcf``, a 50 x 50 um MIM capacitor of about 5 pF), with a transmission-gate bypass closed by ``settle``. The sink stays on in standby and is steered into VDD then, through a PMOS, and into ``vbp`` while running, through a wide NMOS on the inverse of ``stby``. The floor diode and sink are 4/4 and 16/4 um. The V-to-I's NMOS diode and the NMOS band legs went from L 0.3 to 1.2 um at the same width, and the ring's NMOS bias diode and stage tails from 33.8/0.3 to 33.84/0.7 um, six fingers in the same pitch. 135.2/1.2 um, the plan's size, and 33.8/1.2 um both started the ring in a three-edge mode in band 0 at ff (``doc/design_review.rst``, Q2). The estimate fell from 67.5 to 24.3 ps. The bias block, 52 ps before, now gives 2.1 ps. The leading devices were the ring's NMOS diode ``xring.xnd`` (13.6 ps alone), the V-to-I's NMOS diode ``xvtoi.xnd`` (11.4 ps), the stage tail ``xnt4`` (8.5 ps) and the floor sink (7.3 ps). Flicker gave 19.3 ps and white noise 14.4 ps. The longer devices cut flicker less than their area predicts: ``xvtoi.xnd`` at four times its area lost 7 dB of flicker and the ring's NMOS diode at 2.3 times lost 4.4 dB, because the kit's flicker coefficients change with the length bin.
+
+Attempt 7 (run ``q2_model_ss``)
+   The V-to-I's NMOS diode went to 15.6/1.2 um and its PMOS mirror ``xpm`` to 112/1.4 um, so that the diode carries four times the current it sends to each unit of band leg. Its noise then reaches the legs at a quarter of its power. The estimate was 22.0 ps, with ``xvtoi.xnd`` at 6.2 ps alone. The extra current is about 0.3 mW at ss.
+
+The model's bias-line path
+   The injection row, built for this step, showed that the model overstated every bias line's gain into the stages. A 5 MHz sine into ``vbp`` gave a sideband 3.3 dB under the model's prediction, and the Kvco through the ISF was 44 % over the measured one, the same 3.2 dB. The model takes each device's gain into tap0's current at bias points with the taps held. With the taps held, the inner node between a starving device and its inverter settles to its DC level. In the running ring that node is still near its rail as an edge starts, so the starving device is in triode and hardly follows its gate where the ISF peaks. Driving the taps along their free-running waveform gave 2.29 MHz/uA through the same ISF, against 2.17 MHz/uA measured and 3.09 MHz/uA from held taps. The model bench now scales the bias lines' rows by the squared ratio of the measured Kvco to the Kvco through the ISF, printed as ``bias_path_correction_db``, because vctrl reaches the stages through the same gates. The stage's own devices keep the ISF's figures. The noisy transient of ``doc/model.rst`` puts the stage devices within 0.5 dB of the model's white level.
+
+Attempt 8 (run ``q3_model_ss``)
+   Both ring bias diodes were drawn two stages wide (``xnd`` 67.68/0.7 um, ``xpd`` 270/0.7 um), with every band leg and switch twice as wide, so that each diode and its legs carry twice a stage tail's current and reach each tail at half their noise power. The V-to-I's lines reach the tails as before. The starving rows keep their pitch, and the layout passes DRC and LVS. With the correction (-3.9 dB) the estimate is 14.1 ps: stage tails and NMOS chain 11.5, PMOS legs and diodes 5.4, floor path 4.6, inverters and V-to-I input 3.0, pump 2.2, ring supply 1.7, filter resistor 1.0 and divider, detector and buffers 0.3 ps. The stage tail ``xnt4``, a stage's own device, is now the largest single source (8.3 ps, of which 6.7 ps white), followed by the ring's NMOS diode (8.3 ps). The PLL draws 8.3 mW at ss in the same run, for a figure of merit of -207.8 dB. Band 4 locks at 1.017 V with Kvco 150.8 MHz/V, and the closed-loop bandwidth is 1.29 MHz.
+
+The row is met at ss, but not the 12 ps goal. The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches.
