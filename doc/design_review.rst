@@ -319,7 +319,7 @@ The first complete loop missed only the two jitter rows, and both come from the 
      - The random-jitter record leaves 9.4 ps of ring noise that NMOS area does not touch, so the 10 ps budget could not close, and the stage tails were missing from the area list.
      - serious
      - Stage tails join the area list, the bias mirrors are degenerated and the ss bandwidth moves to about 1.8 MHz.
-     - *not built yet* (the quiet bias; ``random_jitter`` in ``signoff/pending``).
+     - The model bench at ss, which prints ``rj_rms_ps`` split by device group (``rj_group_*``, shown in the datasheet beside the phase-noise plot). The stage tails joined the list at L 0.7 um rather than sixteen times their area (Q2 below), and the ring's bias diodes carry two stages' current in place of degenerated mirrors (``doc/failures/noise.rst``, attempts 6 to 8). The ss bandwidth stays at about 1.3 MHz until the pump code is chosen (``filter_resize``).
    * - U3
      - A Kvco measured by counts needs about 40 counts of difference, two windows do not fit in the search, and a secant over the search's range reads about 11 % high at ss.
      - serious
@@ -419,7 +419,7 @@ Before the quiet bias was designed, its concrete plan was given to a reviewer wh
      - An NMOS bypass across the filter resistor cannot conduct at the floor gate's level (Vgs 0.23 V at ss with the plan's sizes, 1.06 Mohm with Q1's), so after reset the gate would charge through the resistor alone, about 22 us to 0.1 %. No operating point shows it, because at DC no current flows in the resistor.
      - serious
      - A transmission gate, the NMOS on ``settle`` and the PMOS on its inverse.
-     - Not covered by a bench. The operating-point check holds ``fmf`` within 10 mV of ``fm`` in every deck, which any bypass passes at DC.
+     - A power-up run of the bias block and the V-to-I alone (VDD ramped over 1 us, settle falling at 8 us) at ss, 110 C, 1.71 V and at ff, -40 C, 1.89 V puts ``fmf`` within 0.03 mV of ``fm`` 1 us after settle falls. It is a design run, not a bench. The operating-point check holds ``fmf`` within 10 mV of ``fm`` in every deck, which any bypass passes at DC.
    * - Q4
      - A PMOS that steers the sink into ``vbp`` with its gate at 0 V drops 0.71 V at ss, -40 C, 1.71 V, vctrl 1.26 V, band 15 (``vbp`` at 0.81 V), which puts the sink in triode. The floor falls to 40.6 uA against 76.5 uA, and the ring's NMOS diode current by 24 %.
      - serious
