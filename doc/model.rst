@@ -257,7 +257,7 @@ The model bench measures the blocks on transistors at one corner with the module
 
 Each device's noise is fitted as white + k / f. The ring's white level is the mean over 0.5 to 10 MHz, and its flicker is fitted over 0.1 to 3 MHz, because the up-converted flicker gives most of the ring's jitter there. The kit's flicker falls as 1/f^0.84 to 1/f^0.93, so the fit reads a little high far from its span. The pump and the resistor are fitted over 10 kHz to 2 MHz. A switching node's current noise is fitted as w + c / f^alpha from 10 kHz to 1 GHz, and k is c f^(1 - alpha) at the middle of 10 kHz to 1 MHz on a log scale for the divider and detector, which the loop passes up to its bandwidth, and of 10 kHz to 100 MHz for the phase buffer. A device of the stage that drives tap0 is taken as each node's own source. Every other device sits in the bias lines, which move all stages at once, so its noise is summed coherently over the five nodes and over the PMOS and NMOS halves.
 
-vctrl moves the stages exactly as a bias line does, so the bench checks that path. It predicts Kvco from the ISF and from the change of tap0's current per volt on vctrl at each bias point, and prints the prediction as ``kvco_isf_mhz_per_v`` beside its gap to the measured Kvco (``kvco_isf_gap_pct``). A large gap means that the ring's noise estimate cannot be trusted.
+vctrl moves the stages exactly as a bias line does, through the starving devices' gates. The bench predicts Kvco from the ISF and from the change of tap0's current per volt on vctrl at each bias point, and prints the prediction as ``kvco_isf_mhz_per_v`` beside its gap to the measured Kvco (``kvco_isf_gap_pct``). The prediction reads 44 to 60 % high on the drawn ring behind the ring supply, because the bias points hold the taps still. The inner node between a starving device and its inverter then settles to its DC level, while in the running ring it is still near its rail as an edge starts, so the starving device sits in triode and hardly follows its gate just where the ISF peaks. Driving the taps along their free-running waveform instead of holding them brought the same ISF within 4 % of the measured Kvco in a design run at ss. The bench therefore scales every bias-line row, white and flicker, by the squared ratio of the measured Kvco to the predicted one, and prints the correction as ``bias_path_correction_db``. A correction beyond 6 dB either way fails the bench. The stage's own devices keep the ISF's figures, which the noisy transient below checks. The injection bench checks the corrected path against transistors at 5 MHz.
 
 The reference is taken as noiseless. ``rj_rms_ps`` is a model estimate from simulated sensitivities and device noise, and the bench says so in a comment line before it. It is never a jitter measured in a transient, because a transient without noise sources has no random jitter. The bench also prints the loop's crossover, phase margin, bandwidth and peaking at N = 25, and the cold start of the model's controller on a band table built from the measured bands.
 
@@ -360,6 +360,13 @@ In the sign-off run of 793570c the ring gives almost all of the jitter at every 
      - 67.50
 
 The groups' powers add up to the total within 0.001 %. The same run measured 7.14 mW for the whole PLL (``power_mw``, 4.07 mW of it in the phase buffers), which gives ``fom_db`` = -194.9 dB. The bench took 414 s of CPU at ss, of which the switching noise took about 28 s and the power run about 67 s.
+
+Noise check by injection
+------------------------
+
+The injection bench (``daplaneclock/benches/inject.py``, ``make inject``) checks the model's bias-line path against transistors at ss, where its row ``inject_sideband`` holds the gap to 2 dB. It finds the band and lock level for 625 MHz as the model bench does, takes the ISF and the gain from a current into ``vbp`` to tap0's current at the same held-tap bias points (.ac at 5 MHz), and predicts the peak frequency deviation through the ISF's DC part with the model's correction onto the measured Kvco. A sine of about 400 nA at 5 MHz then drives ``vbp`` in a transient of the free-running ring with vctrl held at the lock level. Every tap's rising and falling edges are fitted together with a cubic trend and a 5 MHz sine over two whole periods from 200 ns, which gives the peak phase deviation beta and the sideband 20 log10(beta/2). The bench prints the measured and predicted sidebands, their gap and the gap of the uncorrected ISF path (``isf_gap_db``), and costs about 235 s of CPU at ss.
+
+In a design run on the circuits before the quiet bias, 195, 390 and 780 nA gave 2.176, 2.168 and 2.163 MHz/uA, so the response is linear, and 50 steps a cycle gave 1 % less than the bench's 100. The uncorrected path read 3.3 dB high, the same as the Kvco's 3.2 dB. Of the gap, 2.6 dB came from the held taps (driving the taps along their waveform gave 2.29 MHz/uA against 2.17 MHz/uA measured), 0.25 dB from the ring supply's own response, which the model's tables leave out by holding the rail on a source, and 0.2 dB from adding the two halves' sizes. On the quiet bias (run ``q3_inject_ss`` of ``doc/failures/noise.rst``) the measured sideband is -18.39 dBc against -18.09 dBc predicted, a gap of -0.30 dB, and -4.0 dB without the correction.
 
 Noise check in a transient
 --------------------------

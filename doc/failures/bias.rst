@@ -28,6 +28,14 @@ Bias
      - The current rises to 38.5 uA when hot, and the W=8 mirror and cascode
        devices ran out of headroom at 0.4 V.
      - The mirror and cascode devices were widened to W=16, which gives 0.78 %.
+   * - A second solution with the start-up latch unflipped at ff, -40 C, 1.89 V
+     - With the keeper XM15 at L 2 um, a start with ``start`` near 0.8 V held
+       against the sense device XM14, so the injector stayed on and the block
+       drew 0.61 mA against 0.37 mA. No bench's operating point landed there,
+       but a 20 us transient from it never left it.
+     - XM15 went to L 4 um. From the same start ``start`` falls to 5e-8 V at ff
+       and -40 C, and the bias bench starts in 7.16, 7.20 and 7.29 us at tt, ss
+       and ff with 24.97, 24.87 and 26.10 uA, as before.
 
 Phase buffer
 ------------
