@@ -343,3 +343,29 @@ def test_a_ring_that_outruns_every_finer_step_is_an_error():
     with pytest.raises(tuning.FastRing):
         tuning.at_fine_step(run, procedure)
     assert len(restarts) == tuning.FINER_TRIES + 1
+
+
+def _ring_at(frequency):
+    """A tuning run whose ring runs at one frequency from the start."""
+    from daplaneclock.benches import tuning
+    run = tuning.TuningRun.__new__(tuning.TuningRun)
+    run.now, run.step, run.vdd = 0.0, 1e-12, 1.8
+
+    def advance(duration):
+        run.now += duration
+
+    def edges(begin, end, node="v(ph0)", edge="rise"):
+        times = np.arange(1, 1000) / frequency
+        return times[(times > begin) & (times <= end)]
+
+    run.advance, run.edges = advance, edges
+    return run
+
+
+def test_a_slow_band_settles_on_longer_stretches():
+    print("# 300 MHz leaves three edges in a 10 ns stretch; 50 MHz too few even in 40 ns")
+    from daplaneclock.measure import MeasurementError
+    assert _ring_at(300e6).settle_bias() == pytest.approx(300e6, rel=1e-6)
+    assert _ring_at(700e6).settle_bias() == pytest.approx(700e6, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        _ring_at(50e6).settle_bias()

@@ -28,6 +28,9 @@ WINDOW_STRETCHES = 8
 SETTLE_STRETCH = 10e-9
 SETTLE_TOLERANCE = 0.003
 SETTLE_STRETCHES = 30
+# a band below about 400 MHz leaves fewer edges than this in one stretch
+SETTLE_EDGES = 5
+SETTLE_LENGTHENINGS = 3
 LEVEL_TOLERANCE = 0.003
 LEVEL_TRIES = 4
 # first guess of a band's gain, used only to place the second point of the secant
@@ -155,6 +158,12 @@ class TuningRun:
         for _ in range(SETTLE_STRETCHES):
             begin = self.now
             self.advance(SETTLE_STRETCH)
+
+            # lengthen a stretch that a slow band leaves short of edges
+            for _ in range(SETTLE_LENGTHENINGS):
+                if self.edges(begin, self.now).size >= SETTLE_EDGES:
+                    break
+                self.advance(SETTLE_STRETCH)
             frequency = self._check_step(measure.frequency(self.edges(begin, self.now)))
             if before is not None and abs(frequency - before) <= SETTLE_TOLERANCE * before:
                 return frequency
