@@ -8,7 +8,7 @@
 * which times both edges, while a long PMOS with its gate on vss pulls up. The stage draws
 * about 130 uA while the tap is high and switches near 0.89 V at tt.
 XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ whole input gate area
-XP1 stage1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pull-up, long for matching
+XP1 stage1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pull-up, 6 um2 for matching, because it times the falling outputs
 
 * second stage
 * A strong NMOS catches the slow rise of stage1 early, which brings the outputs back to

@@ -34,16 +34,16 @@ XPW3 vbn_ring b3_b pleg3 vdd sky130_fd_pr__pfet_01v8 w=75.2 l=0.15 ad=21.808 as=
 XND vbn_ring vbn_ring vss vss sky130_fd_pr__nfet_01v8 w=67.68 l=0.7 ad=19.6272 as=19.6272 pd=135.94 ps=135.94 $ two stage legs, so its noise reaches each stage at half the power
 
 * switch band current into the PMOS bias diode
-XNLB vbp_ring vbn vss vss sky130_fd_pr__nfet_01v8 w=16.96 l=1.2 ad=4.9184 as=4.9184 pd=34.5 ps=34.5 $ base leg 4 units, long L lowers gm/I and flicker
-XNL0 nleg0 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.24 l=1.2 ad=1.2296 as=1.2296 pd=9.06 ps=9.06 $ 1x unit leg, unit sized for the top band at ss on the rail
-XNW0 vbp_ring b0 nleg0 vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.15 ad=1.8444 as=1.8444 pd=13.3 ps=13.3 $ 1x unit switch
-XNL1 nleg1 vbn vss vss sky130_fd_pr__nfet_01v8 w=8.48 l=1.2 ad=2.4592 as=2.4592 pd=17.54 ps=17.54 $ 2x unit leg
-XNW1 vbp_ring b1 nleg1 vss sky130_fd_pr__nfet_01v8 w=12.72 l=0.15 ad=3.6888 as=3.6888 pd=26.02 ps=26.02 $ 2x unit switch
-XNL2 nleg2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.96 l=1.2 ad=4.9184 as=4.9184 pd=34.5 ps=34.5 $ 4x unit leg
-XNW2 vbp_ring b2 nleg2 vss sky130_fd_pr__nfet_01v8 w=25.44 l=0.15 ad=7.3776 as=7.3776 pd=51.46 ps=51.46 $ 4x unit switch
-XNL3 nleg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=33.92 l=1.2 ad=9.8368 as=9.8368 pd=68.42 ps=68.42 $ 8x unit leg
-XNW3 vbp_ring b3 nleg3 vss sky130_fd_pr__nfet_01v8 w=50.88 l=0.15 ad=14.7552 as=14.7552 pd=102.34 ps=102.34 $ 8x unit switch
-XPD vbp_ring vbp_ring vring vring sky130_fd_pr__pfet_01v8_lvt w=270 l=0.7 ad=78.3 as=78.3 pd=540.58 ps=540.58 $ two stage legs, so its noise reaches each stage at half the power
+XNLB vbp_ring vbn vss vss sky130_fd_pr__nfet_01v8 w=8.48 l=1.2 ad=2.4592 as=2.4592 pd=17.54 ps=17.54 $ base leg 4 units, long L lowers gm/I and flicker
+XNL0 nleg0 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.12 l=1.2 ad=0.6148 as=0.6148 pd=4.82 ps=4.82 $ 1x unit leg, unit sized for the top band at ss on the rail
+XNW0 vbp_ring b0 nleg0 vss sky130_fd_pr__nfet_01v8 w=3.18 l=0.15 ad=0.9222 as=0.9222 pd=6.94 ps=6.94 $ 1x unit switch
+XNL1 nleg1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.24 l=1.2 ad=1.2296 as=1.2296 pd=9.06 ps=9.06 $ 2x unit leg
+XNW1 vbp_ring b1 nleg1 vss sky130_fd_pr__nfet_01v8 w=6.36 l=0.15 ad=1.8444 as=1.8444 pd=13.3 ps=13.3 $ 2x unit switch
+XNL2 nleg2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8.48 l=1.2 ad=2.4592 as=2.4592 pd=17.54 ps=17.54 $ 4x unit leg
+XNW2 vbp_ring b2 nleg2 vss sky130_fd_pr__nfet_01v8 w=12.72 l=0.15 ad=3.6888 as=3.6888 pd=26.02 ps=26.02 $ 4x unit switch
+XNL3 nleg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16.96 l=1.2 ad=4.9184 as=4.9184 pd=34.5 ps=34.5 $ 8x unit leg
+XNW3 vbp_ring b3 nleg3 vss sky130_fd_pr__nfet_01v8 w=25.44 l=0.15 ad=7.3776 as=7.3776 pd=51.46 ps=51.46 $ 8x unit switch
+XPD vbp_ring vbp_ring vring vring sky130_fd_pr__pfet_01v8_lvt w=135 l=0.7 ad=39.15 as=39.15 pd=270.58 ps=270.58 $ matches stage PMOS leg, one leg wide to spare the rail a stage's current
 
 * build stage 0
 XPI0 tap1 tap0 sp0 vring sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ strong, so the leg sets the current

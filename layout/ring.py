@@ -15,9 +15,9 @@ SIZES = {
     "inverter_pmos": (4000, 2, 350),   # XPI0..4
     "inverter_nmos": (2500, 2, 150),   # XNI0..4
     "leg_pmos": (4700, 2, 700),        # one unit of XPLB, XPL0..3
-    "leg_nmos": (2120, 2, 1200),       # one unit of XNLB, XNL0..3
+    "leg_nmos": (1060, 2, 1200),       # one unit of XNLB, XNL0..3
     "switch_pmos": (4700, 2, 150),     # one unit of XPW0..3
-    "switch_nmos": (2120, 3, 150),     # one unit of XNW0..3
+    "switch_nmos": (1060, 3, 150),     # one unit of XNW0..3
     "logic_pmos": (840, 1, 150),
     "logic_nmos": (420, 1, 150),
     "park": (420, 1, 150),
@@ -288,16 +288,16 @@ def main(path):
     down_ring = starve_n_top + 900
 
     # draw the starving rows: dummy, half diode, five stages, half diode, dummy; each half
-    # diode is a whole stage wide, so the diodes carry two stages' current
+    # of the NMOS diode is a whole stage wide, so it carries two stages' current
     row_ends = []
     for f, width, fingers, length, ring_top, kind in (
             (up, starve_p_width, starve_p_fingers, starve_p_length, up_ring, "p"),
             (down, starve_n_width, starve_n_fingers, starve_n_length, down_ring, "n")):
         y0 = starve_p_y if kind == "p" else starve_n_y
         pitch = SD + length
-        half = fingers
+        half = fingers if kind == "n" else fingers // 2
         first = 1 + half
-        count = 7 * fingers + 2
+        count = 5 * fingers + 2 * half + 2
         x0 = x_stage[0] - first * pitch
         source = [(min(max(i, 1), count - 1) - first) % 2 == 0 for i in range(count + 1)]
 
