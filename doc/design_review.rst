@@ -319,7 +319,7 @@ The first complete loop missed only the two jitter rows, and both come from the 
      - The random-jitter record leaves 9.4 ps of ring noise that NMOS area does not touch, so the 10 ps budget could not close, and the stage tails were missing from the area list.
      - serious
      - Stage tails join the area list, the bias mirrors are degenerated and the ss bandwidth moves to about 1.8 MHz.
-     - The model bench at ss, which prints ``rj_rms_ps`` split by device group (``rj_group_*``, shown in the datasheet beside the phase-noise plot). The stage tails joined the list at L 0.7 um rather than sixteen times their area (Q2 below), and the ring's bias diodes carry two stages' current in place of degenerated mirrors (``doc/failures/noise.rst``, attempts 6 to 8). The ss bandwidth stays at about 1.3 MHz until the pump code is chosen (``filter_resize``).
+     - The model bench at ss, which prints ``rj_rms_ps`` split by device group (``rj_group_*``, shown in the datasheet beside the phase-noise plot). The stage tails joined the list at L 0.7 um rather than sixteen times their area (Q2 below), and the ring's NMOS bias diode carries two stages' current in place of degenerated mirrors (``doc/failures/noise.rst``, attempts 6 to 8). The ss bandwidth stays at about 1.3 MHz until the pump code is chosen (``filter_resize``).
    * - U3
      - A Kvco measured by counts needs about 40 counts of difference, two windows do not fit in the search, and a secant over the search's range reads about 11 % high at ss.
      - serious
@@ -428,7 +428,7 @@ Before the quiet bias was designed, its concrete plan was given to a reviewer wh
    * - Q5
      - The plan's own scaling gave 16.4 ps at ss, over the 15 ps row, and counted on the 44 % gap between the Kvco through the ISF and the measured Kvco being a model error.
      - serious
-     - The injection row was built first. It showed the gap to be the model's: the held-tap bias points overstate the gain from a bias line to the stages by 2.6 dB, because in the running ring a starving device is in triode where the ISF peaks. The model now corrects its bias-line rows onto the measured Kvco, and both ring bias diodes carry two stages' current.
+     - The injection row was built first. It showed the gap to be the model's: the held-tap bias points overstate the gain from a bias line to the stages by 2.6 dB, because in the running ring a starving device is in triode where the ISF peaks. The model now corrects its bias-line rows onto the measured Kvco, and the ring's NMOS bias diode carries two stages' current.
      - The injection bench's row ``inject_sideband`` at ss and the model bench's ``random_jitter`` at ss.
    * - Q6
      - The tails' gates put about 6 pF on ``vbn_ring``, a pole at 25 to 34 MHz at ss in band 0, about 2 degrees at a 1 MHz crossover.

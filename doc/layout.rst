@@ -3,7 +3,7 @@ Ring layout
 
 The ring is the only drawn block. ``layout/ring.py`` draws it on klayout.db
 with the SKY130 layers and rules, and ``make layout`` writes
-``build/layout/ring.gds`` (top cell ``ring``, 63.2 um by 85.7 um, 5412 um2).
+``build/layout/ring.gds`` (top cell ``ring``, 63.2 um by 83.6 um, 5278 um2).
 The GDS is built by every CI run and never committed. Every port of
 ``circuits/ring.spice`` is labelled on metal in the top cell, with the two
 supplies ``vdd`` and ``vring`` labelled on their own tap rings and ``vss`` on
@@ -21,9 +21,9 @@ The five stages are identical 6 um columns side by side. Each column holds,
 from top to bottom, its PMOS starving device (six 22.5 um fingers), the inverter
 PMOS, the tap tracks, the inverter NMOS and its NMOS starving device (six
 5.64 um fingers at L 0.7 um). The PMOS starving devices form one continuous row with the
-PMOS bias diode split into two halves at its ends, each as wide as a stage, so that the diode's
-centroid sits on the array's centre and it carries two stages' current, and with tied-off dummies beyond them.
-The NMOS row is drawn the same way with the NMOS bias diode. Each row has a
+PMOS bias diode split into two halves at its ends, so that the diode's
+centroid sits on the array's centre, and with tied-off dummies beyond them.
+The NMOS row is drawn the same way with the NMOS bias diode, whose halves are each as wide as a stage, so that it carries two stages' current. Each row has a
 4 um metal1 supply strap beside it, and every starving source is fully
 contacted, because IR drop in the starving rails moves the frequency with
 supply.
@@ -136,9 +136,8 @@ and its switches by half, with the base leg cut to 4 of the new units. The
 drawing grew by 16 um in height, most of it in the PMOS starving row and the
 gap between the two n-wells. For random jitter the NMOS starving devices then
 went to L 0.7 um at the same width (six fingers in the same pitch), the NMOS
-band legs to L 1.2 um, each bias diode to two stages' width and every band
-leg and switch to twice its width (``doc/failures/noise.rst``), which made the
-drawing 63.2 um by 85.7 um. With the rail on a bench source at VDD - 0.26 V
+band legs to L 1.2 um, and the NMOS bias diode to two stages' width with the
+PMOS band legs and their switches twice as wide (``doc/failures/noise.rst``). With the rail on a bench source at VDD - 0.26 V
 the extracted ring covers 303.6 to 1135.6 MHz at tt, 304.9 to 856.9 MHz at
 ss and 280.2 to 1474.1 MHz at ff, with at least 38.1 % overlap between
 neighbouring bands.

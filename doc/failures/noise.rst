@@ -93,6 +93,10 @@ Attempts
    * - 8, ring bias diodes two stages wide, model path corrected
      - 14.1
      - 4.6
+     - the loop at ss failed to lock, PMOS half undone
+   * - 8, NMOS bias diode alone two stages wide
+     - 14.5
+     - 4.4
      - kept, the row is met
 
 Attempt 1 (run ``model_ss_a1``)
@@ -152,7 +156,7 @@ Attempt 7 (run ``q2_model_ss``)
 The model's bias-line path
    The injection row, built for this step, showed that the model overstated every bias line's gain into the stages. A 5 MHz sine into ``vbp`` gave a sideband 3.3 dB under the model's prediction, and the Kvco through the ISF was 44 % over the measured one, the same 3.2 dB. The model takes each device's gain into tap0's current at bias points with the taps held. With the taps held, the inner node between a starving device and its inverter settles to its DC level. In the running ring that node is still near its rail as an edge starts, so the starving device is in triode and hardly follows its gate where the ISF peaks. Driving the taps along their free-running waveform gave 2.29 MHz/uA through the same ISF, against 2.17 MHz/uA measured and 3.09 MHz/uA from held taps. The model bench now scales the bias lines' rows by the squared ratio of the measured Kvco to the Kvco through the ISF, printed as ``bias_path_correction_db``, because vctrl reaches the stages through the same gates. The stage's own devices keep the ISF's figures. The noisy transient of ``doc/model.rst`` puts the stage devices within 0.5 dB of the model's white level.
 
-Attempt 8 (run ``q3_model_ss``)
-   Both ring bias diodes were drawn two stages wide (``xnd`` 67.68/0.7 um, ``xpd`` 270/0.7 um), with every band leg and switch twice as wide, so that each diode and its legs carry twice a stage tail's current and reach each tail at half their noise power. The V-to-I's lines reach the tails as before. The starving rows keep their pitch, and the layout passes DRC and LVS. With the correction (-3.9 dB) the estimate is 14.1 ps: stage tails and NMOS chain 11.5, PMOS legs and diodes 5.4, floor path 4.6, inverters and V-to-I input 3.0, pump 2.2, ring supply 1.7, filter resistor 1.0 and divider, detector and buffers 0.3 ps. The stage tail ``xnt4``, a stage's own device, is now the largest single source (8.3 ps, of which 6.7 ps white), followed by the ring's NMOS diode (8.3 ps). The PLL draws 8.3 mW at ss in the same run, for a figure of merit of -207.8 dB. Band 4 locks at 1.017 V with Kvco 150.8 MHz/V, and the closed-loop bandwidth is 1.29 MHz.
+Attempt 8 (runs ``q3_model_ss`` and ``q4_model_ss``)
+   Both ring bias diodes were drawn two stages wide (``xnd`` 67.68/0.7 um, ``xpd`` 270/0.7 um), with every band leg and switch twice as wide, so that each diode and its legs carry twice a stage tail's current and reach each tail at half their noise power. The V-to-I's lines reach the tails as before. The starving rows keep their pitch, and the layout passes DRC and LVS. With the correction (-3.9 dB) the estimate was 14.1 ps (``q3_model_ss``). In the whole ``.ci/run`` of 26d4ace, however, the transistor loop at ss did not lock within its 6 us. Its phase error took kicks of 400 to 600 ps every 1.6 to 2 us, and in the same cycles the ring supply's own current swung between 1.17 and 1.46 mA while the ring drew a steady 0.73 mA from the rail, against 0.86 to 0.94 mA and 0.52 mA in the sign-off run before the quiet bias. The PMOS diode on the rail carried the doubled current, so it and the NMOS band legs that feed it went back to one stage's current, and only the NMOS diode, which the PMOS legs feed from VDD, stays two stages wide. The estimate is then 14.5 ps (``q4_model_ss``): stage tails and NMOS chain 11.9, PMOS legs and diodes 5.6 and floor path 4.4 ps, with a correction of -4.9 dB. The stage tail ``xnt4``, a stage's own device, is the largest single source. Band 4 locks with Kvco 143.1 MHz/V, and the closed-loop bandwidth is 1.23 MHz. The PLL draws 7.6 mW at ss in the same run, for a figure of merit of -208.0 dB.
 
 The row is met at ss, but not the 12 ps goal. The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches.

@@ -1093,3 +1093,19 @@ The bias output went unused
    diode XPR and the ``isupply`` port were removed. The regulator biases itself through
    the servo and its offset resistor XROF, and its design bench no longer carries the
    bias block.
+
+The servo swung with a heavier ring in the loop at ss
+   With the ring's PMOS bias diode drawn two stages wide, the ring drew 0.73 mA from the
+   rail at ss in band 4 against 0.52 mA before. In the whole ``.ci/run`` of 26d4ace the
+   transistor loop at ss then never locked within its 6 us. Its phase error took kicks of
+   400 to 600 ps every 1.6 to 2 us, and in the same cycles the regulator's own supply
+   current swung between 1.17 and 1.46 mA while the ring's current from the rail stayed
+   within 0.72 to 0.73 mA, so the servo's tail moved by about 0.25 mA with no change of
+   load. The sign-off run before, at 0.52 mA, shows the same current moving between 0.86
+   and 0.94 mA and smaller kicks. The free-running ring at ss in band 4, with vctrl held
+   on a source and no pump, held its rail within 0.15 mV and its frequency within 0.04 %
+   over 3 us, so the swing needs the loop's vctrl ripple. The PMOS diode went back to one
+   stage's current, which brings the rail's load back to its earlier level. The servo
+   itself was not changed, and its behaviour under a rippling load is not covered by the
+   rail bench, which steps a replica load (``ring_supply_servo_ripple`` in
+   ``signoff/pending``).
