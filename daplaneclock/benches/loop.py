@@ -32,6 +32,10 @@ RELEASE_GAP = 0.5e-9
 # before the reference edge that precedes it, while the reference is still low
 PLAN_AHEAD = 12e-9
 PRESET_CYCLES = 8
+# The controller holds each trial band for 8 reference cycles before it counts, and the
+# final band through its count window, so the ring has left its band step behind at the
+# release; the ring supply's rail takes about 0.3 us to settle from such a step.
+SEARCH_WAIT_CYCLES = 8
 # C1 is read this long before each divided edge, after the last pump pulse has
 # spread through the zero resistor
 LEVEL_LEAD = 5e-9
@@ -487,6 +491,7 @@ def run(corner, shortest=2.0e-6, longest=6.0e-6, initial_error=2e-9, modulus=25,
     band, found = search_band(frequency_of, target)
     if band != loop.band:
         loop.set_band(band, loop.now + EDGE_GAP)
+    loop.run_to(max(loop.now, loop.band_since + SEARCH_WAIT_CYCLES / decks.REFERENCE_HZ))
     report("band", band)
     report("preset_mhz", found[band] / 1e6)
     report("search_bands", len(found))

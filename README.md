@@ -2,7 +2,7 @@
 
 daplaneclock is a 625 MHz five-phase receive-clock PLL on SKY130, shared by four lanes of a 5x blind-oversampling receiver at 625 Mb/s per lane. It is an integer-N charge-pump PLL with a 25 MHz reference and N = 4P + S from 20 to 30, so it covers 500 to 750 MHz. The five phases are 72 degrees apart, which steps 320 ps through each bit at 625 MHz. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 110 C.
 
-The oscillator is a five-stage current-starved single-ended ring. Its starving devices are split into a base leg and switched legs of 1, 2, 4 and 8 units, which select one of 16 bands, and the PMOS starving mirror is referenced to VDD so that the PMOS current rejects supply ripple. The ring's stages run from their own rail, which the ring supply regulates at about 0.86 of VDD from a filtered divider of VDD, so that supply ripple reaches the stages attenuated; the band legs, the V-to-I, the buffers, the divider, the detector and the pump stay on VDD. The controller's settle output shorts the ring supply's reference filter after reset, until the bias has started. The divider is a pulse-swallow divider of TSPC cells: a divide-by-4/5 prescaler followed by program and swallow down-counters. The other blocks are a tri-state PFD with a reset delay and a pflag window detector, a source-switched charge pump with long-channel sources, a second-order passive filter with hold and preset switches, a constant-gm bias with start-up, and five phase buffers that each drive a 200 fF lane spine.
+The oscillator is a five-stage current-starved single-ended ring. Its starving devices are split into a base leg and switched legs of 1, 2, 4 and 8 units, which select one of 16 bands, and the PMOS starving mirror is referenced to VDD so that the PMOS current rejects supply ripple. The ring's stages run from their own rail, which the ring supply regulates at about 0.86 of VDD from a filtered divider of VDD, so that supply ripple reaches the stages attenuated; the band legs, the V-to-I, the buffers, the divider, the detector and the pump stay on VDD. The bias noise that would reach every stage at once is kept small: the V-to-I's floor sink takes its gate through a low-pass near 50 kHz, the V-to-I's NMOS diode and the band legs are long devices, and the diodes that feed the band legs and the ring's NMOS bias diode carry several legs' worth of current, so that their noise reaches each stage at a fraction of its power. The controller's settle output shorts the ring supply's reference filter and the floor filter after reset, until the bias has started. The divider is a pulse-swallow divider of TSPC cells: a divide-by-4/5 prescaler followed by program and swallow down-counters. The other blocks are a tri-state PFD with a reset delay and a pflag window detector, a source-switched charge pump with long-channel sources, a second-order passive filter with hold and preset switches, a constant-gm bias with start-up, and five phase buffers that each drive a 200 fF lane spine.
 
 ```
             +------+  up/dn  +------+ icp  +--------+ vctrl +----------------------+ taps +---------+ ph0..ph4
@@ -14,7 +14,7 @@ The oscillator is a five-stage current-starved single-ended ring. Its starving d
                 +--------| P and S   |<-| TSPC 4/5       |<-----------+
                          | counters  |->| prescaler (MC) |
                          +-----------+  +----------------+
-   bias (constant-gm, start-up) feeds the pump and the V-to-I floor
+   bias (constant-gm, start-up) feeds the pump and, through a low-pass, the V-to-I floor
    ring supply (pass device, error pair, servoed tail, 228 pF of decoupling) regulates the ring's rail
 ```
 
