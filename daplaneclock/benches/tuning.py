@@ -227,7 +227,12 @@ class TuningRun:
         """
         low, high = COMPLIANCE_MARGIN, self.vdd - COMPLIANCE_MARGIN
         level = vctrl
-        found = self.frequency(band, level)
+
+        # start from a settled reading, because the search may have read this band
+        # a few ns after a small band step, while the rail still moved
+        self.set(band, level)
+        found = self.settle_bias()
+        self.found[(band, level)] = found
         gain = GAIN_GUESS
         for _ in range(LEVEL_TRIES):
             if abs(found - target) <= LEVEL_TOLERANCE * target:
