@@ -13,10 +13,10 @@ from .common import (BIAS_SETTLE, COMPLIANCE_MARGIN, EDGE_GAP, PUSHING_SUPPLIES,
 
 BANDS = range(16)
 PUSHING_LEVEL = 0.9
-# Band 15 at the bottom of the compliance range runs near 0.82 of its speed at
-# the top (ss), so the low sweep's step is set from this share of the fastest
+# Band 15 at the bottom of the compliance range runs at up to 0.92 of its speed
+# at the top (ss), so the low sweep's step is set from this share of the fastest
 # band, and a sweep that still runs faster is run again.
-LOW_SHARE = 0.9
+LOW_SHARE = 0.96
 # The step guess for band 15 at VDD falls 2 % short at ff, so the top run is
 # given this much headroom to avoid running it twice.
 TOP_HEADROOM = 1.1
