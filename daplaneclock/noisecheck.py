@@ -556,6 +556,19 @@ def jitter_growth(classes, lags=LAGS):
     return JitterGrowth(slope, mean_square, 1 / period, int(min(edges.size for edges in classes)))
 
 
+def lags_within(classes, lags=LAGS):
+    """The lags that edge classes this long can carry, four lags' worth of edges to each.
+
+    The segment without sources only bounds the simulator's own jitter, so it
+    is measured on the lags that it holds when its ring ran a little slow.
+    """
+    count = min(np.asarray(edges).size for edges in classes)
+    fitting = np.asarray(lags)[4 * np.asarray(lags) <= count]
+    if fitting.size < 2:
+        raise MeasurementError(f"{count} edges carry fewer than two lags")
+    return fitting
+
+
 def random_walk_edges(cycles, period, slope, seed, white_s=0.0):
     """Edges of a clock whose time error is a random walk of slope c, plus white error per edge."""
     generator = np.random.default_rng(seed)
@@ -680,7 +693,7 @@ def run_check(corner):
     progress(f"noise check: transient of the free-running ring, cycles measured: {cycles}; "
              f"seed {SEED}, noise scale {NOISE_SCALE:g} ({cpu_seconds():.0f} s CPU)")
     segments = noise_transient(corner, point, sources)
-    floor = jitter_growth(segments["off"])
+    floor = jitter_growth(segments["off"], lags_within(segments["off"]))
     report("off_dbc_1mhz", floor.dbc())
 
     # compare each group with the model's white level of the same devices

@@ -323,3 +323,13 @@ def test_transient_deck_reads_the_files_and_keeps_the_step_control(monkeypatch, 
     assert "\nset xtrtol=7\nrun\n" in deck and ".option klu bypass=0" in deck
     quiet = noisecheck.transient_deck(corner, 5, 1.05, [], 1e-6, 1.6e-11)
     assert "Anoise" not in quiet and "xtrtol" not in quiet
+
+
+def test_a_short_segment_is_measured_on_the_lags_it_holds():
+    print("# 399 edges carry lags up to 99 cycles; 30 edges carry fewer than two lags")
+    period = 1 / 625e6
+    edges = [noisecheck.random_walk_edges(399, period, 1e-14, 1)]
+    fitting = noisecheck.lags_within(edges)
+    assert fitting[-1] <= 99 and fitting[-1] == noisecheck.LAGS[noisecheck.LAGS <= 99][-1]
+    with pytest.raises(MeasurementError):
+        noisecheck.lags_within([edges[0][:30]])
