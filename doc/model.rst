@@ -425,7 +425,7 @@ The transient is the oscillator level as the benches build it, with the ring sup
 
 Each of the ten edge classes (five taps, rising and falling) gives its time error from a straight line through the segment's edges, and a spacing more than half a period from the median fails the run. The mean square of the error's change over delays of 10 to 100 cycles (about 1 to 10 MHz) is averaged over the classes and fitted with a line through the origin, weighted by 1/delay^3 because its scatter grows as delay^1.5. Its slope c gives L(f) = f0^2 c / f^2, and the model's level is its white coefficient summed over the nodes, over 2 (2 pi f)^2. A white error on each edge would add a constant and lift a line through the origin, and the segment without sources bounds what the simulator adds. The sources run at their own density. ``NOISE_SCALE`` can raise every density and the tool then scales the result back, which holds only while the ring stays linear in the noise. The slope of a random walk of 1200 cycles scatters by 13.7 % (0.6 dB), from 200 seeded walks.
 
-.. list-table:: Noise check at ss, extracted ring behind the ring supply, band 5 at 1.0581 V
+.. list-table:: Noise check at ss, extracted ring behind the ring supply, quiet bias, band 4 at 1.0348 V
    :header-rows: 1
 
    * - Figure (L at 1 MHz in dBc/Hz)
@@ -434,32 +434,32 @@ Each of the ten edge classes (five taps, rising and falling) gives its time erro
      - all
    * - noise sources
      - 20 (4 devices in 5 stages)
-     - 20
-     - 40
-   * - model's white level, same devices
-     - -96.89
-     - -82.83
-     - -82.67
+     - 15
+     - 35
+   * - model's white level, same devices, bias lines corrected by -4.93 dB
+     - -96.79
+     - -99.85
+     - -95.04
    * - transient, delays 10 to 100 cycles
-     - -96.36
-     - -85.06
-     - -85.19
+     - -95.73
+     - -97.38
+     - -93.93
    * - gap (dB)
-     - +0.53
-     - -2.23
-     - -2.52
+     - +1.06
+     - +2.47
+     - +1.12
    * - transient, delays 10 to 29 and 34 to 100 cycles
-     - -96.13, -97.25
-     - -85.45, -83.97
-     - -85.68, -83.83
+     - -95.91, -95.17
+     - -97.36, -97.42
+     - -93.88, -94.10
    * - segment without sources below it (dB)
-     - 27.5
-     - 38.8
-     - 38.7
+     - 25.6
+     - 23.9
+     - 27.4
 
-Every figure comes from one run of ``make noisecheck`` on the circuits of 41b2231, 1092 s of CPU time. The ring ran at 625.0 MHz in the transient. The 20 bias-line devices carry 99.05 % of their group's white level and the four stage devices all of theirs, and the model's white level over every device is -82.63 dBc/Hz. The segment without sources gives -123.9 dBc/Hz. The stage and bias segments add to -84.75 dBc/Hz, 0.4 dB above the segment with both, which is within the scatter, so the two groups add in power as the model takes them. The two half-window rows were read from the same run's ``taps.dat`` with the tool's own functions, which print them from now on.
+The figures come from ``make noisecheck`` on the circuits of 4bfa064 (the quiet bias), about 18 CPU minutes. The run's segment without sources held 399 edges, one short of the 400 that its longest delay needed, so the tool now measures that segment on the delays it holds (10 to 86 cycles), and the figures above were read from the same recorded transient by the tool's own functions with the simulations replayed from their logs. The 15 bias-line devices carry 99.06 % of their group's white level and the four stage devices all of theirs. The segment without sources gives -121.3 dBc/Hz.
 
-The total lies 2.5 dB under the model, within the 3 dB goal, and the bias lines give nearly all of the gap. The stage devices agree within the slope's scatter, so the ISF at tap0 and the sum of each node's own sources in power hold for them. The model's coherent path for the bias lines reads high by 2.2 dB. Its Kvco through the ISF is 44 % above the measured Kvco at ss (228 against 158 MHz/V), which would make that path 3.2 dB high if the bias lines' noise moved the ring as vctrl does. The bias segment's slope also grows with the delay, because the bias block's pbias line (``xm1``, ``xm3``, ``xm4`` and ``xr1``, about 40 % of the model's white level) falls off above about 3 MHz, inside the model's fit band. No flat white level fits both halves of the window, and the model's level is a band average. The model's white ring noise at ss is therefore about 2.5 dB high from 1 to 10 MHz on these circuits. Flicker is not checked here.
+The total lies 1.1 dB above the model, within the 3 dB goal, and the stage devices agree within 1.1 dB. The bias lines lie 2.5 dB above the corrected model and 2.5 dB below the uncorrected one (-94.92 dBc/Hz), so for white noise spread over many bias devices the Kvco correction is about twice too strong, while for the injection into ``vbp`` it holds within 0.3 dB. If the model's white parts were raised to the transient's levels by group, its ring jitter at ss would be 15.7 ps against 14.2 ps and ``rj_rms_ps`` about 16.0 ps (a rescaling of the model bench's tables, not a run). Flicker is not checked here. On the circuits of 41b2231, before the quiet bias and the correction, the same check gave +0.53 dB for the stage devices, -2.23 dB for the bias lines and -2.52 dB in all.
 
 Note that the model's tables hold the ring on a bench source at its rail level, while the transient has the ring supply in, and that the segment without sources follows the settling time directly, so any drift left from settling counts against the floor. When the circuits change, you rerun ``make noisecheck``. A device that the model's ``STAGE_DEVICES`` does not list counts as a bias-line device for the model and the check alike, and the check then puts its source into one stage only, so a grown NMOS chain must be listed there first.
 
