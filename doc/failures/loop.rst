@@ -220,3 +220,13 @@ Tuning runs stopped at ff on a guessed step
    Cause: a tuning run's time step is fixed before the ring runs, from ``step_guess`` or a multiple of the target, and the rail and model benches at ff found band 15 at 1473 and 1287 MHz, above the guesses' 1250 MHz, so they stopped. Once past that, the model bench at ff stopped again in the rail pushing run, which settled its bias in the start band, band 8 at 953 MHz, before stepping to band 3.
 
    Fix: a tuning run that the ring outruns starts again from its operating point at a fiftieth of the cycle that it reached, less a tenth, up to three times (``tuning.at_fine_step``), in every bench that guesses its step; the rail pushing run settles in the band that it measures. ``signoff sim`` of the rail bench at ff then ran (195 s of CPU, every rail row met), and the model bench at ff ran to its end (429 s). In the whole ``.ci/run`` of 793570c both ran at every corner, with every rail row met.
+
+Model agreement at ss after the quiet bias
+   Cause: in the whole ``.ci/run`` of 4bfa064 the loop at ss gave ``model_error_pct`` = 20.2 % against 20 %. The loop bench released the loop about 50 ns after it set the searched band, while the ring still crept from the band step: the frequency against the settled tuning line was 3.2 MHz high 170 ns before the release and 1.2 MHz high at it, and it fell to within 0.5 MHz about 0.5 us later. The model, started from the first divided period's 626.45 MHz, kept a frequency error that the transistor ring lost by itself, and its response carried a tail of -480 ps where the run's phase error was back near zero. The controller holds each trial band for 8 reference cycles before it counts, and the final band through its 32-cycle window, so on the chip the ring has settled by the release.
+
+   Fix: the loop bench holds the final band for at least 8 reference cycles before the trial release (``SEARCH_WAIT_CYCLES`` in ``daplaneclock/benches/loop.py``). The loop at ss (``signoff sim signoff/daplaneclock.toml loop --corner ss``, run ``q5_loop_ss``) then released at 625.43 MHz and gave 12.97 %, locked, with a static phase error of 6.5 ps. The run settled at 5.2 us instead of 2.6 us, because the ring supply's servo swings kick the phase by 100 to 200 ps (``ring_supply_servo_ripple`` in ``signoff/pending``), which costs about 750 s of CPU more at ss.
+
+Lock-level searches started from a reading taken just after a band step
+   Cause: the supply bench at ff stopped with "band 1 does not rise with vctrl near 1.064 V" in the ``.ci/run`` of 4bfa064. Its lock-level search started from the frequency that the band search had read 3 ns after a small band step, before the ring had settled, so the next reading 26 mV lower came out no slower.
+
+   Fix: ``TuningRun.lock_level`` sets the band and level and takes its first reading from ``settle_bias``, which runs until two stretches agree within 0.3 %. A stretch that a slow band leaves with too few edges is lengthened up to three times. The supply bench at ff then gave 22.5 ps and 27.9 dB (run ``q5_supply_ff``).
