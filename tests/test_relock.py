@@ -330,3 +330,13 @@ def test_model_relock_of_a_dead_pump_never_settles_and_does_not_fail():
 def test_model_relock_refuses_a_start_outside_the_release():
     with pytest.raises(ModelError):
         relock.model_relock(plan_parameters(), state(1e-9), -1e-9)
+
+
+def test_a_rail_still_moving_at_the_end_gives_a_lower_bound():
+    print("# a rail that still falls at the run's end reports the run's length after exit")
+    timeline = relock.Timeline(2e-6)
+    wave = rail_wave(timeline)
+    after = np.clip(wave["time"] - timeline.exit, 0, None)
+    wave[relock.RAIL] = wave[relock.RAIL] - 0.3e6 * after
+    figures = relock.rail_figures(wave, timeline)
+    assert figures["rail_recovery_ns"] == pytest.approx((wave["time"][-1] - timeline.exit) * 1e9)

@@ -427,11 +427,20 @@ def rail_figures(wave, timeline):
     after = time_s >= timeline.exit
     if not held.any() or not after.any():
         raise MeasurementError("the run holds no rail samples in standby or after exit")
+    try:
+        recovery = recovery_time(time_s, rail, timeline.exit, RAIL_TOLERANCE, timeline.period)
+    except MeasurementError as error:
+        # The run stops once the pump's lines settle, which the rail may not
+        # have done; no row bounds the rail, so its recovery is a lower bound.
+        if "not settled" not in str(error):
+            raise
+        recovery = time_s[-1] - timeline.exit
+        progress(f"relock: the rail had not settled within {RAIL_TOLERANCE / 2:.1%} by the run's "
+                 f"end; rail_recovery_ns is the run's {recovery * 1e9:.0f} ns after exit, a lower bound")
     return {"rail_standby_v": float(np.mean(rail[held])),
             "rail_lowest_after_exit_v": float(np.min(rail[after])),
             "rail_final_v": float(np.mean(rail[time_s >= time_s[-1] - timeline.period])),
-            "rail_recovery_ns": recovery_time(time_s, rail, timeline.exit, RAIL_TOLERANCE,
-                                              timeline.period) * 1e9}
+            "rail_recovery_ns": recovery * 1e9}
 
 
 def run_restart(transient, timeline, vdd):

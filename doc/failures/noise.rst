@@ -95,9 +95,9 @@ Attempts
      - 4.6
      - the loop at ss failed to lock, PMOS half undone
    * - 8, NMOS bias diode alone two stages wide
-     - 14.5
+     - 15.7 (14.5 in the design run)
      - 4.4
-     - kept, the row is met
+     - kept, the row is still missed
 
 Attempt 1 (run ``model_ss_a1``)
    The floor mirror devices were given sixteen times their gate area at the same W/L (``xnfd`` 4/4, ``xnfo`` 16/4) and the PMOS pair four times (8/2.8), because flicker falls with W x L. The V-to-I part fell from 28.3 to 14.3 ps. The bias block, which the mirror only copies, stayed the largest source at 54.7 ps, so the total fell only to 63.6 ps. Phase margin was 63.6 degrees and the closed-loop bandwidth 1.53 MHz. The oscillator bench (``signoff sim ... osc --corner CORNER --samples 0``) gave 397.0 to 805.0 MHz with 78.2 % overlap at ss and 447.5 to 1342.9 MHz with 87.7 % at ff. The longer devices cut the floor's channel-length modulation, which had made the floor grow with VDD. Pushing in band 0 at ff went to -0.221 /V against -0.184 /V in ``signoff/pending``, where the supply row already fails, while band 15 at ss improved to +0.330 /V against +0.386 /V. For 2.5 ps of jitter this was not worth the worse supply row at ff, and the change was reverted. tt was not run.
@@ -159,4 +159,4 @@ The model's bias-line path
 Attempt 8 (runs ``q3_model_ss`` and ``q4_model_ss``)
    Both ring bias diodes were drawn two stages wide (``xnd`` 67.68/0.7 um, ``xpd`` 270/0.7 um), with every band leg and switch twice as wide, so that each diode and its legs carry twice a stage tail's current and reach each tail at half their noise power. The V-to-I's lines reach the tails as before. The starving rows keep their pitch, and the layout passes DRC and LVS. With the correction (-3.9 dB) the estimate was 14.1 ps (``q3_model_ss``). In the whole ``.ci/run`` of 26d4ace, however, the transistor loop at ss did not lock within its 6 us. Its phase error took kicks of 400 to 600 ps every 1.6 to 2 us, and in the same cycles the ring supply's own current swung between 1.17 and 1.46 mA while the ring drew a steady 0.73 mA from the rail, against 0.86 to 0.94 mA and 0.52 mA in the sign-off run before the quiet bias. The PMOS diode on the rail carried the doubled current, so it and the NMOS band legs that feed it went back to one stage's current, and only the NMOS diode, which the PMOS legs feed from VDD, stays two stages wide. The estimate is then 14.5 ps (``q4_model_ss``): stage tails and NMOS chain 11.9, PMOS legs and diodes 5.6 and floor path 4.4 ps, with a correction of -4.9 dB. The stage tail ``xnt4``, a stage's own device, is the largest single source. Band 4 locks with Kvco 143.1 MHz/V, and the closed-loop bandwidth is 1.23 MHz. The PLL draws 7.6 mW at ss in the same run, for a figure of merit of -208.0 dB.
 
-The row is met at ss on the model's estimate, but not the 12 ps goal, and with little margin: the noisy transient of ``doc/model.rst`` puts the ring's white phase noise 1.1 dB above the model on these circuits, which would make the estimate about 16.0 ps (``random_jitter_white_level`` in ``signoff/pending``). The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches.
+In the whole ``.ci/run`` of 298d6a9, where the lock-level search starts from a settled reading (``doc/failures/loop.rst``), band 4 locks at 1.014 V with Kvco 134.7 MHz/V and a closed-loop bandwidth of 1.15 MHz, and the estimate is 15.66 ps, so the row is still missed. The 14.5 ps of ``q4_model_ss`` came from a lock level read before the ring had settled. Even at 14.5 ps the margin was small: the noisy transient of ``doc/model.rst`` puts the ring's white phase noise 1.1 dB above the model on these circuits, which would make the estimate about 16.0 ps (``random_jitter_white_level`` in ``signoff/pending``). The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches.
