@@ -240,7 +240,7 @@ The model bench measures the blocks on transistors at one corner with the module
      - Operating point with stby asserted and vctrl held, positive when it lowers vctrl
      - ``standby_leakage_na``
    * - ring ISF
-     - 40 triangular kicks of 2 fC into tap0, alternate in sign, in one transient with the divider held in reset
+     - 40 triangular kicks of 2 fC into tap0, alternate in sign, in one transient with the divider held in reset. Kick n sits 5n cycles after the first plus the n-th point of a base-2 van der Corput sequence, so the kicks spread over the cycle even when the ring runs off the planned period; kicks that leave more than 0.1 of the cycle unsampled fail the measurement, and the bench then runs the transient once more with the kicks planned on the period it measured
      - ``isf_peak_ps_per_fc``, ``isf_mean_ps_per_fc``
    * - ring device noise
      - ``.noise`` of tap0's current with the five taps held at 39 bias points of the undisturbed cycles, crowded where tap0 switches
@@ -257,7 +257,7 @@ The model bench measures the blocks on transistors at one corner with the module
 
 Each device's noise is fitted as white + k / f. The ring's white level is the mean over 0.5 to 10 MHz, and its flicker is fitted over 0.1 to 3 MHz, because the up-converted flicker gives most of the ring's jitter there. The kit's flicker falls as 1/f^0.84 to 1/f^0.93, so the fit reads a little high far from its span. The pump and the resistor are fitted over 10 kHz to 2 MHz. A switching node's current noise is fitted as w + c / f^alpha from 10 kHz to 1 GHz, and k is c f^(1 - alpha) at the middle of 10 kHz to 1 MHz on a log scale for the divider and detector, which the loop passes up to its bandwidth, and of 10 kHz to 100 MHz for the phase buffer. A device of the stage that drives tap0 is taken as each node's own source. Every other device sits in the bias lines, which move all stages at once, so its noise is summed coherently over the five nodes and over the PMOS and NMOS halves.
 
-vctrl moves the stages exactly as a bias line does, through the starving devices' gates. The bench predicts Kvco from the ISF and from the change of tap0's current per volt on vctrl at each bias point, and prints the prediction as ``kvco_isf_mhz_per_v`` beside its gap to the measured Kvco (``kvco_isf_gap_pct``). The prediction reads 44 to 60 % high on the drawn ring behind the ring supply, because the bias points hold the taps still. The inner node between a starving device and its inverter then settles to its DC level, while in the running ring it is still near its rail as an edge starts, so the starving device sits in triode and hardly follows its gate just where the ISF peaks. Driving the taps along their free-running waveform instead of holding them brought the same ISF within 4 % of the measured Kvco in a design run at ss. The bench therefore scales every bias-line row, white and flicker, by the squared ratio of the measured Kvco to the predicted one, and prints the correction as ``bias_path_correction_db``. A correction beyond 6 dB either way fails the bench. The stage's own devices keep the ISF's figures, which the noisy transient below checks. The injection bench checks the corrected path against transistors at 5 MHz.
+vctrl moves the stages exactly as a bias line does, through the starving devices' gates. The bench predicts Kvco from the ISF and from the change of tap0's current per volt on vctrl at each bias point, and prints the prediction as ``kvco_isf_mhz_per_v`` beside its gap to the measured Kvco (``kvco_isf_gap_pct``). The prediction reads 88 to 94 % high at ss on the drawn ring behind the ring supply (``k2_model_ss``, with kicks over the whole cycle), because the bias points hold the taps still. The inner node between a starving device and its inverter then settles to its DC level, while in the running ring it is still near its rail as an edge starts, so the starving device sits in triode and hardly follows its gate just where the ISF peaks. Driving the taps along their free-running waveform instead of holding them brought the same ISF within 4 % of the measured Kvco in a design run at ss; that run's ISF came from kicks that, as the bench then placed them, sampled only part of the cycle (``doc/failures/noise.rst``), so the 4 % has not been read again with kicks over the whole cycle. The bench therefore scales every bias-line row, white and flicker, by the squared ratio of the measured Kvco to the predicted one, and prints the correction as ``bias_path_correction_db``. A correction beyond 6 dB either way fails the bench. The stage's own devices keep the ISF's figures, which the noisy transient below checks. The injection bench checks the corrected path against transistors at 5 MHz.
 
 The reference is taken as noiseless. ``rj_rms_ps`` is a model estimate from simulated sensitivities and device noise, and the bench says so in a comment line before it. It is never a jitter measured in a transient, because a transient without noise sources has no random jitter. The bench also prints the loop's crossover, phase margin, bandwidth and peaking at N = 25, and the cold start of the model's controller on a band table built from the measured bands.
 
@@ -466,4 +466,4 @@ Note that the model's tables hold the ring on a bench source at its rail level, 
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py``, ``tests/test_model_control.py`` and ``tests/test_model_bench.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, white timing noise at the detector through a second-order loop against its noise bandwidth (which catches a factor of 2 in N), a switching node's timing noise and its factor of 2 in slope or current, the split by group and its failure on a row in no group or two, every row of a recorded ss run in exactly one group, the figure of merit, the switching chains found backwards from synthetic edges, the held and free nodes of a netlist, the fit of w + c / f^alpha, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.
+``tests/test_model.py``, ``tests/test_model_noise.py``, ``tests/test_model_control.py`` and ``tests/test_model_bench.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, white timing noise at the detector through a second-order loop against its noise bandwidth (which catches a factor of 2 in N), a switching node's timing noise and its factor of 2 in slope or current, the split by group and its failure on a row in no group or two, every row of a recorded ss run in exactly one group, the figure of merit, the switching chains found backwards from synthetic edges, the held and free nodes of a netlist, the fit of w + c / f^alpha, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges and its refusal of kicks bunched in part of the cycle, the kick plan over a ring up to 1 % off its planned period, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.

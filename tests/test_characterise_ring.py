@@ -139,13 +139,31 @@ def test_isf_refuses_missing_reference_cycles_and_bad_kicks():
         characterise_ring.isf_from_edges(classes, plan.times, np.zeros(plan.times.size))
 
 
-def test_kick_plan_walks_once_round_the_cycle_with_alternate_signs():
+def test_kick_plan_spreads_over_the_cycle_with_alternate_signs():
     period = 1.6e-9
     plan = characterise_ring.kick_plan(period)
     phases = ((plan.times - plan.times[0]) / period) % 1.0
-    assert np.ptp(phases) > 0.95
+    assert characterise_ring.widest_gap(phases) < 0.04
     assert np.all(plan.charges[::2] > 0) and np.all(plan.charges[1::2] < 0)
+    assert np.min(np.diff(plan.times)) >= (characterise_ring.KICK_SETTLE_CYCLES + 1.5) * period
     assert plan.stop > plan.times[-1]
+
+
+@pytest.mark.parametrize("error", [-0.01, -0.005, 0.0, 0.003, 0.01])
+def test_kick_plan_still_covers_the_cycle_of_a_ring_off_its_planned_period(error):
+    """At ss the kicked ring ran 0.5 % slow of the plan, where a fixed step bunched the kicks."""
+    period = 1.6e-9
+    plan = characterise_ring.kick_plan(period)
+    phases = ((plan.times - plan.times[0]) / (period * (1 + error))) % 1.0
+    assert characterise_ring.widest_gap(phases) < characterise_ring.MAX_PHASE_GAP
+
+
+def test_isf_refuses_kicks_bunched_in_part_of_the_cycle():
+    classes, plan, _, _ = ring_edges(sample_isf)
+    period = 1.6e-9
+    bunched = plan.times[0] + np.arange(plan.times.size) * (4 + 0.005) * period
+    with pytest.raises(MeasurementError, match="unsampled"):
+        characterise_ring.isf_from_edges(classes, bunched, plan.charges)
 
 
 def test_bias_phases_crowd_the_switching_edges():

@@ -8,7 +8,7 @@ from model import noise as model_noise
 
 from .. import decks, measure
 from ..benches import tuning
-from ..benches.common import BIAS_SETTLE, STEPS_PER_CYCLE, search_band
+from ..benches.common import BIAS_SETTLE, STEPS_PER_CYCLE, progress, search_band
 from ..measure import MeasurementError
 from ..ngspice import measured, read_table, run
 from .common import (NOISE_SWEEP, RING_FIT, RING_FLICKER_FIT, _noise_command, _static,
@@ -27,14 +27,22 @@ TUNING_HEADROOM = 2.0
 ISF_OPTIONS = ".option klu"
 TAPS = 5
 KICKS = 40
-KICK_SPACING = 4
+KICK_SPACING = 5
 KICK_WIDTH = 20e-12
 KICK_CHARGE = 2e-15
 ISF_STEPS_PER_CYCLE = 100
 REFERENCE_CYCLES = 12
 KICK_SETTLE_CYCLES = 2.0
-# a little over a cycle in all, so that a small error in the period still covers it
-PHASE_STEP = 1 / 36
+# The kicks' phases must cover the whole cycle, or the ISF between them is only
+# an interpolation. A widest gap over this many cycles fails the measurement.
+MAX_PHASE_GAP = 0.1
+
+
+class UnsampledCycle(MeasurementError):
+    """The kicks left part of the cycle unsampled; period_s is the run's own, where read."""
+    period_s = None
+
+
 TAP_VECTORS = [f"v(xoscillator.tap{index})" for index in range(TAPS)]
 
 STAGE_DEVICES = ("xoscillator.xring.xpt4", "xoscillator.xring.xpi4",
@@ -215,15 +223,32 @@ class KickPlan:
     stop: float
 
 
+def _van_der_corput(count):
+    """The first count points of the base-2 van der Corput sequence, 0, 1/2, 1/4, 3/4, ..."""
+    points = np.zeros(count)
+    for index in range(count):
+        value, scale, rest = 0.0, 0.5, index
+        while rest:
+            value += scale * (rest & 1)
+            rest >>= 1
+            scale /= 2
+        points[index] = value
+    return points
+
+
 def kick_plan(period, kicks=KICKS, spacing=KICK_SPACING, charge=KICK_CHARGE,
               settle=BIAS_SETTLE, reference_cycles=REFERENCE_CYCLES):
-    """Kicks a little more than spacing cycles apart, so that their phases walk once round the cycle.
+    """Kicks about spacing cycles apart, each at its own fraction of a cycle.
 
-    The signs alternate, so that a drift common to the run cannot pass for
-    sensitivity.
+    Kick n sits n x spacing cycles after the first plus the n-th point of a
+    van der Corput sequence, so every few kicks spread over the cycle. The
+    ring runs a little off the period planned here (it creeps after settle
+    falls); that adds a slow walk to the phases but leaves them spread, where
+    a fixed step per kick would bunch them in a part of the cycle. The signs
+    alternate, so that a drift common to the run cannot pass for sensitivity.
     """
     first = settle + reference_cycles * period
-    times = first + np.arange(kicks) * (spacing + PHASE_STEP) * period
+    times = first + (np.arange(kicks) * spacing + _van_der_corput(kicks)) * period
     charges = charge * np.where(np.arange(kicks) % 2 == 0, 1.0, -1.0)
     return KickPlan(times, charges, times[-1] + spacing * period)
 
@@ -282,6 +307,12 @@ class Sensitivity:
     shift_s: np.ndarray
     origin_s: float
     period_s: float
+
+
+def widest_gap(fractions):
+    """The widest gap between cycle fractions, counted round the cycle."""
+    ordered = np.sort(np.asarray(fractions, dtype=float) % 1.0)
+    return float(np.max(np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))))
 
 
 def _circular_mean(fractions):
@@ -350,6 +381,10 @@ def isf_from_edges(classes, kick_times, kick_charges, settle_cycles=KICK_SETTLE_
         shifts.append(np.polyval(after, position) - time)
         phases.append(position % 1.0)
     shifts = np.array(shifts)
+    gap = widest_gap(phases)
+    if gap > MAX_PHASE_GAP:
+        raise UnsampledCycle(f"the kicks leave {gap:.3f} of the cycle unsampled, "
+                               f"{MAX_PHASE_GAP} allowed")
     return Sensitivity(frequency_hz=float(1 / period), phase=np.array(phases),
                        s_per_c=shifts / kick_charges, shift_s=shifts, origin_s=float(origin),
                        period_s=float(period))
@@ -369,15 +404,35 @@ class RingRun:
 
 
 def ring_sensitivity(corner, band, vctrl, frequency_hz, tag="isf"):
-    """The ring's ISF at tap0 from charge kicks in one transient at a vctrl near the target."""
+    """The ring's ISF at tap0 from charge kicks in one transient at a vctrl near the target.
+
+    The kicks are planned on the target's period. Where the ring runs far
+    enough off it that they leave part of the cycle unsampled (0.5 % slow at
+    ss after settle falls), the run is made once more with the kicks planned
+    on the period the first run measured over its kicks.
+    """
     period = 1 / frequency_hz
+    try:
+        return _kicked_run(corner, band, vctrl, period, corner.folder / tag)
+    except UnsampledCycle as error:
+        progress(f"ISF: {error}; kicks planned again on {error.period_s * 1e12:.2f} ps")
+        return _kicked_run(corner, band, vctrl, error.period_s, corner.folder / f"{tag}_replanned")
+
+
+def _kicked_run(corner, band, vctrl, period, folder):
     plan = kick_plan(period)
-    folder = corner.folder / tag
     run(ring_isf_deck(corner, band, vctrl, plan, period / ISF_STEPS_PER_CYCLE), folder, "isf")
     wave = read_table(folder / "isf.dat", ["time"] + TAP_VECTORS)
     taps = [wave[vector] for vector in TAP_VECTORS]
-    sensitivity = isf_from_edges(tap_edges(wave["time"], taps, corner.vdd), plan.times,
-                                 plan.charges)
+    classes = tap_edges(wave["time"], taps, corner.vdd)
+    try:
+        sensitivity = isf_from_edges(classes, plan.times, plan.charges)
+    except UnsampledCycle as error:
+        rising = classes[0][(classes[0] > plan.times[0]) & (classes[0] < plan.times[-1])]
+        if rising.size < 2:
+            raise MeasurementError("no tap0 edges between the kicks") from None
+        error.period_s = float((rising[-1] - rising[0]) / (rising.size - 1))
+        raise
     return RingRun(sensitivity, wave["time"], taps)
 
 

@@ -160,3 +160,10 @@ Attempt 8 (runs ``q3_model_ss`` and ``q4_model_ss``)
    Both ring bias diodes were drawn two stages wide (``xnd`` 67.68/0.7 um, ``xpd`` 270/0.7 um), with every band leg and switch twice as wide, so that each diode and its legs carry twice a stage tail's current and reach each tail at half their noise power. The V-to-I's lines reach the tails as before. The starving rows keep their pitch, and the layout passes DRC and LVS. With the correction (-3.9 dB) the estimate was 14.1 ps (``q3_model_ss``). In the whole ``.ci/run`` of 26d4ace, however, the transistor loop at ss did not lock within its 6 us. Its phase error took kicks of 400 to 600 ps every 1.6 to 2 us, and in the same cycles the ring supply's own current swung between 1.17 and 1.46 mA while the ring drew a steady 0.73 mA from the rail, against 0.86 to 0.94 mA and 0.52 mA in the sign-off run before the quiet bias. The PMOS diode on the rail carried the doubled current, so it and the NMOS band legs that feed it went back to one stage's current, and only the NMOS diode, which the PMOS legs feed from VDD, stays two stages wide. The estimate is then 14.5 ps (``q4_model_ss``): stage tails and NMOS chain 11.9, PMOS legs and diodes 5.6 and floor path 4.4 ps, with a correction of -4.9 dB. The stage tail ``xnt4``, a stage's own device, is the largest single source. Band 4 locks with Kvco 143.1 MHz/V, and the closed-loop bandwidth is 1.23 MHz. The PLL draws 7.6 mW at ss in the same run, for a figure of merit of -208.0 dB.
 
 In the whole ``.ci/run`` of 298d6a9, where the lock-level search starts from a settled reading (``doc/failures/loop.rst``), band 4 locks at 1.014 V with Kvco 134.7 MHz/V and a closed-loop bandwidth of 1.15 MHz, and the estimate is 15.66 ps, so the row is still missed. The 14.5 ps of ``q4_model_ss`` came from a lock level read before the ring had settled. Even at 14.5 ps the margin was small: the noisy transient of ``doc/model.rst`` puts the ring's white phase noise 1.1 dB above the model on these circuits, which would make the estimate about 16.0 ps (``random_jitter`` in ``signoff/pending``). The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches.
+
+The ISF's kicks sampled a fifth of the cycle
+--------------------------------------------
+
+Cause: the model bench planned its 40 kicks 4 + 1/36 cycles apart on the target's period, so that their phases would walk once round the cycle. In the whole ``.ci/run`` of c0bf3ee the kicked ring at ss ran at 621.9 MHz, 0.5 % slow of the 625 MHz plan at the bench's lock level of 1.014 V (the injection bench, whose lock level at ss is 1.036 V, runs the same deck at 625.4 MHz; why the two lock levels differ is listed under ``tuning_reading_settle``). Over four cycles that error takes back most of the 1/36 step, so the 40 kicks fell between 0.29 and 0.50 of the cycle, and the model interpolated the rest of the ISF on a straight line from 3 ps/fC back to 0.8 ps/fC across the other four fifths. The ISF read a mean of 3.4 ps/fC where the sensitivity of a ring node is close to zero on average. The fault ``floor_bypass_in_lock`` showed it: its copy ran at 621.6 MHz, its kicks fell between 0.24 and 0.37, its ISF mean read 1.7 ps/fC, and the model bench stopped on its 6 dB guard for the bias-line correction (7.9 dB) instead of printing a floor-path figure. The two copies' tap waveforms agree within 10 mV, and where their kicks overlap (0.29 to 0.37) their shifts agree within 0.1 ps/fC, at the bench's step of period / 100 and at a quarter of it (design runs of the recorded ISF decks in ``/tmp``, not kept), so the circuit and the step were not the cause.
+
+Fix: kick n now sits 5n cycles after the first plus the n-th point of a base-2 van der Corput sequence, so every few kicks spread over the cycle whatever the ring's period, and a measurement whose kicks leave more than 0.1 of the cycle unsampled fails. Where the first run leaves such a gap, the bench runs the kicked transient once more with the kicks planned on the period that run measured between its kicks. At ss (run ``k2_model_ss``) the first run left 0.105 unsampled, and the second gave an ISF with a positive lobe of 5.4 ps/fC where tap0 falls, a negative lobe of -4.3 ps/fC where it rises, a mean of 0.13 ps/fC and kicks at the same phase agreeing within 0.03 ps/fC. ``kvco_isf_mhz_per_v`` is 262 MHz/V against 253 before, so the bias-line correction hardly moved (-5.8 dB against -5.5 dB), and ``rj_rms_ps`` is 14.68 ps against 15.66 ps: the stage's own devices, which keep the ISF's figures, lost the flicker that the false mean had up-converted. The fault's copy then printed a floor path of 24.3 ps against 6 ps, and the clean design 4.4 ps. The injection bench at ss (run ``k2_inject_ss``) gives a sideband 0.32 dB from the model's prediction.
