@@ -425,7 +425,7 @@ The transient is the oscillator level as the benches build it, with the ring sup
 
 Each of the ten edge classes (five taps, rising and falling) gives its time error from a straight line through the segment's edges, and a spacing more than half a period from the median fails the run. The mean square of the error's change over delays of 10 to 100 cycles (about 1 to 10 MHz) is averaged over the classes and fitted with a line through the origin, weighted by 1/delay^3 because its scatter grows as delay^1.5. Its slope c gives L(f) = f0^2 c / f^2, and the model's level is its white coefficient summed over the nodes, over 2 (2 pi f)^2. A white error on each edge would add a constant and lift a line through the origin, and the segment without sources bounds what the simulator adds. The sources run at their own density. ``NOISE_SCALE`` can raise every density and the tool then scales the result back, which holds only while the ring stays linear in the noise. The slope of a random walk of 1200 cycles scatters by 13.7 % (0.6 dB), from 200 seeded walks.
 
-.. list-table:: Noise check at ss, extracted ring behind the ring supply, quiet bias, band 4 at 1.0348 V
+.. list-table:: Noise check at ss, extracted ring behind the ring supply, quiet bias, band 4 at 1.0145 V
    :header-rows: 1
 
    * - Figure (L at 1 MHz in dBc/Hz)
@@ -436,30 +436,30 @@ Each of the ten edge classes (five taps, rising and falling) gives its time erro
      - 20 (4 devices in 5 stages)
      - 15
      - 35
-   * - model's white level, same devices, bias lines corrected by -4.93 dB
-     - -96.79
-     - -99.85
-     - -95.04
+   * - model's white level, same devices, bias lines corrected by -5.78 dB
+     - -96.69
+     - -100.31
+     - -95.12
    * - transient, delays 10 to 100 cycles
-     - -95.73
-     - -97.38
-     - -93.93
+     - -95.47
+     - -97.46
+     - -94.84
    * - gap (dB)
-     - +1.06
-     - +2.47
-     - +1.12
+     - +1.22
+     - +2.85
+     - +0.28
    * - transient, delays 10 to 29 and 34 to 100 cycles
-     - -95.91, -95.17
-     - -97.36, -97.42
-     - -93.88, -94.10
+     - -95.73, -94.70
+     - -97.40, -97.65
+     - -94.85, -94.82
    * - segment without sources below it (dB)
-     - 25.6
-     - 23.9
-     - 27.4
+     - 25.7
+     - 23.7
+     - 26.3
 
-The figures come from ``make noisecheck`` on the circuits of 4bfa064 (the quiet bias), about 18 CPU minutes. The run's segment without sources held 399 edges, one short of the 400 that its longest delay needed, so the tool now measures that segment on the delays it holds (10 to 86 cycles), and the figures above were read from the same recorded transient by the tool's own functions with the simulations replayed from their logs. The 15 bias-line devices carry 99.06 % of their group's white level and the four stage devices all of theirs. The segment without sources gives -121.3 dBc/Hz.
+The figures come from ``make noisecheck`` on the circuits of 64f9297, whose ISF kicks cover the whole cycle (``doc/failures/noise.rst``), about 18 CPU minutes (1100 s). The 15 bias-line devices carry 99.06 % of their group's white level and the four stage devices all of theirs. The segment without sources gives -121.2 dBc/Hz. The ring ran at 621.6 MHz.
 
-The total lies 1.1 dB above the model, within the 3 dB goal, and the stage devices agree within 1.1 dB. The bias lines lie 2.5 dB above the corrected model and 2.5 dB below the uncorrected one (-94.92 dBc/Hz), so for white noise spread over many bias devices the Kvco correction is about twice too strong, while for the injection into ``vbp`` it holds within 0.3 dB. If the model's white parts were raised to the transient's levels by group, its ring jitter at ss would be 15.7 ps against 14.2 ps and ``rj_rms_ps`` about 16.0 ps (a rescaling of the model bench's tables, not a run). Flicker is not checked here. On the circuits of 41b2231, before the quiet bias and the correction, the same check gave +0.53 dB for the stage devices, -2.23 dB for the bias lines and -2.52 dB in all.
+The total lies 0.3 dB above the model, within the 3 dB goal; the stage devices lie 1.2 dB and the bias lines 2.8 dB above it. The two groups alone add to -93.3 dBc/Hz in the transient against -94.8 dBc/Hz with both in, 1.5 dB apart where each figure scatters by 0.6 dB, so the split between the groups is less certain than the total. For white noise spread over many bias devices the Kvco correction reads about 2.8 dB too strong, while for the injection into ``vbp`` it holds within 0.3 dB. ``rj_rms_ps`` is not rescaled by these gaps. Flicker is not checked here. On the circuits of 4bfa064, with the ISF of kicks that sampled only part of the cycle, the same check gave +1.06 dB for the stage devices, +2.47 dB for the bias lines and +1.12 dB in all; on the circuits of 41b2231, before the quiet bias and the correction, +0.53 dB, -2.23 dB and -2.52 dB.
 
 Note that the model's tables hold the ring on a bench source at its rail level, while the transient has the ring supply in, and that the segment without sources follows the settling time directly, so any drift left from settling counts against the floor. When the circuits change, you rerun ``make noisecheck``. A device that the model's ``STAGE_DEVICES`` does not list counts as a bias-line device for the model and the check alike, and the check then puts its source into one stage only, so a grown NMOS chain must be listed there first.
 

@@ -159,7 +159,7 @@ The model's bias-line path
 Attempt 8 (runs ``q3_model_ss`` and ``q4_model_ss``)
    Both ring bias diodes were drawn two stages wide (``xnd`` 67.68/0.7 um, ``xpd`` 270/0.7 um), with every band leg and switch twice as wide, so that each diode and its legs carry twice a stage tail's current and reach each tail at half their noise power. The V-to-I's lines reach the tails as before. The starving rows keep their pitch, and the layout passes DRC and LVS. With the correction (-3.9 dB) the estimate was 14.1 ps (``q3_model_ss``). In the whole ``.ci/run`` of 26d4ace, however, the transistor loop at ss did not lock within its 6 us. Its phase error took kicks of 400 to 600 ps every 1.6 to 2 us, and in the same cycles the ring supply's own current swung between 1.17 and 1.46 mA while the ring drew a steady 0.73 mA from the rail, against 0.86 to 0.94 mA and 0.52 mA in the sign-off run before the quiet bias. The PMOS diode on the rail carried the doubled current, so it and the NMOS band legs that feed it went back to one stage's current, and only the NMOS diode, which the PMOS legs feed from VDD, stays two stages wide. The estimate is then 14.5 ps (``q4_model_ss``): stage tails and NMOS chain 11.9, PMOS legs and diodes 5.6 and floor path 4.4 ps, with a correction of -4.9 dB. The stage tail ``xnt4``, a stage's own device, is the largest single source. Band 4 locks with Kvco 143.1 MHz/V, and the closed-loop bandwidth is 1.23 MHz. The PLL draws 7.6 mW at ss in the same run, for a figure of merit of -208.0 dB.
 
-In the whole ``.ci/run`` of 298d6a9, where the lock-level search starts from a settled reading (``doc/failures/loop.rst``), band 4 locks at 1.014 V with Kvco 134.7 MHz/V and a closed-loop bandwidth of 1.15 MHz, and the estimate is 15.66 ps, so the row is still missed. The 14.5 ps of ``q4_model_ss`` came from a lock level read before the ring had settled. Even at 14.5 ps the margin was small: the noisy transient of ``doc/model.rst`` puts the ring's white phase noise 1.1 dB above the model on these circuits, which would make the estimate about 16.0 ps (``random_jitter`` in ``signoff/pending``). The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches.
+In the whole ``.ci/run`` of 298d6a9, where the lock-level search starts from a settled reading (``doc/failures/loop.rst``), band 4 locks at 1.014 V with Kvco 134.7 MHz/V and a closed-loop bandwidth of 1.15 MHz, and the estimate is 15.66 ps, so the row is still missed. The 14.5 ps of ``q4_model_ss`` came from a lock level read before the ring had settled. Even at 14.5 ps the margin was small: the noisy transient of ``doc/model.rst`` puts the ring's white phase noise 1.1 dB above the model on these circuits, which would make the estimate about 16.0 ps (``random_jitter`` in ``signoff/pending``). The next steps are the loop bandwidth at ss, which moves with the pump code, and the stage tails' white noise, which only a lower gm/I of the tails reaches. All the figures of this section came from an ISF whose kicks sampled only part of the cycle; with kicks over the whole cycle the same circuits give 14.68 ps and the noisy transient lies 0.3 dB above the model in all (next section).
 
 The ISF's kicks sampled a fifth of the cycle
 --------------------------------------------
