@@ -247,9 +247,9 @@ The table below gives each group's random jitter at ss from the model bench that
 
 .. figure:: ../plots/ring_layout.png
 
-   Layout of the ring, 54.0 um by 60.8 um.
+   Layout of the ring, 63.2 um by 83.6 um.
 
-The tuning curves come from design runs of ``tools/plot_tuning.py`` (``make plots``) on the same circuits and layout. The noise plot is made by ``make jitter``, and the layout plot by ``tools/plot_layout.py``.
+The tuning curves come from design runs of ``tools/plot_tuning.py`` (``make plots``) on the circuits and layout of 793570c, before the quiet bias, and have not been made again since; the range and overlap rows of the results table are the present circuits' figures. The noise plot is made by ``make jitter``, and the layout plot by ``tools/plot_layout.py``.
 
 Regenerating
 ------------

@@ -297,69 +297,73 @@ At ss the bench also measures the whole PLL's supply power in the same run and p
      - ss
      - ff
    * - band, Kvco (MHz/V)
-     - 3, 234
-     - 5, 158
-     - 3, 357
+     - 3, 248
+     - 4, 135
+     - 2, 364
    * - Kvco through the ISF (MHz/V)
-     - 307 (+31.0 %)
-     - 228 (+44.4 %)
-     - 431 (+20.7 %)
+     - 354 (+42.9 %)
+     - 262 (+94.4 %)
+     - 458 (+25.7 %)
+   * - bias-line correction (dB)
+     - -3.10
+     - -5.78
+     - -1.98
    * - phase margin (degrees)
-     - 64.4
      - 64.2
-     - 64.4
+     - 64.6
+     - 64.3
    * - bandwidth (MHz)
-     - 1.70
-     - 1.35
-     - 2.27
+     - 1.80
+     - 1.15
+     - 2.31
    * - cold start (us), band
-     - 13.56, 3
-     - 13.24, 5
-     - 13.08, 3
+     - 13.32, 3
+     - 12.60, 4
+     - 12.64, 2
    * - ring flicker corner (MHz)
-     - 1.82
-     - 1.25
-     - 2.60
+     - 1.16
+     - 0.61
+     - 2.05
    * - rj_rms_ps (estimate)
-     - 69.9
-     - 67.5
-     - 71.5
+     - 15.83
+     - 14.68
+     - 17.07
 
-Every row comes from the model bench of the whole ``.ci/run`` of 793570c (2026-12-24), on the extracted ring behind the ring supply and the schematic of every other block, with the controller rules of the RTL. None of the three cold starts ended in cal_fail. The gap between the Kvco through the ISF and the measured Kvco is 21 to 44 %, far more than the 4 to 11 % of the schematic ring before the ring supply, so the ring's noise estimate is not to be trusted to better than that until the noise check against transistors is made; the measured Kvco is read before the ring has settled (``signoff/pending``, ``tuning_reading_settle``), which accounts for a part of it, not yet quantified.
+Every row comes from the model bench of the whole ``.ci/run`` of 7bd1311 (2026-12-24), on the extracted ring behind the ring supply and the schematic of every other block, with the controller rules of the RTL. None of the three cold starts ended in cal_fail. The random-jitter row is specified at ss; tt and ff are printed, not bounded. The Kvco through the ISF lies 26 to 94 % above the measured Kvco, which the bias-line correction takes up. At ss the measured Kvco, 135 MHz/V, is read before the ring has settled, where the transistor loop of the same run settles with 162 MHz/V (``signoff/pending``, ``tuning_reading_settle``), so the ss bandwidth and the ss estimate are both taken at the lower gain.
 
 The charge run holds vctrl with a bench source and reads the charge through it, so anything that moves C1 during the run is read as pump charge. With device bypass on, ngspice's operating point at ff (reached through true gmin stepping) stopped on a false solution with the detector's and filter's inverters near mid-rail, so the preset switches and the preset divider were half on and C1's node sat at 0.94 V against 1.15 V on vctrl. C1 then recharged through R for the whole run, and the bench read -424.8 fC a cycle, which parked the model's controller with cal_fail. The charge run now turns bypass off, which gives the true operating point with C1 at vctrl, and it fails when its three measured cycles differ by more than 0.1 fC. doc/failures/loop.rst gives the figures.
 
-In the sign-off run of 793570c the ring gives almost all of the jitter at every corner, and the pump, the filter resistor and the ring supply give under 2.5 ps each. That run's bench still printed the largest single devices, which at ss were the V-to-I's floor diode (``xvtoi.xnfd``, 28.5 ps alone), the bias block's unit device (``xbias.xm1``, 25.0 ps), the V-to-I's NMOS diode (``xvtoi.xnd``, 23.7 ps), the ring's NMOS bias diode (``xring.xnd``, 22.5 ps) and the bias block's oscillator mirror (``xbias.xm12``, 18.4 ps). Flicker dominates below about 1.2 MHz at ss, and the ring's noise power must fall by about 13 dB to meet 15 ps.
+In the sign-off run of 7bd1311 the ring gives almost all of the jitter at every corner, and the pump, the filter resistor and the ring supply give under 2.5 ps each. The largest group at every corner is the stage tails with the common NMOS chain, and the largest single device at ss is the stage tail ``xnt4``, a stage's own device (``doc/failures/noise.rst``).
 
-.. list-table:: Random jitter by group at ss, design run of the model bench on the circuits of 793570c
+.. list-table:: Random jitter by group at ss, model bench of the whole ``.ci/run`` of 7bd1311
    :header-rows: 1
 
    * - Group
      - ps rms
-   * - floor path
-     - 55.93
    * - stage tails and common NMOS chain
-     - 36.71
+     - 12.16
    * - PMOS legs and diodes
-     - 8.00
+     - 5.69
+   * - floor path
+     - 4.36
    * - stage inverters and V-to-I input
-     - 3.03
+     - 2.95
    * - charge pump
-     - 2.20
+     - 2.14
    * - ring supply
-     - 1.33
+     - 1.36
    * - filter resistor
-     - 1.05
-   * - divider, detector and buffers (divider 0.14, detector 0.18, reference buffer 0.02, phase buffer 0.12)
-     - 0.26
+     - 0.97
+   * - divider, detector and buffers (divider 0.13, detector 0.17, reference buffer 0.02, phase buffer 0.10)
+     - 0.24
    * - testbench loads
-     - 0.02
+     - 0.01
    * - dummy fingers of the drawn ring
-     - 0.0004
+     - 0.0003
    * - total, ``rj_rms_ps``
-     - 67.50
+     - 14.68
 
-The groups' powers add up to the total within 0.001 %. The same run measured 7.14 mW for the whole PLL (``power_mw``, 4.07 mW of it in the phase buffers), which gives ``fom_db`` = -194.9 dB. The bench took 414 s of CPU at ss, of which the switching noise took about 28 s and the power run about 67 s.
+The same run measured 7.61 mW for the whole PLL (``power_mw``), which gives ``fom_db`` = -207.9 dB. The bench took 524 s of CPU at ss, of which the ISF took about 220 s in two kicked runs, because the first one's kicks left 0.105 of the cycle unsampled (one kicked run took 86 s in the run of c0bf3ee, with kicks four cycles apart). Before the quiet bias (run of 793570c) the same table gave 67.50 ps, 55.93 ps of it from the floor path.
 
 Noise check by injection
 ------------------------

@@ -32,23 +32,23 @@ Figures from `signoff run signoff/daplaneclock.toml`, with the ring extracted fr
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| range_low | at most 500 MHz | 293.9 | 300.4 | 274.2 |
-| range_high | at least 750 MHz | 1142 | 882.2 | 1473 |
-| band_overlap | at least 20 % | 52.67 | 36.96 | 66 |
+| range_low | at most 500 MHz | 299.6 | 328.2 | 267.6 |
+| range_high | at least 750 MHz | 1158 | 873.4 | 1527 |
+| band_overlap | at least 20 % | 55.11 | 41.42 | 66.45 |
 | divider_top | at most 0 | 0 | 0 | 0 |
-| static_phase_error | at most 100 ps | 3.414 | 13.66 | 8.681 |
-| static_phase_error_mismatch | at most 100 ps | 43.21 (worst of 20) |  |  |
-| reference_spur | at most -35 dBc | -58.39 | -59.71 | -56.2 |
-| reference_spur_mismatch | at most -35 dBc | -56.93 (worst of 20) |  |  |
-| supply_jitter | at most 40 ps | 29.77 | 37.9 | 34.92 |
-| random_jitter | at most 15 ps |  | 67.5 |  |
-| phase_spacing | at most 4 deg | 0.7499 | 0.6284 | 0.7808 |
-| phase_spacing_mismatch | at most 4 deg | 2.887 (worst of 20) |  |  |
-| relock | at most 4 us | 0.3191 | 1.599 | 0.3591 |
-| power | at most 34 mW | 7.725 |  |  |
+| static_phase_error | at most 100 ps | 12.16 | 6.539 | 14.93 |
+| static_phase_error_mismatch | at most 100 ps | 21.82 (worst of 20) |  |  |
+| reference_spur | at most -35 dBc | -56.6 | -60.41 | -55.02 |
+| reference_spur_mismatch | at most -35 dBc | -56.19 (worst of 20) |  |  |
+| supply_jitter | at most 40 ps | 16.81 | 13.67 | 22.53 |
+| random_jitter | at most 15 ps |  | 14.68 |  |
+| phase_spacing | at most 4 deg | 0.9141 | 0.8406 | 0.8695 |
+| phase_spacing_mismatch | at most 4 deg | 3.137 (worst of 20) |  |  |
+| relock | at most 4 us | 1.119 | 1.039 | 0.8789 |
+| power | at most 34 mW | 8.185 |  |  |
 | lock_typical | at least 1 | 1 |  |  |
 | lock_every_corner | at least 1 | 1 | 1 | 1 |
-| model_agreement | at most 20 % | 4.994 | 10.35 | 8.679 |
+| model_agreement | at most 20 % | 4.156 | 12.97 | 8.316 |
 | logic_bench | at most 0 | 0 |  |  |
 | logic_cases | at least 8 | 53 |  |  |
 | logic_reset | at most 0 | 0 |  |  |
@@ -58,43 +58,45 @@ Figures from `signoff run signoff/daplaneclock.toml`, with the ring extracted fr
 | flow_hold_fast | at least 0 ns | 0.1019 |  |  |
 | flow_route | at most 0 | 0 |  |  |
 | flow_antenna | at most 0 | 0 |  |  |
-| phase_margin (stretch) | at least 60 deg | 64.39 | 64.19 | 64.38 |
-| cold_start (stretch) | at most 30 us | 13.56 | 13.24 | 13.08 |
-| loop_bandwidth (stretch) | at least 1.2 and at most 1.8 MHz | 1.697 | 1.353 | 2.268 |
+| phase_margin (stretch) | at least 60 deg | 64.18 | 64.59 | 64.34 |
+| cold_start (stretch) | at most 30 us | 13.32 | 12.6 | 12.64 |
+| loop_bandwidth (stretch) | at least 1.2 and at most 1.8 MHz | 1.803 | 1.154 | 2.307 |
 | pflag_late | at least 1 | 1 | 1 | 1 |
 | pflag_early | at least 1 | 1 | 1 | 1 |
 | pflag_in_phase | at most 0 | 0 | 0 | 0 |
-| drift_margin | at least 0 % | 5.533 | 2.274 | 3.548 |
-| rail_rejection_5mhz | at least 12 dB | 20.89 | 19.11 | 21.66 |
-| rail_rejection_20mhz | at least 12 dB | 23.92 | 24.21 | 23.22 |
-| rail_rejection_50mhz | at least 12 dB | 30.3 | 31.18 | 28.86 |
-| rail_phase_margin | at least 45 deg | 56.33 | 56.13 | 56.7 |
+| drift_margin | at least 0 % | 2.337 | 1.325 | 2.227 |
+| rail_rejection_5mhz | at least 12 dB | 20.9 | 19.11 | 21.68 |
+| rail_rejection_20mhz | at least 12 dB | 23.88 | 24.26 | 23.13 |
+| rail_rejection_50mhz | at least 12 dB | 30.25 | 31.22 | 28.73 |
+| rail_phase_margin | at least 45 deg | 56.33 | 56.16 | 56.69 |
 | rail_level | at least 1.45 V |  | 1.491 |  |
-| rail_settle | at most 1 % | 0.003528 | 0.003461 | 0.003609 |
-| supply_rail_rejection | at least 12 dB | 28.66 | 28.28 | 28.24 |
+| rail_settle | at most 1 % | 0.003529 | 0.00346 | 0.00361 |
+| supply_rail_rejection | at least 12 dB | 28.31 | 27.4 | 27.89 |
+| inject_sideband | at most 2 dB |  | 0.3214 |  |
+| floor_path_jitter | at most 6 ps |  | 4.359 |  |
 
 <!-- end of results -->
 
-The run was the whole of `.ci/run` on a clean clone of 793570c, on 2026-12-24, with an empty HOME; it took 36 minutes of wall time on 8 cores. Its 72 bench runs took 13006 s of CPU in all (the loop bench 1205 to 1253 s a corner, the oscillator bench 852 to 1150 s, the supply bench 489 to 584 s and the controller's flow 299 s), the ring configuration's three ring bench runs 129 s, and the four planted faults were each caught. The ring's own configuration, `signoff/daplaneclock_ring.toml`, ended SIGNOFF PASS in the same run: no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught, and `ring_range_high` at 888 MHz at ss. The main configuration ended SIGNOFF OPEN. The flow rows come from the routed controller, not from a simulation. One binding row is missed and stands in `signoff/pending` with its recorded attempts and causes: random jitter is 67.5 ps at ss against 15 ps in the model's estimate, most of it flicker noise of the ring's bias chain (`doc/failures/noise.rst`). Supply jitter, missed before the ring supply (63.6 ps at ss and 58.6 ps at ff), is met at every corner with the ring on its regulated rail. Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
+The run was the whole of `.ci/run` on a clean clone of 7bd1311, on 2026-12-24, with an empty HOME; it took 46 minutes of wall time on 8 cores. Its 73 bench runs took 14669 s of CPU in all (the loop bench 1224 to 1751 s a corner, the oscillator bench 876 to 1137 s, the supply bench 574 to 672 s and the controller's flow 301 s) and the ring configuration's three ring bench runs 144 s, 247 CPU minutes against the 240 allowed (`ci_cpu_budget` in `signoff/pending`). Both configurations ended SIGNOFF PASS: every row of `signoff/daplaneclock.toml` met at every corner it names and each of the five planted faults caught; the ring's own configuration, `signoff/daplaneclock_ring.toml`, found no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught and `ring_range_high` met at ss. The flow rows come from the routed controller, not from a simulation. Random jitter is 14.68 ps at ss in the model's estimate against 15 ps, down from 67.5 ps before the quiet bias (`doc/failures/noise.rst`); the row is specified at the slow corner, and the same estimate is 15.83 ps at tt and 17.07 ps at ff, which no row bounds. A transient of the free-running ring with seeded noise sources puts its white phase noise 0.3 dB above the model's at ss (`doc/model.rst`, noise check), and a 5 MHz current injected into the bias line gives an FM sideband 0.32 dB from the model's prediction (`inject_sideband`). Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
 
 The same run gave these figures, which no row bounds. They come from the extracted ring and the other schematics, through the benches named.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| worst static pushing against VDD relative to frequency, every band (osc, /V) | +0.528 (band 15) | +0.607 (band 15) | +0.433 (band 15) |
-| band picked for 625 MHz, frequency at the preset vctrl (loop, MHz) | 3 (600.5) | 5 (621.4) | 3 (660.3) |
+| worst static pushing against VDD relative to frequency, every band (osc, /V) | +0.576 (band 15) | +0.721 (band 15) | -0.732 (band 0) |
+| band picked for 625 MHz, frequency at the preset vctrl (loop, MHz) | 3 (643.7) | 4 (625.7) | 2 (601.6) |
 | preset vctrl (loop, V) | 1.068 | 1.033 | 1.090 |
-| Kvco in the band in use, 25 mV either side of lock (pump, MHz/V) | 233 | 162 | 354 |
-| loop run settling, after release (loop, us) | 2.00 | 1.72 | 1.67 |
-| supply jitter at the ring's tap, worst of N = 20, 25 and 30 (supply, ps pp) | 29.3 | 37.6 | 34.7 |
-| rail rejection at 20 MHz in the running oscillator, worst of N (supply, dB) | 28.7 | 28.3 | 28.2 |
-| random jitter by source: ring, pump, resistor, ring supply (model estimate, ps rms) | 69.9, 2.2, 1.1, 0.0 | 67.4, 2.2, 1.1, 1.3 | 71.4, 2.2, 1.2, 0.8 |
+| Kvco in the band in use, 25 mV either side of lock (pump, MHz/V) | 282 | 151 | 406 |
+| loop run settling, after release (loop, us) | 2.00 | 2.64 | 0.88 |
+| supply jitter at the ring's tap, worst of N = 20, 25 and 30 (supply, ps pp) | 15.9 | 12.7 | 21.9 |
+| rail rejection at 20 MHz in the running oscillator, worst of N (supply, dB) | 28.3 | 27.4 | 27.9 |
+| random jitter by source: ring, pump, resistor, ring supply (model estimate, ps rms) | 15.6, 2.2, 1.2, 0.4 | 14.4, 2.1, 1.0, 1.4 | 16.8, 2.2, 1.2, 1.4 |
 
 Most of the static pushing is the rail's deliberate tracking of 0.86 of VDD, which the loop takes up; the supply jitter rows give the dynamic figure.
 
 The loop run searches its band inside its own transient, releases the loop with a 2 ns phase error, and stops once the phase error has settled and the static error is known to within 5 ps. The model is then started from the run's own state at release (first phase error, frequency error from the first divided periods, vctrl) with the local Kvco (read from the settled ring, 25 mV either side of the lock level), the pulsed pump currents, R, C1 and C2 measured at the same corner, and `model_agreement` is the largest gap between the two phase-error responses as a share of the 2 ns step.
 
-The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. On the drawn ring behind the ring supply (run of 2026-12-24), band 0 reaches 392 MHz at ss with low resistors and capacitors and 354 MHz at ff at 110 C and 1.71 V, where it once missed 500 MHz, and every crossing bench gave its figures, every row met.
+The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the end opposite to the transistors) are recorded in `doc/crossings.rst`. On the drawn ring behind the ring supply (run of 2026-12-24 on the circuits of 793570c, before the quiet bias; the crossings have not been run again on the present circuits), band 0 reaches 392 MHz at ss with low resistors and capacitors and 354 MHz at ff at 110 C and 1.71 V, where it once missed 500 MHz, and every crossing bench gave its figures, every row met.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 
@@ -104,7 +106,7 @@ The crossing corners (ss at -40 C, ff at 110 C and 1.71 V, and passives at the e
 
 ![Ring layout](plots/ring_layout.png)
 
-The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator bench's deck at five vctrl points a band on the extracted ring (`plots/tuning_tt.png` and `plots/tuning_ss.png`, run on the netlists of the sign-off run above). The lock transient comes from `tools/plot_lock.py`, which reads the tt loop run of the sign-off run above. The phase noise plot comes from `tools/plot_noise.py`, which reads the model bench's ss run of the same sign-off run, so it is a model estimate. `make plots` and `make jitter` make them again through `signoff sim`. The layout plot comes from `tools/plot_layout.py`, which renders `build/layout/ring.gds`.
+The tuning curves come from `tools/plot_tuning.py`, which runs the oscillator bench's deck at five vctrl points a band on the extracted ring (`plots/tuning_tt.png` and `plots/tuning_ss.png`, on the netlists of the sign-off run of 793570c, before the quiet bias, and not made again since). The lock transient comes from `tools/plot_lock.py`, which reads the tt loop run of the sign-off run above. The phase noise plot comes from `tools/plot_noise.py`, which reads the model bench's ss run of the same sign-off run, so it is a model estimate. `make plots` and `make jitter` make them again through `signoff sim`. The layout plot comes from `tools/plot_layout.py`, which renders `build/layout/ring.gds`.
 
 ## Tools
 
