@@ -77,7 +77,7 @@ Figures from `signoff run signoff/daplaneclock.toml`, with the ring extracted fr
 
 <!-- end of results -->
 
-The run was the whole of `.ci/run` on a clean clone of 7bd1311, on 2026-12-24, with an empty HOME; it took 46 minutes of wall time on 8 cores. Its 73 bench runs took 14669 s of CPU in all (the loop bench 1224 to 1751 s a corner, the oscillator bench 876 to 1137 s, the supply bench 574 to 672 s and the controller's flow 301 s) and the ring configuration's three ring bench runs 144 s, 247 CPU minutes against the 240 allowed (`ci_cpu_budget` in `signoff/pending`). Both configurations ended SIGNOFF PASS: every row of `signoff/daplaneclock.toml` met at every corner it names and each of the five planted faults caught; the ring's own configuration, `signoff/daplaneclock_ring.toml`, found no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught and `ring_range_high` met at ss. The flow rows come from the routed controller, not from a simulation. Random jitter is 14.68 ps at ss in the model's estimate against 15 ps, down from 67.5 ps before the quiet bias (`doc/failures/noise.rst`); the row is specified at the slow corner, and the same estimate is 15.83 ps at tt and 17.07 ps at ff, which no row bounds. A transient of the free-running ring with seeded noise sources puts its white phase noise 0.3 dB above the model's at ss (`doc/model.rst`, noise check), and a 5 MHz current injected into the bias line gives an FM sideband 0.32 dB from the model's prediction (`inject_sideband`). Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
+The run was the whole of `.ci/run` on a clean clone of 7bd1311, on 2026-12-24, with an empty HOME; it took 46 minutes of wall time on 8 cores. Its 73 bench runs took 14669 s of CPU in all (the loop bench 1224 to 1751 s a corner, the oscillator bench 876 to 1137 s, the supply bench 574 to 672 s and the controller's flow 301 s) and the ring configuration's three ring bench runs 144 s, 247 CPU minutes against the 240 allowed; the clean-clone run of 3441b56, with the same benches, printed 12483 s and 127 s, 210 minutes. Both configurations ended SIGNOFF PASS: every row of `signoff/daplaneclock.toml` met at every corner it names and each of the five planted faults caught; the ring's own configuration, `signoff/daplaneclock_ring.toml`, found no DRC error in Magic or the KLayout deck, an LVS match, its layout fault caught and `ring_range_high` met at ss. The flow rows come from the routed controller, not from a simulation. Random jitter is 14.68 ps at ss in the model's estimate against 15 ps, down from 67.5 ps before the quiet bias (`doc/failures/noise.rst`); the row is specified at the slow corner, and the same estimate is 15.83 ps at tt and 17.07 ps at ff, which no row bounds. A transient of the free-running ring with seeded noise sources puts its white phase noise 0.3 dB above the model's at ss (`doc/model.rst`, noise check), and a 5 MHz current injected into the bias line gives an FM sideband 0.32 dB from the model's prediction (`inject_sideband`). Random jitter and phase noise are estimates from simulated sensitivities (the ring's impulse sensitivity function from charge kicks) and device noise from `.noise`, not from a noisy transient, and the model integrates them from 10 kHz to 100 MHz.
 
 The same run gave these figures, which no row bounds. They come from the extracted ring and the other schematics, through the benches named.
 
