@@ -240,7 +240,7 @@ The model bench measures the blocks on transistors at one corner with the module
      - Operating point with stby asserted and vctrl held, positive when it lowers vctrl
      - ``standby_leakage_na``
    * - ring ISF
-     - 40 triangular kicks of 2 fC into tap0, alternate in sign, in one transient with the divider held in reset. Kick n sits 5n cycles after the first plus the n-th point of a base-2 van der Corput sequence, so the kicks spread over the cycle even when the ring runs off the planned period; kicks that leave more than 0.1 of the cycle unsampled fail the measurement, and the bench then runs the transient once more with the kicks planned on the period it measured
+     - 40 triangular kicks of 2 fC into tap0, alternate in sign, in one transient with the divider held in reset. Kick n sits 5n cycles after the first plus the n-th point of a base-2 van der Corput sequence, so the kicks spread over the cycle while the ring runs within about 0.2 % of the planned period (further off they can bunch: 0.5 % slow leaves 0.11 of the cycle unsampled); kicks that leave more than 0.1 of the cycle unsampled fail the measurement, and the bench then runs the transient once more with the kicks planned on the period it measured
      - ``isf_peak_ps_per_fc``, ``isf_mean_ps_per_fc``
    * - ring device noise
      - ``.noise`` of tap0's current with the five taps held at 39 bias points of the undisturbed cycles, crowded where tap0 switches
@@ -470,4 +470,4 @@ Note that the model's tables hold the ring on a bench source at its rail level, 
 Tests
 -----
 
-``tests/test_model.py``, ``tests/test_model_noise.py``, ``tests/test_model_control.py`` and ``tests/test_model_bench.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, white timing noise at the detector through a second-order loop against its noise bandwidth (which catches a factor of 2 in N), a switching node's timing noise and its factor of 2 in slope or current, the split by group and its failure on a row in no group or two, every row of a recorded ss run in exactly one group, the figure of merit, the switching chains found backwards from synthetic edges, the held and free nodes of a netlist, the fit of w + c / f^alpha, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges and its refusal of kicks bunched in part of the cycle, the kick plan over a ring up to 1 % off its planned period, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.
+``tests/test_model.py``, ``tests/test_model_noise.py``, ``tests/test_model_control.py`` and ``tests/test_model_bench.py`` hold the known answers: the closed-loop bandwidth of a 1.5 MHz and a 1.0 MHz crossover (2.21 and 1.48 MHz), the plan filter's phase-margin peak, a factor of two in Kvco or Icp, refused parameter sets, the event-driven step response against the linear one, the static phase error from mismatch and net charge in both orders, pflag for a 2 ns error either way and in lock, N ring cycles a divided edge, the standby droop, a dead or reversed pump, the cold start that the bench prints with and without lock, the integral of flat and sloped phase noise, the ring's closed forms, white timing noise at the detector through a second-order loop against its noise bandwidth (which catches a factor of 2 in N), a switching node's timing noise and its factor of 2 in slope or current, the split by group and its failure on a row in no group or two, every row of a recorded ss run in exactly one group, the figure of merit, the switching chains found backwards from synthetic edges, the held and free nodes of a netlist, the fit of w + c / f^alpha, the table's round trip and its garbled forms, and the controller's rules. The ``tests/test_characterise_*.py`` files hold the bench's own known answers: pump currents from a printed log, the filter fit, the switching charge, the net charge of a settled run and the failure of one whose C1 still recharges, the ISF from synthetic edges and its refusal of kicks bunched in part of the cycle, the kick plan's cover of the cycle over a ring within 0.2 % of its planned period and at five offsets out to 1 %, and its bunching 0.54 % slow, the bias points, the split of a noise table into devices, the coherent sum of bias-line noise, Kvco through the ISF for a flat sensitivity, the standby deck and the sign of its leakage.

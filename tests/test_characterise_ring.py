@@ -151,11 +151,28 @@ def test_kick_plan_spreads_over_the_cycle_with_alternate_signs():
 
 @pytest.mark.parametrize("error", [-0.01, -0.005, 0.0, 0.003, 0.01])
 def test_kick_plan_still_covers_the_cycle_of_a_ring_off_its_planned_period(error):
-    """At ss the kicked ring ran 0.5 % slow of the plan, where a fixed step bunched the kicks."""
+    """Five offsets out to 1 %; the plan alone does not cover every offset in that span."""
     period = 1.6e-9
     plan = characterise_ring.kick_plan(period)
     phases = ((plan.times - plan.times[0]) / (period * (1 + error))) % 1.0
     assert characterise_ring.widest_gap(phases) < characterise_ring.MAX_PHASE_GAP
+
+
+def test_kick_plan_covers_the_cycle_within_the_creep_left_after_a_replan():
+    """Planned on a measured period, the ring is off it by its creep, well under 0.2 %."""
+    period = 1.6e-9
+    plan = characterise_ring.kick_plan(period)
+    for error in np.linspace(-0.002, 0.002, 81):
+        phases = ((plan.times - plan.times[0]) / (period * (1 + error))) % 1.0
+        assert characterise_ring.widest_gap(phases) < characterise_ring.MAX_PHASE_GAP
+
+
+def test_kick_plan_bunches_on_the_target_period_of_a_ring_as_slow_as_at_ss():
+    """0.54 % slow, as the kicked ring ran at ss, is why ring_sensitivity plans again."""
+    period = 1.6e-9
+    plan = characterise_ring.kick_plan(period)
+    phases = ((plan.times - plan.times[0]) / (period * 1.0054)) % 1.0
+    assert characterise_ring.widest_gap(phases) > characterise_ring.MAX_PHASE_GAP
 
 
 def test_isf_refuses_kicks_bunched_in_part_of_the_cycle():

@@ -241,11 +241,14 @@ def kick_plan(period, kicks=KICKS, spacing=KICK_SPACING, charge=KICK_CHARGE,
     """Kicks about spacing cycles apart, each at its own fraction of a cycle.
 
     Kick n sits n x spacing cycles after the first plus the n-th point of a
-    van der Corput sequence, so every few kicks spread over the cycle. The
-    ring runs a little off the period planned here (it creeps after settle
-    falls); that adds a slow walk to the phases but leaves them spread, where
-    a fixed step per kick would bunch them in a part of the cycle. The signs
-    alternate, so that a drift common to the run cannot pass for sensitivity.
+    van der Corput sequence, so every few kicks spread over the cycle. A ring
+    that runs off the period planned here adds a slow walk to the phases.
+    Within about 0.2 % of it (the creep left after settle falls) they stay
+    spread; further off they can bunch (0.5 % slow, as at ss on the target's
+    period, leaves 0.11 of the cycle unsampled), which isf_from_edges refuses
+    and ring_sensitivity meets by planning again on the measured period. The
+    signs alternate, so that a drift common to the run cannot pass for
+    sensitivity.
     """
     first = settle + reference_cycles * period
     times = first + (np.arange(kicks) * spacing + _van_der_corput(kicks)) * period

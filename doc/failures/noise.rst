@@ -166,4 +166,4 @@ The ISF's kicks sampled a fifth of the cycle
 
 Cause: the model bench planned its 40 kicks 4 + 1/36 cycles apart on the target's period, so that their phases would walk once round the cycle. In the whole ``.ci/run`` of c0bf3ee the kicked ring at ss ran at 621.9 MHz, 0.5 % slow of the 625 MHz plan at the bench's lock level of 1.014 V (the injection bench, whose lock level at ss is 1.036 V, runs the same deck at 625.4 MHz; why the two lock levels differ is listed under ``tuning_reading_settle``). Over four cycles that error takes back most of the 1/36 step, so the 40 kicks fell between 0.29 and 0.50 of the cycle, and the model interpolated the rest of the ISF on a straight line from 3 ps/fC back to 0.8 ps/fC across the other four fifths. The ISF read a mean of 3.4 ps/fC where the sensitivity of a ring node is close to zero on average. The fault ``floor_bypass_in_lock`` showed it: its copy ran at 621.6 MHz, its kicks fell between 0.24 and 0.37, its ISF mean read 1.7 ps/fC, and the model bench stopped on its 6 dB guard for the bias-line correction (7.9 dB) instead of printing a floor-path figure. The two copies' tap waveforms agree within 10 mV, and where their kicks overlap (0.29 to 0.37) their shifts agree within 0.1 ps/fC, at the bench's step of period / 100 and at a quarter of it (design runs of the recorded ISF decks in ``/tmp``, not kept), so the circuit and the step were not the cause.
 
-Fix: kick n now sits 5n cycles after the first plus the n-th point of a base-2 van der Corput sequence, so every few kicks spread over the cycle whatever the ring's period, and a measurement whose kicks leave more than 0.1 of the cycle unsampled fails. Where the first run leaves such a gap, the bench runs the kicked transient once more with the kicks planned on the period that run measured between its kicks. At ss (run ``k2_model_ss``) the first run left 0.105 unsampled, and the second gave an ISF with a positive lobe of 5.4 ps/fC where tap0 falls, a negative lobe of -4.3 ps/fC where it rises, a mean of 0.13 ps/fC and kicks at the same phase agreeing within 0.03 ps/fC. ``kvco_isf_mhz_per_v`` is 262 MHz/V against 253 before, so the bias-line correction hardly moved (-5.8 dB against -5.5 dB), and ``rj_rms_ps`` is 14.68 ps against 15.66 ps: the stage's own devices, which keep the ISF's figures, lost the flicker that the false mean had up-converted. The fault's copy then printed a floor path of 24.3 ps against 6 ps, and the clean design 4.4 ps. The injection bench at ss (run ``k2_inject_ss``) gives a sideband 0.32 dB from the model's prediction.
+Fix: kick n now sits 5n cycles after the first plus the n-th point of a base-2 van der Corput sequence, so every few kicks spread over the cycle while the ring runs within about 0.2 % of the planned period (0.54 % slow still leaves 0.11 of it unsampled), and a measurement whose kicks leave more than 0.1 of the cycle unsampled fails. Where the first run leaves such a gap, the bench runs the kicked transient once more with the kicks planned on the period that run measured between its kicks. At ss (run ``k2_model_ss``) the first run left 0.105 unsampled, and the second gave an ISF with a positive lobe of 5.4 ps/fC where tap0 falls, a negative lobe of -4.3 ps/fC where it rises, a mean of 0.13 ps/fC and kicks at the same phase agreeing within 0.03 ps/fC. ``kvco_isf_mhz_per_v`` is 262 MHz/V against 253 before, so the bias-line correction hardly moved (-5.8 dB against -5.5 dB), and ``rj_rms_ps`` is 14.68 ps against 15.66 ps: the stage's own devices, which keep the ISF's figures, lost the flicker that the false mean had up-converted. The fault's copy then printed a floor path of 24.3 ps against 6 ps, and the clean design 4.4 ps. The injection bench at ss (run ``k2_inject_ss``) gives a sideband 0.32 dB from the model's prediction.
