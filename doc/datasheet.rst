@@ -47,6 +47,11 @@ Operating conditions
      - 50 uA
      - 100 uA
      - Icp = 25 uA x (1 + icp)
+   * - vctrl span of the bands
+     - 0.45 V
+     -
+     - VDD - 0.45 V
+     - The bands, the range rows and the band tables hold for vctrl from 0.45 V to VDD - 0.45 V. A band that you write yourself must reach the target inside that span.
 
 The sign-off corners are tt (1.80 V, 25 C), ss (1.71 V, 110 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance).
 
@@ -91,7 +96,7 @@ The subcircuit ``daplaneclock`` in ``circuits/top/daplaneclock.spice`` has these
      - closes the bypass across the ring supply's reference filter, so that the rail is at its level at once; high after reset until the bias has started, never in lock
    * - preset
      - in
-     - opens the hold switch and ties vctrl to the preset level (band search)
+     - ties vctrl and the filter's zero node to the preset level through the preset switches (band search). The hold switch opens only in standby, so the pump still pulls vctrl from that level during a search
    * - div_rst
      - in
      - holds the prescaler and counters loaded and the PFD reset
@@ -162,7 +167,7 @@ A write is a cycle with sel and we high, and a read a cycle with sel high and we
      - P = 6, S = 1 (N = 25)
    * - 2
      - band
-     - [3:0] band, written by the search or by you
+     - [3:0] band, written by the search or by you (see the vctrl span of the bands under operating conditions)
      - 8
    * - 3
      - pump

@@ -86,7 +86,7 @@ Event-driven loop
    * - ``standby``
      - ring, divider and pump stopped, hold switch open, vctrl droops by ``leakage_a``
    * - ``preset``
-     - hold switch open, vctrl and the zero node tied to ``preset_v``
+     - vctrl and the zero node held at ``preset_v`` exactly, with the pump cut off. In the circuit the hold switch stays closed during a search, so the pump pulls vctrl away from the preset level against the preset switches and divider; the model leaves that pull out
    * - ``divider_reset``
      - prescaler, counters and detector held; released on the period's reference edge
 
