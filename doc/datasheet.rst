@@ -51,7 +51,7 @@ Operating conditions
      - 0.45 V
      -
      - VDD - 0.45 V
-     - The bands, the range rows and the band tables hold for vctrl from 0.45 V to VDD - 0.45 V. A band that you write yourself must reach the target inside that span.
+     - The bands, the range rows and the band tables hold over this span. A band that you write yourself must reach the target inside it.
 
 The sign-off corners are tt (1.80 V, 25 C), ss (1.71 V, 110 C, high resistance and capacitance) and ff (1.89 V, -40 C, low resistance and capacitance).
 
