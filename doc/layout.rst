@@ -66,11 +66,25 @@ Checks
 
 ``make drc`` and ``make lvs`` build the layout and run
 ``signoff run signoff/daplaneclock_ring.toml --only drc`` or ``--only lvs``.
-The drawing has no error in Magic's full rules or in the PDK's KLayout deck,
-and netgen matches it to ``circuits/ring.spice`` (55 devices in each
-netlist as netgen counts them after joining parallel fingers, 15 ports). The planted fault ``ring_leg_contact`` drops
-the via that joins the band switches' common drains to the bias diodes, and
-LVS must fail on it.
+The drawing has no error in Magic's full rules or in the KLayout deck that
+signoff runs (``sky130A_mr.drc``), and netgen matches it to
+``circuits/ring.spice`` (55 devices in each netlist as netgen counts them
+after joining parallel fingers, 15 ports). The planted fault
+``ring_leg_contact`` drops the via that joins the band switches' common
+drains to the bias diodes, and LVS must fail on it.
+
+That deck checks the nitride poly cut's enclosure of a poly contact only
+inside the core area (licon.6, 0.045 um), so the drawing keeps the kit's
+0.1 um outside it (licon.15) itself: ``NPC`` in
+``layout/ring.py`` sizes every npc box from the contacts that it covers. The
+kit's other KLayout deck, ``sky130A.lydrc``, has that rule among its front-end
+rules, which are off unless switched on. Run with them on, outside CI, it
+finds no licon.15 error in the drawing, and reports 30 m1.3ab pairs and one
+licon.12 polygon. Each m1.3ab pair is two edges at zero distance, where the
+deck's wide-metal region meets the rest of the same metal1 shape. The licon.12
+polygon is the whole 22.5 um PMOS starving diffusion: the deck marks any
+diffusion under a gate that is over 5.7 um wide, whatever its contacts, and
+every source and drain strip of that row is contacted along its width.
 
 Extraction
 ----------

@@ -48,6 +48,7 @@ TRACK_WIDTH = 340
 COLUMN = 2400     # logic column pitch
 # tap to tap between n-wells on different supplies: enclosure, nwell.2a, enclosure
 WELL_GAP = 180 + 1270 + 180
+NPC = 100         # nitride cut around a poly contact (licon.15)
 
 
 class Frame:
@@ -125,7 +126,8 @@ def mos(f, x0, y0, width, length, fingers, kind, dummies=(), pad=None, tie=None)
             f.box("poly", gx, y0 - 130, gx + length, y0 + width + 350)
             f.box("poly", cx - half, y0 + width + 350, cx + half, y0 + width + 620)
             f.box("licon", cx - 85, y0 + width + 400, cx + 85, y0 + width + 570)
-            f.box("npc", cx - 185, y0 + width + 295, cx + 185, y0 + width + 665)
+            f.box("npc", cx - 85 - NPC, y0 + width + 400 - NPC,
+                  cx + 85 + NPC, y0 + width + 570 + NPC)
             f.box("li", cx - 175, y0 + width + 400, cx + 175, y0 + width + 570)
             f.box("mcon", cx - 85, y0 + width + 400, cx + 85, y0 + width + 570)
             f.box("m1", centers[j] - STRIP, y0 + width + 335, centers[j + 1] + STRIP,
@@ -138,7 +140,8 @@ def mos(f, x0, y0, width, length, fingers, kind, dummies=(), pad=None, tie=None)
     contacts = grid(bar_left + 80, bar_right - 80, 170, 170)
     for x in contacts:
         f.box("licon", x, y0 - 570, x + 170, y0 - 400)
-    f.box("npc", contacts[0] - 100, y0 - 665, contacts[-1] + 270, y0 - 295)
+    f.box("npc", contacts[0] - NPC, y0 - 570 - NPC,
+          contacts[-1] + 170 + NPC, y0 - 400 + NPC)
     li_left, li_right = contacts[0] - 80, contacts[-1] + 250
     if pad is not None:
         li_left, li_right = min(li_left, pad - 85), max(li_right, pad + 85)
