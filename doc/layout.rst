@@ -75,10 +75,10 @@ drains to the bias diodes, and LVS must fail on it.
 
 That deck checks the nitride poly cut's enclosure of a poly contact only
 inside the core area (licon.6, 0.045 um), so the drawing keeps the kit's
-0.1 um outside it (licon.15) itself: ``NPC`` in
-``layout/ring.py`` sizes every npc box from the contacts that it covers. The
-kit's other KLayout deck, ``sky130A.lydrc``, has that rule among its front-end
-rules, which are off unless switched on. Run with them on, outside CI, it
+0.1 um outside it (licon.15) itself: ``NPC`` in ``layout/ring.py`` sizes
+every npc box from the contacts that it covers. The kit's other KLayout deck,
+``sky130A.lydrc``, has that rule among its front-end rules, which are off
+unless switched on. Run with them on, outside CI, it
 finds no licon.15 error in the drawing, and reports 30 m1.3ab pairs and one
 licon.12 polygon. Each m1.3ab pair is two edges at zero distance, where the
 deck's wide-metal region meets the rest of the same metal1 shape. The licon.12

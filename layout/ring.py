@@ -125,11 +125,11 @@ def mos(f, x0, y0, width, length, fingers, kind, dummies=(), pad=None, tie=None)
             half = max(length, 330) // 2
             f.box("poly", gx, y0 - 130, gx + length, y0 + width + 350)
             f.box("poly", cx - half, y0 + width + 350, cx + half, y0 + width + 620)
-            f.box("licon", cx - 85, y0 + width + 400, cx + 85, y0 + width + 570)
-            f.box("npc", cx - 85 - NPC, y0 + width + 400 - NPC,
-                  cx + 85 + NPC, y0 + width + 570 + NPC)
-            f.box("li", cx - 175, y0 + width + 400, cx + 175, y0 + width + 570)
-            f.box("mcon", cx - 85, y0 + width + 400, cx + 85, y0 + width + 570)
+            low, high = y0 + width + 400, y0 + width + 570
+            f.box("licon", cx - 85, low, cx + 85, high)
+            f.box("npc", cx - 85 - NPC, low - NPC, cx + 85 + NPC, high + NPC)
+            f.box("li", cx - 175, low, cx + 175, high)
+            f.box("mcon", cx - 85, low, cx + 85, high)
             f.box("m1", centers[j] - STRIP, y0 + width + 335, centers[j + 1] + STRIP,
                   tie if tie is not None else y0 + width + 625)
         else:
@@ -138,15 +138,15 @@ def mos(f, x0, y0, width, length, fingers, kind, dummies=(), pad=None, tie=None)
     bar_left, bar_right = real[0] - 90, real[-1] + length + 90
     f.box("poly", bar_left, y0 - 620, bar_right, y0 - 350)
     contacts = grid(bar_left + 80, bar_right - 80, 170, 170)
+    low, high = y0 - 570, y0 - 400
     for x in contacts:
-        f.box("licon", x, y0 - 570, x + 170, y0 - 400)
-    f.box("npc", contacts[0] - NPC, y0 - 570 - NPC,
-          contacts[-1] + 170 + NPC, y0 - 400 + NPC)
+        f.box("licon", x, low, x + 170, high)
+    f.box("npc", contacts[0] - NPC, low - NPC, contacts[-1] + 170 + NPC, high + NPC)
     li_left, li_right = contacts[0] - 80, contacts[-1] + 250
     if pad is not None:
         li_left, li_right = min(li_left, pad - 85), max(li_right, pad + 85)
         gate_pad(f, pad, y0 - 485)
-    f.box("li", li_left, y0 - 570, li_right, y0 - 400)
+    f.box("li", li_left, low, li_right, high)
     return centers
 
 
